@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile: nervequad sizer build and test
+# ----------------------------------------------------------------------------
+TCLSH   ?= tclsh
+DESIGN  ?= design/default.tcl
+SIGNOFF ?= signoff
+
+SIZER   := $(wildcard sizer/*.tcl)
+CELLS   := $(wildcard cells/*.mag)
+
+.PHONY: all netlist layout test tests signoff clean
+
+all: netlist layout
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+netlist: netlist/ccii.spice
+
+netlist/ccii.spice: $(DESIGN) $(SIZER)
+	$(TCLSH) sizer/nq.tcl netlist -design $(DESIGN)
+
+layout: build/mag/ccii.mag
+
+build/mag/ccii.mag: $(DESIGN) $(SIZER) $(CELLS)
+	$(TCLSH) sizer/nq.tcl layout -design $(DESIGN)
+
+# ----------------------------------------------------------------------------
+# Test
+# ----------------------------------------------------------------------------
+test: all
+	$(TCLSH) tests/all.tcl; status=$$?; \
+	$(SIGNOFF) run signoff/nervequad.toml || status=1; \
+	exit $$status
+
+tests: all
+	$(TCLSH) tests/all.tcl
+
+signoff: all
+	$(SIGNOFF) run signoff/nervequad.toml
+
+clean:
+	rm -rf build

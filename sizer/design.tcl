@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------------
+# design.tcl: design file loading and kit limit checks
+# ----------------------------------------------------------------------------
+namespace eval ::nq::design {
+    namespace export load
+}
+
+# ----------------------------------------------------------------------------
+# Kit limits
+# ----------------------------------------------------------------------------
+# Smallest and largest sizes that the kit's model bins cover, in um.
+set ::nq::design::limits {
+    sky130_fd_pr__pfet_01v8_lvt      {wmin 0.42  wmax 100.0  lmin 0.35  lmax 20.0}
+    sky130_fd_pr__nfet_01v8_lvt      {wmin 0.42  wmax 100.0  lmin 0.15  lmax 20.0}
+    sky130_fd_pr__cap_mim_m3_1       {wmin 2.0   wmax 30.0   lmin 2.0   lmax 30.0}
+    sky130_fd_pr__res_xhigh_po_0p69  {wmin 0.69  wmax 0.69   lmin 0.5   lmax 1000.0}
+}
+
+# Passive kinds that a unit may use, and the device kind of each MOS model.
+set ::nq::design::kinds {
+    sky130_fd_pr__pfet_01v8_lvt      pmos
+    sky130_fd_pr__nfet_01v8_lvt      nmos
+    sky130_fd_pr__cap_mim_m3_1       cap
+    sky130_fd_pr__res_xhigh_po_0p69  res
+}
+
+proc ::nq::design::fail {path message} {
+    error "design $path: $message"
+}
+
+proc ::nq::design::positive_integer {value} {
+    expr {[string is integer -strict $value] && $value >= 1}
+}
+
+# ----------------------------------------------------------------------------
+# Unit checks
+# ----------------------------------------------------------------------------
+proc ::nq::design::check_unit {path name unit} {
+    if {[catch {dict size $unit}]} {
+        fail $path "unit $name is not a list of keys and values"
+    }
+    variable limits
+    foreach key {cell model w l} {
+        if {![dict exists $unit $key]} {
+            fail $path "unit $name has no $key"
+        }
+    }
+    set model [dict get $unit model]
+    if {![dict exists $limits $model]} {
+        fail $path "unit $name uses $model, which is not a device of this design"
+    }
+    foreach key {w l} {
+        set value [dict get $unit $key]
+        if {![string is double -strict $value]} {
+            fail $path "unit $name has $key = '$value', not a number"
+        }
+        set low  [dict get $limits $model ${key}min]
+        set high [dict get $limits $model ${key}max]
+        if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+            fail $path "unit $name has $key = $value um, outside $low to $high um of $model"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Cell checks
+# ----------------------------------------------------------------------------
+proc ::nq::design::check_cell {path design name} {
+    variable kinds
+    set cell [dict get $design cell $name]
+    if {![dict exists $cell ports] || [llength [dict get $cell ports]] == 0} {
+        fail $path "cell $name has no ports"
+    }
+    if {![dict exists $cell device] || [dict size [dict get $cell device]] == 0} {
+        fail $path "cell $name has no devices"
+    }
+    dict for {device entry} [dict get $cell device] {
+        if {[catch {dict size $entry}]} {
+            fail $path "device $device of $name is not a list of keys and values"
+        }
+        foreach key {unit fingers d g s} {
+            if {![dict exists $entry $key]} {
+                fail $path "device $device of $name has no $key"
+            }
+        }
+        set unit [dict get $entry unit]
+        if {![dict exists $design unit $unit]} {
+            fail $path "device $device of $name uses unknown unit $unit"
+        }
+        set model [dict get $design unit $unit model]
+        if {[dict get $kinds $model] ni {pmos nmos}} {
+            fail $path "device $device of $name uses $unit, which is not a transistor"
+        }
+        if {![positive_integer [dict get $entry fingers]]} {
+            fail $path "device $device of $name has fingers = '[dict get $entry fingers]', not a whole number of 1 or more"
+        }
+    }
+    if {[dict exists $cell passive]} {
+        dict for {part entry} [dict get $cell passive] {
+            if {[catch {dict size $entry}]} {
+                fail $path "passive $part of $name is not a list of keys and values"
+            }
+            foreach key {unit units a b} {
+                if {![dict exists $entry $key]} {
+                    fail $path "passive $part of $name has no $key"
+                }
+            }
+            set unit [dict get $entry unit]
+            if {![dict exists $design unit $unit]} {
+                fail $path "passive $part of $name uses unknown unit $unit"
+            }
+            if {[dict get $kinds [dict get $design unit $unit model]] ni {cap res}} {
+                fail $path "passive $part of $name uses $unit, which is not a passive"
+            }
+            if {![positive_integer [dict get $entry units]]} {
+                fail $path "passive $part of $name has units = '[dict get $entry units]', not a whole number of 1 or more"
+            }
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Loading
+# ----------------------------------------------------------------------------
+proc ::nq::design::load {path} {
+    if {![file readable $path]} {
+        error "design $path: file not found"
+    }
+    set interp [interp create -safe]
+    $interp eval {set design [dict create]}
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[catch {$interp eval $text} message]} {
+        interp delete $interp
+        fail $path "not readable as a design file ($message)"
+    }
+    if {[catch {$interp eval {set design}} design] || [catch {dict size $design}]} {
+        interp delete $interp
+        fail $path "does not define a design dictionary"
+    }
+    interp delete $interp
+
+    # A malformed entry (an odd list, say) fails inside dict; name the file.
+    set code [catch {
+        foreach key {unit cell} {
+            if {![dict exists $design $key]} {
+                fail $path "has no $key section"
+            }
+        }
+        dict for {name unit} [dict get $design unit] {
+            check_unit $path $name $unit
+        }
+        dict for {name cell} [dict get $design cell] {
+            check_cell $path $design $name
+        }
+    } message]
+    if {$code} {
+        if {![string match "design $path:*" $message]} {
+            set message "design $path: malformed entry ($message)"
+        }
+        error $message
+    }
+    return $design
+}
+
+# Kind of a unit's model: pmos, nmos, cap or res.
+proc ::nq::design::kind {design unit} {
+    variable kinds
+    dict get $kinds [dict get $design unit $unit model]
+}

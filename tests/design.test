@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# design.test: design file loading and kit limits
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc loads {name} {
+    ::nq::design::load [file join $::cases $name]
+    return ok
+}
+
+# ----------------------------------------------------------------------------
+# Accepted
+# ----------------------------------------------------------------------------
+test design-1.1 {minimal design loads} -body {
+    loads minimal.tcl
+} -result ok
+
+test design-1.2 {default design loads} -body {
+    ::nq::design::load [file join $::root design default.tcl]
+    return ok
+} -result ok
+
+test design-1.3 {one finger is the least count} -body {
+    loads fingers_one.tcl
+} -result ok
+
+test design-1.4 {pfet W at the kit minimum} -body {
+    loads w_at_min.tcl
+} -result ok
+
+test design-1.5 {pfet L at the design minimum} -body {
+    loads pl_at_min.tcl
+} -result ok
+
+test design-1.6 {nfet L at the kit minimum} -body {
+    loads nl_at_min.tcl
+} -result ok
+
+# ----------------------------------------------------------------------------
+# Refused
+# ----------------------------------------------------------------------------
+test design-2.1 {missing file} -body {
+    loads no_such_design.tcl
+} -returnCodes error -match glob -result {design */no_such_design.tcl: file not found}
+
+test design-2.2 {file cut off inside a brace} -body {
+    loads garbled.tcl
+} -returnCodes error -match glob -result {design */garbled.tcl: not readable*}
+
+test design-2.3 {no design dictionary} -body {
+    loads no_design.tcl
+} -returnCodes error -match glob -result {design */no_design.tcl: *}
+
+test design-2.4 {zero fingers} -body {
+    loads fingers_zero.tcl
+} -returnCodes error -match glob -result {*device MP of pair has fingers = '0'*}
+
+test design-2.5 {fractional fingers} -body {
+    loads fingers_fraction.tcl
+} -returnCodes error -match glob -result {*device MP of pair has fingers = '2.5'*}
+
+test design-2.6 {pfet W just under the kit minimum} -body {
+    loads w_below_min.tcl
+} -returnCodes error -match glob -result {*unit dtmos has w = 0.41 um, outside 0.42*}
+
+test design-2.7 {nfet W just under the kit minimum} -body {
+    loads nw_below_min.tcl
+} -returnCodes error -match glob -result {*unit nfet has w = 0.41 um, outside 0.42*}
+
+test design-2.8 {pfet L just under the design minimum} -body {
+    loads pl_below_min.tcl
+} -returnCodes error -match glob -result {*unit dtmos has l = 0.34 um, outside 0.35*}
+
+test design-2.9 {nfet L just under the kit minimum} -body {
+    loads nl_below_min.tcl
+} -returnCodes error -match glob -result {*unit nfet has l = 0.14 um, outside 0.15*}
+
+test design-2.10 {L just over the largest model} -body {
+    loads l_above_max.tcl
+} -returnCodes error -match glob -result {*unit dtmos has l = 20.01 um, outside 0.35 to 20.0*}
+
+test design-2.11 {W that is not a number} -body {
+    loads w_garbled.tcl
+} -returnCodes error -match glob -result {*unit dtmos has w = '4.O', not a number*}
+
+test design-2.12 {unknown unit} -body {
+    loads unknown_unit.tcl
+} -returnCodes error -match glob -result {*device MN of pair uses unknown unit nfet3*}
+
+test design-2.13 {model of another kit} -body {
+    loads nokit_model.tcl
+} -returnCodes error -match glob -result {*unit nfet uses nokit_nfet, which is not a device*}
+
+test design-2.14 {entry with a key and no value} -body {
+    loads odd_entry.tcl
+} -returnCodes error -match glob -result {design */odd_entry.tcl: device MN of pair is not a list of keys and values}
+
+cleanupTests

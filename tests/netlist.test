@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# netlist.test: schematic writer
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Instances of one device in a netlist text: {count {d g s b model w l}}
+proc instances {text device} {
+    set count 0
+    set shape ""
+    foreach line [split $text \n] {
+        if {[regexp "^X${device}_\\d+ (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) W=(\\S+) L=(\\S+)" $line -> d g s b model w l]} {
+            incr count
+            set shape [list $d $g $s $b $model $w $l]
+        }
+    }
+    list $count $shape
+}
+
+set design [::nq::design::load [file join $::root design default.tcl]]
+
+# ----------------------------------------------------------------------------
+# Content
+# ----------------------------------------------------------------------------
+test netlist-1.1 {committed netlist equals a fresh one} -body {
+    set folder [scratch netlist-1.1]
+    lassign [nq netlist -out $folder] code output
+    expr {$code == 0 && [read_file [file join $folder netlist ccii.spice]] eq [read_file [file join $::root netlist ccii.spice]]}
+} -result 1
+
+test netlist-1.2 {finger counts follow the design} -body {
+    set text [::nq::netlist::cell $design ccii default.tcl]
+    set wrong {}
+    dict for {device entry} [dict get $design cell ccii device] {
+        lassign [instances $text $device] count
+        if {$count != [dict get $entry fingers]} {
+            lappend wrong $device $count
+        }
+    }
+    set wrong
+} -result {}
+
+test netlist-1.3 {DTMOS body on its gate, nfet body on VSS} -body {
+    set text [::nq::netlist::cell $design ccii default.tcl]
+    list [lindex [instances $text M5] 1] [lindex [instances $text M6] 1]
+} -result {{X A VDD A sky130_fd_pr__pfet_01v8_lvt 4 2} {X B VSS VSS sky130_fd_pr__nfet_01v8_lvt 4 2}}
+
+test netlist-1.4 {capacitor top plate first, resistor units in series} -body {
+    set text [::nq::netlist::cell $design ccii default.tcl]
+    list [regexp -all -line {^XCC_\d+ CM X sky130_fd_pr__cap_mim_m3_1 W=20 L=20$} $text] \
+         [regexp -all -line {^XRC_0 A RC_1 VSS } $text] \
+         [regexp -all -line {^XRC_3 RC_3 CM VSS } $text]
+} -result {5 1 1}
+
+# ----------------------------------------------------------------------------
+# Refusals through the command line
+# ----------------------------------------------------------------------------
+test netlist-2.1 {missing design file} -body {
+    set folder [scratch netlist-2.1]
+    lassign [nq netlist -design [file join $::cases no_such_design.tcl] -out $folder] code output
+    list $code [string match "*file not found*" $output] [file exists [file join $folder netlist ccii.spice]]
+} -result {1 1 0}
+
+test netlist-2.2 {garbled design file} -body {
+    set folder [scratch netlist-2.2]
+    lassign [nq netlist -design [file join $::cases garbled.tcl] -out $folder] code output
+    list $code [string match "*not readable*" $output] [file exists [file join $folder netlist pair.spice]]
+} -result {1 1 0}
+
+test netlist-2.3 {zero fingers} -body {
+    set folder [scratch netlist-2.3]
+    lassign [nq netlist -design [file join $::cases fingers_zero.tcl] -out $folder] code output
+    list $code [string match "*fingers = '0'*" $output] [file exists [file join $folder netlist pair.spice]]
+} -result {1 1 0}
+
+test netlist-2.4 {W under the kit minimum} -body {
+    set folder [scratch netlist-2.4]
+    lassign [nq netlist -design [file join $::cases w_below_min.tcl] -out $folder] code output
+    list $code [string match "*w = 0.41 um*" $output]
+} -result {1 1}
+
+test netlist-2.5 {unknown option} -body {
+    lindex [nq netlist -colour red] 0
+} -result 1
+
+cleanupTests
