@@ -9,10 +9,13 @@ namespace eval ::nq::ngspice {
 # Header
 # ----------------------------------------------------------------------------
 # Process corner, temperature and supply for a bench written with {vdd}.
-proc ::nq::ngspice::header {process temp vdd includes} {
+proc ::nq::ngspice::header {process temp vdd includes {params {}}} {
     variable library
     set lib [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $library]
     set lines [list ".lib $lib $process" ".temp $temp" ".param vdd=$vdd"]
+    dict for {name value} $params {
+        lappend lines ".param $name=$value"
+    }
     foreach path $includes {
         lappend lines ".include [file normalize $path]"
     }

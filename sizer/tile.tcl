@@ -17,6 +17,61 @@ namespace eval ::nq::tile {
 # ----------------------------------------------------------------------------
 # Leaf cell reading
 # ----------------------------------------------------------------------------
+# Layers that carry a metal's net, its contacts included.
+set ::nq::tile::conductors {
+    metal1  {metal1 viali via1}
+    metal2  {metal2 via1 via2}
+    metal3  {metal3 via2 via3}
+    metal4  {metal4 via3 mimcapcontact via4}
+}
+
+proc ::nq::tile::touches {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
+}
+
+# Rectangles connected to a seed box, by touching or overlapping.
+proc ::nq::tile::connected {pieces seed} {
+    set region {}
+    set frontier [list $seed]
+    set left $pieces
+    while {[llength $frontier] > 0} {
+        set next {}
+        set keep {}
+        foreach piece $left {
+            set hit 0
+            foreach box $frontier {
+                if {[touches $piece $box]} {
+                    set hit 1
+                    break
+                }
+            }
+            if {$hit} {
+                lappend region $piece
+                lappend next $piece
+            } else {
+                lappend keep $piece
+            }
+        }
+        set frontier $next
+        set left $keep
+    }
+    return $region
+}
+
+proc ::nq::tile::extent {boxes} {
+    lassign [lindex $boxes 0] x1 y1 x2 y2
+    foreach box $boxes {
+        lassign $box a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    list $x1 $y1 $x2 $y2
+}
+
 # Returns the bounding box, the drawn gate or body size, and the metal
 # extents of each labelled port, all in um.
 proc ::nq::tile::leaf {path} {
@@ -31,6 +86,7 @@ proc ::nq::tile::leaf {path} {
     }
     set unit 0.01
     set layer ""
+    set fixed ""
     set rects {}
     set labels {}
     foreach line [split $text \n] {
@@ -41,6 +97,8 @@ proc ::nq::tile::leaf {path} {
             if {$layer ne "checkpaint"} {
                 lappend rects [list $layer $x1 $y1 $x2 $y2]
             }
+        } elseif {[regexp {^string FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> x1 y1 x2 y2]} {
+            set fixed [list $x1 $y1 $x2 $y2]
         } elseif {[regexp {^[rf]label\s+(\S+)\s+.*?(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+\S+\s+(\S+)$} $line -> llayer x1 y1 x2 y2 name]} {
             lappend labels [list $name $llayer $x1 $y1 $x2 $y2]
         }
@@ -49,15 +107,11 @@ proc ::nq::tile::leaf {path} {
         error "leaf cell $path: no geometry"
     }
 
-    set box {}
-    foreach rect $rects {
-        lassign $rect layer x1 y1 x2 y2
-        if {$box eq ""} {
-            set box [list $x1 $y1 $x2 $y2]
-        } else {
-            lassign $box a b c d
-            set box [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
-        }
+    # The pitch is the fixed box where the cell sets one
+    if {$fixed ne ""} {
+        set box $fixed
+    } else {
+        set box [extent [lmap rect $rects {lrange $rect 1 end}]]
     }
     set result [dict create]
     dict set result box [lmap value $box {expr {$value * $unit}}]
@@ -72,17 +126,25 @@ proc ::nq::tile::leaf {path} {
         }
     }
 
-    # Port extents: the metal rectangle under each label
+    # Port extents: the connected metal under each label, contacts included
     foreach label $labels {
         lassign $label name llayer lx1 ly1 lx2 ly2
+        if {![dict exists $::nq::tile::conductors $llayer]} {
+            continue
+        }
+        set group [dict get $::nq::tile::conductors $llayer]
+        set pieces {}
         foreach rect $rects {
-            lassign $rect layer x1 y1 x2 y2
-            if {$layer eq $llayer && $lx1 >= $x1 && $lx2 <= $x2 && $ly1 >= $y1 && $ly2 <= $y2} {
-                dict set result port $name [dict create layer $layer \
-                    box [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]]]
-                break
+            if {[lindex $rect 0] in $group} {
+                lappend pieces [lrange $rect 1 end]
             }
         }
+        set region [connected $pieces [list $lx1 $ly1 $lx2 $ly2]]
+        if {[llength $region] == 0} {
+            error "leaf cell $path: label $name lies on no $llayer"
+        }
+        dict set result port $name [dict create layer $llayer \
+            box [lmap value [extent $region] {expr {$value * $unit}}]]
     }
     return $result
 }
@@ -294,16 +356,18 @@ proc ::nq::tile::plan {design name cells} {
             set b [dict get $entry b]
             switch [::nq::design::kind $design $unit] {
                 res {
+                    # Right of the nfet row, clear of every stripe's x range
                     set y [round [expr {$channel_y1 - $margin - $lh}]]
                     set bottom [expr {min($bottom, $y)}]
+                    set rx0 [expr {$right + $rgap}]
                     lassign [dict get $lf port R0 box] p0x1 p0y1 p0x2 p0y2
                     lassign [dict get $lf port R1 box] p1x1 p1y1 p1x2 p1y2
                     for {set index 0} {$index < $count} {incr index} {
-                        set ux [round [expr {$index * ($lw + $rgap)}]]
+                        set ux [round [expr {$rx0 + $index * ($lw + $rgap)}]]
                         lappend instances [list $leafname ${part}_$index $ux $y]
                         # Series links alternate between bottom and top pads
                         if {$index > 0} {
-                            set prev [round [expr {($index - 1) * ($lw + $rgap)}]]
+                            set prev [round [expr {$rx0 + ($index - 1) * ($lw + $rgap)}]]
                             if {$index % 2 == 1} {
                                 lappend paint [list metal1 [round [expr {$prev + $p0x1 - $lx1}]] [round [expr {$y + $p0y1 - $ly1}]] \
                                     [round [expr {$ux + $p0x2 - $lx1}]] [round [expr {$y + $p0y2 - $ly1}]]]
@@ -325,7 +389,7 @@ proc ::nq::tile::plan {design name cells} {
                     }
                     foreach {index port net} $ends {
                         lassign [dict get $lf port $port box] px1 py1 px2 py2
-                        set ux [expr {$index * ($lw + $rgap)}]
+                        set ux [expr {$rx0 + $index * ($lw + $rgap)}]
                         set wx1 [round [expr {$ux + $px1 - $lx1}]]
                         set wx2 [round [expr {$ux + $px2 - $lx1}]]
                         set ty [dict get $tracks $net]
@@ -347,6 +411,7 @@ proc ::nq::tile::plan {design name cells} {
                                 [round [expr {$vx + $via_size / 2}]] [round [expr {$ty + $via_size / 2}]]]
                         }
                     }
+                    set right [expr {$rx0 + $count * ($lw + $rgap) - $rgap}]
                 }
                 cap {
                     set y [round [expr {$bottom - $margin - $lh}]]
@@ -394,11 +459,31 @@ proc ::nq::tile::plan {design name cells} {
 # ----------------------------------------------------------------------------
 # Magic script
 # ----------------------------------------------------------------------------
+# Path of target relative to folder, both absolute
+proc ::nq::tile::relative {folder target} {
+    set from [file split $folder]
+    set to   [file split $target]
+    set common 0
+    while {$common < [llength $from] && $common < [llength $to] && [lindex $from $common] eq [lindex $to $common]} {
+        incr common
+    }
+    set parts [lrepeat [expr {[llength $from] - $common}] ..]
+    set parts [concat $parts [lrange $to $common end]]
+    if {[llength $parts] == 0} {
+        return .
+    }
+    file join {*}$parts
+}
+
 proc ::nq::tile::script {name plan cells mag gds} {
     set lines {}
+    # Work from the layout's folder so that the saved uses name the leaf
+    # folder by a relative path, which survives a copy of the project.
+    set here [file normalize [file dirname $mag]]
     lappend lines "drc off"
     lappend lines "snap internal"
-    lappend lines "addpath [file normalize $cells]"
+    lappend lines "cd $here"
+    lappend lines "addpath [relative $here [file normalize $cells]]"
     lappend lines "cellname create $name"
     lappend lines "load $name"
     foreach instance [dict get $plan instances] {
@@ -426,7 +511,8 @@ proc ::nq::tile::script {name plan cells mag gds} {
         incr index
     }
     lappend lines "select top cell"
-    lappend lines "save [file normalize $mag]"
+    # Saving under a path renames the cell, so save by name
+    lappend lines "save $name"
     lappend lines "gds write [file normalize $gds]"
     lappend lines "quit -noprompt"
     join $lines \n

@@ -1,0 +1,92 @@
+==================================
+nervequad sizer: design review
+==================================
+
+1 Findings of the first review
+==============================
+
+The plan was reviewed once before design work began. Eight faults were found. Each row below names the failing case, the fix that the design carries and the test or run that covers it. A row whose test comes with a later part of the design says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The first CCII loop was positive feedback. At tt and 0.5 V, X latched at 467 mV for every Vy.
+     - high
+     - X drives M1 (diode side B) and Y drives M2 (node A). Rx = 1 / (gm5 A1 - (W6/W3) gm1).
+     - ``follow`` bench at all nine corners (row follow_err). ``step`` bench, a 5 mV step on Y (row x_loop_settles). Test bench-3.1 holds the bench's Rx to the hand calculation within 30 %.
+   * - R2
+     - The X loop is unstable with the biquad's own X load, R1 and C1 in series with no DC path.
+     - high
+     - Compensation from A to X. Miller capacitance alone does not stabilise the loop (section 2, case 2), so the CCII carries a MiM capacitor with a series xhigh_po resistor.
+     - ``step`` bench with 1.6 Mohm and 10 pF on X at every corner (row x_loop_settles, stretch row x_loop_overshoot). The startup bench and the loop phase margin come with the biquad and the sizer, and stand open in ``signoff/pending``.
+   * - R3
+     - At 0.4 V no reference law opens the headroom window at both -40 and 85 C within 5 uA.
+     - high
+     - The bias law is derived from the windows. The row that gives way stays unmet with the analysis and three recorded attempts.
+     - The ``follow`` bench runs at cold_lo and hot_lo now, and cold_lo fails as expected. The feasibility map and the attempts come with the sizer (``open:sizing``).
+   * - R4
+     - The VAG replica is too weak for the follow load and for its 2 % rule.
+     - high
+     - The follow load and the Y source return to a stiff bench source set to VAG's value at Vy = 0.
+     - ``follow`` bench, built. The bias bench and the VAG output-resistance check come with the bias block (``open:bias``).
+   * - R5
+     - The well check could not see a merge of two DTMOS devices on one gate net.
+     - medium
+     - The check works per device.
+     - Comes with the well check and its planted fault (``open:well_check``, ``open:faults``). The tiler already gives every DTMOS column its own n-well.
+   * - R6
+     - The Z output conductance and the Z copy mismatch at VO2 scale with Iq R2.
+     - medium
+     - Output-stage current and R2 chosen together, long L on M5 to M8, copies sized for a mismatch sigma of 1.5 % or less.
+     - Comes with the biquad (``open:biquad``): band-pass f0 over 20 mismatch samples, notch rows, q_predicted.
+   * - R7
+     - The table tests expected values that the kit does not give.
+     - medium
+     - Body connections are told apart by ID/W at equal VGS, gm/ID is held to a direct operating point.
+     - Comes with the tables (``open:tables``).
+   * - R8
+     - The sizer loop runs to its cap while a row is out of reach.
+     - medium
+     - Iteration cap of 2, out-of-reach rows left out of the exit test, table sweeps batched.
+     - Comes with the tables and the sizer (``open:tables``, ``open:sizing``). CI time is printed by ``.ci/run``.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan gave five cases. Each was run on the shortest simulation that shows it where the block exists. The table below gives the state of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 20 40
+
+   * - Case
+     - Claim
+     - State
+     - Record
+   * - 1
+     - The latched state near VSS stays in the filter, and no row tests recovery from it after an input is held at a rail.
+     - not built yet
+     - The biquad does not exist. The startup bench must step V1 and V3 to each rail after settling and include the final deviation from VAG in settle_mv. Listed as ``open:startup_recovery``.
+   * - 2
+     - A capacitor from A to X alone cannot stabilise the X loop.
+     - held, fixed
+     - With the hand sizing at tt, 0.5 V, R1 = 1.6 Mohm and C1 = 10 pF on X, a 5 mV step on Y oscillates rail to rail for Cc = 1 pF and 4 pF with no series resistor. With 0.5 to 2 Mohm in series the loop settles, and at 3 Mohm it oscillates again. The CCII carries 4 xhigh_po units (about 0.5 Mohm) in series with 5 MiM units (about 4 pF).
+   * - 3
+     - M6 cannot sink the 100 kohm load at a budget of 30 nA, and the current it needs breaks the biquad's budget.
+     - held for the CCII, biquad not built yet
+     - With M6 and M8 cut to a 30 nA quiescent current, the follow error at tt reaches 1800 %. The hand sizing runs M6 near 190 nA and meets the follow row at tt. The Iq R2 and Z copy-mismatch part waits for the biquad and is listed as ``open:r2_budget``.
+   * - 4
+     - The startup row passes when the bias reference never starts.
+     - not built yet
+     - The startup bench must also hold the final supply current and VAG within 5 % of the running operating point, and the bias start-up check must run at 0.4 V. Listed as ``open:startup_bias_check``.
+   * - 5
+     - The supply-current row at 85 C omits the resistor's temperature coefficient.
+     - not built yet
+     - The bias law must apply the kit's coefficient to the reference resistor, hold the simulated total at 85 C to 4.2 uA, and quote both currents. Listed as ``open:supply_tc``.

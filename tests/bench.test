@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# bench.test: follow and step benches against known answers
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# A bench name, or a deck file of tests/cases
+proc bench_path {bench} {
+    if {[string match *.sp $bench]} {
+        return [file join $::cases $bench]
+    }
+    file join $::root benches $bench.sp
+}
+
+proc bench {name bench netlist {params {}}} {
+    set header [::nq::ngspice::header tt 27 0.5 [list $netlist] $params]
+    ::nq::ngspice::run [scratch $name] [bench_path $bench] $header
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ----------------------------------------------------------------------------
+# Worst point of the follow sweep, both orders
+# ----------------------------------------------------------------------------
+# Slopes of 1.05 and 1.02 give errors of 4.762 and 1.961 %; the larger one
+# must come out whichever side holds it.
+test bench-1.1 {follow picks the worse side, low side worse} -body {
+    set figures [bench bench-1.1 follow [file join $::cases ccii_knee.spice] {an 1.05 ap 1.02}]
+    near [dict get $figures err_pct] 4.7619 0.01
+} -result 1
+
+test bench-1.2 {follow picks the worse side, high side worse} -body {
+    set figures [bench bench-1.2 follow [file join $::cases ccii_knee.spice] {an 1.02 ap 1.05}]
+    near [dict get $figures err_pct] 4.7619 0.01
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Step figures against closed forms
+# ----------------------------------------------------------------------------
+test bench-2.1 {overshoot of a damping of 0.5 is 16.30 %} -body {
+    set figures [bench bench-2.1 step [file join $::cases ccii_second_order.spice]]
+    list [near [dict get $figures overshoot_pct] 16.30 0.5] [near [dict get $figures ring_mv] 0.0 0.01]
+} -result {1 1}
+
+test bench-2.2 {a lasting 1 mV ring reads 1 mV} -body {
+    set figures [bench bench-2.2 step [file join $::cases ccii_ringing.spice]]
+    near [dict get $figures ring_mv] 1.0 0.05
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Rx of the CCII against a hand calculation
+# ----------------------------------------------------------------------------
+# Rx = 1 / (gm5 A1 - (W6/W3) gm1) with A1 = gm2 / (gds2 + gds4), from one
+# finger of each device scaled by its finger count. DTMOS gm includes gmbs.
+test bench-3.1 {Rx from the follow bench within 30 % of the hand value} -body {
+    set netlist [file join $::root netlist ccii.spice]
+    set design  [::nq::design::load [file join $::root design default.tcl]]
+    foreach device {M1 M2 M3 M4 M5 M6} {
+        set n($device) [dict get $design cell ccii device $device fingers]
+    }
+    set op [bench bench-3.1-op rx_hand.sp $netlist]
+    dict with op {}
+    set a1   [expr {$n(M2) * $gm2 / ($n(M2) * $gds2 + $n(M4) * $gds4)}]
+    set hand [expr {1e-3 / ($n(M5) * $gm5 * $a1 - double($n(M6)) / $n(M3) * $n(M1) * $gm1)}]
+    set measured [dict get [bench bench-3.1 follow $netlist] rx_kohm]
+    set ratio [expr {$measured / $hand}]
+    list [expr {$ratio > 0.7 && $ratio < 1.3}] [format "hand %.2f kohm, bench %.2f kohm" $hand $measured]
+} -match glob -result {1 *}
+
+cleanupTests

@@ -1,0 +1,4 @@
+magic
+tech sky130A
+magscale 1 2
+<< end >>
