@@ -12,7 +12,10 @@
 dict set design unit dtmos {cell dtmos_unit  dummy dummy_p  model sky130_fd_pr__pfet_01v8_lvt  w 4.0  l 2.0}
 dict set design unit nfet  {cell nfet_unit   dummy dummy_n  model sky130_fd_pr__nfet_01v8_lvt  w 4.0  l 2.0}
 dict set design unit mim   {cell mim_unit    model sky130_fd_pr__cap_mim_m3_1   w 20.0  l 20.0}
-dict set design unit res   {cell res_unit    model sky130_fd_pr__res_xhigh_po_0p69  w 0.69  l 40.0}
+dict set design unit res   {cell res_unit    model sky130_fd_pr__res_xhigh_po_0p69  w 0.69  l 40.16}
+
+# The res_unit body is drawn 40 um long. Magic extracts it 0.08 um into
+# each contact, so the schematic uses the extracted 40.16 um.
 
 # ----------------------------------------------------------------------------
 # CCII devices
@@ -32,7 +35,7 @@ dict set design cell ccii device M8 {unit nfet   fingers 20  d Z  g B  s VSS}
 
 # Compensation from A to X. Miller capacitance alone leaves the X loop
 # unstable with the filter's R1 and C1 on X, so a series resistor of a few
-# times 1/gm5 is placed on the A side.
+# times 1/gm5 is placed on the A side. About 0.63 Mohm and 8.1 pF.
 #                          unit   units  from  to
-dict set design cell ccii passive RC {unit res  units 4  a A   b CM}
-dict set design cell ccii passive CC {unit mim  units 5  a CM  b X}
+dict set design cell ccii passive RC {unit res  units 5  a A   b CM}
+dict set design cell ccii passive CC {unit mim  units 10  a CM  b X}

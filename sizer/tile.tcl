@@ -12,6 +12,7 @@ namespace eval ::nq::tile {
     variable track_pitch 1.5
     variable via_size    0.3
     variable column_max  10
+    variable cap_row     5
 }
 
 # ----------------------------------------------------------------------------
@@ -212,6 +213,7 @@ proc ::nq::tile::plan {design name cells} {
     variable track_w
     variable track_pitch
     variable via_size
+    variable cap_row
 
     set cell [dict get $design cell $name]
 
@@ -405,6 +407,8 @@ proc ::nq::tile::plan {design name cells} {
                                 [round [expr {$vx + $via_size / 2}]] [round [expr {$py + $via_size / 2}]]]
                             lappend vias [list via2 [round [expr {$vx - $via_size / 2}]] [round [expr {$py - $via_size / 2}]] \
                                 [round [expr {$vx + $via_size / 2}]] [round [expr {$py + $via_size / 2}]]]
+                            lappend paint [list metal2 [round [expr {$vx - 0.35}]] [round [expr {$py - 0.35}]] \
+                                [round [expr {$vx + 0.35}]] [round [expr {$py + 0.35}]]]
                             lappend paint [list metal3 [round [expr {$vx - 0.4}]] [round [expr {$py - 0.4}]] \
                                 [round [expr {$vx + 0.4}]] [round [expr {$ty + 0.4}]]]
                             lappend vias [list via2 [round [expr {$vx - $via_size / 2}]] [round [expr {$ty - $via_size / 2}]] \
@@ -414,29 +418,34 @@ proc ::nq::tile::plan {design name cells} {
                     set right [expr {$rx0 + $count * ($lw + $rgap) - $rgap}]
                 }
                 cap {
-                    set y [round [expr {$bottom - $margin - $lh}]]
+                    # Rows of at most cap_row units, each row starting at x = 0
+                    set rows [expr {($count + $cap_row - 1) / $cap_row}]
                     for {set index 0} {$index < $count} {incr index} {
-                        lappend instances [list $leafname ${part}_$index [round [expr {$index * $lw}]] $y]
+                        set row [expr {$index / $cap_row}]
+                        set ux  [round [expr {($index % $cap_row) * $lw}]]
+                        set uy  [round [expr {$bottom - $margin - ($row + 1) * $lh}]]
+                        lappend instances [list $leafname ${part}_$index $ux $uy]
                     }
-                    set capbottom $y
-                    # Bottom plate (b) on metal3 at the left end, top plate
-                    # (a) on metal4 at the right end, both up to the channel.
+                    set y [round [expr {$bottom - $margin - $rows * $lh}]]
+
+                    # Bottom plate (b) on metal3 and top plate (a) on metal4,
+                    # both up the left edge through every row to the channel.
                     lassign [dict get $lf port BOT box] bx1 by1 bx2 by2
                     lassign [dict get $lf port TOP box] tx1 ty1 tx2 ty2
                     set wx [round [expr {$bx1 - $lx1 + 0.5}]]
                     set ty [dict get $tracks $b]
-                    lappend paint [list metal3 $wx [round [expr {$y + $by2 - $ly1 - 1.0}]] [round [expr {$wx + 1.0}]] [round [expr {$ty + 0.4}]]]
+                    lappend paint [list metal3 $wx [round [expr {$y + $by1 - $ly1 + 1.0}]] [round [expr {$wx + 1.0}]] [round [expr {$ty + 0.4}]]]
                     lappend vias [list via2 [round [expr {$wx + 0.35}]] [round [expr {$ty - $via_size / 2}]] \
                         [round [expr {$wx + 0.35 + $via_size}]] [round [expr {$ty + $via_size / 2}]]]
-                    set ex [round [expr {($count - 1) * $lw + $tx2 - $lx1 - 1.5}]]
+                    set ex [round [expr {$tx1 - $lx1 + 4.0}]]
                     set ty [dict get $tracks $a]
-                    lappend paint [list metal4 $ex [round [expr {$y + $ty2 - $ly1 - 1.0}]] [round [expr {$ex + 1.0}]] [round [expr {$ty + 0.5}]]]
+                    lappend paint [list metal4 $ex [round [expr {$y + $ty1 - $ly1 + 1.0}]] [round [expr {$ex + 1.0}]] [round [expr {$ty + 0.5}]]]
                     lappend paint [list metal3 [round [expr {$ex - 1.2}]] [round [expr {$ty - 0.5}]] [round [expr {$ex + 1.0}]] [round [expr {$ty + 0.5}]]]
                     lappend vias [list via3 [round [expr {$ex + 0.3}]] [round [expr {$ty - 0.2}]] \
                         [round [expr {$ex + 0.7}]] [round [expr {$ty + 0.2}]]]
                     lappend vias [list via2 [round [expr {$ex - 1.0}]] [round [expr {$ty - $via_size / 2}]] \
                         [round [expr {$ex - 1.0 + $via_size}]] [round [expr {$ty + $via_size / 2}]]]
-                    set right [expr {max($right, $count * $lw)}]
+                    set right [expr {max($right, min($count, $cap_row) * $lw)}]
                 }
             }
         }

@@ -48,8 +48,8 @@ test netlist-1.4 {capacitor top plate first, resistor units in series} -body {
     set text [::nq::netlist::cell $design ccii default.tcl]
     list [regexp -all -line {^XCC_\d+ CM X sky130_fd_pr__cap_mim_m3_1 W=20 L=20$} $text] \
          [regexp -all -line {^XRC_0 A RC_1 VSS } $text] \
-         [regexp -all -line {^XRC_3 RC_3 CM VSS } $text]
-} -result {5 1 1}
+         [regexp -all -line {^XRC_4 RC_4 CM VSS } $text]
+} -result {10 1 1}
 
 # ----------------------------------------------------------------------------
 # Refusals through the command line

@@ -67,7 +67,7 @@ test tile-2.3 {passive units placed as the netlist counts them} -body {
     set text [read_file [file join $::root netlist ccii.spice]]
     list [dict get $counts {mim_unit CC 0}] [regexp -all -line {^XCC_\d+ } $text] \
          [dict get $counts {res_unit RC 0}] [regexp -all -line {^XRC_\d+ } $text]
-} -result {5 5 4 4}
+} -result {10 10 5 5}
 
 # ----------------------------------------------------------------------------
 # Refusals
