@@ -45,11 +45,14 @@ test netlist-1.3 {DTMOS body on its gate, nfet body on VSS} -body {
 } -result {{X A VDD A sky130_fd_pr__pfet_01v8_lvt 4 2} {X B VSS VSS sky130_fd_pr__nfet_01v8_lvt 4 2}}
 
 test netlist-1.4 {capacitor top plate first, resistor units in series} -body {
-    set text [::nq::netlist::cell $design ccii default.tcl]
-    list [regexp -all -line {^XCC_\d+ CM X sky130_fd_pr__cap_mim_m3_1 W=20 L=20$} $text] \
+    set text  [::nq::netlist::cell $design ccii default.tcl]
+    set caps  [dict get $design cell ccii passive CC units]
+    set units [dict get $design cell ccii passive RC units]
+    set last  [expr {$units - 1}]
+    list [expr {[regexp -all -line {^XCC_\d+ CM X sky130_fd_pr__cap_mim_m3_1 W=20 L=20$} $text] == $caps}] \
          [regexp -all -line {^XRC_0 A RC_1 VSS } $text] \
-         [regexp -all -line {^XRC_4 RC_4 CM VSS } $text]
-} -result {10 1 1}
+         [regexp -all -line "^XRC_$last RC_$last CM VSS " $text]
+} -result {1 1 1}
 
 # ----------------------------------------------------------------------------
 # Refusals through the command line

@@ -65,9 +65,9 @@ test tile-2.3 {passive units placed as the netlist counts them} -body {
     set folder [file join $::root build test tile-2.1]
     set counts [uses [file join $folder build mag ccii.mag]]
     set text [read_file [file join $::root netlist ccii.spice]]
-    list [dict get $counts {mim_unit CC 0}] [regexp -all -line {^XCC_\d+ } $text] \
-         [dict get $counts {res_unit RC 0}] [regexp -all -line {^XRC_\d+ } $text]
-} -result {10 10 5 5}
+    list [expr {[dict get $counts {mim_unit CC 0}] == [regexp -all -line {^XCC_\d+ } $text]}] \
+         [expr {[dict get $counts {res_unit RC 0}] == [regexp -all -line {^XRC_\d+ } $text]}]
+} -result {1 1}
 
 # ----------------------------------------------------------------------------
 # Refusals
