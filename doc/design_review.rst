@@ -77,7 +77,7 @@ A second reading of the plan gave five cases. Each was run on the shortest simul
    * - 2
      - A capacitor from A to X alone cannot stabilise the X loop.
      - held, fixed
-     - With the hand sizing at tt, 0.5 V, R1 = 1.6 Mohm and C1 = 10 pF on X, a 5 mV step on Y oscillates rail to rail for Cc = 1 pF and 4 pF with no series resistor. With 0.5 to 2 Mohm in series the loop settles, and at 3 Mohm it oscillates again. The CCII carries 4 xhigh_po units (about 0.5 Mohm) in series with 5 MiM units (about 4 pF).
+     - With the hand sizing at tt, 0.5 V, R1 = 1.6 Mohm and C1 = 10 pF on X, a 5 mV step on Y oscillates rail to rail for Cc = 1 pF and 4 pF with no series resistor. With 0.5 to 2 Mohm in series the loop settles, and at 3 Mohm it oscillates again. Wiring capacitance on A and X raised the overshoot after extraction, so the CCII carries 5 xhigh_po units (about 0.63 Mohm) in series with 10 MiM units (about 8.1 pF). The ``step`` bench after extraction gives an overshoot of 8 to 33 % over the nine corners and no lasting ring.
    * - 3
      - M6 cannot sink the 100 kohm load at a budget of 30 nA, and the current it needs breaks the biquad's budget.
      - held for the CCII, biquad not built yet
