@@ -8,13 +8,18 @@ SIGNOFF ?= signoff
 SIZER   := $(wildcard sizer/*.tcl)
 CELLS   := $(wildcard cells/*.mag)
 
-.PHONY: all netlist layout test tests signoff clean
+.PHONY: all tables netlist layout test tests signoff clean
 
 all: netlist layout
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
+# The tables are committed, so the default build reads them and never
+# sweeps. Run this target after a change of the sweep.
+tables:
+	$(TCLSH) sizer/nq.tcl tables
+
 netlist: netlist/ccii.spice
 
 netlist/ccii.spice: $(DESIGN) $(SIZER)

@@ -50,12 +50,12 @@ The plan was reviewed once before design work began. Eight faults were found. Ea
      - The table tests expected values that the kit does not give.
      - medium
      - Body connections are told apart by ID/W at equal VGS, gm/ID is held to a direct operating point.
-     - Comes with the tables (``open:tables``).
+     - ``tests/gmid.test``: one point of each device kind and body connection against a direct ngspice operating point within 1 % (gmid-2.1), DTMOS and rail told apart by ID/W at equal VGS (gmid-3.1), and DTMOS gm/ID above the rail device's at 10 nA/um and below 1/UT at -40, 27 and 85 C (gmid-3.2).
    * - R8
      - The sizer loop runs to its cap while a row is out of reach.
      - medium
      - Iteration cap of 2, out-of-reach rows left out of the exit test, table sweeps batched.
-     - Comes with the tables and the sizer (``open:tables``, ``open:sizing``). CI time is printed by ``.ci/run``.
+     - Table sweeps are batched, one ngspice process for each of the 15 corners and temperatures; the table step prints its CPU time against one bare model load (``doc/tables.rst``). The iteration cap and the exit test come with the sizer (``open:sizing``). CI time is printed by ``.ci/run``.
 
 2 Cases of the second review
 ============================

@@ -1,8 +1,14 @@
 # ----------------------------------------------------------------------------
-# ngspice.tcl: deck writing, batch runs and result reading
+# ngspice.tcl: deck writing, worker pool and result reading
 # ----------------------------------------------------------------------------
 namespace eval ::nq::ngspice {
     variable library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
+    variable running 0
+    variable queue   {}
+    variable results {}
+    variable done    0
+    variable planned 0
+    variable label   ""
 }
 
 # ----------------------------------------------------------------------------
@@ -10,9 +16,7 @@ namespace eval ::nq::ngspice {
 # ----------------------------------------------------------------------------
 # Process corner, temperature and supply for a bench written with {vdd}.
 proc ::nq::ngspice::header {process temp vdd includes {params {}}} {
-    variable library
-    set lib [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $library]
-    set lines [list ".lib $lib $process" ".temp $temp" ".param vdd=$vdd"]
+    set lines [list [library_line $process] ".temp $temp" ".param vdd=$vdd"]
     dict for {name value} $params {
         lappend lines ".param $name=$value"
     }
@@ -22,30 +26,48 @@ proc ::nq::ngspice::header {process temp vdd includes {params {}}} {
     join $lines \n
 }
 
+proc ::nq::ngspice::library_line {process} {
+    variable library
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set lib [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $library]
+    if {![file readable $lib]} {
+        error "kit library $lib not found"
+    }
+    return ".lib $lib $process"
+}
+
 # ----------------------------------------------------------------------------
-# One run
+# Deck writing
 # ----------------------------------------------------------------------------
-# Runs a deck in its own folder and returns the figures it echoed as
-# "name = value". Any ngspice error, or no figure at all, is an error that
-# names the folder.
-proc ::nq::ngspice::run {folder deck header} {
+# Writes a bench deck into a run folder, with the header after its title.
+proc ::nq::ngspice::write_deck {folder deck header} {
     file mkdir $folder
     set handle [open $deck r]
     set text [read $handle]
     close $handle
     set lines [split $text \n]
-    set title [lindex $lines 0]
-    set body  [join [lrange $lines 1 end] \n]
-
     set path [file join $folder deck.sp]
     set handle [open $path w]
-    puts $handle $title
+    puts $handle [lindex $lines 0]
     puts $handle $header
-    puts $handle $body
+    puts $handle [join [lrange $lines 1 end] \n]
     close $handle
+    return $path
+}
 
+# ----------------------------------------------------------------------------
+# One run
+# ----------------------------------------------------------------------------
+# Runs a bench deck in its own folder and returns the figures it echoed as
+# "name = value".
+proc ::nq::ngspice::run {folder deck header} {
+    write_deck $folder $deck $header
     set log [file join $folder run.log]
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+    # In its own folder, where ngspice leaves its side files
+    set script "cd '[file normalize $folder]' && ngspice -b deck.sp > run.log 2>&1"
+    if {[catch {exec bash -c $script} message]} {
         if {![file exists $log]} {
             error "ngspice run in $folder failed to start ($message)"
         }
@@ -53,7 +75,8 @@ proc ::nq::ngspice::run {folder deck header} {
     return [figures $folder]
 }
 
-proc ::nq::ngspice::figures {folder} {
+# Fails on any error line of the log, so a broken run never reads as data.
+proc ::nq::ngspice::check_log {folder} {
     set log [file join $folder run.log]
     if {![file readable $log]} {
         error "ngspice run in $folder: no log"
@@ -61,14 +84,23 @@ proc ::nq::ngspice::figures {folder} {
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    set result [dict create]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match -nocase "*failed*" $line]} {
+        # A missing vector is only a warning in ngspice, and prints nothing
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match -nocase "*failed*" $line]
+                || [string match "Warning from checkvalid*" $line]} {
             error "ngspice run in $folder: $line"
         }
+    }
+    return $text
+}
+
+proc ::nq::ngspice::figures {folder} {
+    set text [check_log $folder]
+    set result [dict create]
+    foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             if {![string is double -strict $value]} {
-                error "ngspice run in $folder: $name = $value is not a number"
+                error "ngspice run in [file join $folder run.log]: $name = $value is not a number"
             }
             dict set result $name $value
         }
@@ -77,4 +109,82 @@ proc ::nq::ngspice::figures {folder} {
         error "ngspice run in $folder: no figures printed"
     }
     return $result
+}
+
+# ----------------------------------------------------------------------------
+# Worker pool
+# ----------------------------------------------------------------------------
+# Runs many decks, at most workers at a time. Each deck is already written
+# as deck.sp in its own folder. The CPU time of every run is kept in cpu.txt.
+# Returns a dict of folder to CPU seconds; any failed run is an error that
+# names its folder once every run has ended.
+proc ::nq::ngspice::pool {folders workers label} {
+    variable running 0
+    variable queue   $folders
+    variable results [dict create]
+    variable done    0
+    variable planned [llength $folders]
+    variable errors  {}
+    set ::nq::ngspice::label $label
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "worker count '$workers' is not a whole number of 1 or more"
+    }
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $workers && [llength $queue] > 0} {
+            set folder [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            start $folder
+        }
+        vwait ::nq::ngspice::running
+    }
+    if {[llength $errors] > 0} {
+        error [join $errors \n]
+    }
+    return $results
+}
+
+proc ::nq::ngspice::start {folder} {
+    variable running
+    set cpu  [file join $folder cpu.txt]
+    # Each run works in its own folder, where wrdata writes.
+    set script "cd '[file normalize $folder]' && TIMEFORMAT='%U %S' && time ngspice -b deck.sp > run.log 2>&1"
+    set channel [open |[list bash -c $script 2> $cpu] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list ::nq::ngspice::finish $channel $folder]
+    incr running
+}
+
+proc ::nq::ngspice::finish {channel folder} {
+    variable running
+    variable results
+    variable done
+    variable planned
+    variable errors
+    variable label
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel} message]
+    incr done
+    if {[catch {check_log $folder} problem]} {
+        lappend errors $problem
+    } elseif {$failed} {
+        lappend errors "ngspice run in $folder: $message"
+    }
+    set seconds 0.0
+    set cpu [file join $folder cpu.txt]
+    if {[file readable $cpu]} {
+        set handle [open $cpu r]
+        set text [string trim [read $handle]]
+        close $handle
+        if {[regexp {([0-9.]+)\s+([0-9.]+)$} $text -> user system]} {
+            set seconds [expr {$user + $system}]
+        }
+    }
+    dict set results $folder $seconds
+    puts "$label: $done of $planned runs done"
+    flush stdout
+    incr running -1
 }

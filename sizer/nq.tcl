@@ -3,13 +3,21 @@
 # nq.tcl: nervequad sizer command line
 # ----------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {design netlist tile} {
+foreach part {design netlist tile ngspice gmid} {
     source [file join $root sizer $part.tcl]
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh sizer/nq.tcl netlist|layout ?-design FILE? ?-out FOLDER?"
+    puts stderr "usage: tclsh sizer/nq.tcl tables|netlist|layout ?-design FILE? ?-out FOLDER?"
     exit 2
+}
+
+# Worker count from the machine, never from timing
+proc cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
 }
 
 # ----------------------------------------------------------------------------
@@ -46,7 +54,13 @@ set code [catch {
                 puts "layout: wrote $path"
             }
         }
-        tables - size - views {
+        tables {
+            set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : [cores]}]
+            foreach path [::nq::gmid::build [file join $out build runs] $out $workers] {
+                puts "tables: wrote $path"
+            }
+        }
+        size - views {
             error "$command: this step is not built yet"
         }
         default {

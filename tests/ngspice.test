@@ -35,4 +35,42 @@ test ngspice-1.6 {a failed measure fails} -body {
     ::nq::ngspice::figures [log_with ngspice-1.6 "meas tran x_peak failed!\nerr_pct = 1\n"]
 } -returnCodes error -match glob -result {*failed*}
 
+# ----------------------------------------------------------------------------
+# Worker pool
+# ----------------------------------------------------------------------------
+proc pool_folders {name decks} {
+    set folders {}
+    set index 0
+    foreach deck $decks {
+        set folder [scratch $name/run$index]
+        file copy [file join $::cases $deck] [file join $folder deck.sp]
+        lappend folders $folder
+        incr index
+    }
+    return $folders
+}
+
+test ngspice-2.1 {three runs on two workers all finish} -body {
+    set folders [pool_folders ngspice-2.1 {deck_ok.sp deck_ok.sp deck_ok.sp}]
+    set result [::nq::ngspice::pool $folders 2 test]
+    list [dict size $result] [lmap folder $folders {dict get [::nq::ngspice::figures $folder] half}]
+} -result {3 {0.5 0.5 0.5}}
+
+test ngspice-2.2 {a failing run is an error naming its folder} -body {
+    set folders [pool_folders ngspice-2.2 {deck_ok.sp deck_broken.sp}]
+    ::nq::ngspice::pool $folders 2 test
+} -returnCodes error -match glob -result {ngspice run in */ngspice-2.2/run1: *}
+
+test ngspice-2.3 {a worker count of zero is refused} -body {
+    ::nq::ngspice::pool [pool_folders ngspice-2.3 {deck_ok.sp}] 0 test
+} -returnCodes error -result {worker count '0' is not a whole number of 1 or more}
+
+test ngspice-2.4 {a missing sweep output is an error naming the file} -body {
+    ::nq::gmid::read_curve [file join [scratch ngspice-2.4] curve0.txt]
+} -returnCodes error -match glob -result {sweep output */ngspice-2.4/curve0.txt not found}
+
+test ngspice-2.5 {a sweep output line with a field missing is refused} -body {
+    ::nq::gmid::read_curve [file join $::cases curve_short_line.txt]
+} -returnCodes error -match glob -result {sweep output */curve_short_line.txt: line * has 7 fields, not 8}
+
 cleanupTests
