@@ -7,10 +7,13 @@ SIGNOFF ?= signoff
 
 SIZER   := $(wildcard sizer/*.tcl)
 CELLS   := $(wildcard cells/*.mag)
+TABLES  := $(wildcard tables/*.tsv)
+BENCHES := benches/follow.sp benches/step.sp
+SIZE    := build/size/ccii.tcl
 
-.PHONY: all tables netlist layout test tests signoff clean
+.PHONY: all tables size netlist layout test tests signoff clean
 
-all: netlist layout
+all: size netlist layout
 
 # ----------------------------------------------------------------------------
 # Build
@@ -20,15 +23,20 @@ all: netlist layout
 tables:
 	$(TCLSH) sizer/nq.tcl tables
 
+size: $(SIZE)
+
+$(SIZE): $(DESIGN) $(SIZER) $(TABLES) $(BENCHES)
+	$(TCLSH) sizer/nq.tcl size -design $(DESIGN)
+
 netlist: netlist/ccii.spice
 
-netlist/ccii.spice: $(DESIGN) $(SIZER)
-	$(TCLSH) sizer/nq.tcl netlist -design $(DESIGN)
+netlist/ccii.spice: $(SIZE) $(SIZER)
+	$(TCLSH) sizer/nq.tcl netlist -design $(SIZE)
 
 layout: build/mag/ccii.mag
 
-build/mag/ccii.mag: $(DESIGN) $(SIZER) $(CELLS)
-	$(TCLSH) sizer/nq.tcl layout -design $(DESIGN)
+build/mag/ccii.mag: $(SIZE) $(SIZER) $(CELLS)
+	$(TCLSH) sizer/nq.tcl layout -design $(SIZE)
 
 # ----------------------------------------------------------------------------
 # Test

@@ -36,17 +36,32 @@ let iq = 1e6*i(vmeas)[6]
 let vag_mv = 1000*v(vag)[6]
 let x0 = v(x)[6]
 let y0 = v(y)[6]
-let worst = 0
-foreach k 0 2 4 8 10 12
+let low = 0
+foreach k 0 2 4
   let step_x = v(x)[$k] - x0
   let step_y = v(y)[$k] - y0
   let e = 100*abs((step_x - step_y)/step_x)
-  if e > worst
-    let worst = e
+  if e > low
+    let low = e
   end
+end
+let high = 0
+foreach k 8 10 12
+  let step_x = v(x)[$k] - x0
+  let step_y = v(y)[$k] - y0
+  let e = 100*abs((step_x - step_y)/step_x)
+  if e > high
+    let high = e
+  end
+end
+let worst = low
+if high > low
+  let worst = high
 end
 
 echo "err_pct = $&worst"
+echo "err_low_pct = $&low"
+echo "err_high_pct = $&high"
 echo "vag_mv = $&vag_mv"
 echo "iq_ua = $&iq"
 

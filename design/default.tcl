@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------------
-# default.tcl: hand sizing of the DTMOS CCII
+# default.tcl: embedded default targets of the CCII
 # ----------------------------------------------------------------------------
-# Starting point is Table 1 of "Realization of Universal Biquad Using Ultra
-# Low Power DT-MOS Based CCII" (section III), moved to SKY130 lvt devices at
-# L = 2 um and counted in unit fingers. Currents are set by the VAG replica
-# at 100 nA and a VSG near 0.25 V at tt.
+# The paper's Table 1 sizes ("Realization of Universal Biquad Using Ultra Low
+# Power DT-MOS Based CCII", section III) were the starting point; the sizer
+# now works from these targets and the gm/ID tables.
 
 # ----------------------------------------------------------------------------
 # Unit fingers
@@ -18,24 +17,25 @@ dict set design unit res   {cell res_unit    model sky130_fd_pr__res_xhigh_po_0p
 # each contact, so the schematic uses the extracted 40.16 um.
 
 # ----------------------------------------------------------------------------
-# CCII devices
+# CCII targets
 # ----------------------------------------------------------------------------
-# Ports X Y Z VDD VSS. A is the high-gain node, B the mirror diode node.
-dict set design cell ccii ports {VDD VSS X Y Z}
-
-#                          unit    fingers  drain  gate  source
-dict set design cell ccii device M1 {unit dtmos  fingers  6  d B  g X  s VDD}
-dict set design cell ccii device M2 {unit dtmos  fingers  6  d A  g Y  s VDD}
-dict set design cell ccii device M3 {unit nfet   fingers 10  d B  g B  s VSS}
-dict set design cell ccii device M4 {unit nfet   fingers 10  d A  g B  s VSS}
-dict set design cell ccii device M5 {unit dtmos  fingers 11  d X  g A  s VDD}
-dict set design cell ccii device M6 {unit nfet   fingers 20  d X  g B  s VSS}
-dict set design cell ccii device M7 {unit dtmos  fingers 11  d Z  g A  s VDD}
-dict set design cell ccii device M8 {unit nfet   fingers 20  d Z  g B  s VSS}
-
-# Compensation from A to X. Miller capacitance alone leaves the X loop
-# unstable with the filter's R1 and C1 on X, so a series resistor of a few
-# times 1/gm5 is placed on the A side. About 0.63 Mohm and 8.1 pF.
-#                          unit   units  from  to
-dict set design cell ccii passive RC {unit res  units 5  a A   b CM}
-dict set design cell ccii passive CC {unit mim  units 10  a CM  b X}
+# The replica values must equal the VAG stand-in of the benches (six fingers
+# at 100 nA) until the bias block exists, so M1 and M2 run at its density.
+dict set design target ccii {
+    i_input          100e-9
+    replica_current  100e-9
+    replica_fingers  6
+    vgs_mirror       0.30
+    vsg_output       0.25
+    load             0.6e-6
+    swing            0.06
+    sink_margin      1.3
+    rc_units         5
+    cc_units         10
+    copy_sigma       0.015
+    follow_limit     10
+    ring_limit       0.5
+    iterations       2
+    loop_corners     {tt {tt 0.5 27} cold_lo {tt 0.4 -40} hot_lo {tt 0.4 85}}
+    follow_excluded  {}
+}

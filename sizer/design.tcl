@@ -122,7 +122,8 @@ proc ::nq::design::check_cell {path design name} {
 # ----------------------------------------------------------------------------
 # Loading
 # ----------------------------------------------------------------------------
-proc ::nq::design::load {path} {
+# With cells 0, a file of targets and units alone is accepted.
+proc ::nq::design::load {path {cells 1}} {
     if {![file readable $path]} {
         error "design $path: file not found"
     }
@@ -143,7 +144,8 @@ proc ::nq::design::load {path} {
 
     # A malformed entry (an odd list, say) fails inside dict; name the file.
     set code [catch {
-        foreach key {unit cell} {
+        set sections [expr {$cells ? {unit cell} : {unit target}}]
+        foreach key $sections {
             if {![dict exists $design $key]} {
                 fail $path "has no $key section"
             }
@@ -151,8 +153,10 @@ proc ::nq::design::load {path} {
         dict for {name unit} [dict get $design unit] {
             check_unit $path $name $unit
         }
-        dict for {name cell} [dict get $design cell] {
-            check_cell $path $design $name
+        if {[dict exists $design cell]} {
+            dict for {name cell} [dict get $design cell] {
+                check_cell $path $design $name
+            }
         }
     } message]
     if {$code} {

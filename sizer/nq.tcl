@@ -3,12 +3,12 @@
 # nq.tcl: nervequad sizer command line
 # ----------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {design netlist tile ngspice gmid} {
+foreach part {design netlist tile ngspice gmid ccii} {
     source [file join $root sizer $part.tcl]
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh sizer/nq.tcl tables|netlist|layout ?-design FILE? ?-out FOLDER?"
+    puts stderr "usage: tclsh sizer/nq.tcl tables|size|netlist|layout ?-design FILE? ?-out FOLDER?"
     exit 2
 }
 
@@ -27,7 +27,9 @@ if {[llength $argv] < 1} {
     usage
 }
 set command [lindex $argv 0]
-set options [dict create -design [file join $root design default.tcl] -out $root]
+# The size step reads targets; netlist and layout read its result.
+set targets [file join $root design default.tcl]
+set options [dict create -out $root]
 foreach {key value} [lrange $argv 1 end] {
     if {$key ni {-design -out} || $value eq ""} {
         usage
@@ -35,6 +37,13 @@ foreach {key value} [lrange $argv 1 end] {
     dict set options $key $value
 }
 set out [dict get $options -out]
+if {![dict exists $options -design]} {
+    if {$command eq "size"} {
+        dict set options -design $targets
+    } else {
+        dict set options -design [file join $out build size ccii.tcl]
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Steps
@@ -60,7 +69,34 @@ set code [catch {
                 puts "tables: wrote $path"
             }
         }
-        size - views {
+        size {
+            set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : [cores]}]
+            set design [::nq::design::load [dict get $options -design] 0]
+            set sized [::nq::ccii::run $design [file join $root tables] $root $out $workers [file tail [dict get $options -design]]]
+            file mkdir [file join $out build size]
+            set path [file join $out build size ccii.tcl]
+            ::nq::ccii::write_result $sized $path [file tail [dict get $options -design]]
+            dict for {corner values} [dict get $sized predict ccii] {
+                puts "size: predicted $corner $values"
+            }
+            puts "size: wrote $path"
+        }
+        feasibility {
+            source [file join $root sizer feasibility.tcl]
+            set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : [cores]}]
+            # The schematic netlist is mapped, unless a design is named.
+            set netlist [file join $root netlist ccii.spice]
+            set run "tclsh sizer/nq.tcl feasibility"
+            if {[dict exists [lrange $argv 1 end] -design]} {
+                set source [dict get $options -design]
+                set design [::nq::design::load $source]
+                set netlist [lindex [::nq::netlist::write $design [file tail $source] [file join $out build runs feasibility netlist]] 0]
+                append run " -design [file tail $source]"
+            }
+            set path [::nq::feasibility::build $netlist $run $root $out $workers [cores]]
+            puts "feasibility: wrote $path"
+        }
+        views {
             error "$command: this step is not built yet"
         }
         default {

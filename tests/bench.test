@@ -55,7 +55,7 @@ test bench-2.2 {a lasting 1 mV ring reads 1 mV} -body {
 # finger of each device scaled by its finger count. DTMOS gm includes gmbs.
 test bench-3.1 {Rx from the follow bench within 30 % of the hand value} -body {
     set netlist [file join $::root netlist ccii.spice]
-    set design  [::nq::design::load [file join $::root design default.tcl]]
+    set design  [::nq::design::load [file join $::root build size ccii.tcl]]
     foreach device {M1 M2 M3 M4 M5 M6} {
         set n($device) [dict get $design cell ccii device $device fingers]
     }

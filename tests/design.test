@@ -15,10 +15,15 @@ test design-1.1 {minimal design loads} -body {
     loads minimal.tcl
 } -result ok
 
-test design-1.2 {default design loads} -body {
-    ::nq::design::load [file join $::root design default.tcl]
+test design-1.2 {default targets load without cells, the sizing result with them} -body {
+    ::nq::design::load [file join $::root design default.tcl] 0
+    ::nq::design::load [file join $::root build size ccii.tcl]
     return ok
 } -result ok
+
+test design-1.7 {targets alone are refused where cells are needed} -body {
+    ::nq::design::load [file join $::root design default.tcl]
+} -returnCodes error -match glob -result {design */default.tcl: has no cell section}
 
 test design-1.3 {one finger is the least count} -body {
     loads fingers_one.tcl

@@ -16,19 +16,20 @@ proc instances {text device} {
     list $count $shape
 }
 
-set design [::nq::design::load [file join $::root design default.tcl]]
+set design [::nq::design::load [file join $::root build size ccii.tcl]]
 
 # ----------------------------------------------------------------------------
 # Content
 # ----------------------------------------------------------------------------
-test netlist-1.1 {committed netlist equals a fresh one} -body {
+test netlist-1.1 {committed netlist equals one written from the sizing result} -body {
     set folder [scratch netlist-1.1]
-    lassign [nq netlist -out $folder] code output
-    expr {$code == 0 && [read_file [file join $folder netlist ccii.spice]] eq [read_file [file join $::root netlist ccii.spice]]}
+    lassign [nq netlist -out $folder -design [file join $::root build size ccii.tcl]] code output
+    set committed [exec git -C $::root show HEAD:netlist/ccii.spice]
+    expr {$code == 0 && [string trimright [read_file [file join $folder netlist ccii.spice]]] eq [string trimright $committed]}
 } -result 1
 
 test netlist-1.2 {finger counts follow the design} -body {
-    set text [::nq::netlist::cell $design ccii default.tcl]
+    set text [::nq::netlist::cell $design ccii ccii.tcl]
     set wrong {}
     dict for {device entry} [dict get $design cell ccii device] {
         lassign [instances $text $device] count
@@ -40,12 +41,12 @@ test netlist-1.2 {finger counts follow the design} -body {
 } -result {}
 
 test netlist-1.3 {DTMOS body on its gate, nfet body on VSS} -body {
-    set text [::nq::netlist::cell $design ccii default.tcl]
+    set text [::nq::netlist::cell $design ccii ccii.tcl]
     list [lindex [instances $text M5] 1] [lindex [instances $text M6] 1]
 } -result {{X A VDD A sky130_fd_pr__pfet_01v8_lvt 4 2} {X B VSS VSS sky130_fd_pr__nfet_01v8_lvt 4 2}}
 
 test netlist-1.4 {capacitor top plate first, resistor units in series} -body {
-    set text  [::nq::netlist::cell $design ccii default.tcl]
+    set text  [::nq::netlist::cell $design ccii ccii.tcl]
     set caps  [dict get $design cell ccii passive CC units]
     set units [dict get $design cell ccii passive RC units]
     set last  [expr {$units - 1}]

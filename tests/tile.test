@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set design [::nq::design::load [file join $::root design default.tcl]]
+set design [::nq::design::load [file join $::root build size ccii.tcl]]
 
 # Uses of a leaf cell in a built .mag, counted by device name
 proc uses {path} {
@@ -28,7 +28,7 @@ test tile-1.1 {finger counts split into columns of at most ten} -body {
 # ----------------------------------------------------------------------------
 test tile-2.1 {every finger of the netlist is placed once, dummies at both column ends} -body {
     set folder [scratch tile-2.1]
-    lassign [nq layout -out $folder] code output
+    lassign [nq layout -out $folder -design [file join $::root build size ccii.tcl]] code output
     set counts [uses [file join $folder build mag ccii.mag]]
     set text [read_file [file join $::root netlist ccii.spice]]
     set wrong {}

@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------------
+# size.test: CCII sizer, predictions and refusals
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set result  [file join $::root build size ccii.tcl]
+set sized   [::nq::design::load $result]
+set targets [::nq::design::load [file join $::root design default.tcl] 0]
+set tables  [file join $::root tables]
+
+proc ratio {a b} {
+    expr {double($a) / $b}
+}
+
+# ----------------------------------------------------------------------------
+# Predictions against the schematic benches
+# ----------------------------------------------------------------------------
+# The measured values come from the sizer's own follow runs at tt.
+test size-1.1 {predicted Rx within 30 % of the follow bench at tt} -body {
+    set predicted [dict get $sized predict ccii tt rx_kohm]
+    set measured  [dict get $sized measured ccii tt rx_kohm]
+    set value [ratio $predicted $measured]
+    list [expr {$value > 0.7 && $value < 1.3}] "predicted $predicted kohm, bench $measured kohm"
+} -match glob -result {1 *}
+
+test size-1.2 {predicted quiescent current within 10 % of the schematic at tt} -body {
+    set predicted [dict get $sized predict ccii tt iq_ua]
+    set measured  [dict get $sized measured ccii tt iq_ua]
+    set value [ratio $predicted $measured]
+    list [expr {$value > 0.9 && $value < 1.1}] "predicted $predicted uA, bench $measured uA"
+} -match glob -result {1 *}
+
+# ----------------------------------------------------------------------------
+# Loop model against closed forms
+# ----------------------------------------------------------------------------
+# Damping 0.5 peaks at 1 / (2 0.5 sqrt(0.75)) = 1.1547 and has a margin of
+# atan(1 / sqrt(sqrt(1.25) - 0.5)) = 51.83 deg; no peak gives 65.53 deg.
+test size-2.1 {phase margin from the closed-loop peak} -body {
+    list [format %.2f [::nq::ccii::margin_of_peak 1.1547]] [format %.2f [::nq::ccii::margin_of_peak 1.0]]
+} -result {51.83 65.53}
+
+test size-2.2 {complex solver on a system with a known answer} -body {
+    # (1+j) u = 2  and  2 v = 4j, written as coefficient plus input term
+    set rows [list [list {1 1} {0 0} {-2 0}] [list {0 0} {2 0} {0 -4}]]
+    lmap value [::nq::ccii::solve $rows] {lmap part $value {format %.3f $part}}
+} -result {{1.000 -1.000} {0.000 2.000}}
+
+# ----------------------------------------------------------------------------
+# Limits the sizer enforces
+# ----------------------------------------------------------------------------
+test size-3.1 {one hundred fingers pass, one more fails} -body {
+    list [::nq::ccii::fingers M6 400.0 4.0] [catch {::nq::ccii::fingers M6 404.0 4.0} message] $message
+} -result {100 1 {size: M6 needs 101 fingers, more than 100}}
+
+test size-3.2 {forty compensation units pass, forty-one fail} -body {
+    set design $targets
+    dict set design target ccii cc_units 40
+    set passed [dict get [::nq::ccii::size $design $tables] cell ccii passive CC units]
+    dict set design target ccii cc_units 41
+    list $passed [catch {::nq::ccii::size $design $tables} message] $message
+} -result {40 1 {size: cc_units = '41' is outside 1 to 40}}
+
+test size-3.3 {two iterations pass, three are refused before any run} -body {
+    set design $targets
+    dict set design target ccii iterations 3
+    ::nq::ccii::run $design $tables $::root [scratch size-3.3] 1 test
+} -returnCodes error -result {size: iterations = '3' is outside 1 to 2}
+
+test size-3.4 {a missing target is named} -body {
+    set design $targets
+    dict unset design target ccii load
+    ::nq::ccii::size $design $tables
+} -returnCodes error -result {size: target load is missing}
+
+# ----------------------------------------------------------------------------
+# Unreachable targets leave the previous result in place
+# ----------------------------------------------------------------------------
+proc previous_result {folder} {
+    file mkdir [file join $folder build size]
+    set path [file join $folder build size ccii.tcl]
+    set handle [open $path w]
+    puts $handle "# previous result"
+    close $handle
+    return $path
+}
+
+test size-4.1 {a VGS target above the tables is refused} -body {
+    set folder [scratch size-4.1]
+    set path [previous_result $folder]
+    lassign [nq size -design [file join $::cases size_unreachable.tcl] -out $folder] code output
+    list $code [string match "*size: M3 and M4: lookup of vgs = 0.9 outside the table*" $output] [read_file $path]
+} -result {1 1 {# previous result
+}}
+
+test size-4.2 {a load that needs too many fingers is refused} -body {
+    set folder [scratch size-4.2]
+    set path [previous_result $folder]
+    lassign [nq size -design [file join $::cases size_heavy_load.tcl] -out $folder] code output
+    list $code [string match "*size: M6 needs * fingers, more than 100*" $output] [read_file $path]
+} -result {1 1 {# previous result
+}}
+
+# ----------------------------------------------------------------------------
+# Worst corner, both orders
+# ----------------------------------------------------------------------------
+test size-5.1 {worst corner whichever comes first} -body {
+    list [::nq::ccii::worst {tt 4.0 hot_lo 6.0} {}] [::nq::ccii::worst {tt 6.0 hot_lo 4.0} {}]
+} -result {{hot_lo 6.0} {tt 6.0}}
+
+test size-5.2 {an excluded corner is left out of the worst} -body {
+    list [::nq::ccii::worst {cold_lo 1e7 tt 4.0} {cold_lo}] [::nq::ccii::worst {tt 4.0 cold_lo 1e7} {cold_lo}] \
+         [::nq::ccii::worst {cold_lo 1e7} {cold_lo}]
+} -result {{tt 4.0} {tt 4.0} {}}
+
+cleanupTests
