@@ -1,0 +1,423 @@
+# ----------------------------------------------------------------------------
+# feasibility.tcl: lowest supply of the follow row
+# ----------------------------------------------------------------------------
+namespace eval ::nq::feasibility {
+    variable corners  {tt ss ff sf fs}
+    variable temps    {-40 27 85}
+    variable steps    {300 325 350 375 400 425 450 475 500 525 550 575 600}
+    variable limit    10.0
+    variable current  100e-9
+    variable vds      0.2
+    variable swing    0.060
+    variable margin   4
+    variable heads    {
+        Process Temp {VSG replica} {VGS M3} {4 UT} Estimate Binding
+        {Without margins} {M5 margin} {Error at 0.4 V} {Lowest VDD}
+    }
+    variable scan     [file join [file dirname [file normalize [info script]]] decks follow_scan.sp]
+    variable signoff  {
+        tt      {tt  27 0.5}
+        cold_lo {tt -40 0.4}
+        cold_hi {tt -40 0.6}
+        hot_lo  {tt  85 0.4}
+        hot_hi  {tt  85 0.6}
+        ss      {ss  27 0.5}
+        ff      {ff  27 0.5}
+    }
+}
+
+proc ::nq::feasibility::run_name {corner temp} {
+    file rootname [::nq::gmid::table_name $corner $temp]
+}
+
+# Stand-in current at one temperature, from a number or a dict of
+# temperature to current
+proc ::nq::feasibility::current_at {currents temp} {
+    if {[llength $currents] == 1} {
+        return $currents
+    }
+    if {![dict exists $currents $temp]} {
+        error "no stand-in current given for $temp C"
+    }
+    dict get $currents $temp
+}
+
+# ----------------------------------------------------------------------------
+# Devices of the netlist
+# ----------------------------------------------------------------------------
+# Reads the kit instances X<device>_<finger> d g s b model W= L= of a
+# schematic netlist into device, fingers, model, W, L and body connection.
+proc ::nq::feasibility::devices {netlist} {
+    if {![file readable $netlist]} {
+        error "netlist $netlist: file not found"
+    }
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^X(M\d+)_\d+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)} $line -> device d g s b model w l]} {
+            continue
+        }
+        set kind [expr {[string match *pfet* $model] ? "pfet" : "nfet"}]
+        set body [expr {$b eq $g ? "dtmos" : "rail"}]
+        if {[dict exists $result $device]} {
+            dict with result $device {
+                incr fingers
+            }
+            continue
+        }
+        dict set result $device [dict create fingers 1 model $model kind $kind body $body w $w l $l]
+    }
+    foreach device {M1 M3} {
+        if {![dict exists $result $device]} {
+            error "netlist $netlist: no fingers of $device"
+        }
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Table estimate
+# ----------------------------------------------------------------------------
+# The replica is M1 itself (same unit and fingers), so M1 carries the
+# stand-in current at VSG(replica), and M3 carries it as well.
+# Conditions, with m = 4 UT, or 0 for the bare estimate:
+#   VAG = VDD - VSG(replica) >= m + swing    M6 sinks the load at Vy = -swing
+#   VDD - VGS(M3)            >= m            M1 stays saturated
+# VDD - VAG >= m + swing does not depend on VDD and is reported as a margin.
+proc ::nq::feasibility::estimate {devices tables corner temp stand_in} {
+    variable vds
+    variable swing
+    variable margin
+    set m1 [dict get $devices M1]
+    set m3 [dict get $devices M3]
+
+    set replica_density [expr {$stand_in / ([dict get $m1 fingers] * [dict get $m1 w])}]
+    set vsg [dict get [::nq::gmid::lookup $tables $corner $temp pfet [dict get $m1 body] [dict get $m1 l] $vds id_w $replica_density] vgs]
+    set mirror_density [expr {$stand_in / ([dict get $m3 fingers] * [dict get $m3 w])}]
+    set vgs3 [dict get [::nq::gmid::lookup $tables $corner $temp nfet [dict get $m3 body] [dict get $m3 l] $vds id_w $mirror_density] vgs]
+
+    set ut [expr {1.0 / [::nq::gmid::inverse_ut $temp]}]
+    set room [expr {$margin * $ut}]
+    set sink   [expr {$vsg + $room + $swing}]
+    set mirror [expr {$vgs3 + $room}]
+    dict create vsg $vsg vgs3 $vgs3 ut $ut \
+        estimate [expr {max($sink, $mirror)}] \
+        binding  [expr {$sink >= $mirror ? "sink" : "mirror"}] \
+        bare     [expr {max($vsg + $swing, $vgs3)}] \
+        source   [expr {$vsg - $room - $swing}]
+}
+
+# ----------------------------------------------------------------------------
+# Stand-in rewrite
+# ----------------------------------------------------------------------------
+# Replaces the replica fingers (Xr lines) and the ideal sink (Iref line) of
+# a follow deck, so the replica can follow a design whose M1 has more
+# fingers and the sink can follow a bias law.
+proc ::nq::feasibility::stand_in {text fingers current model w l} {
+    set lines {}
+    set placed 0
+    foreach line [split $text \n] {
+        if {[regexp {^Xr\d+\s} $line]} {
+            if {!$placed} {
+                for {set finger 0} {$finger < $fingers} {incr finger} {
+                    lappend lines [format "Xr%-3d vag  vag  vdd  vag  %s W=%s L=%s" $finger $model $w $l]
+                }
+                set placed 1
+            }
+            continue
+        }
+        if {[regexp {^Iref\s} $line]} {
+            lappend lines [format "Iref  vag  0    %g" $current]
+            continue
+        }
+        lappend lines $line
+    }
+    if {!$placed} {
+        error "follow deck has no replica fingers to replace"
+    }
+    join $lines \n
+}
+
+proc ::nq::feasibility::write_bench {folder deck header devices current} {
+    set m1 [dict get $devices M1]
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    set text [stand_in $text [dict get $m1 fingers] $current [dict get $m1 model] [dict get $m1 w] [dict get $m1 l]]
+    file mkdir $folder
+    set source [file join $folder bench.sp]
+    set handle [open $source w]
+    puts -nonewline $handle $text
+    close $handle
+    ::nq::ngspice::write_deck $folder $source $header
+}
+
+# ----------------------------------------------------------------------------
+# Scan results
+# ----------------------------------------------------------------------------
+proc ::nq::feasibility::read_scan {path} {
+    variable steps
+    if {![file readable $path]} {
+        error "scan result $path: file not found"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match -nocase "*failed*" $line]} {
+            error "scan result $path: $line"
+        }
+        if {[regexp {^\s*err_(\S+)\s*=\s*(\S*)\s*$} $line -> step value]} {
+            if {![string is double -strict $value]} {
+                error "scan result $path: err_$step = '$value' is not a number"
+            }
+            dict set result $step $value
+        }
+    }
+    set missing {}
+    foreach step $steps {
+        if {![dict exists $result $step]} {
+            lappend missing $step
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "scan result $path: no error figure at [join $missing {, }] mV"
+    }
+    return $result
+}
+
+# Lowest step whose error holds the limit there and at every step above.
+# Steps may come in any order. Returns "none" when the top step fails.
+proc ::nq::feasibility::lowest {scan {limit ""}} {
+    if {$limit eq ""} {
+        set limit $::nq::feasibility::limit
+    }
+    set found none
+    foreach step [lsort -real -decreasing [dict keys $scan]] {
+        if {[dict get $scan $step] > $limit} {
+            break
+        }
+        set found $step
+    }
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+# Map
+# ----------------------------------------------------------------------------
+# One ngspice process per process corner and temperature, each scanning
+# every supply step.
+proc ::nq::feasibility::map {netlist tables runs workers {currents ""} {label feasibility}} {
+    variable corners
+    variable temps
+    variable scan
+    variable current
+    if {$currents eq ""} {
+        set currents $current
+    }
+    set devices [devices $netlist]
+    set folders {}
+    foreach corner $corners {
+        foreach temp $temps {
+            set folder [file join $runs [run_name $corner $temp]]
+            file delete -force $folder
+            set header [::nq::ngspice::header $corner $temp 0.4 [list $netlist]]
+            write_bench $folder $scan $header $devices [current_at $currents $temp]
+            lappend folders $folder
+        }
+    }
+
+    ::nq::ngspice::pool $folders $workers $label
+
+    set result [dict create]
+    foreach corner $corners {
+        foreach temp $temps {
+            set stand_in [current_at $currents $temp]
+            # A density below the table's curves leaves the estimate out,
+            # never the simulated figure.
+            if {[catch {estimate $devices $tables $corner $temp $stand_in} entry]} {
+                set entry [dict create outside $entry]
+            }
+            set errors [read_scan [file join $runs [run_name $corner $temp] run.log]]
+            dict set entry current $stand_in
+            dict set entry scan $errors
+            dict set entry lowest [lowest $errors]
+            dict set result [list $corner $temp] $entry
+        }
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Follow bench at the sign-off corners
+# ----------------------------------------------------------------------------
+proc ::nq::feasibility::follow {netlist deck runs workers {currents ""} {label follow}} {
+    variable signoff
+    variable current
+    if {$currents eq ""} {
+        set currents $current
+    }
+    set devices [devices $netlist]
+    set folders {}
+    dict for {name point} $signoff {
+        lassign $point corner temp vdd
+        set folder [file join $runs $name]
+        file delete -force $folder
+        set header [::nq::ngspice::header $corner $temp $vdd [list $netlist]]
+        write_bench $folder $deck $header $devices [current_at $currents $temp]
+        lappend folders $folder
+    }
+    ::nq::ngspice::pool $folders $workers $label
+    set result [dict create]
+    dict for {name point} $signoff {
+        dict set result $name [::nq::ngspice::figures [file join $runs $name]]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# nfet body variant
+# ----------------------------------------------------------------------------
+# Ties body to gate on every finger of the named nfet devices. The kit
+# instance line is X<device>_<finger> d g s b model ...
+proc ::nq::feasibility::body_variant {source path devices} {
+    set handle [open $source r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set changed 0
+    foreach line [split $text \n] {
+        if {[regexp {^X(M\d+)_\d+\s} $line -> device] && $device in $devices} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {![string match *nfet* [lindex $fields 5]]} {
+                error "netlist $source: $device is not an nfet"
+            }
+            lset fields 4 [lindex $fields 2]
+            set line [join $fields " "]
+            incr changed
+        }
+        lappend lines $line
+    }
+    if {$changed == 0} {
+        error "netlist $source: none of $devices found"
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $changed
+}
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+proc ::nq::feasibility::millivolts {value} {
+    format %.0f [expr {1000.0 * $value}]
+}
+
+proc ::nq::feasibility::volts {step} {
+    if {$step eq "none"} {
+        return none
+    }
+    format %.3f [expr {$step / 1000.0}]
+}
+
+proc ::nq::feasibility::rows {result} {
+    set rows {}
+    dict for {key entry} $result {
+        lassign $key corner temp
+        set at_low [dict get $entry scan 400]
+        if {[dict exists $entry outside]} {
+            lappend rows [list $corner $temp - - - - outside - - [format %.3g $at_low] [volts [dict get $entry lowest]]]
+            continue
+        }
+        lappend rows [list $corner $temp \
+            [millivolts [dict get $entry vsg]] [millivolts [dict get $entry vgs3]] \
+            [millivolts [expr {4 * [dict get $entry ut]}]] \
+            [millivolts [dict get $entry estimate]] [dict get $entry binding] \
+            [millivolts [dict get $entry bare]] [millivolts [dict get $entry source]] \
+            [format %.3g $at_low] [volts [dict get $entry lowest]]]
+    }
+    return $rows
+}
+
+proc ::nq::feasibility::text {result} {
+    set lines [list [format "%-7s %5s %7s %7s %6s %8s %-7s %7s %7s %12s %7s" \
+        process temp vsg_mv vgs3_mv 4ut_mv est_mv binding bare_mv m5_mv err_0v4_pct lowest_v]]
+    foreach row [rows $result] {
+        lappend lines [format "%-7s %5s %7s %7s %6s %8s %-7s %7s %7s %12s %7s" {*}$row]
+    }
+    join $lines \n
+}
+
+proc ::nq::feasibility::write_rst {path result command cores workers {netlist ""}} {
+    variable heads
+    variable limit
+    variable steps
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set lines {}
+    set title "nervequad sizer: feasibility map of the follow row"
+    lappend lines [string repeat = [string length $title]] $title [string repeat = [string length $title]] ""
+    lappend lines "1 Map" "=====" ""
+    lappend lines "The map gives, for each process corner and temperature, the lowest supply at which the follow row (follow_err, at most [format %g $limit] %) holds on the schematic of ccii. The table estimate comes from the gm/ID tables and the simulated supply from the follow bench logic, scanned from [volts [lindex $steps 0]] to [volts [lindex $steps end]] V in [expr {[lindex $steps 1] - [lindex $steps 0]}] mV steps. A supply counts only when the error holds there and at every step above it, and \"none\" means that no step holds up to [volts [lindex $steps end]] V."
+    lappend lines ""
+    lappend lines "The table below was written by \`\`$command\`\`, run on $date on a machine of $cores cores with $workers workers. Temperatures are in C, voltages in mV and the error in %, except the lowest VDD, which is in V."
+    lappend lines ""
+    lappend lines ".. list-table::" "   :header-rows: 1" ""
+    set first 1
+    foreach head $heads {
+        lappend lines "   [expr {$first ? {*} : { }}] - $head"
+        set first 0
+    }
+    foreach row [rows $result] {
+        set first 1
+        foreach cell $row {
+            lappend lines "   [expr {$first ? {*} : { }}] - $cell"
+            set first 0
+        }
+    }
+    lappend lines ""
+    if {$netlist ne ""} {
+        lappend lines "The netlist mapped holds the devices below, each finger of W and L as given."
+        lappend lines "" ".. list-table::" "   :header-rows: 1" ""
+        lappend lines "   * - Device" "     - Fingers" "     - W (um)" "     - L (um)" "     - Body"
+        dict for {device entry} [devices $netlist] {
+            lappend lines "   * - $device" "     - [dict get $entry fingers]" "     - [dict get $entry w]" "     - [dict get $entry l]" \
+                "     - [expr {[dict get $entry body] eq "dtmos" ? "gate" : "rail"}]"
+        }
+        lappend lines ""
+    }
+    lappend lines "2 Columns" "=========" ""
+    lappend lines "The stand-in of the follow bench sets VAG at VDD minus the VSG of a DTMOS replica of M1 fed by an ideal sink. The estimate reads that VSG from the tables at the replica's density, with the replica holding as many unit fingers as M1, and reads VGS of M3 at its own density for the same current. Both lookups use L of the unit and VDS = [format %g $::nq::feasibility::vds] V. The columns are listed below."
+    lappend lines ""
+    lappend lines ".. list-table::" "   :header-rows: 1" ""
+    lappend lines "   * - Column" "     - Meaning"
+    foreach {name meaning} {
+        Estimate          "Larger of VSG + 4 UT + 60 mV (M6 sinks 0.6 uA at Vy = -60 mV) and VGS(M3) + 4 UT (M1 saturated)"
+        Binding           "Which of the two conditions sets the estimate (sink or mirror)"
+        {Without margins} "The same conditions with the 4 UT terms left out"
+        {M5 margin}       "VSG - 4 UT - 60 mV, the room of M5 at Vy = +60 mV, which the supply does not change"
+        {Error at 0.4 V}  "Simulated follow error in % at the lowest specified supply"
+        {Lowest VDD}      "Simulated lowest supply in V that holds with every step above it"
+    } {
+        lappend lines "   * - $name" "     - $meaning"
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+# ----------------------------------------------------------------------------
+# Step
+# ----------------------------------------------------------------------------
+proc ::nq::feasibility::build {netlist command root out workers cores} {
+    set runs [file join $out build runs feasibility]
+    set result [map $netlist [file join $root tables] $runs $workers]
+    puts [text $result]
+    write_rst [file join $out doc feasibility.rst] $result $command $cores $workers $netlist
+}

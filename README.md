@@ -10,7 +10,7 @@ The two commands below run from the repository root.
 
 | Command | Does |
 |---|---|
-| `make` | builds the embedded default design: `netlist/ccii.spice` from `design/default.tcl`, then `build/mag/ccii.mag` and `build/gds/ccii.gds` |
+| `make` | builds the embedded default design: sizes the CCII from the targets in `design/default.tcl` and the committed tables into `build/size/ccii.tcl`, then writes `netlist/ccii.spice`, `build/mag/ccii.mag` and `build/gds/ccii.gds` |
 | `make test` | runs the own tests (`tclsh tests/all.tcl`), then `signoff run signoff/nervequad.toml` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item listed in `signoff/pending`, which CI prints.
@@ -20,12 +20,12 @@ The steps of the command line are listed below. Steps that are not built yet sto
 | Step | Command | Writes | State |
 |---|---|---|---|
 | Tables | `tclsh sizer/nq.tcl tables` (`make tables`) | `tables/*.tsv`, committed | built |
-| Size | `tclsh sizer/nq.tcl size` | `build/size/*.tcl` | not built yet; `design/default.tcl` holds a hand sizing |
+| Size | `tclsh sizer/nq.tcl size` | `build/size/ccii.tcl` | built for the CCII; the bias block and the biquad are not built yet |
 | Netlist | `tclsh sizer/nq.tcl netlist` | `netlist/*.spice` | built |
 | Layout | `tclsh sizer/nq.tcl layout` | `build/mag/*.mag`, `build/gds/*.gds` | built |
 | Views | `tclsh sizer/nq.tcl views` | symbols, LEF, Verilog-A, datasheet | not built yet |
 
-`netlist` and `layout` take `-design FILE` (default `design/default.tcl`). Every step takes `-out FOLDER` (default the repository root). The table step runs one ngspice process for each corner and temperature, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. `make` reads the committed tables and never sweeps.
+`size` takes `-design FILE` (default `design/default.tcl`, the targets). `netlist` and `layout` take `-design FILE` (default `build/size/ccii.tcl`, the sizing result). Every step takes `-out FOLDER` (default the repository root). The table step runs one ngspice process for each corner and temperature, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. `make` reads the committed tables and never sweeps.
 
 ## 2 Tools
 
