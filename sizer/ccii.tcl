@@ -491,9 +491,13 @@ proc ::nq::ccii::run {design tables root out workers source} {
             puts "size: the loop ends after $iterations iterations with these misses"
             break
         }
+        # A negative Rx means the class-AB path through M6 outweighs the
+        # loop, so M6 is cut back rather than grown.
         if {[dict exists $misses follow]} {
             set corner [dict get $misses follow]
-            if {[dict get $sides $corner] eq "low"} {
+            if {[dict get $sized measured ccii $corner rx_kohm] < 0} {
+                dict set adjust sink [expr {1 / 1.3}]
+            } elseif {[dict get $sides $corner] eq "low"} {
                 dict set adjust sink 1.3
             } else {
                 dict set adjust source 1.3

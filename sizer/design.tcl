@@ -49,6 +49,14 @@ proc ::nq::design::check_unit {path name unit} {
     if {![dict exists $limits $model]} {
         fail $path "unit $name uses $model, which is not a device of this design"
     }
+    foreach key {ad pd} {
+        if {[dict exists $unit $key]} {
+            set value [dict get $unit $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                fail $path "unit $name has $key = '$value', not a positive number"
+            }
+        }
+    }
     foreach key {w l} {
         set value [dict get $unit $key]
         if {![string is double -strict $value]} {

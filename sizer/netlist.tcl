@@ -34,11 +34,17 @@ proc ::nq::netlist::cell {design name source} {
             pmos    { set b $g }
             nmos    { set b VSS }
         }
+        set junction ""
+        if {[dict exists $design unit $unit ad]} {
+            set ad [number [dict get $design unit $unit ad]]
+            set pd [number [dict get $design unit $unit pd]]
+            set junction " AD=$ad AS=$ad PD=$pd PS=$pd"
+        }
         lappend lines ""
         lappend lines "* $device"
         for {set finger 0} {$finger < [dict get $entry fingers]} {incr finger} {
-            lappend lines [format "X%s_%d %s %s %s %s %s W=%s L=%s" \
-                $device $finger $d $g $s $b $model $w $l]
+            lappend lines [format "X%s_%d %s %s %s %s %s W=%s L=%s%s" \
+                $device $finger $d $g $s $b $model $w $l $junction]
         }
     }
 

@@ -8,7 +8,7 @@ foreach part {design netlist tile ngspice gmid ccii} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh sizer/nq.tcl tables|size|netlist|layout ?-design FILE? ?-out FOLDER?"
+    puts stderr "usage: tclsh sizer/nq.tcl tables|size|netlist|layout|feasibility ?-design FILE? ?-out FOLDER?"
     exit 2
 }
 

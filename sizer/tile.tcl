@@ -127,6 +127,38 @@ proc ::nq::tile::leaf {path} {
         }
     }
 
+    # Source and drain diffusion beside the gate, contacts included
+    if {[dict exists $result gate]} {
+        foreach rect $rects {
+            lassign $rect layer x1 y1 x2 y2
+            if {$layer in {pmoslvt nmoslvt pfetlvt nfetlvt}} {
+                set gate [list $x1 $x2]
+            }
+        }
+        foreach side {left right} {
+            set pieces {}
+            foreach rect $rects {
+                lassign $rect layer x1 y1 x2 y2
+                if {$layer ni {pdiff ndiff pdiffc ndiffc}} {
+                    continue
+                }
+                if {($side eq "left" && $x2 <= [lindex $gate 0]) || ($side eq "right" && $x1 >= [lindex $gate 1])} {
+                    lappend pieces [list $x1 $y1 $x2 $y2]
+                }
+            }
+            if {[llength $pieces] > 0} {
+                set area 0.0
+                foreach piece $pieces {
+                    lassign $piece x1 y1 x2 y2
+                    set area [expr {$area + ($x2 - $x1) * ($y2 - $y1) * $unit * $unit}]
+                }
+                lassign [extent $pieces] x1 y1 x2 y2
+                set perimeter [expr {2.0 * (($x2 - $x1) + ($y2 - $y1)) * $unit}]
+                dict set result junction $side [list $area $perimeter]
+            }
+        }
+    }
+
     # Port extents: the connected metal under each label, contacts included
     foreach label $labels {
         lassign $label name llayer lx1 ly1 lx2 ly2
@@ -179,6 +211,19 @@ proc ::nq::tile::check_unit {design unit leaf} {
             lassign [lindex [dict get $leaf gate] 0] layer length width
             if {abs($length - $l) > 1e-6 || abs($width - $w) > 1e-6} {
                 error "leaf cell $cell: drawn W=$width L=$length, design unit $unit has W=$w L=$l"
+            }
+            if {[dict exists $design unit $unit ad]} {
+                foreach side {left right} {
+                    if {![dict exists $leaf junction $side]} {
+                        error "leaf cell $cell: no diffusion on the $side of the gate"
+                    }
+                    lassign [dict get $leaf junction $side] area perimeter
+                    set ad [dict get $design unit $unit ad]
+                    set pd [dict get $design unit $unit pd]
+                    if {abs($area - $ad) > 1e-6 || abs($perimeter - $pd) > 1e-6} {
+                        error "leaf cell $cell: drawn $side diffusion of [format %.4g $area] um2 and [format %.4g $perimeter] um, design unit $unit has ad=$ad pd=$pd"
+                    }
+                }
             }
         }
     }

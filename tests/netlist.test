@@ -86,4 +86,10 @@ test netlist-2.5 {unknown option} -body {
     lindex [nq netlist -colour red] 0
 } -result 1
 
+test netlist-1.5 {every finger carries the drawn source and drain junctions} -body {
+    set text [::nq::netlist::cell $design ccii ccii.tcl]
+    expr {[regexp -all -line {^XM5_\d+ X A VDD A sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9$} $text]
+          == [dict get $design cell ccii device M5 fingers]}
+} -result 1
+
 cleanupTests

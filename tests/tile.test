@@ -51,7 +51,7 @@ test tile-2.2 {drawn gates equal the netlist's W and L} -body {
     set text [read_file [file join $::root netlist ccii.spice]]
     set wrong {}
     foreach {device unit} {M1 dtmos M3 nfet} {
-        regexp -line "^X${device}_0 .* W=(\\S+) L=(\\S+)$" $text -> w l
+        regexp -line "^X${device}_0 .* W=(\\S+) L=(\\S+)" $text -> w l
         set leaf [::nq::tile::leaf [file join $::root cells [dict get $design unit $unit cell].mag]]
         lassign [lindex [dict get $leaf gate] 0] layer length width
         if {abs($width - $w) > 1e-6 || abs($length - $l) > 1e-6} {
@@ -100,6 +100,12 @@ test tile-3.5 {unit W that differs from the drawn leaf} -body {
     set folder [scratch tile-3.5]
     lassign [nq layout -design [file join $::cases w_mismatch.tcl] -out $folder] code output
     list $code [string match "*leaf cell dtmos_unit: drawn W=4* design unit dtmos has W=5.0*" $output]
+} -result {1 1}
+
+test tile-3.11 {unit junction that differs from the drawn leaf} -body {
+    set folder [scratch tile-3.11]
+    lassign [nq layout -design [file join $::cases ad_mismatch.tcl] -out $folder] code output
+    list $code [string match "*leaf cell dtmos_unit: drawn left diffusion of 2 um2 and 9 um, design unit dtmos has ad=2.5 pd=9.0*" $output]
 } -result {1 1}
 
 test tile-3.6 {missing leaf cell} -body {
