@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 SIZER   := $(wildcard sizer/*.tcl)
 CELLS   := $(wildcard cells/*.mag)
 TABLES  := $(wildcard tables/*.tsv)
-BENCHES := benches/follow.sp benches/step.sp
+BENCHES := benches/follow.sp benches/step.sp benches/loop.sp
 SIZE    := build/size/ccii.tcl
 
 .PHONY: all tables size netlist layout test tests signoff clean

@@ -33,8 +33,8 @@ dict set design target ccii {
     load             0.6e-6
     swing            0.06
     sink_margin      1.3
-    rc_units         5
-    cc_units         10
+    rc_units         3
+    cc_units         20
     copy_sigma       0.015
     follow_limit     10
     ring_limit       0.5

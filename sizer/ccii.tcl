@@ -447,7 +447,7 @@ proc ::nq::ccii::run {design tables root out workers source} {
         set decks {}
         foreach {corner setting} $corners {
             lassign $setting process vdd temp
-            foreach bench {follow step} {
+            foreach bench {follow step loop} {
                 set run [file join $folder ${bench}_$corner]
                 ::nq::ngspice::write_deck $run [file join $root benches $bench.sp] \
                     [::nq::ngspice::header $process $temp $vdd [list $netlist]]
@@ -462,16 +462,23 @@ proc ::nq::ccii::run {design tables root out workers source} {
         foreach {corner setting} $corners {
             set figures [::nq::ngspice::figures [file join $folder follow_$corner]]
             set step    [::nq::ngspice::figures [file join $folder step_$corner]]
+            # The loop bench prints no margin where the follower is dead.
+            # The margin is a record here, not part of the exit test.
+            if {[catch {::nq::ngspice::figures [file join $folder loop_$corner]} loop]} {
+                puts "size: warning: $corner loop bench: $loop"
+                set loop {}
+            }
+            set margin  [expr {[dict exists $loop pm_deg] ? [dict get $loop pm_deg] : "none"}]
             dict set follow $corner [dict get $figures err_pct]
             dict set sides  $corner [expr {[dict get $figures err_low_pct] >= [dict get $figures err_high_pct] ? "low" : "high"}]
             dict set ring   $corner [dict get $step ring_mv]
             dict set sized measured ccii $corner [dict create \
                 err_pct [dict get $figures err_pct] rx_kohm [dict get $figures rx_kohm] \
                 iq_ua [dict get $figures iq_ua] ring_mv [dict get $step ring_mv] \
-                overshoot_pct [dict get $step overshoot_pct]]
-            puts [format "size: iteration %d %-8s follow %8.3g %%  ring %.3g mV  overshoot %.3g %%  Rx %.3g kohm" \
+                overshoot_pct [dict get $step overshoot_pct] pm_deg $margin]
+            puts [format "size: iteration %d %-8s follow %8.3g %%  ring %.3g mV  overshoot %.3g %%  Rx %.3g kohm  PM %s" \
                 $iteration $corner [dict get $figures err_pct] [dict get $step ring_mv] \
-                [dict get $step overshoot_pct] [dict get $figures rx_kohm]]
+                [dict get $step overshoot_pct] [dict get $figures rx_kohm] $margin]
         }
 
         set miss_follow [worst $follow $excluded]

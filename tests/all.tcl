@@ -25,7 +25,8 @@ close $handle
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
-set log [file join $root build tests.log]
+# One log a run, so that two runs in one tree never share a file
+set log [file join $root build tests.[pid].log]
 file mkdir [file dirname $log]
 file delete $log
 tcltest::configure -testdir $here -singleproc 1 -verbose {pass error} -outfile $log {*}$argv

@@ -30,6 +30,12 @@ test size-1.2 {predicted quiescent current within 10 % of the schematic at tt} -
     list [expr {$value > 0.9 && $value < 1.1}] "predicted $predicted uA, bench $measured uA"
 } -match glob -result {1 *}
 
+test size-1.3 {predicted phase margin within 10 deg of the loop bench at tt} -body {
+    set predicted [dict get $sized predict ccii tt pm_deg]
+    set measured  [dict get $sized measured ccii tt pm_deg]
+    list [expr {abs($predicted - $measured) < 10.0}] "predicted $predicted deg, bench $measured deg"
+} -match glob -result {1 *}
+
 # ----------------------------------------------------------------------------
 # Loop model against closed forms
 # ----------------------------------------------------------------------------
