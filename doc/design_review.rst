@@ -25,12 +25,12 @@ The plan was reviewed once before design work began. Eight faults were found. Ea
      - The X loop is unstable with the biquad's own X load, R1 and C1 in series with no DC path.
      - high
      - Compensation from A to X. Miller capacitance alone does not stabilise the loop (section 2, case 2), so the CCII carries a MiM capacitor with a series xhigh_po resistor.
-     - ``step`` bench with 1.6 Mohm and 10 pF on X at every corner (row x_loop_settles, stretch row x_loop_overshoot). The startup bench and the loop phase margin come with the biquad and the sizer, and stand open in ``signoff/pending``.
+     - ``step`` bench with 1.6 Mohm and 10 pF on X at every corner (row x_loop_settles, stretch row x_loop_overshoot), and ``loop`` bench for the phase margin with the same load (stretch row loop_margin, 45.8 to 58.0 deg after extraction at eight corners). The sizer predicts the margin from a nodal model and test size-1.3 holds it to the loop bench at tt. The startup bench comes with the biquad and stands open in ``signoff/pending``.
    * - R3
      - At 0.4 V no reference law opens the headroom window at both -40 and 85 C within 5 uA.
      - high
      - The bias law is derived from the windows. The row that gives way stays unmet with the analysis and three recorded attempts.
-     - The ``follow`` bench runs at cold_lo and hot_lo now, and cold_lo fails as expected. The feasibility map and the attempts come with the sizer (``open:sizing``).
+     - The ``follow`` bench runs at every corner and misses at cold_lo only. ``tclsh sizer/nq.tcl feasibility`` writes the feasibility map, and "nervequad sizer: headroom of the follow row" records the analysis and three attempts (a steeper law, the nfet with gate and body tied, a lower density). The sizing loop leaves cold_lo out of its follow test, and the row stays open in ``signoff/pending``.
    * - R4
      - The VAG replica is too weak for the follow load and for its 2 % rule.
      - high
@@ -55,7 +55,7 @@ The plan was reviewed once before design work began. Eight faults were found. Ea
      - The sizer loop runs to its cap while a row is out of reach.
      - medium
      - Iteration cap of 2, out-of-reach rows left out of the exit test, table sweeps batched.
-     - Table sweeps are batched, one ngspice process for each of the 15 corners and temperatures; the table step prints its CPU time against one bare model load (``doc/tables.rst``). The iteration cap and the exit test come with the sizer (``open:sizing``). CI time is printed by ``.ci/run``.
+     - Table sweeps are batched, one ngspice process for each of the 15 corners and temperatures; the table step prints its CPU time against one bare model load. The sizing loop stops after two iterations (test size-3.3 refuses three) and leaves corners listed as out of reach out of its exit test (test size-5.2). The fault of an undersized M6 patches the written sizing result, and its build remakes only the netlist and layout. CI time is printed by ``.ci/run``.
 
 2 Cases of the second review
 ============================
@@ -77,11 +77,11 @@ A second reading of the plan gave five cases. Each was run on the shortest simul
    * - 2
      - A capacitor from A to X alone cannot stabilise the X loop.
      - held, fixed
-     - With the hand sizing at tt, 0.5 V, R1 = 1.6 Mohm and C1 = 10 pF on X, a 5 mV step on Y oscillates rail to rail for Cc = 1 pF and 4 pF with no series resistor. With 0.5 to 2 Mohm in series the loop settles, and at 3 Mohm it oscillates again. Wiring capacitance on A and X raised the overshoot after extraction, so the CCII carries 5 xhigh_po units (about 0.63 Mohm) in series with 10 MiM units (about 8.1 pF). The ``step`` bench after extraction gives an overshoot of 8 to 33 % over the nine corners and no lasting ring.
+     - With the hand sizing at tt, 0.5 V, R1 = 1.6 Mohm and C1 = 10 pF on X, a 5 mV step on Y oscillates rail to rail for Cc = 1 pF and 4 pF with no series resistor. With 0.5 to 2 Mohm in series the loop settles, and at 3 Mohm it oscillates again. Wiring capacitance on A and X lowers the margin after extraction, and the series resistor is the stronger lever, so the CCII carries 3 xhigh_po units (about 0.38 Mohm) in series with 20 MiM units (about 16 pF). After extraction the ``loop`` bench gives 45.8 to 58.0 deg and the ``step`` bench an overshoot of 6.5 to 24.1 % at the eight corners where the follower works, with no lasting ring.
    * - 3
      - M6 cannot sink the 100 kohm load at a budget of 30 nA, and the current it needs breaks the biquad's budget.
      - held for the CCII, biquad not built yet
-     - With M6 and M8 cut to a 30 nA quiescent current, the follow error at tt reaches 1800 %. The hand sizing runs M6 near 190 nA and meets the follow row at tt. The Iq R2 and Z copy-mismatch part waits for the biquad and is listed as ``open:r2_budget``.
+     - With M6 and M8 cut to a 30 nA quiescent current, the follow error at tt reaches 1800 %. The sizer now budgets M6 from the load (218 nA at rest) and meets the follow row at eight corners. The Iq R2 and Z copy-mismatch part waits for the biquad and is listed as ``open:r2_budget``; the predicted Z output conductance is 184 nS at tt.
    * - 4
      - The startup row passes when the bias reference never starts.
      - not built yet
