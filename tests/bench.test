@@ -27,13 +27,15 @@ proc near {value expected tolerance} {
 # must come out whichever side holds it.
 test bench-1.1 {follow picks the worse side, low side worse} -body {
     set figures [bench bench-1.1 follow [file join $::cases ccii_knee.spice] {an 1.05 ap 1.02}]
-    near [dict get $figures err_pct] 4.7619 0.01
-} -result 1
+    list [near [dict get $figures err_pct] 4.7619 0.01] \
+         [near [dict get $figures err_low_pct] 4.7619 0.01] [near [dict get $figures err_high_pct] 1.9608 0.01]
+} -result {1 1 1}
 
 test bench-1.2 {follow picks the worse side, high side worse} -body {
     set figures [bench bench-1.2 follow [file join $::cases ccii_knee.spice] {an 1.02 ap 1.05}]
-    near [dict get $figures err_pct] 4.7619 0.01
-} -result 1
+    list [near [dict get $figures err_pct] 4.7619 0.01] \
+         [near [dict get $figures err_low_pct] 1.9608 0.01] [near [dict get $figures err_high_pct] 4.7619 0.01]
+} -result {1 1 1}
 
 # ----------------------------------------------------------------------------
 # Step figures against closed forms
