@@ -23,6 +23,15 @@ all: size netlist layout
 tables:
 	$(TCLSH) sizer/nq.tcl tables
 
+# Follow-row studies
+.PHONY: feasibility headroom
+
+feasibility:
+	$(TCLSH) sizer/nq.tcl feasibility
+
+headroom:
+	$(TCLSH) sizer/nq.tcl headroom
+
 size: $(SIZE)
 
 $(SIZE): $(DESIGN) $(SIZER) $(TABLES) $(BENCHES)

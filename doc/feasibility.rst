@@ -32,8 +32,8 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 415
      - 215
-     - 3.94e+07
-     - none
+     - 3.2e+06
+     - 0.500
    * - tt
      - 27
      - 248
@@ -43,7 +43,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 308
      - 85
-     - 19.8
+     - 19.9
      - 0.450
    * - tt
      - 85
@@ -54,7 +54,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - mirror
      - 240
      - -24
-     - 6.08
+     - 5.95
      - 0.350
    * - ss
      - -40
@@ -65,7 +65,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 476
      - 276
-     - 6.48e+08
+     - 9.99e+07
      - none
    * - ss
      - 27
@@ -76,8 +76,8 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 372
      - 148
-     - 194
-     - none
+     - 186
+     - 0.475
    * - ss
      - 85
      - 224
@@ -87,8 +87,8 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 284
      - 40
-     - 9.9
-     - 0.375
+     - 9.39
+     - none
    * - ff
      - -40
      - 294
@@ -98,8 +98,8 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 354
      - 153
-     - 679
-     - none
+     - 496
+     - 0.500
    * - ff
      - 27
      - 184
@@ -120,7 +120,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - mirror
      - 218
      - -90
-     - 7.84
+     - 7.95
      - 0.350
    * - sf
      - -40
@@ -131,7 +131,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 515
      - 315
-     - 2.37e+08
+     - 4.94e+07
      - none
    * - sf
      - 27
@@ -142,8 +142,8 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 412
      - 189
-     - 315
-     - none
+     - 285
+     - 0.450
    * - sf
      - 85
      - 265
@@ -153,8 +153,8 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 325
      - 82
-     - 4.48
-     - 0.375
+     - 23.8
+     - none
    * - fs
      - -40
      - 248
@@ -164,8 +164,8 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - mirror
      - 401
      - 108
-     - 1.23e+06
-     - none
+     - 1.2e+06
+     - 0.550
    * - fs
      - 27
      - 138
@@ -186,7 +186,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - mirror
      - 269
      - -137
-     - 25.3
+     - 28.8
      - none
 
 The netlist mapped holds the devices below, each finger of W and L as given.

@@ -5,9 +5,9 @@ nervequad sizer: headroom of the follow row
 1 Design point
 ==============
 
-The CCII runs its input pair from VSG = VDD - VAG, and VAG is set by a DTMOS replica of M1. Until the bias block exists, the follow bench makes VAG from six kit DTMOS fingers (W = 4 um, L = 2 um) fed by an ideal 100 nA sink. The follow row (follow_err, at most 10 %) is the row that gives way at 0.4 V and -40 C. This record holds its analysis (design review, finding R3) and three attempts at cold_lo.
+The CCII runs its input pair from VSG = VDD - VAG, and VAG is set by a DTMOS replica of M1. Until the bias block exists, the follow bench makes VAG from kit DTMOS fingers of the unit size (W = 4 um, L = 2 um), as many as M1 has, fed by an ideal sink of 100 nA. The stand-in fingers carry no drawn junctions, while the fingers of M1 do. The follow row (follow_err, at most 10 %) is the row that gives way at 0.4 V and -40 C (cold_lo). This record holds its analysis and three attempts at cold_lo, as asked by the design review ("nervequad sizer: design review", finding R3).
 
-Every figure below was simulated on the schematic netlist of ccii as written by the size step on 2026-12-24, whose devices are listed below. All runs were made on 2026-12-24 on a machine of 8 cores with 8 workers.
+The CCII analysed is the sizing result written by ``make size`` on 2026-12-24. Its schematic carries the drawn source and drain junctions of every finger, and its compensation is 3 xhigh_po units and 20 MiM units. The finger counts are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -31,74 +31,65 @@ Every figure below was simulated on the schematic netlist of ccii as written by 
      - 13
      - 24
 
+The figures of this record come from two runs, both made on 2026-12-24 on a machine of 8 cores with 8 workers. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Record it writes
+     - Content
+   * - ``tclsh sizer/nq.tcl feasibility``
+     - "nervequad sizer: feasibility map of the follow row"
+     - lowest holding supply at every process corner and temperature
+   * - ``tclsh sizer/nq.tcl headroom``
+     - "nervequad sizer: headroom runs of the follow row"
+     - replica windows from the tables, and the follow bench and the supply scan for the as-built design and every attempt
+
+The second record is generated and is not edited by hand. Its cases are named base, ptat, mirror, window, body, fingers_12 and fingers_24 (section 3 of that record), and those names are used below.
+
 2 Headroom conditions
 =====================
 
-The table estimate of the lowest supply uses two conditions of the headroom targets ("nervequad sizer: architecture", section 3.3). The replica VSG is read at the replica's density, with the replica holding as many fingers as M1, and VGS of M3 is read at its own density for the same current. Both lookups use L = 2 um and VDS = 0.2 V. The conditions are listed below.
+The headroom targets of the architecture ("nervequad sizer: architecture", section 3.3) reduce, at cold_lo, to the two conditions below. UT is 20 mV at -40 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Condition
      - Reason
-   * - VAG = VDD - VSG(replica) of at least 4 UT + 60 mV
-     - M6 sinks the 0.6 uA of the load at Vy = -60 mV
+   * - VAG - VSS = VDD - VSG(replica) of at least 4 UT + 60 mV
+     - M6 must sink the 0.6 uA of the load at Vy = -60 mV
    * - VDD - VGS(M3) of at least 4 UT
-     - M1 stays saturated
+     - M1 must stay saturated
 
-The estimate without the 4 UT terms is also given, because those margins are targets, not limits. The condition VDD - VAG of at least 4 UT + 60 mV reduces to VSG(replica) of at least 4 UT + 60 mV, which the supply does not change, so it is reported as a margin. The condition on VSD(M2) and VDS(M4) is left out, because it applies only where the supply allows.
+VDD - VAG of at least 4 UT + 60 mV is a condition on VSG(replica) alone and does not depend on the supply. Together with the first condition it sets a window for the replica VSG at every temperature. The 4 UT terms are targets, not limits, so the table estimates of the feasibility map are also given without them.
 
 3 Feasibility map
 =================
 
-The report "nervequad sizer: feasibility map of the follow row" (section 1) gives the lowest holding supply at every process corner and temperature. Its tt rows are repeated below from ``tclsh sizer/nq.tcl feasibility``, run on 2026-12-24.
+The feasibility map ("nervequad sizer: feasibility map of the follow row", section 1) gives the lowest supply that holds the row at every process corner and temperature. At tt it gives 0.500 V at -40 C, 0.450 V at 27 C and 0.350 V at 85 C. The table estimates at tt and -40 C are 0.496 V with the margins and 0.415 V without them, and the sink condition binds.
 
-.. list-table::
-   :header-rows: 1
+At -40 C the row holds from 0.500 V at tt and ff and from 0.550 V at fs, and at no supply up to 0.6 V at ss and sf. At 27 C every process corner holds from 0.475 V or lower. At 85 C tt and ff hold from 0.350 V, and ss, sf and fs hold at no supply up to 0.6 V, although ss reads 9.39 % at 0.4 V.
 
-   * - Process
-     - Temp (C)
-     - VSG replica (mV)
-     - VGS M3 (mV)
-     - Estimate (mV)
-     - Without margins (mV)
-     - Error at 0.4 V (%)
-     - Lowest VDD (V)
-   * - tt
-     - -40
-     - 355
-     - 372
-     - 496
-     - 415
-     - 3.94e7
-     - none
-   * - tt
-     - 27
-     - 248
-     - 301
-     - 412
-     - 308
-     - 19.8
-     - 0.450
-   * - tt
-     - 85
-     - 159
-     - 240
-     - 363
-     - 240
-     - 6.08
-     - 0.350
-
-At -40 C no process corner holds the row at any supply up to 0.6 V. At 27 C only tt, ff and fs hold, from 0.450, 0.425 and 0.475 V. At 85 C every corner but fs holds from 0.400 V or lower.
+On the netlist without drawn junctions, X ran away from Y at -40 C at every supply. The as-built design now holds the row at -40 C from 0.500 V, and cold_hi holds at 3.15 % ("nervequad sizer: headroom runs of the follow row", section 4). What remains at cold_lo is a shortage of headroom.
 
 4 Analysis
 ==========
 
-At cold_lo the replica needs VSG = 0.355 V by the tables (0.347 V in simulation), so VAG sits 53 mV above VSS. The table estimate of the lowest supply at tt and -40 C is 0.496 V, or 0.415 V without the margins. Both conditions miss at 0.4 V, and the mirror condition alone (VGS(M3) = 0.372 V) leaves M1 only 28 mV of VSD.
+4.1 Headroom at cold_lo
+-----------------------
 
-Headroom is not the only cause. At -40 C the error stays above 360 % up to 0.6 V, and the follow bench at cold_hi reads Rx = -87.0 kohm. A negative Rx means that the class-AB path through M6, (W6/W3) gm1, outweighs gm5 A1 at -40 C, so X runs away from Y at any supply. A supply or bias law alone cannot correct this, and the three attempts below all leave it in place.
+At tt and -40 C the tables give the replica a VSG of 355 mV for 100 nA on six fingers, and M3 a VGS of 372 mV ("nervequad sizer: feasibility map of the follow row", section 1). At 0.4 V this leaves M1 a VSD of 28 mV against the 80 mV of 4 UT. VAG sits 45 mV above VSS by the tables and 53.5 mV in simulation ("nervequad sizer: headroom runs of the follow row", section 4), against the 140 mV that M6 needs to sink the load. Both conditions miss, and the follow bench reads 3.2e6 % with Rx of 1.2e5 kohm, because X no longer moves with Y.
 
-The windows of "nervequad sizer: architecture" (section 3.3) need the replica current at -40 C to fall to 4.66 nA (VSG = 260 mV at 0.4 V), against 100 nA at 27 C. At 85 C they need 178 to 361 nA. The ratio over temperature is therefore at least 38, against 1.54 for a PTAT law, in line with the design review of the architecture, finding R3.
+4.2 Replica windows over temperature
+------------------------------------
+
+The windows of the replica VSG at 0.4 V are 140 to 260 mV at -40 C and 183 to 217 mV at 85 C. For the six replica fingers the tables turn them into 0.031 to 4.6 nA at -40 C and 176 to 365 nA at 85 C ("nervequad sizer: headroom runs of the follow row", section 2). A bias law that meets both windows must therefore raise the replica current by a factor of at least 38.2 from -40 to 85 C. A PTAT law gives 1.54.
+
+The factor holds at any replica width, because the windows fix the density and not the current. The absolute current is set by the duty of the replica. VAG can sink no more than the replica current ("nervequad sizer: architecture", section 6), and the follow load draws 0.6 uA at Vy = -60 mV, so the replica must carry at least 0.6 uA at -40 C. A law that rises by 38.2 then gives the replica at least 22.9 uA at 85 C. The ceiling for the bias, the CCII and the filter together is 5 uA ("nervequad sizer: architecture", section 7). No bias law therefore opens both windows within 5 uA at 0.4 V.
+
+The mirror condition adds a limit of its own. At -40 C M3 keeps VGS at 320 mV (VDD - 4 UT) only up to 14.4 nA on its 11 fingers, about a seventh of the current that M1 and M2 carry as built.
 
 5 Attempts at cold_lo
 =====================
@@ -106,140 +97,25 @@ The windows of "nervequad sizer: architecture" (section 3.3) need the replica cu
 5.1 Steeper bias law
 --------------------
 
-The stand-in current was changed to emulate three laws. PTAT gives 77.68 nA at -40 C and 119.3 nA at 85 C. The window law gives 4.66 nA at -40 C, which places VSG at 260 mV. The mirror law gives 14.6 nA at -40 C, at which VGS(M3) + 4 UT is 0.4 V. The window and mirror laws keep 100 nA at 27 and 85 C. The figures below are from ``::nq::feasibility::follow`` and ``::nq::feasibility::map`` of the sized netlist with these currents, run on 2026-12-24. The supply current is that of the CCII alone.
+The stand-in current was changed to emulate three laws (cases ptat, mirror and window). PTAT gives 77.7 nA at -40 C and 119 nA at 85 C. The mirror law gives 14.4 nA at -40 C, at which VGS(M3) equals VDD - 4 UT. The window law gives 4.6 nA at -40 C, the top of the -40 C window. The mirror and window laws keep 100 nA at 27 and 85 C.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Law
-     - Current at -40 C (nA)
-     - VAG at cold_lo (mV)
-     - Error at cold_lo (%)
-     - Rx at cold_lo (kohm)
-     - Supply current at cold_lo (uA)
-     - Error at tt (%)
-     - Supply current at tt (uA)
-     - Error at hot_lo (%)
-   * - 100 nA, as built
-     - 100
-     - 53.5
-     - 3.94e7
-     - 1.09e6
-     - 0.175
-     - 4.35
-     - 0.610
-     - 6.08
-   * - PTAT
-     - 77.68
-     - 61.6
-     - 1.89e7
-     - 4.51e5
-     - 0.139
-     - 4.35
-     - 0.610
-     - 9.11
-   * - Mirror
-     - 14.6
-     - 113.1
-     - 2.75e6
-     - 6.61e4
-     - 0.027
-     - 4.35
-     - 0.610
-     - 6.08
-   * - Window
-     - 4.66
-     - 144.9
-     - 1.65e6
-     - 3.79e4
-     - 0.0089
-     - 4.35
-     - 0.610
-     - 6.08
-
-The window law opens the headroom but leaves the CCII 8.9 nA, and Rx rises to 38 Mohm against the 10 kohm that the row needs. Under PTAT the hot_lo error rises from 6.08 to 9.11 %, close to the limit. No law holds the row at any supply at -40 C in the map, and cold_hi stays unmet (529 % under PTAT).
+The figures are those of "nervequad sizer: headroom runs of the follow row" (sections 4 and 5). The window law lifts VAG at cold_lo to 145.3 mV and so opens the sink condition, but it leaves the CCII 7.45 nA of supply current, and Rx rises to 1.78e4 kohm. Its error at cold_lo is 1.2e6 %, against 1.78e6 % for the mirror law and 1.67e6 % for PTAT. Each law also loses cold_hi, because the current at -40 C serves both supplies. At cold_hi the error is 110 % under PTAT, 1.96e3 % under the mirror law and 3.34e3 % under the window law, and the supply scan at tt and -40 C finds no holding supply up to 0.6 V for any of the three. Under PTAT the hot_lo error rises from 5.95 to 9.02 %.
 
 5.2 nfet with gate and body tied
 --------------------------------
 
-M3, M4, M6 and M8 were given body = gate (70 fingers) in a netlist variant made by ``::nq::feasibility::body_variant``. The figures below are from ``::nq::feasibility::follow`` of that variant, run on 2026-12-24.
+M3, M4, M6 and M8 were given body = gate (case body). This attempt gives by far the lowest error at cold_lo, 353 % with Rx of 22.3 kohm and 0.331 uA of supply current, and cold_hi holds at 2.32 %. The hot_lo error rises to 9.3 %, close to the limit.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Error (%)
-     - Rx (kohm)
-     - Supply current (uA)
-   * - tt
-     - 3.03
-     - 5.48
-     - 0.633
-   * - cold_lo
-     - 1.45e8
-     - 4.83e6
-     - 0.179
-   * - cold_hi
-     - 7.89e6
-     - 2.42e5
-     - 0.223
-   * - hot_lo
-     - 2.53
-     - 8.94
-     - 0.669
-   * - ss
-     - 14.2
-     - 7.92
-     - 0.588
-
-The tt run needed ngspice's fallback from dynamic to true gmin stepping, which the project's log check counts as a failed run. Its figures above were read from the log after the fallback converged. In the map of the variant, 7 of the 15 scans needed the same fallback, and the tt scan at 27 C and 0.4 V read 5.83 % with gmin stepping and 13.2 % when the run went straight to source stepping (``option gminsteps=0``, run on 2026-12-24). The variant therefore has more than one DC solution near its operating point. At tt and -40 C the scan converged without a fallback and gave no supply that holds.
-
-The body of every nfet stays tied to VSS. The tied body gives no gain at cold_lo (1.45e8 % against 3.94e7 %), its operating point depends on the solver's path, and it would need a deep n-well around an isolated p-well for each device.
+The tt run and the supply scan at tt and -40 C have no solution. Their operating points were reached only after ngspice's fallback from gmin stepping, which the project's log check counts as a failed run, so no figure of them is used ("nervequad sizer: headroom runs of the follow row", sections 4 and 5). The variant would also need a deep n-well around an isolated p-well for each device ("nervequad sizer: architecture", section 3.4). The body of every nfet therefore stays tied to VSS.
 
 5.3 Lower replica and input-pair density
 ----------------------------------------
 
-M1, M2 and the replica were given 12 and then 24 fingers at the same 100 nA, in design variants of the sized design run through the netlist writer. The figures below are from ``::nq::feasibility::follow`` and ``::nq::feasibility::map`` of those variants, run on 2026-12-24.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Fingers of M1, M2 and replica
-     - VAG at cold_lo (mV)
-     - Error at cold_lo (%)
-     - Supply current at cold_lo (uA)
-     - Error at tt (%)
-     - Supply current at tt (uA)
-     - Error at hot_lo (%)
-     - Error at cold_hi (%)
-   * - 6, as built
-     - 53.5
-     - 3.94e7
-     - 0.175
-     - 4.35
-     - 0.610
-     - 6.08
-     - 372
-   * - 12
-     - 75.7
-     - 2.24e7
-     - 0.181
-     - 4.59
-     - 0.621
-     - 7.27
-     - 346
-   * - 24
-     - 97.1
-     - 1.18e7
-     - 0.187
-     - 4.92
-     - 0.633
-     - 8.02
-     - 2.06e4
-
-Each doubling lowers the replica VSG by about 23 mV at -40 C, which is far short of the 95 mV that the sink condition needs, and M3 is not changed by it. With 24 fingers the cold_hi run settled at a supply current of 25.2 uA, a latched state. The hot_lo error rises towards the limit, and at 85 C the fs density of 24 fingers falls below the table, so its estimate is left out of that map.
+M1, M2 and the replica were given 12 and then 24 fingers at the same 100 nA (cases fingers_12 and fingers_24). Each doubling lifts VAG at cold_lo by about 22 mV (53.5, 75.7 and 97.1 mV), which leaves 43 mV of the sink condition open at 24 fingers. M3 is not changed, so the mirror condition stays as built. The cold_lo error falls to 5.45e5 % and then 8.62e4 %, while the hot_lo error rises to 7.16 and then 7.91 %. The supply scan of fingers_24 holds from 0.500 V, as the as-built design does, and the scan of fingers_12 has no solution ("nervequad sizer: headroom runs of the follow row", sections 4 and 5).
 
 6 Result
 ========
 
-The follow row stays unmet at cold_lo, and its record holds the three attempts of section 5. None of them brings the error below 1e6 %, because at -40 C Rx is negative at every supply as well as short of headroom at 0.4 V. A fix must lower (W6/W3) gm1 against gm5 A1 at -40 C before a bias law is chosen for the headroom windows.
+The follow row stays unmet at cold_lo. The as-built design reads 3.2e6 % there against the limit of 10 %. The best figure of the three attempts is 353 %, with the nfet body tied to the gate, a variant whose tt operating point has no solution. With the nfet body at VSS the best figure is 8.62e4 %, with M1, M2 and the replica at 24 fingers. At tt and -40 C the row holds from 0.500 V.
+
+A bias law alone cannot close the row, because the window factor of 38.2 costs more than 5 uA, and a lower current at -40 C starves the CCII and loses cold_hi. A fix must give M1 its 4 UT and M6 its 140 mV at cold_lo without lowering the -40 C current below what cold_hi needs (100 nA holds there and 77.7 nA does not). That calls for a lower VGS(M3) and a lower replica VSG at the same current.

@@ -8,7 +8,7 @@ foreach part {design netlist tile ngspice gmid ccii} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh sizer/nq.tcl tables|size|netlist|layout|feasibility ?-design FILE? ?-out FOLDER?"
+    puts stderr "usage: tclsh sizer/nq.tcl tables|size|netlist|layout|feasibility|headroom ?-design FILE? ?-out FOLDER?"
     exit 2
 }
 
@@ -95,6 +95,17 @@ set code [catch {
             }
             set path [::nq::feasibility::build $netlist $run $root $out $workers [cores]]
             puts "feasibility: wrote $path"
+        }
+        headroom {
+            source [file join $root sizer feasibility.tcl]
+            source [file join $root sizer headroom.tcl]
+            set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : [cores]}]
+            set run "tclsh sizer/nq.tcl headroom"
+            if {[dict exists [lrange $argv 1 end] -design]} {
+                append run " -design [file tail [dict get $options -design]]"
+            }
+            set path [::nq::headroom::build [dict get $options -design] $run $root $out $workers [cores]]
+            puts "headroom: wrote $path"
         }
         views {
             error "$command: this step is not built yet"
