@@ -56,7 +56,7 @@ proc ::nq::feasibility::devices {netlist} {
     close $handle
     set result [dict create]
     foreach line [split $text \n] {
-        if {![regexp {^X(M\d+)_\d+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)} $line -> device d g s b model w l]} {
+        if {![regexp {^X(M\d+)_\d+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$} $line -> device d g s b model w l junction]} {
             continue
         }
         set kind [expr {[string match *pfet* $model] ? "pfet" : "nfet"}]
@@ -67,7 +67,7 @@ proc ::nq::feasibility::devices {netlist} {
             }
             continue
         }
-        dict set result $device [dict create fingers 1 model $model kind $kind body $body w $w l $l]
+        dict set result $device [dict create fingers 1 model $model kind $kind body $body w $w l $l junction [string trim $junction]]
     }
     foreach device {M1 M3} {
         if {![dict exists $result $device]} {
@@ -115,14 +115,14 @@ proc ::nq::feasibility::estimate {devices tables corner temp stand_in} {
 # Replaces the replica fingers (Xr lines) and the ideal sink (Iref line) of
 # a follow deck, so the replica can follow a design whose M1 has more
 # fingers and the sink can follow a bias law.
-proc ::nq::feasibility::stand_in {text fingers current model w l} {
+proc ::nq::feasibility::stand_in {text fingers current model w l {junction ""}} {
     set lines {}
     set placed 0
     foreach line [split $text \n] {
         if {[regexp {^Xr\d+\s} $line]} {
             if {!$placed} {
                 for {set finger 0} {$finger < $fingers} {incr finger} {
-                    lappend lines [format "Xr%-3d vag  vag  vdd  vag  %s W=%s L=%s" $finger $model $w $l]
+                    lappend lines [string trimright [format "Xr%-3d vag  vag  vdd  vag  %s W=%s L=%s %s" $finger $model $w $l $junction]]
                 }
                 set placed 1
             }
@@ -145,7 +145,8 @@ proc ::nq::feasibility::write_bench {folder deck header devices current} {
     set handle [open $deck r]
     set text [read $handle]
     close $handle
-    set text [stand_in $text [dict get $m1 fingers] $current [dict get $m1 model] [dict get $m1 w] [dict get $m1 l]]
+    set junction [expr {[dict exists $m1 junction] ? [dict get $m1 junction] : ""}]
+    set text [stand_in $text [dict get $m1 fingers] $current [dict get $m1 model] [dict get $m1 w] [dict get $m1 l] $junction]
     file mkdir $folder
     set source [file join $folder bench.sp]
     set handle [open $source w]
