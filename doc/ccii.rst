@@ -46,12 +46,12 @@ The sizer works in the order below. Every density is read from the tables at L =
    * - Loop
      - follow, step and loop benches on the schematic at tt, cold_lo, hot_lo and cold_hi; at most two iterations; cold_lo is left out of the follow test (section 5)
 
-The second iteration grows M6 and M8 by 1.3 when the follow row misses on its low side, grows M5 and M7 when it misses on its high side, and cuts M6 back when Rx turns negative. The default design took the second iteration, because the first missed at cold_hi (127 %).
+The second iteration grows M6 and M8 by 1.3 when the follow row misses on its low side, grows M5 and M7 when it misses on its high side, and cuts M6 back when Rx turns negative. The default design took the second iteration, because the first missed at hot_lo (58.5 %, low side).
 
 3 Sizing result
 ===============
 
-The run of ``tclsh sizer/nq.tcl size`` at commit 5954b36 gave the devices below. Every finger is a 4 um by 2 um unit.
+The run of ``tclsh sizer/nq.tcl size`` at commit 50b10f0 gave the devices below. Every finger is a 4 um by 2 um unit.
 
 .. list-table::
    :header-rows: 1
@@ -87,11 +87,11 @@ The predictions of that run are held against its own schematic benches below. Th
    * - Quiescent current
      - tt
      - 0.636 uA
-     - 0.610 uA
+     - 0.611 uA
    * - Rx
      - tt
      - 5.98 kohm
-     - 5.13 kohm
+     - 5.12 kohm
    * - Rx
      - hot_lo
      - 6.92 kohm
@@ -110,7 +110,7 @@ The predicted Z output conductance is 184 nS at tt. The predicted mismatch sigma
 4 Results after extraction
 ==========================
 
-``signoff run signoff/nervequad.toml`` on the layout of commit 5954b36 gave the figures below, on the extracted netlist with the VAG stand-in of the benches.
+``signoff run signoff/nervequad.toml`` on the layout of commit 50b10f0 gave the figures below, on the extracted netlist with the VAG stand-in of the benches.
 
 .. list-table::
    :header-rows: 1
@@ -123,62 +123,62 @@ The predicted Z output conductance is 184 nS at tt. The predicted mismatch sigma
      - Step overshoot
    * - tt
      - 4.44 %
-     - 0.610 uA
-     - 5.13 kohm
-     - 53.4 deg
+     - 0.611 uA
+     - 5.12 kohm
+     - 53.5 deg
      - 13.2 %
    * - cold_lo
-     - 3.2e6 %
-     - 0.144 uA
-     - 1.2e5 kohm, no working follower
+     - 8.95e6 %
+     - 0.171 uA
+     - 4.3e5 kohm, no working follower
      - not measured
-     - 0.8 %
+     - 0.05 %
    * - cold_hi
-     - 3.15 %
-     - 0.465 uA
-     - 5.29 kohm
-     - 52.0 deg
-     - 15.8 %
+     - 3.69 %
+     - 0.579 uA
+     - 4.22 kohm
+     - 56.2 deg
+     - 9.0 %
    * - hot_lo
-     - 5.95 %
+     - 5.94 %
      - 0.636 uA
      - 10.3 kohm
      - 52.9 deg
      - 14.6 %
    * - hot_hi
      - 3.88 %
-     - 0.739 uA
-     - 8.45 kohm
+     - 0.738 uA
+     - 8.46 kohm
      - 49.9 deg
-     - 18.3 %
+     - 18.4 %
    * - ss
-     - 5.55 %
-     - 0.567 uA
-     - 5.12 kohm
-     - 53.9 deg
-     - 12.6 %
+     - 5.57 %
+     - 0.569 uA
+     - 5.10 kohm
+     - 54.0 deg
+     - 12.4 %
    * - ff
      - 3.57 %
      - 0.658 uA
      - 6.37 kohm
-     - 53.4 deg
+     - 53.5 deg
      - 13.3 %
    * - rc_high
      - 4.44 %
-     - 0.610 uA
-     - 5.13 kohm
+     - 0.611 uA
+     - 5.12 kohm
      - 58.0 deg
      - 6.5 %
    * - rc_low
      - 4.44 %
-     - 0.610 uA
-     - 5.13 kohm
+     - 0.611 uA
+     - 5.12 kohm
      - 45.8 deg
-     - 24.1 %
+     - 24.0 %
 
-Over 30 mismatch samples at tt the offset Vx - Vy has its mean minus 3 sigma at -5.71 mV and its mean plus 3 sigma at +4.54 mV, so the stretch row of plus or minus 5 mV is missed at its low end. The CCII occupies 22,890 um2, of which the 20 MiM units take about 9,000 um2.
+Over 30 mismatch samples at tt the offset Vx - Vy has its mean minus 3 sigma at -5.72 mV and its mean plus 3 sigma at +4.54 mV, so the stretch row of plus or minus 5 mV is missed at its low end. The CCII occupies 22,890 um2, of which the 20 MiM units take about 9,000 um2.
 
 5 Open points
 =============
 
-The follow row misses at cold_lo, where the stand-in replica needs a VSG of 0.36 V for its 100 nA and VAG sits 53 mV above VSS. The record "nervequad sizer: headroom of the follow row" holds the analysis and three attempts, so the sizing loop leaves this corner out of its exit test while the row stays unmet. The copy mismatch of M5 to M8 needs a longer unit than the 2 um leaf cells, and the offset needs more area in M1 to M4. Both stand open in the pending list.
+The follow row misses at cold_lo, where the stand-in replica needs a VSG of 0.36 V for its 100 nA and VAG sits 46 mV above VSS. The record "nervequad sizer: headroom of the follow row" holds the analysis and three attempts, so the sizing loop leaves this corner out of its exit test while the row stays unmet. The copy mismatch of M5 to M8 needs a longer unit than the 2 um leaf cells, and the offset needs more area in M1 to M4. Both stand open in the pending list.

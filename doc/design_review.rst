@@ -77,7 +77,7 @@ A second reading of the plan gave five cases. Each was run on the shortest simul
    * - 2
      - A capacitor from A to X alone cannot stabilise the X loop.
      - held, fixed
-     - With the hand sizing at tt, 0.5 V, R1 = 1.6 Mohm and C1 = 10 pF on X, a 5 mV step on Y oscillates rail to rail for Cc = 1 pF and 4 pF with no series resistor. With 0.5 to 2 Mohm in series the loop settles, and at 3 Mohm it oscillates again. Wiring capacitance on A and X lowers the margin after extraction, and the series resistor is the stronger lever, so the CCII carries 3 xhigh_po units (about 0.38 Mohm) in series with 20 MiM units (about 16 pF). After extraction the ``loop`` bench gives 45.8 to 58.0 deg and the ``step`` bench an overshoot of 6.5 to 24.1 % at the eight corners where the follower works, with no lasting ring.
+     - With the hand sizing at tt, 0.5 V, R1 = 1.6 Mohm and C1 = 10 pF on X, a 5 mV step on Y oscillates rail to rail for Cc = 1 pF and 4 pF with no series resistor. With 0.5 to 2 Mohm in series the loop settles, and at 3 Mohm it oscillates again. Wiring capacitance on A and X lowers the margin after extraction, and the series resistor is the stronger lever, so the CCII carries 3 xhigh_po units (about 0.38 Mohm) in series with 20 MiM units (about 16 pF). After extraction the ``loop`` bench gives 45.8 to 58.0 deg and the ``step`` bench an overshoot of 6.5 to 24.0 % at the eight corners where the follower works, with no lasting ring.
    * - 3
      - M6 cannot sink the 100 kohm load at a budget of 30 nA, and the current it needs breaks the biquad's budget.
      - held for the CCII, biquad not built yet

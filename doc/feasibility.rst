@@ -32,8 +32,8 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 415
      - 215
-     - 3.2e+06
-     - 0.500
+     - 8.95e+06
+     - 0.525
    * - tt
      - 27
      - 248
@@ -43,7 +43,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 308
      - 85
-     - 19.9
+     - 20
      - 0.450
    * - tt
      - 85
@@ -54,7 +54,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - mirror
      - 240
      - -24
-     - 5.95
+     - 5.94
      - 0.350
    * - ss
      - -40
@@ -65,8 +65,8 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 476
      - 276
-     - 9.99e+07
-     - none
+     - 4.25e+08
+     - 0.525
    * - ss
      - 27
      - 312
@@ -76,7 +76,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 372
      - 148
-     - 186
+     - 184
      - 0.475
    * - ss
      - 85
@@ -87,7 +87,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 284
      - 40
-     - 9.39
+     - 9.31
      - none
    * - ff
      - -40
@@ -98,7 +98,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 354
      - 153
-     - 496
+     - 469
      - 0.500
    * - ff
      - 27
@@ -120,7 +120,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - mirror
      - 218
      - -90
-     - 7.95
+     - 7.96
      - 0.350
    * - sf
      - -40
@@ -131,8 +131,8 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 515
      - 315
-     - 4.94e+07
-     - none
+     - 1.05e+09
+     - 0.550
    * - sf
      - 27
      - 352
@@ -142,7 +142,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 412
      - 189
-     - 285
+     - 286
      - 0.450
    * - sf
      - 85
@@ -153,7 +153,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - sink
      - 325
      - 82
-     - 23.8
+     - 24
      - none
    * - fs
      - -40
@@ -164,7 +164,7 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - mirror
      - 401
      - 108
-     - 1.2e+06
+     - 1.21e+06
      - 0.550
    * - fs
      - 27

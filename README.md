@@ -15,7 +15,7 @@ The two commands below run from the repository root.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item listed in `signoff/pending`, which CI prints.
 
-The steps of the command line are listed below. Steps that are not built yet stop with an error and stand in `signoff/pending`.
+The steps of the command line are listed below. Steps that are not built yet stop with an error and stand in `signoff/pending`. The feasibility and headroom steps are studies; `make` does not run them.
 
 | Step | Command | Writes | State |
 |---|---|---|---|
@@ -24,6 +24,8 @@ The steps of the command line are listed below. Steps that are not built yet sto
 | Netlist | `tclsh sizer/nq.tcl netlist` | `netlist/*.spice` | built |
 | Layout | `tclsh sizer/nq.tcl layout` | `build/mag/*.mag`, `build/gds/*.gds` | built |
 | Views | `tclsh sizer/nq.tcl views` | symbols, LEF, Verilog-A, datasheet | not built yet |
+| Feasibility | `tclsh sizer/nq.tcl feasibility` (`make feasibility`) | `doc/feasibility.rst`, the lowest supply at which the follow row holds at each process corner and temperature | built |
+| Headroom | `tclsh sizer/nq.tcl headroom` (`make headroom`) | `doc/headroom_runs.rst`, the runs of the cold_lo study | built |
 
 `size` takes `-design FILE` (default `design/default.tcl`, the targets). `netlist` and `layout` take `-design FILE` (default `build/size/ccii.tcl`, the sizing result). Every step takes `-out FOLDER` (default the repository root). The table step runs one ngspice process for each corner and temperature, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. `make` reads the committed tables and never sweeps.
 
