@@ -167,10 +167,11 @@ proc ::nq::feasibility::read_scan {path} {
     set text [read $handle]
     close $handle
     set result [dict create]
+    set problem [::nq::ngspice::problem $text]
+    if {$problem ne ""} {
+        error "scan result $path: $problem"
+    }
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match -nocase "*failed*" $line]} {
-            error "scan result $path: $line"
-        }
         if {[regexp {^\s*err_(\S+)\s*=\s*(\S*)\s*$} $line -> step value]} {
             if {![string is double -strict $value]} {
                 error "scan result $path: err_$step = '$value' is not a number"

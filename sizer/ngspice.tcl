@@ -75,6 +75,18 @@ proc ::nq::ngspice::run {folder deck header} {
     return [figures $folder]
 }
 
+# First line of a log that voids the run, or "" when there is none
+proc ::nq::ngspice::problem {text} {
+    foreach line [split $text \n] {
+        # A missing vector is only a warning in ngspice, and prints nothing
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match -nocase "*failed*" $line]
+                || [string match "Warning from checkvalid*" $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
 # Fails on any error line of the log, so a broken run never reads as data.
 proc ::nq::ngspice::check_log {folder} {
     set log [file join $folder run.log]
@@ -84,12 +96,9 @@ proc ::nq::ngspice::check_log {folder} {
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    foreach line [split $text \n] {
-        # A missing vector is only a warning in ngspice, and prints nothing
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match -nocase "*failed*" $line]
-                || [string match "Warning from checkvalid*" $line]} {
-            error "ngspice run in $folder: $line"
-        }
+    set line [problem $text]
+    if {$line ne ""} {
+        error "ngspice run in $folder: $line"
     }
     return $text
 }
