@@ -389,10 +389,7 @@ proc ::nq::ccii::write_result {design path source} {
         }
     }
     # Written whole and then moved, so a failed step leaves the old result
-    set temporary $path.partial
-    set handle [open $temporary w]
-    puts $handle [join $lines \n]
-    close $handle
+    set temporary [::nq::write_text $path.partial "[join $lines \n]\n"]
     file rename -force $temporary $path
 }
 
@@ -463,11 +460,9 @@ proc ::nq::ccii::run {design tables root out workers source} {
             set figures [::nq::ngspice::figures [file join $folder follow_$corner]]
             set step    [::nq::ngspice::figures [file join $folder step_$corner]]
             # The loop bench prints no margin where the follower is dead.
-            # The margin is a record here, not part of the exit test.
-            if {[catch {::nq::ngspice::figures [file join $folder loop_$corner]} loop]} {
-                puts "size: warning: $corner loop bench: $loop"
-                set loop {}
-            }
+            # The margin is a record here, not part of the exit test, but a
+            # broken loop run stops the step like any other.
+            set loop    [::nq::ngspice::figures [file join $folder loop_$corner]]
             set margin  [expr {[dict exists $loop pm_deg] ? [dict get $loop pm_deg] : "none"}]
             dict set follow $corner [dict get $figures err_pct]
             dict set sides  $corner [expr {[dict get $figures err_low_pct] >= [dict get $figures err_high_pct] ? "low" : "high"}]

@@ -1,8 +1,32 @@
 # ----------------------------------------------------------------------------
-# design.tcl: design file loading and kit limit checks
+# design.tcl: design file loading, kit limit checks, file access
 # ----------------------------------------------------------------------------
 namespace eval ::nq::design {
     namespace export load
+}
+
+# ----------------------------------------------------------------------------
+# File access
+# ----------------------------------------------------------------------------
+# Whole text of a file. A missing file is an error that names it by what it
+# holds, so every reader of the sizer fails the same way.
+proc ::nq::read_text {path what} {
+    if {![file readable $path]} {
+        error "$what $path: file not found"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Writes text as given, making its folder first.
+proc ::nq::write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
 }
 
 # ----------------------------------------------------------------------------
@@ -132,14 +156,9 @@ proc ::nq::design::check_cell {path design name} {
 # ----------------------------------------------------------------------------
 # With cells 0, a file of targets and units alone is accepted.
 proc ::nq::design::load {path {cells 1}} {
-    if {![file readable $path]} {
-        error "design $path: file not found"
-    }
+    set text [::nq::read_text $path design]
     set interp [interp create -safe]
     $interp eval {set design [dict create]}
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     if {[catch {$interp eval $text} message]} {
         interp delete $interp
         fail $path "not readable as a design file ($message)"

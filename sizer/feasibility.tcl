@@ -48,12 +48,7 @@ proc ::nq::feasibility::current_at {currents temp} {
 # Reads the kit instances X<device>_<finger> d g s b model W= L= of a
 # schematic netlist into device, fingers, model, W, L and body connection.
 proc ::nq::feasibility::devices {netlist} {
-    if {![file readable $netlist]} {
-        error "netlist $netlist: file not found"
-    }
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
+    set text [::nq::read_text $netlist netlist]
     set result [dict create]
     foreach line [split $text \n] {
         if {![regexp {^X(M\d+)_\d+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$} $line -> device d g s b model w l junction]} {
@@ -142,17 +137,10 @@ proc ::nq::feasibility::stand_in {text fingers current model w l {junction ""}} 
 
 proc ::nq::feasibility::write_bench {folder deck header devices current} {
     set m1 [dict get $devices M1]
-    set handle [open $deck r]
-    set text [read $handle]
-    close $handle
+    set text [::nq::read_text $deck "follow deck"]
     set junction [expr {[dict exists $m1 junction] ? [dict get $m1 junction] : ""}]
     set text [stand_in $text [dict get $m1 fingers] $current [dict get $m1 model] [dict get $m1 w] [dict get $m1 l] $junction]
-    file mkdir $folder
-    set source [file join $folder bench.sp]
-    set handle [open $source w]
-    puts -nonewline $handle $text
-    close $handle
-    ::nq::ngspice::write_deck $folder $source $header
+    ::nq::ngspice::place_deck $folder $text $header
 }
 
 # ----------------------------------------------------------------------------
@@ -160,12 +148,7 @@ proc ::nq::feasibility::write_bench {folder deck header devices current} {
 # ----------------------------------------------------------------------------
 proc ::nq::feasibility::read_scan {path} {
     variable steps
-    if {![file readable $path]} {
-        error "scan result $path: file not found"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::nq::read_text $path "scan result"]
     set result [dict create]
     set problem [::nq::ngspice::problem $text]
     if {$problem ne ""} {
@@ -286,9 +269,7 @@ proc ::nq::feasibility::follow {netlist deck runs workers {currents ""} {label f
 # Ties body to gate on every finger of the named nfet devices. The kit
 # instance line is X<device>_<finger> d g s b model ...
 proc ::nq::feasibility::body_variant {source path devices} {
-    set handle [open $source r]
-    set text [read $handle]
-    close $handle
+    set text [::nq::read_text $source netlist]
     set lines {}
     set changed 0
     foreach line [split $text \n] {
@@ -306,10 +287,7 @@ proc ::nq::feasibility::body_variant {source path devices} {
     if {$changed == 0} {
         error "netlist $source: none of $devices found"
     }
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle [join $lines \n]
-    close $handle
+    ::nq::write_text $path [join $lines \n]
     return $changed
 }
 
@@ -407,11 +385,7 @@ proc ::nq::feasibility::write_rst {path result command cores workers {netlist ""
     } {
         lappend lines "   * - $name" "     - $meaning"
     }
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    ::nq::write_text $path "[join $lines \n]\n"
 }
 
 # ----------------------------------------------------------------------------

@@ -115,12 +115,7 @@ proc ::nq::gmid::number {value} {
 }
 
 proc ::nq::gmid::read_curve {path} {
-    if {![file readable $path]} {
-        error "sweep output $path not found"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [split [string trim [::nq::read_text $path "sweep output"]] \n]
     set rows {}
     foreach line [lrange $lines 1 end] {
         if {[llength $line] != 8} {
@@ -187,9 +182,7 @@ proc ::nq::gmid::write_table {folder corner temp prints path} {
                 [number [expr {(abs($cdd) + abs($capbd)) / $width}]]] \t]
         }
     }
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    ::nq::write_text $path "[join $lines \n]\n"
 }
 
 # ----------------------------------------------------------------------------
@@ -207,11 +200,8 @@ proc ::nq::gmid::build {runs out workers} {
         foreach temp $temps {
             set folder [file join $runs tables [file rootname [table_name $corner $temp]]]
             file delete -force $folder
-            file mkdir $folder
             lassign [deck $corner $temp] text prints
-            set handle [open [file join $folder deck.sp] w]
-            puts $handle $text
-            close $handle
+            ::nq::write_text [file join $folder deck.sp] "$text\n"
             lappend folders $folder
             dict set plan $folder [list $corner $temp $prints]
         }
@@ -220,10 +210,7 @@ proc ::nq::gmid::build {runs out workers} {
     # Floor: one model load alone, in the same step
     set floor [file join $runs tables load_only]
     file delete -force $floor
-    file mkdir $floor
-    set handle [open [file join $floor deck.sp] w]
-    puts $handle "* model load alone\n[::nq::ngspice::library_line tt]\nVload a 0 1\nRload a 0 1k\n.control\nset num_threads=1\nop\necho load_done = 1\n.endc\n.end"
-    close $handle
+    ::nq::write_text [file join $floor deck.sp] "* model load alone\n[::nq::ngspice::library_line tt]\nVload a 0 1\nRload a 0 1k\n.control\nset num_threads=1\nop\necho load_done = 1\n.endc\n.end\n"
 
     # The floor runs alone first, so the machine's other load is not in it
     set load [dict get [::nq::ngspice::pool [list $floor] 1 "tables, model load"] $floor]
@@ -260,12 +247,7 @@ proc ::nq::gmid::fail {path message} {
 # Reads one table into curves keyed by {device body l vds}.
 proc ::nq::gmid::read_table {path} {
     variable columns
-    if {![file readable $path]} {
-        fail $path "file not found"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::nq::read_text $path table]
     set expected ""
     set curves [dict create]
     set keys {}

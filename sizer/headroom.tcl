@@ -78,10 +78,11 @@ proc ::nq::headroom::ratios {windows} {
 # alone.
 proc ::nq::headroom::laws {windows} {
     variable kelvin
+    variable window_temps
     set current $::nq::feasibility::current
     set cold [dict get $windows -40]
     set ptat [dict create]
-    foreach temp {-40 27 85} {
+    foreach temp $window_temps {
         dict set ptat $temp [expr {$current * ($temp + $kelvin) / (27 + $kelvin)}]
     }
     dict create \
@@ -217,24 +218,22 @@ proc ::nq::headroom::reason {text} {
 
 # A run that needed a stepping fallback fails check_log as it stands. Such a
 # run is kept as "no solution" with its reason, because its operating point
-# depends on the solver's path. Any other failure stops the step.
+# depends on the solver's path. Any other problem line stops the step, even
+# after a stepping failure.
 proc ::nq::headroom::check {folder} {
-    set log [file join $folder run.log]
-    if {![file readable $log]} {
-        error "run log $log: file not found"
-    }
-    if {[catch {::nq::ngspice::check_log $folder} problem]} {
-        set prefix "ngspice run in $folder: "
-        set line $problem
-        if {[string first $prefix $problem] == 0} {
-            set line [string range $problem [string length $prefix] end]
+    set log  [file join $folder run.log]
+    set text [::nq::read_text $log "run log"]
+    set stepped 0
+    foreach line [split $text \n] {
+        if {[::nq::ngspice::problem $line] eq ""} {
+            continue
         }
         if {![regexp -nocase {stepping failed} $line]} {
             error "run log $log: $line"
         }
-        set handle [open $log r]
-        set text [read $handle]
-        close $handle
+        set stepped 1
+    }
+    if {$stepped} {
         return [dict create solved 0 reason [reason $text]]
     }
     dict create solved 1
@@ -463,11 +462,7 @@ proc ::nq::headroom::write_rst {path cases windows results command source cores 
     lappend lines "The table below gives, for each corner, the case with the lowest follow error among the runs that have a solution, the number of cases that hold the row (at most [format %g $limit] %) and the number of runs without a solution, out of [dict size $cases] cases."
     lappend lines ""
     lappend lines {*}[table {Corner {Best case} {Best error (%)} Holding {No solution}} [summary $results]]
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle [join $lines \n]
-    close $handle
-    return $path
+    ::nq::write_text $path [join $lines \n]
 }
 
 # Best case, holding cases and runs without a solution at each corner

@@ -95,11 +95,7 @@ proc ::nq::netlist::write {design source folder} {
     file mkdir $folder
     set written {}
     dict for {name cell} [dict get $design cell] {
-        set path [file join $folder $name.spice]
-        set handle [open $path w]
-        puts -nonewline $handle [cell $design $name $source]
-        close $handle
-        lappend written $path
+        lappend written [::nq::write_text [file join $folder $name.spice] [cell $design $name $source]]
     }
     return $written
 }

@@ -43,18 +43,14 @@ proc ::nq::ngspice::library_line {process} {
 # ----------------------------------------------------------------------------
 # Writes a bench deck into a run folder, with the header after its title.
 proc ::nq::ngspice::write_deck {folder deck header} {
-    file mkdir $folder
-    set handle [open $deck r]
-    set text [read $handle]
-    close $handle
+    place_deck $folder [::nq::read_text $deck "bench deck"] $header
+}
+
+# The same for a deck given as text
+proc ::nq::ngspice::place_deck {folder text header} {
     set lines [split $text \n]
-    set path [file join $folder deck.sp]
-    set handle [open $path w]
-    puts $handle [lindex $lines 0]
-    puts $handle $header
-    puts $handle [join [lrange $lines 1 end] \n]
-    close $handle
-    return $path
+    set body  [join [list [lindex $lines 0] $header {*}[lrange $lines 1 end]] \n]
+    ::nq::write_text [file join $folder deck.sp] "$body\n"
 }
 
 # ----------------------------------------------------------------------------

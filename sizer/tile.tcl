@@ -76,12 +76,7 @@ proc ::nq::tile::extent {boxes} {
 # Returns the bounding box, the drawn gate or body size, and the metal
 # extents of each labelled port, all in um.
 proc ::nq::tile::leaf {path} {
-    if {![file readable $path]} {
-        error "leaf cell $path: file not found"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::nq::read_text $path "leaf cell"]
     if {![string match "magic*" $text]} {
         error "leaf cell $path: not a Magic layout"
     }
@@ -585,9 +580,7 @@ proc ::nq::tile::build {design cells out} {
         set mag [file join $magdir $name.mag]
         set gds [file join $gdsdir $name.gds]
         set tcl [file join $magdir $name.tile.tcl]
-        set handle [open $tcl w]
-        puts $handle [script $name $plan $cells $mag $gds]
-        close $handle
+        ::nq::write_text $tcl "[script $name $plan $cells $mag $gds]\n"
         file delete -force $mag $gds
         set rc "$::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc"
         set log [file join $magdir $name.tile.log]

@@ -152,6 +152,10 @@ test headroom-3.8 {a clean scan gives its lowest supply} -body {
     list [dict get $outcome solved] [dict get $outcome lowest] [dict get $outcome scan 400]
 } -result {1 400 9.9}
 
+test headroom-3.9 {an error line after a fallback still fails, naming the file} -body {
+    ::nq::headroom::follow_outcome [run_of [file join [scratch headroom-3.9] run] headroom_follow_gmin_error.txt]
+} -returnCodes error -match glob -result {run log */headroom-3.9/run/run.log: Error: no such vector vag}
+
 # ----------------------------------------------------------------------------
 # Collecting the pool
 # ----------------------------------------------------------------------------

@@ -35,6 +35,15 @@ test ngspice-1.6 {a failed measure fails} -body {
     ::nq::ngspice::figures [log_with ngspice-1.6 "meas tran x_peak failed!\nerr_pct = 1\n"]
 } -returnCodes error -match glob -result {*failed*}
 
+test ngspice-1.7 {a missing bench deck fails, naming it} -body {
+    ::nq::ngspice::write_deck [scratch ngspice-1.7] [file join $::cases no_such_deck.sp] "* header"
+} -returnCodes error -match glob -result {bench deck */no_such_deck.sp: file not found}
+
+test ngspice-1.8 {the header goes after the deck's title line} -body {
+    set path [::nq::ngspice::write_deck [scratch ngspice-1.8] [file join $::cases deck_ok.sp] "* header"]
+    lrange [split [read_file $path] \n] 0 2
+} -result {{* deck_ok: a divider that prints one figure} {* header} {Vin   in   0    1}}
+
 # ----------------------------------------------------------------------------
 # Worker pool
 # ----------------------------------------------------------------------------
@@ -67,7 +76,7 @@ test ngspice-2.3 {a worker count of zero is refused} -body {
 
 test ngspice-2.4 {a missing sweep output is an error naming the file} -body {
     ::nq::gmid::read_curve [file join [scratch ngspice-2.4] curve0.txt]
-} -returnCodes error -match glob -result {sweep output */ngspice-2.4/curve0.txt not found}
+} -returnCodes error -match glob -result {sweep output */ngspice-2.4/curve0.txt: file not found}
 
 test ngspice-2.5 {a sweep output line with a field missing is refused} -body {
     ::nq::gmid::read_curve [file join $::cases curve_short_line.txt]

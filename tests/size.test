@@ -72,6 +72,19 @@ test size-3.3 {two iterations pass, three are refused before any run} -body {
     ::nq::ccii::run $design $tables $::root [scratch size-3.3] 1 test
 } -returnCodes error -result {size: iterations = '3' is outside 1 to 2}
 
+test size-3.5 {a loop bench with no figure stops the sizing loop, naming its run} -body {
+    set fake [scratch size-3.5]
+    file mkdir [file join $fake benches]
+    foreach bench {follow step} {
+        file copy [file join $::root benches $bench.sp] [file join $fake benches]
+    }
+    file copy [file join $::cases deck_silent.sp] [file join $fake benches loop.sp]
+    set design $targets
+    dict set design target ccii iterations 1
+    dict set design target ccii loop_corners {tt {tt 0.5 27}}
+    ::nq::ccii::run $design $tables $fake [file join $fake out] 2 test
+} -returnCodes error -match glob -result {ngspice run in */iteration1/loop_tt: no figures printed}
+
 test size-3.4 {a missing target is named} -body {
     set design $targets
     dict unset design target ccii load
