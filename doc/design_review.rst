@@ -40,7 +40,7 @@ The plan was reviewed once before design work began. Eight faults were found. Ea
      - The well check could not see a merge of two DTMOS devices on one gate net.
      - medium
      - The check works per device.
-     - Comes with the well check and its planted fault (``open:well_check``, ``open:faults``). The tiler already gives every DTMOS column its own n-well.
+     - Comes with the well check and its planted fault (``own:well_check``, ``open:faults``). The tiler already gives every DTMOS column its own n-well.
    * - R6
      - The Z output conductance and the Z copy mismatch at VO2 scale with Iq R2.
      - medium
