@@ -73,6 +73,9 @@ proc ::nq::design::check_unit {path name unit} {
     if {![dict exists $limits $model]} {
         fail $path "unit $name uses $model, which is not a device of this design"
     }
+    if {[dict exists $unit body] && [dict get $unit body] ni {gate rail}} {
+        fail $path "unit $name has body = '[dict get $unit body]', not gate or rail"
+    }
     foreach key {ad pd} {
         if {[dict exists $unit $key]} {
             set value [dict get $unit $key]

@@ -7,6 +7,18 @@ proc ::nq::netlist::number {value} {
     format %g $value
 }
 
+# Body net of a finger: the gate for a DTMOS unit, else the kind's rail.
+# A pfet unit is DTMOS unless it says otherwise.
+proc ::nq::netlist::body {design unit gate} {
+    set kind [::nq::design::kind $design $unit]
+    set default [expr {$kind eq "pmos" ? "gate" : "rail"}]
+    set tie [expr {[dict exists $design unit $unit body] ? [dict get $design unit $unit body] : $default}]
+    if {$tie eq "gate"} {
+        return $gate
+    }
+    expr {$kind eq "pmos" ? "VDD" : "VSS"}
+}
+
 # ----------------------------------------------------------------------------
 # One cell
 # ----------------------------------------------------------------------------
@@ -30,10 +42,7 @@ proc ::nq::netlist::cell {design name source} {
         set d     [dict get $entry d]
         set g     [dict get $entry g]
         set s     [dict get $entry s]
-        switch [::nq::design::kind $design $unit] {
-            pmos    { set b $g }
-            nmos    { set b VSS }
-        }
+        set b [body $design $unit $g]
         set junction ""
         if {[dict exists $design unit $unit ad]} {
             set ad [number [dict get $design unit $unit ad]]
