@@ -7,6 +7,7 @@ namespace eval ::nq::ccii {
     variable max_fingers 100
     variable max_units   40
     variable table_vds   0.2
+    variable xload_file  [file join [file dirname [file dirname [file normalize [info script]]]] benches xload.sp]
 }
 
 # ----------------------------------------------------------------------------
@@ -53,61 +54,117 @@ proc ::nq::ccii::point {tables corner temp kind body l key value device} {
 }
 
 # ----------------------------------------------------------------------------
+# Bias law and device points
+# ----------------------------------------------------------------------------
+# Replica current of the VAG stand-in at a temperature: the law is a
+# function of temperature only, I(T) = bias_current exp(bias_tc (T - 27)).
+proc ::nq::ccii::law {design temp} {
+    expr {[number $design bias_current] * exp([target $design bias_tc] * ($temp - 27.0))}
+}
+
+# Table body of a unit: DTMOS where its body is tied to its gate
+proc ::nq::ccii::body {design unit} {
+    set kind [::nq::design::kind $design $unit]
+    set default [expr {$kind eq "pmos" ? "gate" : "rail"}]
+    set tie [expr {[dict exists $design unit $unit body] ? [dict get $design unit $unit body] : $default}]
+    expr {$tie eq "gate" ? "dtmos" : "rail"}
+}
+
+proc ::nq::ccii::table_kind {design unit} {
+    expr {[::nq::design::kind $design $unit] eq "pmos" ? "pfet" : "nfet"}
+}
+
+# Table point of a unit at a density or a VGS
+proc ::nq::ccii::unit_point {design tables corner temp unit key value what} {
+    point $tables $corner $temp [table_kind $design $unit] [body $design $unit] \
+        [dict get $design unit $unit l] $key $value $what
+}
+
+proc ::nq::ccii::device_unit {design device} {
+    set key [dict get {M1 input M2 input M3 mirror M4 mirror M5 output M6 sink M7 output M8 sink M9 input M10 input} $device]
+    set unit [target $design ${key}_unit]
+    if {![dict exists $design unit $unit]} {
+        fail "target ${key}_unit names unit $unit, which the design does not have"
+    }
+    return $unit
+}
+
+proc ::nq::ccii::whole {device value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        fail "$device = '$value' is not a whole number of 1 or more"
+    }
+    return $value
+}
+
+# ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
-# Works from the targets in the order of the current budget, densities,
-# class-AB ratio, whole fingers and compensation units. Returns the design
-# with the ccii cell and its predictions filled in.
+# Works from the cold supply corner, where the headroom binds: replica
+# density from the VAG window, M3 density from M1's VSD, M6 from the sink
+# condition, M5 from its VSG target, then whole fingers and compensation.
+# Returns the design with the ccii cell and its predictions filled in.
 proc ::nq::ccii::size {design tables {adjust {}}} {
-    foreach unit {dtmos nfet mim res} {
+    foreach unit {mim res} {
         if {![dict exists $design unit $unit]} {
             fail "unit $unit is missing"
         }
     }
-    set wp [dict get $design unit dtmos w]
-    set lp [dict get $design unit dtmos l]
-    set wn [dict get $design unit nfet w]
-    set ln [dict get $design unit nfet l]
-
-    # Budget and input pair: the replica sets the density of M1 and M2
-    set current   [number $design i_input]
-    set replica_i [number $design replica_current]
-    set replica_n [target $design replica_fingers]
-    if {![string is integer -strict $replica_n] || $replica_n < 1} {
-        fail "target replica_fingers = '$replica_n' is not a whole number of 1 or more"
+    set input  [device_unit $design M1]
+    set mirror [device_unit $design M3]
+    set output [device_unit $design M5]
+    set sink   [device_unit $design M6]
+    if {$sink ne $mirror} {
+        fail "units sink_unit and mirror_unit differ, so M6 is no copy of M3"
     }
-    set density [expr {$replica_i / ($replica_n * $wp)}]
-    set input [point $tables tt 27 pfet dtmos $lp id_w $density "M1 and M2"]
-    set n1 [fingers M1 [expr {$current / $density}] $wp]
+    set cold_vdd  [number $design cold_vdd]
+    set cold_temp [target $design cold_temp]
+    set ratio     [whole input_ratio [target $design input_ratio]]
 
-    # Mirror M3 and M4 at their VGS target
-    set vgs3 [number $design vgs_mirror]
-    set mirror [point $tables tt 27 nfet rail $ln vgs $vgs3 "M3 and M4"]
-    set n3 [fingers M3 [expr {$current / [dict get $mirror id_w]}] $wn]
+    # Replica and input pair: VAG at the cold supply
+    set vag_min [number $design vag_cold]
+    set vsg_max [expr {$cold_vdd - $vag_min}]
+    set top [unit_point $design $tables tt $cold_temp $input vgs $vsg_max "replica"]
+    set replica_i [law $design $cold_temp]
+    set wi [dict get $design unit $input w]
+    set replica [fingers replica [expr {ceil($replica_i / ([dict get $top id_w] * $wi))}] 1.0]
+    set n1 [expr {$ratio * $replica}]
+    if {$n1 > $::nq::ccii::max_fingers} {
+        fail "M1 needs $n1 fingers, more than $::nq::ccii::max_fingers"
+    }
+    set finger_i [expr {$replica_i / $replica}]
+    set keepalive [number $design keepalive_ratio]
+    if {[dict exists $adjust keepalive]} {
+        set keepalive [expr {$keepalive * [dict get $adjust keepalive]}]
+    }
+    set n9 [expr {max(1, int(round($keepalive * $n1)))}]
 
-    # Class AB: M6 must sink the load when Vy is swing below VAG
-    set load   [number $design load]
-    set swing  [number $design swing]
-    set margin [number $design sink_margin]
-    set boost  [expr {exp([dict get $input gm_id] * $swing)}]
-    set ratio  [expr {$load * $margin / ($current * $boost)}]
+    # Mirror at the cold VB target
+    set vb [number $design vb_cold]
+    set wm [dict get $design unit $mirror w]
+    set at_vb [unit_point $design $tables tt $cold_temp $mirror vgs $vb "M3 and M4"]
+    set i3 [expr {($n1 + $n9) * $finger_i}]
+    set n3 [fingers M3 [expr {$i3 / [dict get $at_vb id_w]}] $wm]
+
+    # Sink: M6 quiescent current from n UT / (e Rload)
+    set load [number $design load]
+    set i6_min [expr {[number $design sink_margin] / ([dict get $at_vb gm_id] * exp(1.0) * $load)}]
+    set ratio6 [expr {$i6_min / $i3}]
     if {[dict exists $adjust sink]} {
-        set ratio [expr {$ratio * [dict get $adjust sink]}]
+        set ratio6 [expr {$ratio6 * [dict get $adjust sink]}]
     }
-    set n6 [expr {int(ceil($ratio * $n3))}]
+    set n6 [expr {int(ceil($ratio6 * $n3))}]
     if {$n6 > $::nq::ccii::max_fingers} {
         fail "M6 needs $n6 fingers, more than $::nq::ccii::max_fingers"
     }
-    set output_i [expr {double($n6) / $n3 * $current}]
 
-    # Output source M5 at its VSG target
-    set vsg5 [number $design vsg_output]
-    set output [point $tables tt 27 pfet dtmos $lp vgs $vsg5 "M5 and M7"]
-    set width5 [expr {$output_i / [dict get $output id_w]}]
+    # Output source at its VSG target at tt
+    set i5 [expr {double($n6) / $n3 * ($n1 + $n9) * [law $design 27] / $replica}]
+    set at_vsg [unit_point $design $tables tt 27 $output vgs [number $design vsg_output] "M5 and M7"]
+    set width5 [expr {$i5 / [dict get $at_vsg id_w]}]
     if {[dict exists $adjust source]} {
         set width5 [expr {$width5 * [dict get $adjust source]}]
     }
-    set n5 [fingers M5 $width5 $wp]
+    set n5 [fingers M5 $width5 [dict get $design unit $output w]]
 
     # Compensation units
     set rc [target $design rc_units]
@@ -121,15 +178,19 @@ proc ::nq::ccii::size {design tables {adjust {}}} {
         }
     }
 
-    dict set design cell ccii ports {VDD VSS X Y Z}
-    dict set design cell ccii device M1 [list unit dtmos fingers $n1 d B g X s VDD]
-    dict set design cell ccii device M2 [list unit dtmos fingers $n1 d A g Y s VDD]
-    dict set design cell ccii device M3 [list unit nfet  fingers $n3 d B g B s VSS]
-    dict set design cell ccii device M4 [list unit nfet  fingers $n3 d A g B s VSS]
-    dict set design cell ccii device M5 [list unit dtmos fingers $n5 d X g A s VDD]
-    dict set design cell ccii device M6 [list unit nfet  fingers $n6 d X g B s VSS]
-    dict set design cell ccii device M7 [list unit dtmos fingers $n5 d Z g A s VDD]
-    dict set design cell ccii device M8 [list unit nfet  fingers $n6 d Z g B s VSS]
+    dict set design standin [dict create unit $input fingers $replica \
+        current [number $design bias_current] tc [target $design bias_tc]]
+    dict set design cell ccii ports {VDD VSS X Y Z VAG}
+    dict set design cell ccii device M1  [list unit $input  fingers $n1 d B g X   s VDD]
+    dict set design cell ccii device M2  [list unit $input  fingers $n1 d A g Y   s VDD]
+    dict set design cell ccii device M3  [list unit $mirror fingers $n3 d B g B   s VSS]
+    dict set design cell ccii device M4  [list unit $mirror fingers $n3 d A g B   s VSS]
+    dict set design cell ccii device M5  [list unit $output fingers $n5 d X g A   s VDD]
+    dict set design cell ccii device M6  [list unit $sink   fingers $n6 d X g B   s VSS]
+    dict set design cell ccii device M7  [list unit $output fingers $n5 d Z g A   s VDD]
+    dict set design cell ccii device M8  [list unit $sink   fingers $n6 d Z g B   s VSS]
+    dict set design cell ccii device M9  [list unit $input  fingers $n9 d B g VAG s VDD]
+    dict set design cell ccii device M10 [list unit $input  fingers $n9 d A g VAG s VDD]
     dict set design cell ccii passive RC [list unit res units $rc a A  b CM]
     dict set design cell ccii passive CC [list unit mim units $cc a CM b X]
     dict set design predict ccii tt [predict $design $tables tt 27]
@@ -139,69 +200,105 @@ proc ::nq::ccii::size {design tables {adjust {}}} {
 # ----------------------------------------------------------------------------
 # Predictions
 # ----------------------------------------------------------------------------
+# The biquad's R1 and C1 as X sees them, from the benches' own file
+proc ::nq::ccii::xload {} {
+    variable xload_file
+    set text [::nq::read_text $xload_file "X load"]
+    set values [dict create]
+    foreach {-> name value} [regexp -all -inline {(xload_[rc])\s*=\s*(\S+)} $text] {
+        dict set values $name [spice_number $value $xload_file]
+    }
+    foreach name {xload_r xload_c} {
+        if {![dict exists $values $name]} {
+            fail "X load $xload_file: no $name"
+        }
+    }
+    list [dict get $values xload_r] [dict get $values xload_c]
+}
+
+# A SPICE number with its scale suffix
+proc ::nq::ccii::spice_number {text path} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]
+            || ![string is double -strict $mantissa]} {
+        fail "X load $path: '$text' is not a number"
+    }
+    set scale [expr {$suffix eq "" ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    expr {$mantissa * $scale}
+}
+
+# Branch currents at a temperature from the law and the finger counts
+proc ::nq::ccii::currents {design temp} {
+    set cell [dict get $design cell ccii]
+    foreach device {M1 M3 M6 M9} {
+        set n($device) [dict get $cell device $device fingers]
+    }
+    set finger [expr {[law $design $temp] / [dict get $design standin fingers]}]
+    set i1 [expr {$n(M1) * $finger}]
+    set ika [expr {$n(M9) * $finger}]
+    set i3 [expr {$i1 + $ika}]
+    set i6 [expr {double($n(M6)) / $n(M3) * $i3}]
+    dict create i1 $i1 ika $ika i3 $i3 i6 $i6
+}
+
 # Small-signal values at one corner from the tables, at the densities that
 # the fingers give. Returns currents, Rx, the Z output conductance, matching
 # and the X loop's equivalent phase margin.
 proc ::nq::ccii::predict {design tables corner temp} {
     variable avt
-    set wp [dict get $design unit dtmos w]
-    set lp [dict get $design unit dtmos l]
-    set wn [dict get $design unit nfet w]
-    set ln [dict get $design unit nfet l]
     set cell [dict get $design cell ccii]
     foreach device {M1 M3 M5 M6} {
         set n($device) [dict get $cell device $device fingers]
+        set unit($device) [dict get $cell device $device unit]
+        set w($device) [expr {$n($device) * [dict get $design unit $unit($device) w]}]
+        set area($device) [expr {$w($device) * [dict get $design unit $unit($device) l]}]
     }
-    set current  [dict get $design target ccii i_input]
-    set output_i [expr {double($n(M6)) / $n(M3) * $current}]
+    set flow [currents $design $temp]
+    dict with flow {}
+    set i5 $i6
 
-    set p1 [point $tables $corner $temp pfet dtmos $lp id_w [expr {$current / ($n(M1) * $wp)}] M1]
-    set p3 [point $tables $corner $temp nfet rail  $ln id_w [expr {$current / ($n(M3) * $wn)}] M3]
-    set p5 [point $tables $corner $temp pfet dtmos $lp id_w [expr {$output_i / ($n(M5) * $wp)}] M5]
-    set p6 [point $tables $corner $temp nfet rail  $ln id_w [expr {$output_i / ($n(M6) * $wn)}] M6]
+    set p1 [unit_point $design $tables $corner $temp $unit(M1) id_w [expr {$i1 / $w(M1)}] M1]
+    set p3 [unit_point $design $tables $corner $temp $unit(M3) id_w [expr {$i3 / $w(M3)}] M3]
+    set p5 [unit_point $design $tables $corner $temp $unit(M5) id_w [expr {$i5 / $w(M5)}] M5]
+    set p6 [unit_point $design $tables $corner $temp $unit(M6) id_w [expr {$i6 / $w(M6)}] M6]
 
-    set gm1  [expr {[dict get $p1 gm_id] * $current}]
-    set gds2 [expr {[dict get $p1 gds_id] * $current}]
-    set gm3  [expr {[dict get $p3 gm_id] * $current}]
-    set gds4 [expr {[dict get $p3 gds_id] * $current}]
-    set gm5  [expr {[dict get $p5 gm_id] * $output_i}]
-    set gds5 [expr {[dict get $p5 gds_id] * $output_i}]
-    set gm6  [expr {[dict get $p6 gm_id] * $output_i}]
-    set gds6 [expr {[dict get $p6 gds_id] * $output_i}]
+    set gm1  [expr {[dict get $p1 gm_id] * $i1}]
+    set gds2 [expr {[dict get $p1 gds_id] * $i1}]
+    set gm3  [expr {[dict get $p3 gm_id] * $i3}]
+    set gds4 [expr {[dict get $p3 gds_id] * $i3}]
+    set gm5  [expr {[dict get $p5 gm_id] * $i5}]
+    set gds5 [expr {[dict get $p5 gds_id] * $i5}]
+    set gm6  [expr {[dict get $p6 gm_id] * $i6}]
+    set gds6 [expr {[dict get $p6 gds_id] * $i6}]
     set gain [expr {$gm1 / ($gds2 + $gds4)}]
-    set feedback [expr {double($n(M6)) / $n(M3) * $gm1}]
+    set feedback [expr {$gm6 / $gm3 * $gm1}]
     set rx [expr {1.0 / ($gm5 * $gain - $feedback)}]
 
     # Copy and offset matching, sigma of a pair
-    set area_p5 [expr {$n(M5) * $wp * $lp}]
-    set area_n6 [expr {$n(M6) * $wn * $ln}]
-    set sigma5 [expr {[dict get $p5 gm_id] * sqrt(2.0) * [dict get $avt pfet] / sqrt($area_p5)}]
-    set sigma6 [expr {[dict get $p6 gm_id] * sqrt(2.0) * [dict get $avt nfet] / sqrt($area_n6)}]
-    set vt1 [expr {sqrt(2.0) * [dict get $avt pfet] / sqrt($n(M1) * $wp * $lp)}]
-    set vt3 [expr {sqrt(2.0) * [dict get $avt nfet] / sqrt($n(M3) * $wn * $ln)}]
+    set sigma5 [expr {[dict get $p5 gm_id] * sqrt(2.0) * [dict get $avt pfet] / sqrt($area(M5))}]
+    set sigma6 [expr {[dict get $p6 gm_id] * sqrt(2.0) * [dict get $avt nfet] / sqrt($area(M6))}]
+    set vt1 [expr {sqrt(2.0) * [dict get $avt pfet] / sqrt($area(M1))}]
+    set vt3 [expr {sqrt(2.0) * [dict get $avt nfet] / sqrt($area(M3))}]
     set offset [expr {sqrt($vt1 * $vt1 + pow($gm3 / $gm1 * $vt3, 2))}]
 
     # Capacitance of the loop's nodes, from the tables
-    set w1 [expr {$n(M1) * $wp}]
-    set w3 [expr {$n(M3) * $wn}]
-    set w5 [expr {$n(M5) * $wp}]
-    set w6 [expr {$n(M6) * $wn}]
-    set cap_a [expr {[dict get $p1 cdd_w] * $w1 + [dict get $p3 cdd_w] * $w3 + 2 * [dict get $p5 cgg_w] * $w5}]
-    set cap_b [expr {[dict get $p1 cdd_w] * $w1 + 2 * [dict get $p3 cgg_w] * $w3 + 2 * [dict get $p6 cgg_w] * $w6 + [dict get $p3 cdd_w] * $w3}]
-    set cap_x [expr {[dict get $p1 cgg_w] * $w1 + [dict get $p5 cdd_w] * $w5 + [dict get $p6 cdd_w] * $w6}]
+    set cap_a [expr {[dict get $p1 cdd_w] * $w(M1) + [dict get $p3 cdd_w] * $w(M3) + 2 * [dict get $p5 cgg_w] * $w(M5)}]
+    set cap_b [expr {[dict get $p1 cdd_w] * $w(M1) + 2 * [dict get $p3 cgg_w] * $w(M3) + 2 * [dict get $p6 cgg_w] * $w(M6) + [dict get $p3 cdd_w] * $w(M3)}]
+    set cap_x [expr {[dict get $p1 cgg_w] * $w(M1) + [dict get $p5 cdd_w] * $w(M5) + [dict get $p6 cdd_w] * $w(M6)}]
 
+    lassign [xload] r1 c1
     set passives [passive_values $design]
     set margin [phase_margin [dict create gm1 $gm1 gm3 $gm3 gm5 $gm5 gm6 $gm6 \
         gds2 $gds2 gds4 $gds4 gds5 $gds5 gds6 $gds6 \
         cap_a $cap_a cap_b $cap_b cap_x $cap_x \
-        rc [dict get $passives rc] cc [dict get $passives cc] r1 1.6e6 c1 10e-12]]
+        rc [dict get $passives rc] cc [dict get $passives cc] r1 $r1 c1 $c1]]
 
     dict create \
         corner        $corner \
         temp          $temp \
-        i_input_na    [format %.1f [expr {$current * 1e9}]] \
-        i_output_na   [format %.1f [expr {$output_i * 1e9}]] \
-        iq_ua         [format %.4f [expr {2e6 * ($current + $output_i)}]] \
+        i_input_na    [format %.1f [expr {$i1 * 1e9}]] \
+        i_output_na   [format %.1f [expr {$i5 * 1e9}]] \
+        iq_ua         [format %.4f [expr {1e6 * (2 * $i1 + 2 * $ika + 2 * $i5)}]] \
         vsg_input     [format %.4f [dict get $p1 vgs]] \
         vgs_mirror    [format %.4f [dict get $p3 vgs]] \
         vsg_output    [format %.4f [dict get $p5 vgs]] \
@@ -333,19 +430,19 @@ proc ::nq::ccii::solve {rows} {
 # Margins of the headroom targets at one corner, in V, from the tables.
 # A negative margin is printed as a warning; the benches decide.
 proc ::nq::ccii::headroom {design tables vdd temp} {
-    set wp [dict get $design unit dtmos w]
-    set lp [dict get $design unit dtmos l]
-    set wn [dict get $design unit nfet w]
-    set ln [dict get $design unit nfet l]
     set cell [dict get $design cell ccii]
-    set current [dict get $design target ccii i_input]
-    set swing   [dict get $design target ccii swing]
-    set output_i [expr {double([dict get $cell device M6 fingers]) / [dict get $cell device M3 fingers] * $current}]
+    foreach device {M1 M3 M5} {
+        set unit($device) [dict get $cell device $device unit]
+        set w($device) [expr {[dict get $cell device $device fingers] * [dict get $design unit $unit($device) w]}]
+    }
+    set flow [currents $design $temp]
+    dict with flow {}
+    set swing [number $design swing]
     set ut [expr {1.0 / [::nq::gmid::inverse_ut $temp]}]
 
-    set vsg1 [dict get [point $tables tt $temp pfet dtmos $lp id_w [expr {$current / ([dict get $cell device M1 fingers] * $wp)}] M1] vgs]
-    set vgs3 [dict get [point $tables tt $temp nfet rail $ln id_w [expr {$current / ([dict get $cell device M3 fingers] * $wn)}] M3] vgs]
-    set vsg5 [dict get [point $tables tt $temp pfet dtmos $lp id_w [expr {$output_i / ([dict get $cell device M5 fingers] * $wp)}] M5] vgs]
+    set vsg1 [dict get [unit_point $design $tables tt $temp $unit(M1) id_w [expr {$i1 / $w(M1)}] M1] vgs]
+    set vgs3 [dict get [unit_point $design $tables tt $temp $unit(M3) id_w [expr {$i3 / $w(M3)}] M3] vgs]
+    set vsg5 [dict get [unit_point $design $tables tt $temp $unit(M5) id_w [expr {$i6 / $w(M5)}] M5] vgs]
     set vag [expr {$vdd - $vsg1}]
 
     dict create \
@@ -371,6 +468,7 @@ proc ::nq::ccii::write_result {design path source} {
         lappend lines [list dict set design unit $unit [dict get $design unit $unit]]
     }
     lappend lines ""
+    lappend lines [list dict set design standin [dict get $design standin]]
     lappend lines [list dict set design cell ccii ports [dict get $design cell ccii ports]]
     dict for {device entry} [dict get $design cell ccii device] {
         lappend lines [list dict set design cell ccii device $device $entry]
@@ -411,20 +509,33 @@ proc ::nq::ccii::worst {values excluded} {
     return $result
 }
 
-# Sizes, runs the follow and step benches on the schematic at the loop's
-# corners, and adjusts once if a row misses. At most two iterations; a row
-# recorded as out of reach at a corner is left out of the exit test.
+# Figures of one bench run, printed once per corner
+proc ::nq::ccii::report {iteration corner figures} {
+    puts [format "size: iteration %d %-8s follow %6.2f %%  Rx %6.2f kohm  open %.3f  solutions %d  ramp %6.2f mV  step %6.3f mV  ring %.3g mV  PM %s" \
+        $iteration $corner [dict get $figures err_pct] [dict get $figures rx_kohm] [dict get $figures gain_open] \
+        [dict get $figures open_solutions] [dict get $figures ramp_x_mv] [dict get $figures step_err_mv] \
+        [dict get $figures ring_mv] [dict get $figures pm_deg]]
+}
+
+# Sizes, runs the follow, open-X, step and loop benches on the schematic at
+# the loop's corners, and adjusts once if a row misses. At most two
+# iterations; a corner recorded as out of reach is left out of the follow
+# exit test.
 proc ::nq::ccii::run {design tables root out workers source} {
     set corners    [target $design loop_corners]
     set iterations [target $design iterations]
     set follow_max [number $design follow_limit]
     set ring_max   [number $design ring_limit]
+    set step_max   [number $design step_limit]
+    set open_min   [number $design open_gain_min]
+    set ramp_max   [number $design ramp_limit]
     set excluded   [target $design follow_excluded]
     if {![string is integer -strict $iterations] || $iterations < 1 || $iterations > 2} {
         fail "iterations = '$iterations' is outside 1 to 2"
     }
     set runs [file join $out build runs size]
     set adjust [dict create]
+    set benches {follow openx step loop}
     for {set iteration 1} {$iteration <= $iterations} {incr iteration} {
         set sized [size $design $tables $adjust]
         foreach {corner setting} $corners {
@@ -440,52 +551,56 @@ proc ::nq::ccii::run {design tables root out workers source} {
         file delete -force $folder
         file mkdir $folder
         ::nq::netlist::write $sized $source $folder
+        set standin [::nq::write_text [file join $folder vag_standin.sp] [::nq::netlist::standin $sized $source]]
         set netlist [file join $folder ccii.spice]
         set decks {}
         foreach {corner setting} $corners {
             lassign $setting process vdd temp
-            foreach bench {follow step loop} {
+            foreach bench $benches {
                 set run [file join $folder ${bench}_$corner]
                 ::nq::ngspice::write_deck $run [file join $root benches $bench.sp] \
-                    [::nq::ngspice::header $process $temp $vdd [list $netlist]]
+                    [::nq::ngspice::header $process $temp $vdd [list $netlist]] [dict create vag_standin.sp $standin]
                 lappend decks $run
             }
         }
         ::nq::ngspice::pool $decks $workers "size, iteration $iteration"
 
         set follow [dict create]
-        set ring [dict create]
         set sides [dict create]
+        set misses {}
         foreach {corner setting} $corners {
-            set figures [::nq::ngspice::figures [file join $folder follow_$corner]]
-            set step    [::nq::ngspice::figures [file join $folder step_$corner]]
+            set figures [dict create]
+            foreach bench $benches {
+                set figures [dict merge $figures [::nq::ngspice::figures [file join $folder ${bench}_$corner]]]
+            }
             # The loop bench prints no margin where the follower is dead.
-            # The margin is a record here, not part of the exit test, but a
-            # broken loop run stops the step like any other.
-            set loop    [::nq::ngspice::figures [file join $folder loop_$corner]]
-            set margin  [expr {[dict exists $loop pm_deg] ? [dict get $loop pm_deg] : "none"}]
+            if {![dict exists $figures pm_deg]} {
+                dict set figures pm_deg none
+            }
             dict set follow $corner [dict get $figures err_pct]
             dict set sides  $corner [expr {[dict get $figures err_low_pct] >= [dict get $figures err_high_pct] ? "low" : "high"}]
-            dict set ring   $corner [dict get $step ring_mv]
-            dict set sized measured ccii $corner [dict create \
-                err_pct [dict get $figures err_pct] rx_kohm [dict get $figures rx_kohm] \
-                iq_ua [dict get $figures iq_ua] ring_mv [dict get $step ring_mv] \
-                overshoot_pct [dict get $step overshoot_pct] pm_deg $margin]
-            puts [format "size: iteration %d %-8s follow %8.3g %%  ring %.3g mV  overshoot %.3g %%  Rx %.3g kohm  PM %s" \
-                $iteration $corner [dict get $figures err_pct] [dict get $step ring_mv] \
-                [dict get $step overshoot_pct] [dict get $figures rx_kohm] $margin]
+            set kept [dict create]
+            foreach name {err_pct err_low_pct err_high_pct rx_kohm rx_ratio_kohm gain_open iq_ua vag_mv
+                          open_solutions ramp_x_mv step_err_mv ring_mv overshoot_pct pm_deg bw_khz} {
+                if {[dict exists $figures $name]} {
+                    dict set kept $name [dict get $figures $name]
+                }
+            }
+            dict set sized measured ccii $corner $kept
+            report $iteration $corner $figures
+            if {[dict get $figures ring_mv] > $ring_max || abs([dict get $figures step_err_mv]) > $step_max} {
+                dict lappend misses ring $corner
+            }
+            if {[dict get $figures open_solutions] != 1 || [dict get $figures gain_open] < $open_min
+                    || abs([dict get $figures ramp_x_mv]) > $ramp_max} {
+                dict lappend misses open $corner
+            }
         }
-
         set miss_follow [worst $follow $excluded]
-        set miss_ring   [worst $ring {}]
-        set misses {}
         if {$miss_follow ne "" && [lindex $miss_follow 1] > $follow_max} {
-            lappend misses follow [lindex $miss_follow 0]
+            dict set misses follow [lindex $miss_follow 0]
         }
-        if {$miss_ring ne "" && [lindex $miss_ring 1] > $ring_max} {
-            lappend misses ring [lindex $miss_ring 0]
-        }
-        if {[llength $misses] == 0} {
+        if {[dict size $misses] == 0} {
             break
         }
         puts "size: iteration $iteration misses $misses"
@@ -507,6 +622,9 @@ proc ::nq::ccii::run {design tables root out workers source} {
         }
         if {[dict exists $misses ring]} {
             dict set adjust cc 1.5
+        }
+        if {[dict exists $misses open]} {
+            dict set adjust keepalive 2.0
         }
     }
     return $sized

@@ -56,6 +56,10 @@ set code [catch {
             foreach path [::nq::netlist::write $design $source [file join $out netlist]] {
                 puts "netlist: wrote $path"
             }
+            if {[dict exists $design standin]} {
+                set path [::nq::write_text [file join $out benches vag_standin.sp] [::nq::netlist::standin $design $source]]
+                puts "netlist: wrote $path"
+            }
         }
         layout {
             set design [::nq::design::load [dict get $options -design]]
@@ -72,12 +76,17 @@ set code [catch {
         size {
             set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : [cores]}]
             set design [::nq::design::load [dict get $options -design] 0]
+            set loop_corners [::nq::ccii::target $design loop_corners]
             set sized [::nq::ccii::run $design [file join $root tables] $root $out $workers [file tail [dict get $options -design]]]
             file mkdir [file join $out build size]
             set path [file join $out build size ccii.tcl]
             ::nq::ccii::write_result $sized $path [file tail [dict get $options -design]]
+            puts [format "size: %-8s %4s %5s  %8s %8s %8s %8s %6s" corner VDD temp "Iq uA" "Rx kohm" "gz nS" "VSG1 V" "PM"]
             dict for {corner values} [dict get $sized predict ccii] {
-                puts "size: predicted $corner $values"
+                set setting [expr {[dict exists $loop_corners $corner] ? [dict get $loop_corners $corner] : {tt 0.5 27}}]
+                puts [format "size: %-8s %4.2f %5d  %8.3f %8.2f %8.1f %8.4f %6.1f" $corner \
+                    [lindex $setting 1] [lindex $setting 2] [dict get $values iq_ua] [dict get $values rx_kohm] \
+                    [dict get $values gz_ns] [dict get $values vsg_input] [dict get $values pm_deg]]
             }
             puts "size: wrote $path"
         }

@@ -32,3 +32,8 @@ dict set design cell ccii device M9  {unit dtmos    fingers 4   d B  g VAG  s VD
 dict set design cell ccii device M10 {unit dtmos    fingers 4   d A  g VAG  s VDD}
 dict set design cell ccii passive RC {unit res units 4  a A  b CM}
 dict set design cell ccii passive CC {unit mim units 16 a CM b X}
+
+# ----------------------------------------------------------------------------
+# VAG stand-in
+# ----------------------------------------------------------------------------
+dict set design standin {unit dtmos fingers 12 current 3.57e-08 tc 0.01109}
