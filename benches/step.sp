@@ -1,34 +1,26 @@
-* step: CCII X loop with the filter's R1 and C1 on X
+* step: CCII X loop with the biquad's R1 and C1 on X
 * ----------------------------------------------------------------------------
-* step.sp: small step on Y, X loaded by 1.6 Mohm and 10 pF
+* step.sp: 5 mV step on Y, biquad X load
 * ----------------------------------------------------------------------------
 * X carries R1 in series with C1, as in the biquad, so the X loop has no DC
-* load. VAG comes from the same stand-in as in follow.sp. A latched or
-* ringing loop shows as a large ring_mv.
+* load. A ringing loop shows in ring_mv, a dead or latched one in step_err_mv.
 
 * supply and VAG stand-in
 Vdd   vdd  0    {vdd}
-Xr0   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Xr1   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Xr2   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Xr3   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Xr4   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Xr5   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Iref  vag  0    100n
+Xvag  vdd  vag  vag_standin
+.include vag_standin.sp
+Eref  ref  0    vag  0    1
 
 * device under test, 5 mV step at 20 us
-Vref  ref  0    0.25
+.include xload.sp
 Vy    y    ref  pwl(0 0 20u 0 21u 5m)
-Xdut  vdd  0    x    y    z    ccii
-R1    x    o1   1.6meg
-C1    o1   ref  10p
+Xdut  vdd  0    x    y    z    vag  ccii
+R1    x    o1   {xload_r}
+C1    o1   ref  {xload_c}
 Vz    z    ref  0
 
 .control
 set num_threads=1
-op
-let vag0 = v(vag)
-alter vref dc = vag0
 tran 0.1u 400u
 meas tran x_before find v(x) at=19u
 meas tran x_final  avg  v(x) from=350u to=400u

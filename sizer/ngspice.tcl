@@ -42,15 +42,41 @@ proc ::nq::ngspice::library_line {process} {
 # Deck writing
 # ----------------------------------------------------------------------------
 # Writes a bench deck into a run folder, with the header after its title.
-proc ::nq::ngspice::write_deck {folder deck header} {
-    place_deck $folder [::nq::read_text $deck "bench deck"] $header
+# An include whose file name is a key of overrides reads the given file
+# instead, so that the sizer can run a bench on its own stand-in.
+proc ::nq::ngspice::write_deck {folder deck header {overrides {}}} {
+    set base [file dirname [file normalize $deck]]
+    place_deck $folder [::nq::read_text $deck "bench deck"] $header $base $overrides
 }
 
-# The same for a deck given as text
-proc ::nq::ngspice::place_deck {folder text header} {
+# The same for a deck given as text. A relative include is made absolute
+# from base, the folder the deck came from, because the copy runs elsewhere.
+proc ::nq::ngspice::place_deck {folder text header {base ""} {overrides {}}} {
     set lines [split $text \n]
-    set body  [join [list [lindex $lines 0] $header {*}[lrange $lines 1 end]] \n]
-    ::nq::write_text [file join $folder deck.sp] "$body\n"
+    set body  [list [lindex $lines 0] $header]
+    foreach line [lrange $lines 1 end] {
+        lappend body [include_line $line $base $overrides]
+    }
+    ::nq::write_text [file join $folder deck.sp] "[join $body \n]\n"
+}
+
+proc ::nq::ngspice::include_line {line base {overrides {}}} {
+    if {![regexp -nocase {^\s*\.inc(?:lude)?\s+(\S+)\s*$} $line -> path]} {
+        return $line
+    }
+    set path [string trim $path {"'}]
+    if {[dict exists $overrides [file tail $path]]} {
+        set path [dict get $overrides [file tail $path]]
+    } elseif {[file pathtype $path] ne "absolute"} {
+        if {$base eq ""} {
+            error "bench include $path: relative, and the deck has no folder"
+        }
+        set path [file join $base $path]
+    }
+    if {![file readable $path]} {
+        error "bench include [file normalize $path]: file not found"
+    }
+    return ".include [file normalize $path]"
 }
 
 # ----------------------------------------------------------------------------

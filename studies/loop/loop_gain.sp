@@ -8,10 +8,10 @@
 
 * supply and VAG stand-in
 Vdd   vdd  0    {vdd}
-Xvag  vdd  0    vag  vag_standin
+Xvag  vdd  vag  vag_standin
+Eref  ref  0    vag  0    1
 
 * device under test, biquad X load
-Vref  ref  0    0.25
 Vy    y    ref  0
 Xdut  vdd  0    x    y    z    vag  xg   ccii
 Lb    x    xg   1e9
@@ -23,10 +23,6 @@ Vz    z    ref  0
 
 .control
 set num_threads=1
-op
-let vag0 = v(vag)
-set vagv = "$&vag0"
-alter vref dc = $vagv
 op
 ac dec 40 10 100meg
 let tm = mag(-v(x)/v(xg))

@@ -1,0 +1,61 @@
+* openx: CCII with X unloaded, operating points and supply ramp
+* ----------------------------------------------------------------------------
+* openx.sp: DC solutions with X open and X after a VDD ramp
+* ----------------------------------------------------------------------------
+* X carries the biquad's R1 and C1, which load it at DC with nothing. The
+* solutions are counted as sign changes of the current that holds X when X
+* is forced from 0 to VDD through Rforce. Rforce is open for the free
+* operating point and the ramp. Y and C1 return to an ideal buffer of VAG,
+* because the stand-in cannot drive C1 through a ramp.
+
+* supply ramp and VAG stand-in
+Vdd   vdd  0    dc {vdd} pwl(0 0 50u {vdd})
+Xvag  vdd  vag  vag_standin
+.include vag_standin.sp
+Eref  ref  0    vag  0    1
+
+* device under test, biquad X load
+.include xload.sp
+Vy    y    ref  0
+Xdut  vdd  0    x    y    z    vag  ccii
+R1    x    o1   {xload_r}
+C1    o1   ref  {xload_c}
+Vz    z    ref  0
+Rforce x   xf   1e12
+Vfx   xf   0    0
+
+.control
+set num_threads=1
+
+* free operating point
+op
+let xoff = 1000*(v(x) - v(y))
+let vmaxv = v(vdd)
+set vmax = $&vmaxv
+echo "x_open_mv = $&xoff"
+
+* ramp from 0 V, X - Y over the last 100 us
+tran 0.5u 1m
+meas tran x_end avg v(x) from=0.9m to=1m
+meas tran y_end avg v(y) from=0.9m to=1m
+let ramp = 1000*(x_end - y_end)
+echo "ramp_x_mv = $&ramp"
+
+* X forced from 0 to VDD, solutions counted
+alter rforce r = 1m
+dc vfx 0 $vmax 2m
+let cur = i(vfx)
+let points = length(cur)
+let count = 0
+let k = 1
+while k < points
+  let before = cur[k-1]
+  let here = cur[k]
+  if before*here < 0
+    let count = count + 1
+  end
+  let k = k + 1
+end
+echo "open_solutions = $&count"
+.endc
+.end
