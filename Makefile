@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 SIZER   := $(wildcard sizer/*.tcl)
 CELLS   := $(wildcard cells/*.mag)
 TABLES  := $(wildcard tables/*.tsv)
-BENCHES := benches/follow.sp benches/step.sp benches/loop.sp
+BENCHES := benches/follow.sp benches/openx.sp benches/step.sp benches/loop.sp benches/xload.sp
 SIZE    := build/size/ccii.tcl
 
 .PHONY: all tables size netlist layout test tests signoff clean
@@ -23,14 +23,11 @@ all: size netlist layout
 tables:
 	$(TCLSH) sizer/nq.tcl tables
 
-# Follow-row studies
-.PHONY: feasibility headroom
+# Follow-row study
+.PHONY: feasibility
 
 feasibility:
 	$(TCLSH) sizer/nq.tcl feasibility
-
-headroom:
-	$(TCLSH) sizer/nq.tcl headroom
 
 size: $(SIZE)
 

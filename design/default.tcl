@@ -24,7 +24,8 @@ dict set design unit res      {cell res_unit       model sky130_fd_pr__res_xhigh
 # CCII targets
 # ----------------------------------------------------------------------------
 # The bias law is that of the VAG stand-in: a replica current of
-# bias_current at 27 C that rises 4 times from -40 to 85 C.
+# bias_current at 27 C that rises 4 times from -40 to 85 C. The follow
+# limit is in %, the ring, step and ramp limits in mV.
 dict set design target ccii {
     input_unit       dtmos
     mirror_unit      nfet_dt
@@ -42,13 +43,13 @@ dict set design target ccii {
     sink_margin      1.95
     vsg_output       0.183
     swing            0.06
-    rc_units         4
+    rc_units         2
     cc_units         16
     follow_limit     10
     ring_limit       0.5
     step_limit       0.5
     open_gain_min    0.9
-    ramp_limit       0.02
+    ramp_limit       20
     iterations       2
     loop_corners     {tt {tt 0.5 27} cold_lo {tt 0.4 -40} hot_lo {tt 0.4 85} hot_hi {tt 0.6 85}}
     follow_excluded  {}

@@ -6,7 +6,6 @@ namespace eval ::nq::feasibility {
     variable temps    {-40 27 85}
     variable steps    {300 325 350 375 400 425 450 475 500 525 550 575 600}
     variable limit    10.0
-    variable current  100e-9
     variable vds      0.2
     variable swing    0.060
     variable margin   4
@@ -15,31 +14,10 @@ namespace eval ::nq::feasibility {
         {Without margins} {M5 margin} {Error at 0.4 V} {Lowest VDD}
     }
     variable scan     [file join [file dirname [file normalize [info script]]] decks follow_scan.sp]
-    variable signoff  {
-        tt      {tt  27 0.5}
-        cold_lo {tt -40 0.4}
-        cold_hi {tt -40 0.6}
-        hot_lo  {tt  85 0.4}
-        hot_hi  {tt  85 0.6}
-        ss      {ss  27 0.5}
-        ff      {ff  27 0.5}
-    }
 }
 
 proc ::nq::feasibility::run_name {corner temp} {
     file rootname [::nq::gmid::table_name $corner $temp]
-}
-
-# Stand-in current at one temperature, from a number or a dict of
-# temperature to current
-proc ::nq::feasibility::current_at {currents temp} {
-    if {[llength $currents] == 1} {
-        return $currents
-    }
-    if {![dict exists $currents $temp]} {
-        error "no stand-in current given for $temp C"
-    }
-    dict get $currents $temp
 }
 
 # ----------------------------------------------------------------------------
@@ -75,22 +53,31 @@ proc ::nq::feasibility::devices {netlist} {
 # ----------------------------------------------------------------------------
 # Table estimate
 # ----------------------------------------------------------------------------
-# The replica is M1 itself (same unit and fingers), so M1 carries the
-# stand-in current at VSG(replica), and M3 carries it as well.
+# The replica and M1 share the unit, so M1 runs at the replica's density.
+# M3 carries M1's current and that of the keep-alive device M9, if any.
 # Conditions, with m = 4 UT, or 0 for the bare estimate:
-#   VAG = VDD - VSG(replica) >= m + swing    M6 sinks the load at Vy = -swing
+#   VAG = VDD - VSG(replica) >= m + swing    M6 keeps its VDS at Vy = -swing
 #   VDD - VGS(M3)            >= m            M1 stays saturated
 # VDD - VAG >= m + swing does not depend on VDD and is reported as a margin.
+# The stand-in is {fingers N current I}, or a bare current for a replica
+# of M1's own fingers.
 proc ::nq::feasibility::estimate {devices tables corner temp stand_in} {
     variable vds
     variable swing
     variable margin
     set m1 [dict get $devices M1]
     set m3 [dict get $devices M3]
+    if {[llength $stand_in] == 1} {
+        set stand_in [dict create fingers [dict get $m1 fingers] current $stand_in]
+    }
+    set replica [dict get $stand_in fingers]
+    set current [dict get $stand_in current]
+    set keepalive [expr {[dict exists $devices M9] ? [dict get $devices M9 fingers] : 0}]
 
-    set replica_density [expr {$stand_in / ([dict get $m1 fingers] * [dict get $m1 w])}]
+    set replica_density [expr {$current / ($replica * [dict get $m1 w])}]
     set vsg [dict get [::nq::gmid::lookup $tables $corner $temp pfet [dict get $m1 body] [dict get $m1 l] $vds id_w $replica_density] vgs]
-    set mirror_density [expr {$stand_in / ([dict get $m3 fingers] * [dict get $m3 w])}]
+    set mirror_current [expr {$replica_density * [dict get $m1 w] * ([dict get $m1 fingers] + $keepalive)}]
+    set mirror_density [expr {$mirror_current / ([dict get $m3 fingers] * [dict get $m3 w])}]
     set vgs3 [dict get [::nq::gmid::lookup $tables $corner $temp nfet [dict get $m3 body] [dict get $m3 l] $vds id_w $mirror_density] vgs]
 
     set ut [expr {1.0 / [::nq::gmid::inverse_ut $temp]}]
@@ -105,42 +92,57 @@ proc ::nq::feasibility::estimate {devices tables corner temp stand_in} {
 }
 
 # ----------------------------------------------------------------------------
-# Stand-in rewrite
+# Stand-in
 # ----------------------------------------------------------------------------
-# Replaces the replica fingers (Xr lines) and the ideal sink (Iref line) of
-# a follow deck, so the replica can follow a design whose M1 has more
-# fingers and the sink can follow a bias law.
-proc ::nq::feasibility::stand_in {text fingers current model w l {junction ""}} {
-    set lines {}
-    set placed 0
+# Reads the replica of a VAG stand-in file: fingers, the kit instance line
+# of one finger and the sink law I = a*exp(b*(temper-27)).
+proc ::nq::feasibility::standin {path} {
+    set text [::nq::read_text $path "VAG stand-in"]
+    set fingers 0
+    set finger ""
+    set law ""
     foreach line [split $text \n] {
-        if {[regexp {^Xr\d+\s} $line]} {
-            if {!$placed} {
-                for {set finger 0} {$finger < $fingers} {incr finger} {
-                    lappend lines [string trimright [format "Xr%-3d vag  vag  vdd  vag  %s W=%s L=%s %s" $finger $model $w $l $junction]]
-                }
-                set placed 1
-            }
-            continue
+        if {[regexp -nocase {^XR\d+\s+(.*)$} $line -> rest]} {
+            incr fingers
+            set finger $rest
+        } elseif {[regexp -nocase {^BSINK\s+\S+\s+\S+\s+I\s*=\s*(\S+)\*exp\((\S+)\*\(temper-27\)\)\s*$} $line -> current tc]} {
+            set law [list $current $tc]
         }
-        if {[regexp {^Iref\s} $line]} {
-            lappend lines [format "Iref  vag  0    %g" $current]
-            continue
+    }
+    if {$fingers == 0 || $law eq ""} {
+        error "VAG stand-in $path: no replica fingers or no sink law"
+    }
+    foreach value $law {
+        if {![string is double -strict $value]} {
+            error "VAG stand-in $path: sink law value '$value' is not a number"
         }
-        lappend lines $line
     }
-    if {!$placed} {
-        error "follow deck has no replica fingers to replace"
+    dict create fingers $fingers finger $finger current [lindex $law 0] tc [lindex $law 1]
+}
+
+# Sink current of a stand-in at one temperature
+proc ::nq::feasibility::standin_current {entry temp} {
+    expr {[dict get $entry current] * exp([dict get $entry tc] * ($temp - 27.0))}
+}
+
+# A stand-in of the same replica with a fixed sink current
+proc ::nq::feasibility::fixed_standin {entry current} {
+    set lines [list "* fixed-current VAG stand-in, written by sizer/feasibility.tcl" ".subckt vag_standin VDD VAG"]
+    for {set index 0} {$index < [dict get $entry fingers]} {incr index} {
+        lappend lines "XR$index [dict get $entry finger]"
     }
+    lappend lines [format "BSINK VAG 0 I = %g" $current] ".ends vag_standin"
     join $lines \n
 }
 
-proc ::nq::feasibility::write_bench {folder deck header devices current} {
-    set m1 [dict get $devices M1]
-    set text [::nq::read_text $deck "follow deck"]
-    set junction [expr {[dict exists $m1 junction] ? [dict get $m1 junction] : ""}]
-    set text [stand_in $text [dict get $m1 fingers] $current [dict get $m1 model] [dict get $m1 w] [dict get $m1 l] $junction]
-    ::nq::ngspice::place_deck $folder $text $header
+# Writes a scan deck on the stand-in file, or on a fixed-current copy of
+# it where a current is given.
+proc ::nq::feasibility::write_bench {folder deck header path {current ""}} {
+    file mkdir $folder
+    if {$current ne ""} {
+        set path [::nq::write_text [file join $folder vag_standin.sp] "[fixed_standin [standin $path] $current]\n"]
+    }
+    ::nq::ngspice::write_deck $folder $deck $header [dict create vag_standin.sp $path]
 }
 
 # ----------------------------------------------------------------------------
@@ -194,23 +196,20 @@ proc ::nq::feasibility::lowest {scan {limit ""}} {
 # Map
 # ----------------------------------------------------------------------------
 # One ngspice process per process corner and temperature, each scanning
-# every supply step.
-proc ::nq::feasibility::map {netlist tables runs workers {currents ""} {label feasibility}} {
+# every supply step, with the stand-in of the benches.
+proc ::nq::feasibility::map {netlist path tables runs workers {label feasibility}} {
     variable corners
     variable temps
     variable scan
-    variable current
-    if {$currents eq ""} {
-        set currents $current
-    }
     set devices [devices $netlist]
+    set entry [standin $path]
     set folders {}
     foreach corner $corners {
         foreach temp $temps {
             set folder [file join $runs [run_name $corner $temp]]
             file delete -force $folder
             set header [::nq::ngspice::header $corner $temp 0.4 [list $netlist]]
-            write_bench $folder $scan $header $devices [current_at $currents $temp]
+            write_bench $folder $scan $header $path
             lappend folders $folder
         }
     }
@@ -220,75 +219,20 @@ proc ::nq::feasibility::map {netlist tables runs workers {currents ""} {label fe
     set result [dict create]
     foreach corner $corners {
         foreach temp $temps {
-            set stand_in [current_at $currents $temp]
+            set current [standin_current $entry $temp]
             # A density below the table's curves leaves the estimate out,
             # never the simulated figure.
-            if {[catch {estimate $devices $tables $corner $temp $stand_in} entry]} {
-                set entry [dict create outside $entry]
+            if {[catch {estimate $devices $tables $corner $temp [dict create fingers [dict get $entry fingers] current $current]} point]} {
+                set point [dict create outside $point]
             }
             set errors [read_scan [file join $runs [run_name $corner $temp] run.log]]
-            dict set entry current $stand_in
-            dict set entry scan $errors
-            dict set entry lowest [lowest $errors]
-            dict set result [list $corner $temp] $entry
+            dict set point current $current
+            dict set point scan $errors
+            dict set point lowest [lowest $errors]
+            dict set result [list $corner $temp] $point
         }
     }
     return $result
-}
-
-# ----------------------------------------------------------------------------
-# Follow bench at the sign-off corners
-# ----------------------------------------------------------------------------
-proc ::nq::feasibility::follow {netlist deck runs workers {currents ""} {label follow}} {
-    variable signoff
-    variable current
-    if {$currents eq ""} {
-        set currents $current
-    }
-    set devices [devices $netlist]
-    set folders {}
-    dict for {name point} $signoff {
-        lassign $point corner temp vdd
-        set folder [file join $runs $name]
-        file delete -force $folder
-        set header [::nq::ngspice::header $corner $temp $vdd [list $netlist]]
-        write_bench $folder $deck $header $devices [current_at $currents $temp]
-        lappend folders $folder
-    }
-    ::nq::ngspice::pool $folders $workers $label
-    set result [dict create]
-    dict for {name point} $signoff {
-        dict set result $name [::nq::ngspice::figures [file join $runs $name]]
-    }
-    return $result
-}
-
-# ----------------------------------------------------------------------------
-# nfet body variant
-# ----------------------------------------------------------------------------
-# Ties body to gate on every finger of the named nfet devices. The kit
-# instance line is X<device>_<finger> d g s b model ...
-proc ::nq::feasibility::body_variant {source path devices} {
-    set text [::nq::read_text $source netlist]
-    set lines {}
-    set changed 0
-    foreach line [split $text \n] {
-        if {[regexp {^X(M\d+)_\d+\s} $line -> device] && $device in $devices} {
-            set fields [regexp -all -inline {\S+} $line]
-            if {![string match *nfet* [lindex $fields 5]]} {
-                error "netlist $source: $device is not an nfet"
-            }
-            lset fields 4 [lindex $fields 2]
-            set line [join $fields " "]
-            incr changed
-        }
-        lappend lines $line
-    }
-    if {$changed == 0} {
-        error "netlist $source: none of $devices found"
-    }
-    ::nq::write_text $path [join $lines \n]
-    return $changed
 }
 
 # ----------------------------------------------------------------------------
@@ -371,12 +315,12 @@ proc ::nq::feasibility::write_rst {path result command cores workers {netlist ""
         lappend lines ""
     }
     lappend lines "2 Columns" "=========" ""
-    lappend lines "The stand-in of the follow bench sets VAG at VDD minus the VSG of a DTMOS replica of M1 fed by an ideal sink. The estimate reads that VSG from the tables at the replica's density, with the replica holding as many unit fingers as M1, and reads VGS of M3 at its own density for the same current. Both lookups use L of the unit and VDS = [format %g $::nq::feasibility::vds] V. The columns are listed below."
+    lappend lines "The stand-in of the benches sets VAG at VDD minus the VSG of a DTMOS replica of the unit of M1, fed by an ideal sink whose current follows the bias law of the stand-in file. The estimate reads that VSG from the tables at the replica's density, at which M1 runs as well, and reads VGS of M3 at its own density for the current of M1 and the keep-alive device M9. Both lookups use L of the unit and VDS = [format %g $::nq::feasibility::vds] V. The columns are listed below."
     lappend lines ""
     lappend lines ".. list-table::" "   :header-rows: 1" ""
     lappend lines "   * - Column" "     - Meaning"
     foreach {name meaning} {
-        Estimate          "Larger of VSG + 4 UT + 60 mV (M6 sinks 0.6 uA at Vy = -60 mV) and VGS(M3) + 4 UT (M1 saturated)"
+        Estimate          "Larger of VSG + 4 UT + 60 mV (M6 keeps 4 UT of VDS at Vy = -60 mV) and VGS(M3) + 4 UT (M1 saturated)"
         Binding           "Which of the two conditions sets the estimate (sink or mirror)"
         {Without margins} "The same conditions with the 4 UT terms left out"
         {M5 margin}       "VSG - 4 UT - 60 mV, the room of M5 at Vy = +60 mV, which the supply does not change"
@@ -391,9 +335,9 @@ proc ::nq::feasibility::write_rst {path result command cores workers {netlist ""
 # ----------------------------------------------------------------------------
 # Step
 # ----------------------------------------------------------------------------
-proc ::nq::feasibility::build {netlist command root out workers cores} {
+proc ::nq::feasibility::build {netlist standin command root out workers cores} {
     set runs [file join $out build runs feasibility]
-    set result [map $netlist [file join $root tables] $runs $workers]
+    set result [map $netlist $standin [file join $root tables] $runs $workers]
     puts [text $result]
     write_rst [file join $out doc feasibility.rst] $result $command $cores $workers $netlist
 }

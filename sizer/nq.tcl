@@ -8,7 +8,7 @@ foreach part {design netlist tile ngspice gmid ccii} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh sizer/nq.tcl tables|size|netlist|layout|feasibility|headroom ?-design FILE? ?-out FOLDER?"
+    puts stderr "usage: tclsh sizer/nq.tcl tables|size|netlist|layout|feasibility ?-design FILE? ?-out FOLDER?"
     exit 2
 }
 
@@ -93,28 +93,20 @@ set code [catch {
         feasibility {
             source [file join $root sizer feasibility.tcl]
             set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : [cores]}]
-            # The schematic netlist is mapped, unless a design is named.
+            # The schematic netlist and stand-in are mapped, unless a design is named.
             set netlist [file join $root netlist ccii.spice]
+            set standin [file join $root benches vag_standin.sp]
             set run "tclsh sizer/nq.tcl feasibility"
             if {[dict exists [lrange $argv 1 end] -design]} {
                 set source [dict get $options -design]
                 set design [::nq::design::load $source]
-                set netlist [lindex [::nq::netlist::write $design [file tail $source] [file join $out build runs feasibility netlist]] 0]
+                set folder [file join $out build runs feasibility netlist]
+                set netlist [lindex [::nq::netlist::write $design [file tail $source] $folder] 0]
+                set standin [::nq::write_text [file join $folder vag_standin.sp] [::nq::netlist::standin $design [file tail $source]]]
                 append run " -design [file tail $source]"
             }
-            set path [::nq::feasibility::build $netlist $run $root $out $workers [cores]]
+            set path [::nq::feasibility::build $netlist $standin $run $root $out $workers [cores]]
             puts "feasibility: wrote $path"
-        }
-        headroom {
-            source [file join $root sizer feasibility.tcl]
-            source [file join $root sizer headroom.tcl]
-            set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : [cores]}]
-            set run "tclsh sizer/nq.tcl headroom"
-            if {[dict exists [lrange $argv 1 end] -design]} {
-                append run " -design [file tail [dict get $options -design]]"
-            }
-            set path [::nq::headroom::build [dict get $options -design] $run $root $out $workers [cores]]
-            puts "headroom: wrote $path"
         }
         views {
             error "$command: this step is not built yet"

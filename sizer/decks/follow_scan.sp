@@ -2,23 +2,18 @@
 * ----------------------------------------------------------------------------
 * follow_scan.sp: follow error at every supply step
 * ----------------------------------------------------------------------------
-* Same stand-in, load and sweep as the follow bench. The model library loads
+* Same stand-in, load and sweeps as the follow bench. The model library loads
 * once, and the control loop steps VDD from 0.30 to 0.60 V in 25 mV.
 
 * supply and VAG stand-in
 Vdd   vdd  0    {vdd}
-Xr0   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Xr1   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Xr2   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Xr3   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Xr4   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Xr5   vag  vag  vdd  vag  sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
-Iref  vag  0    100n
+Xvag  vdd  vag  vag_standin
+.include vag_standin.sp
+Eref  ref  0    vag  0    1
 
 * device under test
-Vref  ref  0    0.25
 Vy    y    ref  0
-Xdut  vdd  0    x    y    z    ccii
+Xdut  vdd  0    x    y    z    vag  ccii
 Rload x    ref  100k
 Vz    z    ref  0
 
@@ -27,23 +22,20 @@ set num_threads=1
 foreach mv 300 325 350 375 400 425 450 475 500 525 550 575 600
   let supply = $mv/1000
   alter vdd dc = supply
+  alter vy dc = 0
   op
-  let vag0 = v(vag)
-  alter vref dc = vag0
+  let x0v = v(x)
+  let y0v = v(y)
+  set x0 = $&x0v
+  set y0 = $&y0v
 
-  * sweep, point 6 is Vy = 0
-  dc vy -0.06 0.06 0.01
-  let x0 = v(x)[6]
-  let y0 = v(y)[6]
-  let worst = 0
-  foreach k 0 2 4 8 10 12
-    let step_x = v(x)[$k] - x0
-    let step_y = v(y)[$k] - y0
-    let e = 100*abs((step_x - step_y)/step_x)
-    if e > worst
-      let worst = e
-    end
-  end
+  * outward from Vy = 0, error as |dX - dY| / |dY|
+  dc vy 0 -0.06 -0.01
+  let lowv = vecmax(100*abs((v(x) - $x0 - (v(y) - $y0))/(v(y) - $y0 + 1e-30))[1,6])
+  set low = $&lowv
+  dc vy 0 0.06 0.01
+  let highv = vecmax(100*abs((v(x) - $x0 - (v(y) - $y0))/(v(y) - $y0 + 1e-30))[1,6])
+  let worst = max(highv, $low)
   echo "err_$mv = $&worst"
   destroy all
 end
