@@ -2,17 +2,48 @@
 # tile.tcl: Magic tiling of the leaf cells
 # ----------------------------------------------------------------------------
 namespace eval ::nq::tile {
-    # Spacings in um. The column gap clears the n-well spacing rule (1.27)
-    # between DTMOS columns of different devices.
-    variable pgap        2.0
-    variable ngap        1.0
-    variable rgap        1.5
-    variable margin      2.0
-    variable track_w     0.6
-    variable track_pitch 1.5
-    variable via_size    0.3
-    variable column_max  10
-    variable cap_row     5
+    # Floorplan, in um. The pfet column gap clears the n-well spacing rule
+    # (1.27) between DTMOS columns of different devices.
+    variable pgap           2.0
+    variable ngap           1.0
+    variable rgap           1.5
+    variable margin         2.0
+    variable column_max     10
+    variable cap_row        5
+
+    # Channel tracks and vias
+    variable track_w        0.6
+    variable track_pitch    1.5
+    variable via_size       0.3
+    variable via3_size      0.4
+
+    # Deep n-well columns. Columns of one device abut so that their deep
+    # n-wells merge; different devices keep the dnwell.3 spacing.
+    variable dnwell_space   6.3
+    variable ring_port      NW
+    variable ring_net       VDD
+
+    # Resistor chain ends on metal3
+    variable pad2_half      0.35
+    variable riser3_half    0.4
+
+    # Capacitor plate risers
+    variable riser_w        1.0
+    variable riser_lift     1.0
+    variable bottom_inset   0.5
+    variable top_inset      4.0
+    variable top_pad_half   0.5
+    variable top_pad_reach  1.2
+    variable top_via_reach  1.0
+
+    # Substrate tap at the channel end
+    variable tap_net        VSS
+    variable tap_gap        1.0
+    variable tap_diff       0.5
+    variable tap_contact    0.17
+    variable tap_li         0.33
+    variable tap_pad        0.5
+    variable tap_via_step   0.8
 }
 
 # ----------------------------------------------------------------------------
@@ -73,8 +104,8 @@ proc ::nq::tile::extent {boxes} {
     list $x1 $y1 $x2 $y2
 }
 
-# Returns the bounding box, the drawn gate or body size, and the metal
-# extents of each labelled port, all in um.
+# Returns the bounding box, the drawn gate or body size, the junctions, the
+# deep n-well extent and the metal extents of each labelled port, all in um.
 proc ::nq::tile::leaf {path} {
     set text [::nq::read_text $path "leaf cell"]
     if {![string match "magic*" $text]} {
@@ -154,6 +185,17 @@ proc ::nq::tile::leaf {path} {
         }
     }
 
+    # Deep n-well extent
+    set wells {}
+    foreach rect $rects {
+        if {[lindex $rect 0] eq "dnwell"} {
+            lappend wells [lrange $rect 1 end]
+        }
+    }
+    if {[llength $wells] > 0} {
+        dict set result dnwell [lmap value [extent $wells] {expr {$value * $unit}}]
+    }
+
     # Port extents: the connected metal under each label, contacts included
     foreach label $labels {
         lassign $label name llayer lx1 ly1 lx2 ly2
@@ -194,6 +236,7 @@ proc ::nq::tile::stripe {leaf name port} {
 # Cross-check of drawn and sized units
 # ----------------------------------------------------------------------------
 proc ::nq::tile::check_unit {design unit leaf} {
+    variable ring_port
     set kind [::nq::design::kind $design $unit]
     set w [dict get $design unit $unit w]
     set l [dict get $design unit $unit l]
@@ -222,10 +265,26 @@ proc ::nq::tile::check_unit {design unit leaf} {
             }
         }
     }
+
+    # An nfet with its body on the gate needs its own p-well, so its leaf
+    # sits in a deep n-well with a ring stripe; one on the rail must not.
+    if {$kind eq "nmos"} {
+        set tied [expr {[dict exists $design unit $unit body] && [dict get $design unit $unit body] eq "gate"}]
+        set isolated [dict exists $leaf dnwell]
+        if {$tied && !$isolated} {
+            error "leaf cell $cell: no deep n-well, design unit $unit ties its body to the gate"
+        }
+        if {!$tied && $isolated} {
+            error "leaf cell $cell: deep n-well, design unit $unit ties its body to the rail"
+        }
+        if {$isolated} {
+            stripe $leaf $cell $ring_port
+        }
+    }
 }
 
 # ----------------------------------------------------------------------------
-# Floorplan
+# Floorplan helpers
 # ----------------------------------------------------------------------------
 # Splits a finger count into columns of at most column_max.
 proc ::nq::tile::columns {fingers} {
@@ -244,20 +303,54 @@ proc ::nq::tile::round {value} {
     expr {round($value * 200.0) / 200.0}
 }
 
-# Builds the plan of one cell: instances, paint, vias and labels.
-proc ::nq::tile::plan {design name cells} {
+# Paint and vias go into the plan held by the caller's variable.
+proc ::nq::tile::paint {planVar layer x1 y1 x2 y2} {
+    upvar 1 $planVar plan
+    dict lappend plan paint [list $layer [round $x1] [round $y1] [round $x2] [round $y2]]
+}
+
+# Vias and contacts are painted after all other layers.
+proc ::nq::tile::via {planVar layer x y {size ""}} {
+    upvar 1 $planVar plan
+    variable via_size
+    if {$size eq ""} {
+        set size $via_size
+    }
+    set half [expr {$size / 2.0}]
+    dict lappend plan vias [list $layer [round [expr {$x - $half}]] [round [expr {$y - $half}]] \
+        [round [expr {$x + $half}]] [round [expr {$y + $half}]]]
+}
+
+proc ::nq::tile::place {planVar leafname iname x y} {
+    upvar 1 $planVar plan
+    dict lappend plan instances [list $leafname $iname [round $x] [round $y]]
+}
+
+# Space between two neighbouring columns of one row.
+proc ::nq::tile::column_gap {design leaves row before after} {
     variable pgap
     variable ngap
-    variable rgap
-    variable margin
-    variable track_w
-    variable track_pitch
-    variable via_size
-    variable cap_row
+    variable dnwell_space
+    lassign $before device_a unit_a
+    lassign $after  device_b unit_b
+    set leaf_a [dict get $leaves [dict get $design unit $unit_a cell]]
+    set leaf_b [dict get $leaves [dict get $design unit $unit_b cell]]
+    if {![dict exists $leaf_a dnwell] || ![dict exists $leaf_b dnwell]} {
+        return [expr {$row eq "p" ? $pgap : $ngap}]
+    }
+    set inset_a [expr {[lindex [dict get $leaf_a box] 2] - [lindex [dict get $leaf_a dnwell] 2]}]
+    set inset_b [expr {[lindex [dict get $leaf_b dnwell] 0] - [lindex [dict get $leaf_b box] 0]}]
+    if {$device_a eq $device_b && $inset_a < 1e-6 && $inset_b < 1e-6} {
+        return 0.0
+    }
+    expr {max(0.0, $dnwell_space - $inset_a - $inset_b)}
+}
 
-    set cell [dict get $design cell $name]
-
-    # Leaf geometry
+# ----------------------------------------------------------------------------
+# Plan steps
+# ----------------------------------------------------------------------------
+# Geometry of every unit and dummy leaf, each unit checked against its leaf.
+proc ::nq::tile::leaves {design cells} {
     set leaves [dict create]
     dict for {unit entry} [dict get $design unit] {
         foreach key {cell dummy} {
@@ -268,8 +361,11 @@ proc ::nq::tile::plan {design name cells} {
         }
         check_unit $design $unit [dict get $leaves [dict get $entry cell]]
     }
+    return $leaves
+}
 
-    # Nets and channel tracks
+# Ports first, then inner nets in the order the devices name them.
+proc ::nq::tile::nets {cell} {
     set nets [dict get $cell ports]
     dict for {device entry} [dict get $cell device] {
         foreach key {d g s} {
@@ -287,222 +383,322 @@ proc ::nq::tile::plan {design name cells} {
             }
         }
     }
+    return $nets
+}
 
-    # Columns: pfet row on the left above the channel, nfet row on the
-    # right below it, so that stripe extensions never share an x range.
-    set instances {}
-    set paint {}
-    set vias {}
-    set labels {}
+# Columns of each row, as {device unit count first-finger}.
+proc ::nq::tile::device_columns {design cell} {
     set pcolumns {}
     set ncolumns {}
     dict for {device entry} [dict get $cell device] {
         set unit [dict get $entry unit]
-        set index 0
+        set first 0
         foreach count [columns [dict get $entry fingers]] {
-            set column [list $device $unit $count $index]
+            set column [list $device $unit $count $first]
             if {[::nq::design::kind $design $unit] eq "pmos"} {
                 lappend pcolumns $column
             } else {
                 lappend ncolumns $column
             }
-            incr index $count
+            incr first $count
         }
     }
+    list $pcolumns $ncolumns
+}
 
-    set channel_h [expr {[llength $nets] * $track_pitch}]
-    set channel_y1 0.0
-    set channel_y2 [expr {$channel_y1 + $channel_h}]
+# Track centre of each net, from the channel's lower edge at y = 0.
+proc ::nq::tile::tracks {nets} {
+    variable track_pitch
     set tracks [dict create]
     set position 0
     foreach net $nets {
-        set y [expr {$channel_y1 + ($position + 0.5) * $track_pitch}]
-        dict set tracks $net $y
+        dict set tracks $net [expr {($position + 0.5) * $track_pitch}]
         incr position
     }
+    return $tracks
+}
 
-    set x 0.0
-    set columns_placed {}
-    foreach {row list gap} [list p $pcolumns $pgap n $ncolumns $ngap] {
-        foreach column $list {
-            lassign $column device unit count first
-            set entry [dict get $cell device $device]
-            set unitcell  [dict get $design unit $unit cell]
-            set dummycell [dict get $design unit $unit dummy]
-            set ulf [dict get $leaves $unitcell]
-            set dlf [dict get $leaves $dummycell]
-            lassign [dict get $ulf box] ux1 uy1 ux2 uy2
-            set uw [expr {$ux2 - $ux1}]
-            set uh [expr {$uy2 - $uy1}]
-            set dh [expr {[lindex [dict get $dlf box] 3] - [lindex [dict get $dlf box] 1]}]
-            set height [expr {$count * $uh + 2 * $dh}]
-            if {$row eq "p"} {
-                set y [expr {$channel_y2 + $margin}]
-            } else {
-                set y [expr {$channel_y1 - $margin - $height}]
-            }
-            set cx [round $x]
-            set cy [round $y]
-            lappend instances [list $dummycell ${device}_D[expr {$first}]a $cx $cy]
-            set cy [round [expr {$cy + $dh}]]
-            for {set finger 0} {$finger < $count} {incr finger} {
-                lappend instances [list $unitcell ${device}_[expr {$first + $finger}] [round $x] $cy]
-                set cy [round [expr {$cy + $uh}]]
-            }
-            lappend instances [list $dummycell ${device}_D[expr {$first}]b [round $x] $cy]
-            set top [expr {$cy + $dh}]
+# One column at x: dummies at both ends, its stripes run to their tracks.
+# The pfet row sits above the channel and the nfet row below it.
+proc ::nq::tile::device_column {planVar design cell leaves row column x} {
+    upvar 1 $planVar plan
+    variable margin
+    variable track_w
+    variable ring_port
+    variable ring_net
+    lassign $column device unit count first
+    set entry     [dict get $cell device $device]
+    set unitcell  [dict get $design unit $unit cell]
+    set dummycell [dict get $design unit $unit dummy]
+    set ulf [dict get $leaves $unitcell]
+    set dlf [dict get $leaves $dummycell]
+    lassign [dict get $ulf box] ux1 uy1 ux2 uy2
+    lassign [dict get $dlf box] dx1 dy1 dx2 dy2
+    set uh [expr {$uy2 - $uy1}]
+    set dh [expr {$dy2 - $dy1}]
+    set height [expr {$count * $uh + 2 * $dh}]
+    if {$row eq "p"} {
+        set edge [expr {[dict get $plan channel_top] + $margin}]
+        set y $edge
+    } else {
+        set edge [expr {-$margin}]
+        set y [expr {$edge - $height}]
+    }
 
-            # Stripe extensions to the channel tracks
-            foreach {port net} [list S [dict get $entry s] G [dict get $entry g] D [dict get $entry d]] {
-                lassign [stripe $ulf $unitcell $port] sx1 sx2
-                set sx1 [round [expr {$x + $sx1 - $ux1}]]
-                set sx2 [round [expr {$x + $sx2 - $ux1}]]
-                set ty [dict get $tracks $net]
-                if {$row eq "p"} {
-                    set ey1 [round [expr {$ty - $track_w / 2.0}]]
-                    set ey2 [round [expr {$channel_y2 + $margin}]]
-                } else {
-                    set ey1 [round [expr {$channel_y1 - $margin}]]
-                    set ey2 [round [expr {$ty + $track_w / 2.0}]]
-                }
-                lappend paint [list metal1 $sx1 $ey1 $sx2 $ey2]
-                set vx [expr {($sx1 + $sx2) / 2.0}]
-                lappend vias [list via1 [round [expr {$vx - $via_size / 2}]] [round [expr {$ty - $via_size / 2}]] \
-                    [round [expr {$vx + $via_size / 2}]] [round [expr {$ty + $via_size / 2}]]]
-            }
-            set x [expr {$x + $uw + $gap}]
+    set cy [round $y]
+    place plan $dummycell ${device}_D${first}a $x $cy
+    set cy [round [expr {$cy + $dh}]]
+    for {set finger 0} {$finger < $count} {incr finger} {
+        place plan $unitcell ${device}_[expr {$first + $finger}] $x $cy
+        set cy [round [expr {$cy + $uh}]]
+    }
+    place plan $dummycell ${device}_D${first}b $x $cy
+
+    # Stripe extensions to the channel tracks
+    set links [list S [dict get $entry s] G [dict get $entry g] D [dict get $entry d]]
+    if {[dict exists $ulf port $ring_port]} {
+        if {![dict exists $plan tracks $ring_net]} {
+            error "cell has no $ring_net net for the $ring_port ring of $unitcell"
         }
+        lappend links $ring_port $ring_net
+    }
+    foreach {port net} $links {
+        lassign [stripe $ulf $unitcell $port] sx1 sx2
+        set sx1 [round [expr {$x + $sx1 - $ux1}]]
+        set sx2 [round [expr {$x + $sx2 - $ux1}]]
+        set ty [dict get $plan tracks $net]
         if {$row eq "p"} {
-            set pend $x
+            paint plan metal1 $sx1 [expr {$ty - $track_w / 2.0}] $sx2 $edge
+        } else {
+            paint plan metal1 $sx1 $edge $sx2 [expr {$ty + $track_w / 2.0}]
         }
+        via plan via1 [expr {($sx1 + $sx2) / 2.0}] $ty
     }
-    set right [expr {$x - $ngap}]
+    expr {$x + $ux2 - $ux1}
+}
 
-    # Passives below the channel, left of the nfet row
-    set bottom $channel_y1
-    foreach instance $instances {
-        lassign $instance leafname iname ix iy
-        set bottom [expr {min($bottom, $iy)}]
+# A row of columns from x; returns its right edge.
+proc ::nq::tile::device_row {planVar design cell leaves row columns x} {
+    upvar 1 $planVar plan
+    set previous {}
+    foreach column $columns {
+        if {$previous ne ""} {
+            set x [expr {$x + [column_gap $design $leaves $row $previous $column]}]
+        }
+        set x [device_column plan $design $cell $leaves $row $column [round $x]]
+        set previous $column
     }
+    return $x
+}
 
-    if {[dict exists $cell passive]} {
-        dict for {part entry} [dict get $cell passive] {
-            set unit [dict get $entry unit]
-            set leafname [dict get $design unit $unit cell]
-            set lf [dict get $leaves $leafname]
-            lassign [dict get $lf box] lx1 ly1 lx2 ly2
-            set lw [expr {$lx2 - $lx1}]
-            set lh [expr {$ly2 - $ly1}]
-            set count [dict get $entry units]
-            set a [dict get $entry a]
-            set b [dict get $entry b]
-            switch [::nq::design::kind $design $unit] {
-                res {
-                    # Right of the nfet row, clear of every stripe's x range
-                    set y [round [expr {$channel_y1 - $margin - $lh}]]
-                    set bottom [expr {min($bottom, $y)}]
-                    set rx0 [expr {$right + $rgap}]
-                    lassign [dict get $lf port R0 box] p0x1 p0y1 p0x2 p0y2
-                    lassign [dict get $lf port R1 box] p1x1 p1y1 p1x2 p1y2
-                    for {set index 0} {$index < $count} {incr index} {
-                        set ux [round [expr {$rx0 + $index * ($lw + $rgap)}]]
-                        lappend instances [list $leafname ${part}_$index $ux $y]
-                        # Series links alternate between bottom and top pads
-                        if {$index > 0} {
-                            set prev [round [expr {$rx0 + ($index - 1) * ($lw + $rgap)}]]
-                            if {$index % 2 == 1} {
-                                lappend paint [list metal1 [round [expr {$prev + $p0x1 - $lx1}]] [round [expr {$y + $p0y1 - $ly1}]] \
-                                    [round [expr {$ux + $p0x2 - $lx1}]] [round [expr {$y + $p0y2 - $ly1}]]]
-                            } else {
-                                lappend paint [list metal1 [round [expr {$prev + $p1x1 - $lx1}]] [round [expr {$y + $p1y1 - $ly1}]] \
-                                    [round [expr {$ux + $p1x2 - $lx1}]] [round [expr {$y + $p1y2 - $ly1}]]]
-                            }
-                        }
-                    }
-                    # Chain ends up to the channel. The chain enters at the
-                    # first unit's top pad and leaves the last unit at its
-                    # top pad when that unit's index is odd.
-                    set ends [list 0 R1 $a]
-                    set last [expr {$count - 1}]
-                    if {$last % 2 == 1} {
-                        lappend ends $last R1 $b
-                    } else {
-                        lappend ends $last R0 $b
-                    }
-                    foreach {index port net} $ends {
-                        lassign [dict get $lf port $port box] px1 py1 px2 py2
-                        set ux [expr {$rx0 + $index * ($lw + $rgap)}]
-                        set wx1 [round [expr {$ux + $px1 - $lx1}]]
-                        set wx2 [round [expr {$ux + $px2 - $lx1}]]
-                        set ty [dict get $tracks $net]
-                        set vx [expr {($wx1 + $wx2) / 2.0}]
-                        if {$port eq "R1"} {
-                            lappend paint [list metal1 $wx1 [round [expr {$y + $py1 - $ly1}]] $wx2 [round [expr {$ty + $track_w / 2.0}]]]
-                            lappend vias [list via1 [round [expr {$vx - $via_size / 2}]] [round [expr {$ty - $via_size / 2}]] \
-                                [round [expr {$vx + $via_size / 2}]] [round [expr {$ty + $via_size / 2}]]]
-                        } else {
-                            # Bottom pad: up on metal3 over the units
-                            set py [expr {$y + ($py1 + $py2) / 2.0 - $ly1}]
-                            lappend vias [list via1 [round [expr {$vx - $via_size / 2}]] [round [expr {$py - $via_size / 2}]] \
-                                [round [expr {$vx + $via_size / 2}]] [round [expr {$py + $via_size / 2}]]]
-                            lappend vias [list via2 [round [expr {$vx - $via_size / 2}]] [round [expr {$py - $via_size / 2}]] \
-                                [round [expr {$vx + $via_size / 2}]] [round [expr {$py + $via_size / 2}]]]
-                            lappend paint [list metal2 [round [expr {$vx - 0.35}]] [round [expr {$py - 0.35}]] \
-                                [round [expr {$vx + 0.35}]] [round [expr {$py + 0.35}]]]
-                            lappend paint [list metal3 [round [expr {$vx - 0.4}]] [round [expr {$py - 0.4}]] \
-                                [round [expr {$vx + 0.4}]] [round [expr {$ty + 0.4}]]]
-                            lappend vias [list via2 [round [expr {$vx - $via_size / 2}]] [round [expr {$ty - $via_size / 2}]] \
-                                [round [expr {$vx + $via_size / 2}]] [round [expr {$ty + $via_size / 2}]]]
-                        }
-                    }
-                    set right [expr {$rx0 + $count * ($lw + $rgap) - $rgap}]
-                }
-                cap {
-                    # Rows of at most cap_row units, each row starting at x = 0
-                    set rows [expr {($count + $cap_row - 1) / $cap_row}]
-                    for {set index 0} {$index < $count} {incr index} {
-                        set row [expr {$index / $cap_row}]
-                        set ux  [round [expr {($index % $cap_row) * $lw}]]
-                        set uy  [round [expr {$bottom - $margin - ($row + 1) * $lh}]]
-                        lappend instances [list $leafname ${part}_$index $ux $uy]
-                    }
-                    set y [round [expr {$bottom - $margin - $rows * $lh}]]
+# Resistor units in series right of the nfet row, clear of every stripe.
+proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
+    upvar 1 $planVar plan
+    variable margin
+    variable rgap
+    variable track_w
+    variable pad2_half
+    variable riser3_half
+    set leafname [dict get $design unit [dict get $entry unit] cell]
+    set lf [dict get $leaves $leafname]
+    lassign [dict get $lf box] lx1 ly1 lx2 ly2
+    set lw [expr {$lx2 - $lx1}]
+    set lh [expr {$ly2 - $ly1}]
+    set count [dict get $entry units]
+    set y [round [expr {-$margin - $lh}]]
+    set x0 [expr {$right + $rgap}]
+    set step [expr {$lw + $rgap}]
+    lassign [dict get $lf port R0 box] p0x1 p0y1 p0x2 p0y2
+    lassign [dict get $lf port R1 box] p1x1 p1y1 p1x2 p1y2
 
-                    # Bottom plate (b) on metal3 and top plate (a) on metal4,
-                    # both up the left edge through every row to the channel.
-                    lassign [dict get $lf port BOT box] bx1 by1 bx2 by2
-                    lassign [dict get $lf port TOP box] tx1 ty1 tx2 ty2
-                    set wx [round [expr {$bx1 - $lx1 + 0.5}]]
-                    set ty [dict get $tracks $b]
-                    lappend paint [list metal3 $wx [round [expr {$y + $by1 - $ly1 + 1.0}]] [round [expr {$wx + 1.0}]] [round [expr {$ty + 0.4}]]]
-                    lappend vias [list via2 [round [expr {$wx + 0.35}]] [round [expr {$ty - $via_size / 2}]] \
-                        [round [expr {$wx + 0.35 + $via_size}]] [round [expr {$ty + $via_size / 2}]]]
-                    set ex [round [expr {$tx1 - $lx1 + 4.0}]]
-                    set ty [dict get $tracks $a]
-                    lappend paint [list metal4 $ex [round [expr {$y + $ty1 - $ly1 + 1.0}]] [round [expr {$ex + 1.0}]] [round [expr {$ty + 0.5}]]]
-                    lappend paint [list metal3 [round [expr {$ex - 1.2}]] [round [expr {$ty - 0.5}]] [round [expr {$ex + 1.0}]] [round [expr {$ty + 0.5}]]]
-                    lappend vias [list via3 [round [expr {$ex + 0.3}]] [round [expr {$ty - 0.2}]] \
-                        [round [expr {$ex + 0.7}]] [round [expr {$ty + 0.2}]]]
-                    lappend vias [list via2 [round [expr {$ex - 1.0}]] [round [expr {$ty - $via_size / 2}]] \
-                        [round [expr {$ex - 1.0 + $via_size}]] [round [expr {$ty + $via_size / 2}]]]
-                    set right [expr {max($right, min($count, $cap_row) * $lw)}]
-                }
+    # Series links alternate between bottom and top pads
+    for {set index 0} {$index < $count} {incr index} {
+        set ux [round [expr {$x0 + $index * $step}]]
+        place plan $leafname ${part}_$index $ux $y
+        if {$index > 0} {
+            set previous [round [expr {$x0 + ($index - 1) * $step}]]
+            if {$index % 2 == 1} {
+                paint plan metal1 [expr {$previous + $p0x1 - $lx1}] [expr {$y + $p0y1 - $ly1}] \
+                    [expr {$ux + $p0x2 - $lx1}] [expr {$y + $p0y2 - $ly1}]
+            } else {
+                paint plan metal1 [expr {$previous + $p1x1 - $lx1}] [expr {$y + $p1y1 - $ly1}] \
+                    [expr {$ux + $p1x2 - $lx1}] [expr {$y + $p1y2 - $ly1}]
             }
         }
     }
 
-    # Channel tracks and port labels
-    foreach net $nets {
-        set ty [dict get $tracks $net]
-        set y1 [round [expr {$ty - $track_w / 2.0}]]
-        set y2 [round [expr {$ty + $track_w / 2.0}]]
-        lappend paint [list metal2 0.0 $y1 [round $right] $y2]
-        if {$net in [dict get $cell ports]} {
-            lappend labels [list $net metal2 0.0 $y1 1.0 $y2]
+    # Chain ends up to the channel. The chain enters at the first unit's top
+    # pad and leaves the last unit at its top pad when that index is odd.
+    set last [expr {$count - 1}]
+    set ends [list 0 R1 [dict get $entry a] $last [expr {$last % 2 == 1 ? "R1" : "R0"}] [dict get $entry b]]
+    foreach {index port net} $ends {
+        lassign [dict get $lf port $port box] px1 py1 px2 py2
+        set ux [expr {$x0 + $index * $step}]
+        set wx1 [round [expr {$ux + $px1 - $lx1}]]
+        set wx2 [round [expr {$ux + $px2 - $lx1}]]
+        set vx [expr {($wx1 + $wx2) / 2.0}]
+        set ty [dict get $plan tracks $net]
+        if {$port eq "R1"} {
+            paint plan metal1 $wx1 [expr {$y + $py1 - $ly1}] $wx2 [expr {$ty + $track_w / 2.0}]
+            via plan via1 $vx $ty
+        } else {
+            # Bottom pad: up on metal3 over the units
+            set py [expr {$y + ($py1 + $py2) / 2.0 - $ly1}]
+            via plan via1 $vx $py
+            via plan via2 $vx $py
+            paint plan metal2 [expr {$vx - $pad2_half}] [expr {$py - $pad2_half}] \
+                [expr {$vx + $pad2_half}] [expr {$py + $pad2_half}]
+            paint plan metal3 [expr {$vx - $riser3_half}] [expr {$py - $riser3_half}] \
+                [expr {$vx + $riser3_half}] [expr {$ty + $riser3_half}]
+            via plan via2 $vx $ty
         }
     }
+    expr {$x0 + $count * $step - $rgap}
+}
 
-    dict create instances $instances paint $paint vias $vias labels $labels tracks $tracks
+# Capacitor units in rows of at most cap_row below everything else, each
+# row starting at x = 0; returns the array width.
+proc ::nq::tile::capacitor_array {planVar design leaves part entry bottom} {
+    upvar 1 $planVar plan
+    variable margin
+    variable cap_row
+    variable via_size
+    variable via3_size
+    variable riser_w
+    variable riser_lift
+    variable riser3_half
+    variable bottom_inset
+    variable top_inset
+    variable top_pad_half
+    variable top_pad_reach
+    variable top_via_reach
+    set leafname [dict get $design unit [dict get $entry unit] cell]
+    set lf [dict get $leaves $leafname]
+    lassign [dict get $lf box] lx1 ly1 lx2 ly2
+    set lw [expr {$lx2 - $lx1}]
+    set lh [expr {$ly2 - $ly1}]
+    set count [dict get $entry units]
+    set rows [expr {($count + $cap_row - 1) / $cap_row}]
+    for {set index 0} {$index < $count} {incr index} {
+        set row [expr {$index / $cap_row}]
+        set ux [round [expr {($index % $cap_row) * $lw}]]
+        set uy [round [expr {$bottom - $margin - ($row + 1) * $lh}]]
+        place plan $leafname ${part}_$index $ux $uy
+    }
+    set y [round [expr {$bottom - $margin - $rows * $lh}]]
+
+    # Bottom plate (b) on metal3 and top plate (a) on metal4, both up the
+    # left edge through every row to the channel.
+    lassign [dict get $lf port BOT box] bx1 by1 bx2 by2
+    lassign [dict get $lf port TOP box] tx1 ty1 tx2 ty2
+    set wx [round [expr {$bx1 - $lx1 + $bottom_inset}]]
+    set ty [dict get $plan tracks [dict get $entry b]]
+    paint plan metal3 $wx [expr {$y + $by1 - $ly1 + $riser_lift}] [expr {$wx + $riser_w}] [expr {$ty + $riser3_half}]
+    via plan via2 [expr {$wx + $riser_w / 2.0}] $ty
+
+    set ex [round [expr {$tx1 - $lx1 + $top_inset}]]
+    set ty [dict get $plan tracks [dict get $entry a]]
+    paint plan metal4 $ex [expr {$y + $ty1 - $ly1 + $riser_lift}] [expr {$ex + $riser_w}] [expr {$ty + $top_pad_half}]
+    paint plan metal3 [expr {$ex - $top_pad_reach}] [expr {$ty - $top_pad_half}] [expr {$ex + $riser_w}] [expr {$ty + $top_pad_half}]
+    via plan via3 [expr {$ex + $riser_w / 2.0}] $ty $via3_size
+    via plan via2 [expr {$ex - $top_via_reach + $via_size / 2.0}] $ty
+    expr {min($count, $cap_row) * $lw}
+}
+
+# Passives below the channel: resistors right of the nfet row, capacitors
+# under the lowest instance. Returns the new right edge.
+proc ::nq::tile::passives {planVar design cell leaves right} {
+    upvar 1 $planVar plan
+    if {![dict exists $cell passive]} {
+        return $right
+    }
+    set bottom 0.0
+    foreach instance [dict get $plan instances] {
+        set bottom [expr {min($bottom, [lindex $instance 3])}]
+    }
+    dict for {part entry} [dict get $cell passive] {
+        switch [::nq::design::kind $design [dict get $entry unit]] {
+            res {
+                set right [resistor_chain plan $design $leaves $part $entry $right]
+            }
+            cap {
+                set right [expr {max($right, [capacitor_array plan $design $leaves $part $entry $bottom])}]
+            }
+        }
+    }
+    return $right
+}
+
+# A p-tap ties the substrate to its net past the right end of the channel,
+# because the body-tied nfets sit in deep n-wells and tap nothing.
+proc ::nq::tile::substrate_tap {planVar right} {
+    upvar 1 $planVar plan
+    variable tap_net
+    variable tap_gap
+    variable tap_diff
+    variable tap_contact
+    variable tap_li
+    variable tap_pad
+    variable tap_via_step
+    variable track_w
+    if {![dict exists $plan tracks $tap_net]} {
+        return $right
+    }
+    set ty [dict get $plan tracks $tap_net]
+    set half [expr {$tap_diff / 2.0}]
+    set cx [round [expr {$right + $tap_gap + $half}]]
+    set vx [expr {$cx + $tap_via_step}]
+    paint plan psubdiff [expr {$cx - $half}] [expr {$ty - $half}] [expr {$cx + $half}] [expr {$ty + $half}]
+    set half [expr {$tap_li / 2.0}]
+    paint plan locali [expr {$cx - $half}] [expr {$ty - $half}] [expr {$cx + $half}] [expr {$ty + $half}]
+    set half [expr {$tap_pad / 2.0}]
+    paint plan metal1 [expr {$cx - $half}] [expr {$ty - $half}] [expr {$vx + $half}] [expr {$ty + $half}]
+    via plan psubdiffcont $cx $ty $tap_contact
+    via plan viali $cx $ty $tap_contact
+    via plan via1 $vx $ty
+    set end [expr {$vx + $half}]
+    paint plan metal2 $right [expr {$ty - $track_w / 2.0}] $end [expr {$ty + $track_w / 2.0}]
+    return $end
+}
+
+# Channel tracks from x = 0 to the right edge, ports labelled at the left.
+proc ::nq::tile::channel {planVar cell right} {
+    upvar 1 $planVar plan
+    variable track_w
+    dict for {net ty} [dict get $plan tracks] {
+        set y1 [expr {$ty - $track_w / 2.0}]
+        set y2 [expr {$ty + $track_w / 2.0}]
+        paint plan metal2 0.0 $y1 $right $y2
+        if {$net in [dict get $cell ports]} {
+            dict lappend plan labels [list $net metal2 0.0 [round $y1] 1.0 [round $y2]]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+# Instances, paint, vias and labels of one cell, in um.
+proc ::nq::tile::plan {design name cells} {
+    variable pgap
+    variable track_pitch
+    set cell [dict get $design cell $name]
+    set leaves [leaves $design $cells]
+    set nets [nets $cell]
+    set plan [dict create instances {} paint {} vias {} labels {} \
+        tracks [tracks $nets] channel_top [expr {[llength $nets] * $track_pitch}]]
+
+    lassign [device_columns $design $cell] pcolumns ncolumns
+    set x [device_row plan $design $cell $leaves p $pcolumns 0.0]
+    if {[llength $pcolumns] > 0} {
+        set x [expr {$x + $pgap}]
+    }
+    set right [device_row plan $design $cell $leaves n $ncolumns $x]
+
+    set right [passives plan $design $cell $leaves $right]
+    substrate_tap plan $right
+    channel plan $cell $right
+    return $plan
 }
 
 # ----------------------------------------------------------------------------
