@@ -457,9 +457,6 @@ proc ::nq::tile::device_column {planVar design cell leaves row column x} {
     # Stripe extensions to the channel tracks
     set links [list S [dict get $entry s] G [dict get $entry g] D [dict get $entry d]]
     if {[dict exists $ulf port $ring_port]} {
-        if {![dict exists $plan tracks $ring_net]} {
-            error "cell has no $ring_net net for the $ring_port ring of $unitcell"
-        }
         lappend links $ring_port $ring_net
     }
     foreach {port net} $links {
@@ -682,6 +679,8 @@ proc ::nq::tile::channel {planVar cell right} {
 proc ::nq::tile::plan {design name cells} {
     variable pgap
     variable track_pitch
+    variable ring_port
+    variable ring_net
     set cell [dict get $design cell $name]
     set leaves [leaves $design $cells]
     set nets [nets $cell]
@@ -689,6 +688,12 @@ proc ::nq::tile::plan {design name cells} {
         tracks [tracks $nets] channel_top [expr {[llength $nets] * $track_pitch}]]
 
     lassign [device_columns $design $cell] pcolumns ncolumns
+    foreach column $ncolumns {
+        set unitcell [dict get $design unit [lindex $column 1] cell]
+        if {[dict exists $leaves $unitcell port $ring_port] && $ring_net ni $nets} {
+            error "cell $name has no $ring_net net for the $ring_port ring of $unitcell"
+        }
+    }
     set x [device_row plan $design $cell $leaves p $pcolumns 0.0]
     if {[llength $pcolumns] > 0} {
         set x [expr {$x + $pgap}]

@@ -23,6 +23,29 @@ test tile-1.1 {finger counts split into columns of at most ten} -body {
     lmap fingers {1 10 11 20 21} {::nq::tile::columns $fingers}
 } -result {1 10 {6 5} {10 10} {7 7 7}}
 
+test tile-1.2 {ports come first, then inner nets as the devices name them} -body {
+    ::nq::tile::nets [dict get $design cell ccii]
+} -result {VDD VSS X Y Z VAG B A CM}
+
+test tile-1.3 {one track a net, from the channel's lower edge} -body {
+    ::nq::tile::tracks {VDD VSS VAG}
+} -result {VDD 0.75 VSS 2.25 VAG 3.75}
+
+test tile-1.4 {column gaps: pfet wells, shared and separate deep n-wells} -body {
+    set units [dict create unit [dict create p {cell plain} w {cell well} i {cell inset}]]
+    set leaves [dict create \
+        plain {box {0.0 0.0 3.6 6.0}} \
+        well  {box {0.0 0.0 4.18 11.35} dnwell {0.0 0.0 4.18 11.35}} \
+        inset {box {0.0 0.0 4.4 11.35} dnwell {0.1 0.0 4.3 11.35}}]
+    lmap {row before after} {
+        p {MP p} {MP p}
+        n {MA w} {MA w}
+        n {MA w} {MB w}
+        n {MA i} {MA i}
+        n {MA i} {MB w}
+    } {format %.3f [::nq::tile::column_gap $units $leaves $row $before $after]}
+} -result {2.000 0.000 6.300 6.100 6.200}
+
 # ----------------------------------------------------------------------------
 # Built layout against the netlist
 # ----------------------------------------------------------------------------
@@ -50,7 +73,7 @@ test tile-2.1 {every finger of the netlist is placed once, dummies at both colum
 test tile-2.2 {drawn gates equal the netlist's W and L} -body {
     set text [read_file [file join $::root netlist ccii.spice]]
     set wrong {}
-    foreach {device unit} {M1 dtmos M3 nfet} {
+    foreach {device unit} {M1 dtmos M3 nfet_dt M5 dtmos_l1} {
         regexp -line "^X${device}_0 .* W=(\\S+) L=(\\S+)" $text -> w l
         set leaf [::nq::tile::leaf [file join $::root cells [dict get $design unit $unit cell].mag]]
         lassign [lindex [dict get $leaf gate] 0] layer length width
@@ -68,6 +91,70 @@ test tile-2.3 {passive units placed as the netlist counts them} -body {
     list [expr {[dict get $counts {mim_unit CC 0}] == [regexp -all -line {^XCC_\d+ } $text]}] \
          [expr {[dict get $counts {res_unit RC 0}] == [regexp -all -line {^XRC_\d+ } $text]}]
 } -result {1 1}
+
+test tile-2.4 {ports labelled on metal2 in the cell's order, VAG included} -body {
+    set text [read_file [file join $::root build test tile-2.1 build mag ccii.mag]]
+    lmap {line name index} [regexp -all -inline {rlabel metal2 [^\n]* (\S+)\nport (\d+) } $text] {list $index $name}
+} -result {{1 VDD} {2 VSS} {3 X} {4 Y} {5 Z} {6 VAG}}
+
+test tile-2.5 {columns of one body-tied nfet abut, two such devices keep the deep n-well spacing} -body {
+    set pair [::nq::design::load [file join $::cases pair_dnw.tcl]]
+    set plan [::nq::tile::plan $pair pair [file join $::root cells]]
+    set width [lindex [dict get [::nq::tile::leaf [file join $::root cells nfet_dnw_unit.mag]] box] 2]
+    set xs {}
+    foreach instance [dict get $plan instances] {
+        lassign $instance leafname iname x y
+        if {[regexp {^M[AB]_D\d+a$} $iname]} {
+            lappend xs $x
+        }
+    }
+    set gaps {}
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        lappend gaps [format %.3f [expr {$right - $left - $width}]]
+    }
+    set gaps
+} -result {0.000 6.300 0.000}
+
+test tile-2.6 {every deep n-well column has its ring stripe on the VDD track} -body {
+    set plan [::nq::tile::plan $design ccii [file join $::root cells]]
+    set leaf [::nq::tile::leaf [file join $::root cells nfet_dnw_unit.mag]]
+    lassign [::nq::tile::stripe $leaf nfet_dnw_unit NW] sx1 sx2
+    set vdd [dict get $plan tracks VDD]
+    set columns 0
+    set tied 0
+    foreach instance [dict get $plan instances] {
+        lassign $instance leafname iname x y
+        if {![regexp {_D\d+a$} $iname] || $leafname ne "dummy_dnw"} {
+            continue
+        }
+        incr columns
+        foreach via [dict get $plan vias] {
+            lassign $via layer vx1 vy1 vx2 vy2
+            if {$layer eq "via1" && $vx1 >= $x + $sx1 - 1e-6 && $vx2 <= $x + $sx2 + 1e-6 && $vy1 < $vdd && $vy2 > $vdd} {
+                incr tied
+            }
+        }
+    }
+    list $columns $tied
+} -result {20 20}
+
+test tile-2.7 {one substrate tap, on the VSS track, right of every instance} -body {
+    set plan [::nq::tile::plan $design ccii [file join $::root cells]]
+    set vss [dict get $plan tracks VSS]
+    set taps {}
+    foreach item [dict get $plan paint] {
+        lassign $item layer x1 y1 x2 y2
+        if {$layer eq "psubdiff"} {
+            lappend taps [list $x1 $y1 $x2 $y2]
+        }
+    }
+    set right 0.0
+    foreach instance [dict get $plan instances] {
+        set right [expr {max($right, [lindex $instance 2])}]
+    }
+    lassign [lindex $taps 0] x1 y1 x2 y2
+    list [llength $taps] [expr {$y1 < $vss && $y2 > $vss}] [expr {$x1 > $right}]
+} -result {1 1 1}
 
 # ----------------------------------------------------------------------------
 # Refusals
@@ -129,5 +216,44 @@ test tile-3.9 {stripe short of the cell height} -body {
 test tile-3.10 {full stripes are read} -body {
     ::nq::tile::stripe [::nq::tile::leaf [file join $::cases short_stripe.mag]] short_stripe D
 } -result {2.0 2.5}
+
+test tile-3.12 {nfet on the rail drawn in a deep n-well} -body {
+    set folder [scratch tile-3.12]
+    lassign [nq layout -design [file join $::cases body_rail_dnw.tcl] -out $folder] code output
+    list $code [string match "*leaf cell nfet_dnw_unit: deep n-well, design unit nfet ties its body to the rail*" $output]
+} -result {1 1}
+
+test tile-3.13 {nfet with its body on the gate drawn without a deep n-well} -body {
+    set units [dict create unit [dict create nfet {cell nfet_rail model sky130_fd_pr__nfet_01v8_lvt w 4.0 l 2.0 body gate}]]
+    ::nq::tile::check_unit $units nfet [::nq::tile::leaf [file join $::cases nfet_rail.mag]]
+} -returnCodes error -result {leaf cell nfet_rail: no deep n-well, design unit nfet ties its body to the gate}
+
+test tile-3.14 {deep n-well leaf without a ring label} -body {
+    set units [dict create unit [dict create nfet {cell dnw_no_ring model sky130_fd_pr__nfet_01v8_lvt w 8.0 l 0.5 body gate}]]
+    ::nq::tile::check_unit $units nfet [::nq::tile::leaf [file join $::cases dnw_no_ring.mag]]
+} -returnCodes error -result {leaf cell dnw_no_ring: no NW stripe}
+
+test tile-3.15 {deep n-well leaf whose ring stripe stops short of the top} -body {
+    set units [dict create unit [dict create nfet {cell dnw_short_ring model sky130_fd_pr__nfet_01v8_lvt w 8.0 l 0.5 body gate}]]
+    ::nq::tile::check_unit $units nfet [::nq::tile::leaf [file join $::cases dnw_short_ring.mag]]
+} -returnCodes error -result {leaf cell dnw_short_ring: NW stripe does not span the cell height}
+
+test tile-3.16 {deep n-well ring in a cell with no VDD net} -body {
+    set folder [scratch tile-3.16]
+    lassign [nq layout -design [file join $::cases ring_no_vdd.tcl] -out $folder] code output
+    list $code [string match "*cell sink has no VDD net for the NW ring of nfet_dnw_unit*" $output]
+} -result {1 1}
+
+test tile-3.17 {nfet unit ad just past the drawn junction} -body {
+    set folder [scratch tile-3.17]
+    lassign [nq layout -design [file join $::cases ad_nfet_past.tcl] -out $folder] code output
+    list $code [string match "*leaf cell nfet_dnw_unit: drawn left diffusion of 3.68 um2 and 16.92 um, design unit nfet has ad=3.680002 pd=16.92*" $output]
+} -result {1 1}
+
+test tile-3.18 {nfet unit ad within the tolerance of the drawn junction} -body {
+    set folder [scratch tile-3.18]
+    lassign [nq layout -design [file join $::cases ad_nfet_within.tcl] -out $folder] code output
+    list $code [file exists [file join $folder build mag sink.mag]]
+} -result {0 1}
 
 cleanupTests
