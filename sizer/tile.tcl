@@ -11,9 +11,13 @@ namespace eval ::nq::tile {
     variable column_max     10
     variable cap_row        5
 
-    # Channel tracks and vias
+    # Magic's 5 nm grid, in steps per um
+    variable grid_steps     200
+
+    # Channel tracks, port labels and vias
     variable track_w        0.6
     variable track_pitch    1.5
+    variable label_w        1.0
     variable via_size       0.3
     variable via3_size      0.4
 
@@ -300,7 +304,8 @@ proc ::nq::tile::columns {fingers} {
 }
 
 proc ::nq::tile::round {value} {
-    expr {round($value * 200.0) / 200.0}
+    variable grid_steps
+    expr {round($value * $grid_steps) / double($grid_steps)}
 }
 
 # Paint and vias go into the plan held by the caller's variable.
@@ -662,12 +667,13 @@ proc ::nq::tile::substrate_tap {planVar right} {
 proc ::nq::tile::channel {planVar cell right} {
     upvar 1 $planVar plan
     variable track_w
+    variable label_w
     dict for {net ty} [dict get $plan tracks] {
         set y1 [expr {$ty - $track_w / 2.0}]
         set y2 [expr {$ty + $track_w / 2.0}]
         paint plan metal2 0.0 $y1 $right $y2
         if {$net in [dict get $cell ports]} {
-            dict lappend plan labels [list $net metal2 0.0 [round $y1] 1.0 [round $y2]]
+            dict lappend plan labels [list $net metal2 0.0 [round $y1] $label_w [round $y2]]
         }
     }
 }
