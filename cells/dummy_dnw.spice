@@ -1,8 +1,8 @@
-* nfet_unit schematic
+* dummy_dnw schematic
 * ---------------------------------------------------------------------------
-* nfet_unit.spice: one nfet finger, bulk tied to source
+* dummy_dnw.spice: shorted nfet dummy for nfet_dnw_unit columns
 * ---------------------------------------------------------------------------
 
-.subckt nfet_unit D G S
-X0 D G S S sky130_fd_pr__nfet_01v8_lvt W=4 L=2
+.subckt dummy_dnw G NW
+X0 G G G G sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5
 .ends

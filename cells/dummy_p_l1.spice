@@ -1,8 +1,8 @@
-* dummy_n schematic
+* dummy_p_l1 schematic
 * ---------------------------------------------------------------------------
-* dummy_n.spice: shorted nfet dummy for nfet columns
+* dummy_p_l1.spice: shorted pfet dummy for dtmos_l1_unit columns
 * ---------------------------------------------------------------------------
 
-.subckt dummy_n S
-X0 S S S S sky130_fd_pr__nfet_01v8_lvt W=4 L=2
+.subckt dummy_p_l1 G
+X0 G G G G sky130_fd_pr__pfet_01v8_lvt W=8 L=1
 .ends
