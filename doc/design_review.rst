@@ -90,3 +90,61 @@ A second reading of the plan gave five cases. Each was run on the shortest simul
      - The supply-current row at 85 C omits the resistor's temperature coefficient.
      - not built yet
      - The bias law must apply the kit's coefficient to the reference resistor, hold the simulated total at 85 C to 4.2 uA, and quote both currents. Listed as ``open:supply_tc``.
+
+3 Findings of the third review
+==============================
+
+The follow row at cold_lo had been recorded as out of reach under R3. A sizing of the same eight transistors with another bias law then met it at seven corners, and the premise of that record (the replica must carry the follow load) was found false for the bench as built. The plan was reviewed again, and five faults were found. Each row below names the failing case, the fix that the design carries and the test or run that covers it. R9, R12 and R13 come with later parts of the design and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - A second CCII used as the VAG buffer does not work at -40 C: its output impedance at 10 kHz is far above 2 % of R, and it sticks or oscillates with a VAG capacitor.
+     - high
+     - A buffer with its own current and loop gain, output resistance below 2 % of R at 10 kHz at every corner.
+     - Comes with the bias block (``open:bias``, ``own:vag_resistance``). Until then every bench buffers VAG with an ideal source, so the CCII never drives VAG's load.
+   * - R10
+     - With X unloaded the CCII has a latched DC solution, and a VDD ramp lands in it.
+     - high
+     - Keep-alive devices M9 and M10 (DTMOS, gate at VAG) feed a few nA from VDD into B and A, so M1, M5 and M6 are never all off.
+     - ``openx`` bench at every corner: one DC solution when X is forced from 0 to VDD (row x_open_solutions) and X within 20 mV of Y after a VDD ramp with the biquad X load (row x_ramp_settles). ``follow`` bench: open-X gain of 0.9 or more (row x_open_gain). The sizing loop runs both benches and fails on either. A test runs the earlier latching sizing and must read more than one solution at hot_lo.
+   * - R11
+     - One compensation cannot cover a 12 times current spread: slow at cold_lo, oscillating at hot_hi.
+     - high
+     - The cold end of the law rises, so the spread from -40 to 85 C is 4 times, and the compensation is 2 res_unit and 16 mim_unit. hot_hi is one of the sizer's corners.
+     - ``quiet`` bench with the biquad X load at every corner and at tt, ss and ff at 0.6 V (rows x_loop_quiet, x_loop_quiet_high), ``step`` bench (x_loop_settles, x_step_error), ``loop`` bench for bandwidth and margin (x_loop_bandwidth at cold_lo, stretch row loop_margin). The cold_lo bandwidth of 100 kHz is not met; its analysis and attempts are in "nervequad sizer: X loop bandwidth".
+   * - R12
+     - The Z output conductance is not small against G of the biquad's resistors.
+     - high
+     - R sized against gz at 85 C.
+     - Comes with the biquad (``open:biquad``, ``open:r2_budget``). The benches already load X with R1 and C1 of 280 kohm and 56 pF. The sizer predicts gz of 542 nS at tt and 964 nS at 85 C for this sizing, which the R choice of the biquad must take.
+   * - R13
+     - A 10 mV operating-point guard rejects good mismatch samples.
+     - medium
+     - Latches detected by their signatures, not by a fixed offset.
+     - Comes with the biquad's band-pass mismatch bench. The CCII benches carry no such guard except the loop bench, which prints no margin where X sits more than 50 mV from Y.
+
+3.1 Changes of the plan
+-----------------------
+
+Two choices of this design depart from the plan, and the reasons are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - M3 and M4 tie body to gate in deep n-wells, like M6 and M8
+     - M6 copies M3. With M3 on the rail and M6 body-tied, the gain of the positive path through M6, (gm6/gm5)(gm1/gm3), exceeded one and the unloaded X loop oscillated. With the 4 times law, M3 on the rail also latched and lost the follow row at cold_lo. With both body-tied, M3 needs less VGS at -40 C, which leaves M1 its VSD at 0.4 V. These runs were made while the design was explored and were not kept as records.
+   * - The stand-in law rises 4 times from -40 to 85 C (35.7 nA exp(0.01109 (T - 27)) into 12 replica fingers)
+     - With the 12 times law no compensation gave margin at both ends. The law still opens the VAG window at both ends at 0.4 V.
+
+Not covered by any run of this design: the junction leakage of the deep n-wells and isolated p-wells (not in the models nor in the extracted netlist), the bias block itself, and mismatch beyond the offset row.
