@@ -5,7 +5,7 @@ nervequad sizer: CCII sizing record
 1 Design
 ========
 
-The current conveyor is the eight-transistor DTMOS CCII+ of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section III), with X fed back to M1 and Y driving M2. ``tclsh sizer/nq.tcl size`` sizes it from the targets of the default design and the gm/ID tables, and writes ``build/size/ccii.tcl``. The netlist and layout steps read only that file. The compensation from A to X is a MiM capacitor in series with an xhigh_po resistor, because a capacitor alone leaves the X loop unstable with the filter's R1 and C1 on X.
+The current conveyor is the eight-transistor DTMOS CCII+ of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section III), with X fed back to M1 and Y driving M2, and two keep-alive devices, M9 and M10. ``tclsh sizer/nq.tcl size`` sizes it from the targets of the default design and the gm/ID tables and writes ``build/size/ccii.tcl``. The netlist and layout steps read only that file. The compensation from A to X is a MiM capacitor in series with an xhigh_po resistor, because a capacitor alone leaves the X loop unstable with the filter's R1 and C1 on X.
 
 The ports are listed below.
 
@@ -22,163 +22,226 @@ The ports are listed below.
      - follows Y; M5 sources and M6 sinks
    * - Z
      - copies the X current through M7 and M8
+   * - VAG
+     - analog ground from the bias block; gate and well of M9 and M10
+
+M3, M4, M6 and M8 are nfets with body tied to gate, each device in a deep n-well of its own whose ring is tied to VDD. M9 and M10 feed a current of about a tenth of M1's from VDD into B and A, so that with X unloaded the CCII has one operating point and a supply ramp reaches it (design review, finding R10).
 
 2 Sizing rules
 ==============
 
-The sizer works in the order below. Every density is read from the tables at L = 2 um and VDS = 0.2 V, at tt and 27 C.
+The sizer works at the cold corner (tt, 0.4 V, -40 C), where the headroom binds, in the order below. Densities are read from the tables at VDS = 0.2 V and the L of each unit.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Rule
+   * - Replica
+     - VSG of VDD - 122 mV at the stand-in current of -40 C, in whole fingers of the input unit
    * - Input pair M1, M2
-     - the density of the VAG replica (six fingers at 100 nA), 100 nA each
+     - three times the replica, at the replica's density
+   * - Keep-alive M9, M10
+     - 0.11 of M1, at the same density, gate at VAG
    * - Mirror M3, M4
-     - VGS of 0.30 V at 100 nA
+     - VGS of 0.266 V at the current of M1 and M9, so that M1 keeps its VSD
    * - Sink M6, M8
-     - W6/W3 so that M6 sinks 1.3 times the 0.6 uA of the 100 kohm load when Y is 60 mV below VAG, with M1's current raised by exp(gm/ID x 60 mV)
+     - quiescent current of 1.95 times n UT / (e Rload) at that VB
    * - Source M5, M7
-     - VSG of 0.25 V at the quiescent current of M6
+     - VSG of 0.183 V at the quiescent current of M6, at tt
    * - Compensation
-     - 3 res_unit (about 0.38 Mohm) and 20 mim_unit (about 16 pF), chosen with the loop bench after extraction
+     - 2 res_unit and 16 mim_unit, from the compensation grid of "nervequad sizer: X loop bandwidth"
    * - Loop
-     - follow, step and loop benches on the schematic at tt, cold_lo, hot_lo and cold_hi; at most two iterations; cold_lo is left out of the follow test (section 5)
+     - follow, open-X, step and loop benches on the schematic at tt, cold_lo, hot_lo and hot_hi, with cold_lo in the follow test; at most two iterations
 
-The second iteration grows M6 and M8 by 1.3 when the follow row misses on its low side, grows M5 and M7 when it misses on its high side, and cuts M6 back when Rx turns negative. The default design took the second iteration, because the first missed at hot_lo (58.5 %, low side).
+A second iteration grows M6 and M8 by 1.3 when the follow row misses on its low side, grows M5 and M7 when it misses on its high side, cuts M6 back when Rx turns negative, raises CC when the step rows miss, and doubles the keep-alive devices when an open-X row misses. The default design meets every exit test in the first iteration.
 
 3 Sizing result
 ===============
 
-The run of ``tclsh sizer/nq.tcl size`` at commit 50b10f0 gave the devices below. Every finger is a 4 um by 2 um unit.
+The run of ``make size`` on the commit that carries this record gave the devices below.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - M1
-     - M2
-     - M3
-     - M4
-     - M5
-     - M6
-     - M7
-     - M8
-   * - Fingers
-     - 6
-     - 6
-     - 11
-     - 11
-     - 13
-     - 24
-     - 13
-     - 24
+     - Unit (W by L, um)
+     - Fingers
+   * - Replica (stand-in)
+     - 4 by 2, DTMOS pfet
+     - 12
+   * - M1, M2
+     - 4 by 2, DTMOS pfet
+     - 36 each
+   * - M3, M4
+     - 8 by 0.5, nfet, body at gate
+     - 21 each
+   * - M5, M7
+     - 8 by 1, DTMOS pfet
+     - 29 each
+   * - M6, M8
+     - 8 by 0.5, nfet, body at gate
+     - 63 each
+   * - M9, M10
+     - 4 by 2, DTMOS pfet
+     - 4 each
+   * - RC
+     - res_unit
+     - 2
+   * - CC
+     - mim_unit
+     - 16
 
-The predictions of that run are held against its own schematic benches below. The predictions come from the tables, the benches from ngspice on the schematic with the drawn junctions.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Corner
-     - Predicted
-     - Schematic bench
-   * - Quiescent current
-     - tt
-     - 0.636 uA
-     - 0.611 uA
-   * - Rx
-     - tt
-     - 5.98 kohm
-     - 5.12 kohm
-   * - Rx
-     - hot_lo
-     - 6.92 kohm
-     - 10.3 kohm
-   * - Phase margin, R1 and C1 on X
-     - tt
-     - 53.4 deg
-     - 55.7 deg
-   * - Phase margin, R1 and C1 on X
-     - hot_lo
-     - 50.3 deg
-     - 55.2 deg
-
-The predicted Z output conductance is 184 nS at tt. The predicted mismatch sigma of the M5/M7 copy is 3.9 % and of M6/M8 1.6 %, against a target of 1.5 %. The predicted input offset sigma is 2.4 mV.
-
-4 Results after extraction
-==========================
-
-``signoff run signoff/nervequad.toml`` on the layout of commit 50b10f0 gave the figures below, on the extracted netlist with the VAG stand-in of the benches.
+The sizer's predictions for the loop's corners are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Follow error
-     - Quiescent current
-     - Rx
-     - Phase margin
-     - Step overshoot
+     - Iq (uA)
+     - Rx (kohm)
+     - gz (nS)
+     - Margin (deg)
    * - tt
-     - 4.44 %
-     - 0.611 uA
-     - 5.12 kohm
-     - 53.5 deg
-     - 13.2 %
+     - 0.952
+     - 3.96
+     - 542
+     - 57.9
    * - cold_lo
-     - 8.95e6 %
-     - 0.171 uA
-     - 4.3e5 kohm, no working follower
-     - not measured
-     - 0.05 %
-   * - cold_hi
-     - 3.69 %
-     - 0.579 uA
-     - 4.22 kohm
-     - 56.2 deg
-     - 9.0 %
-   * - hot_lo
-     - 5.94 %
-     - 0.636 uA
-     - 10.3 kohm
-     - 52.9 deg
-     - 14.6 %
-   * - hot_hi
-     - 3.88 %
-     - 0.738 uA
-     - 8.46 kohm
-     - 49.9 deg
-     - 18.4 %
-   * - ss
-     - 5.57 %
-     - 0.569 uA
-     - 5.10 kohm
-     - 54.0 deg
-     - 12.4 %
-   * - ff
-     - 3.57 %
-     - 0.658 uA
-     - 6.37 kohm
-     - 53.5 deg
-     - 13.3 %
-   * - rc_high
-     - 4.44 %
-     - 0.611 uA
-     - 5.12 kohm
-     - 58.0 deg
-     - 6.5 %
-   * - rc_low
-     - 4.44 %
-     - 0.611 uA
-     - 5.12 kohm
-     - 45.8 deg
-     - 24.0 %
+     - 0.453
+     - 6.38
+     - 291
+     - 49.3
+   * - hot_lo, hot_hi
+     - 1.811
+     - 2.68
+     - 964
+     - 50.4
 
-Over 30 mismatch samples at tt the offset Vx - Vy has its mean minus 3 sigma at -5.72 mV and its mean plus 3 sigma at +4.54 mV, so the stretch row of plus or minus 5 mV is missed at its low end. The CCII occupies 22,890 um2, of which the 20 MiM units take about 9,000 um2.
+The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt, against a target of 1.5 %. The predicted input offset sigma is 1.4 mV.
+
+4 Results after extraction
+==========================
+
+``signoff run signoff/nervequad.toml`` on the layout of the commit that carries this record gave the figures below, on the extracted netlist with the VAG stand-in of the benches. The follow bench gives Rx twice, once from a current injected into X at the loaded operating point and once from the loaded and open gains, and the two agree within 20 % at every corner. The bandwidth and margin are those of the loop bench, the overshoot and step error those of the step bench, and the ramp that of the open-X bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Follow error (%)
+     - Iq (uA)
+     - Rx, injected (kohm)
+     - Rx, loaded against open (kohm)
+     - Open-X gain
+     - Ramp X - Y (mV)
+     - Step error (mV)
+     - Overshoot (%)
+     - Bandwidth (kHz)
+     - Margin (deg)
+   * - tt
+     - 5.09
+     - 1.027
+     - 3.69
+     - 4.03
+     - 1.068
+     - 3.4
+     - 0.345
+     - 24.1
+     - 87.3
+     - 44.7
+   * - cold_lo
+     - 7.59
+     - 0.337
+     - 12.2
+     - 10.4
+     - 1.079
+     - -13.4
+     - 0.377
+     - 36.8
+     - 35.4
+     - 37.4
+   * - cold_hi
+     - 3.58
+     - 0.488
+     - 5.10
+     - 5.35
+     - 1.052
+     - 1.7
+     - 0.262
+     - 42.2
+     - 36.1
+     - 33.7
+   * - hot_lo
+     - 6.97
+     - 1.833
+     - 5.12
+     - 4.76
+     - 1.083
+     - -2.3
+     - 0.424
+     - 7.6
+     - 473
+     - 50.8
+   * - hot_hi
+     - 5.64
+     - 1.953
+     - 4.18
+     - 4.70
+     - 1.083
+     - 3.9
+     - 0.427
+     - 7.4
+     - 470
+     - 51.5
+   * - ss
+     - 4.97
+     - 0.962
+     - 3.56
+     - 3.57
+     - 1.057
+     - 0.0
+     - 0.287
+     - 26.2
+     - 90.9
+     - 43.1
+   * - ff
+     - 5.73
+     - 1.115
+     - 5.04
+     - 6.30
+     - 1.094
+     - 7.5
+     - 0.486
+     - 19.2
+     - 79.6
+     - 48.3
+   * - rc_high
+     - 5.09
+     - 1.027
+     - 3.69
+     - 4.03
+     - 1.068
+     - 3.4
+     - 0.345
+     - 16.8
+     - 94.4
+     - 50.4
+   * - rc_low
+     - 5.09
+     - 1.027
+     - 3.69
+     - 4.03
+     - 1.068
+     - 3.4
+     - 0.345
+     - 33.4
+     - 86.2
+     - 37.4
+
+The open-X bench finds exactly one DC solution at every corner, and the quiet bench shows no deviation of X after its kick at every corner and at tt, ss and ff at 0.6 V. Over 30 mismatch samples at tt the offset Vx - Vy has its mean minus 3 sigma at +0.54 mV and its mean plus 3 sigma at +6.65 mV, so the stretch row of plus or minus 5 mV is missed at its high end. The CCII occupies 68,599 um2 in a bounding box of about 203 by 338 um.
 
 5 Open points
 =============
 
-The follow row misses at cold_lo, where the stand-in replica needs a VSG of 0.36 V for its 100 nA and VAG sits 46 mV above VSS. The record "nervequad sizer: headroom of the follow row" holds the analysis and three attempts, so the sizing loop leaves this corner out of its exit test while the row stays unmet. The copy mismatch of M5 to M8 needs a longer unit than the 2 um leaf cells, and the offset needs more area in M1 to M4. Both stand open in the pending list.
+The bandwidth row misses at cold_lo, with 35.4 kHz against 100 kHz ("nervequad sizer: X loop bandwidth"). The stretch rows loop_margin and x_loop_overshoot miss at the cold corners and at rc_low, where the loop is slowest. The copy mismatch of M5 to M8 and the offset need more area in those devices. The crossings outside the specification's corners miss the follow row ("nervequad sizer: headroom of the follow row", section 6). All of these stand in ``signoff/pending``.

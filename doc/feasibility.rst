@@ -7,7 +7,7 @@ nervequad sizer: feasibility map of the follow row
 
 The map gives, for each process corner and temperature, the lowest supply at which the follow row (follow_err, at most 10 %) holds on the schematic of ccii. The table estimate comes from the gm/ID tables and the simulated supply from the follow bench logic, scanned from 0.300 to 0.600 V in 25 mV steps. A supply counts only when the error holds there and at every step above it, and "none" means that no step holds up to 0.600 V.
 
-The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-12-24 on a machine of 8 cores with 8 workers. Temperatures are in C, voltages in mV and the error in %, except the lowest VDD, which is in V.
+The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-12-24 on a machine of 8 cores with 2 workers. Temperatures are in C, voltages in mV and the error in %, except the lowest VDD, which is in V.
 
 .. list-table::
    :header-rows: 1
@@ -25,168 +25,168 @@ The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-1
      - Lowest VDD
    * - tt
      - -40
-     - 355
-     - 372
+     - 277
+     - 266
      - 80
-     - 496
+     - 417
      - sink
-     - 415
-     - 215
-     - 8.95e+06
-     - 0.525
+     - 337
+     - 136
+     - 7.59
+     - 0.400
    * - tt
      - 27
-     - 248
-     - 301
+     - 185
+     - 207
      - 103
-     - 412
+     - 349
      - sink
-     - 308
-     - 85
-     - 20
-     - 0.450
+     - 245
+     - 22
+     - 6.64
+     - 0.350
    * - tt
      - 85
-     - 159
-     - 240
+     - 115
+     - 164
+     - 123
+     - 298
+     - sink
+     - 175
+     - -69
+     - 6.97
+     - 0.350
+   * - ss
+     - -40
+     - 339
+     - 286
+     - 80
+     - 480
+     - sink
+     - 399
+     - 199
+     - 80.3
+     - 0.450
+   * - ss
+     - 27
+     - 250
+     - 228
+     - 103
+     - 413
+     - sink
+     - 310
+     - 86
+     - 7.8
+     - 0.400
+   * - ss
+     - 85
+     - 180
+     - 185
      - 123
      - 363
-     - mirror
+     - sink
      - 240
-     - -24
-     - 5.94
+     - -4
+     - 6.67
      - 0.350
-   * - ss
-     - -40
-     - 416
-     - 393
-     - 80
-     - 557
-     - sink
-     - 476
-     - 276
-     - 4.25e+08
-     - 0.525
-   * - ss
-     - 27
-     - 312
-     - 322
-     - 103
-     - 475
-     - sink
-     - 372
-     - 148
-     - 184
-     - 0.475
-   * - ss
-     - 85
-     - 224
-     - 261
-     - 123
-     - 407
-     - sink
-     - 284
-     - 40
-     - 9.31
-     - none
    * - ff
      - -40
-     - 294
-     - 351
+     - 213
+     - 246
      - 80
-     - 434
-     - sink
      - 354
-     - 153
-     - 469
-     - 0.500
+     - sink
+     - 273
+     - 73
+     - 6
+     - 0.375
    * - ff
      - 27
-     - 184
-     - 280
+     - 120
+     - 186
      - 103
-     - 383
+     - 290
      - mirror
-     - 280
-     - 21
-     - 13.3
-     - 0.425
-   * - ff
-     - 85
-     - 94
-     - 218
-     - 123
-     - 342
-     - mirror
-     - 218
-     - -90
-     - 7.96
+     - 186
+     - -43
+     - 6.74
      - 0.350
-   * - sf
-     - -40
-     - 455
-     - 343
-     - 80
-     - 595
-     - sink
-     - 515
-     - 315
-     - 1.05e+09
-     - 0.550
-   * - sf
-     - 27
-     - 352
-     - 272
-     - 103
-     - 516
-     - sink
-     - 412
-     - 189
-     - 286
-     - 0.450
-   * - sf
+   * - ff
      - 85
-     - 265
-     - 210
+     - 49
+     - 143
      - 123
-     - 448
-     - sink
-     - 325
-     - 82
-     - 24
+     - 266
+     - mirror
+     - 143
+     - -135
+     - 18.5
      - none
+   * - sf
+     - -40
+     - 379
+     - 238
+     - 80
+     - 520
+     - sink
+     - 439
+     - 239
+     - 97.7
+     - 0.475
+   * - sf
+     - 27
+     - 291
+     - 178
+     - 103
+     - 454
+     - sink
+     - 351
+     - 127
+     - 7.94
+     - 0.375
+   * - sf
+     - 85
+     - 221
+     - 135
+     - 123
+     - 405
+     - sink
+     - 281
+     - 38
+     - 6.53
+     - 0.350
    * - fs
      - -40
-     - 248
-     - 401
+     - 167
+     - 294
      - 80
-     - 482
+     - 375
      - mirror
-     - 401
-     - 108
-     - 1.21e+06
-     - 0.550
+     - 294
+     - 26
+     - 9.77
+     - 0.400
    * - fs
      - 27
-     - 138
-     - 330
+     - 73
+     - 235
      - 103
-     - 433
+     - 339
      - mirror
-     - 330
-     - -26
-     - 96.2
-     - 0.475
+     - 235
+     - -90
+     - 9.29
+     - 0.400
    * - fs
      - 85
-     - 47
-     - 269
+     - 1
+     - 192
      - 123
-     - 392
+     - 316
      - mirror
-     - 269
-     - -137
-     - 28.8
+     - 192
+     - -182
+     - 53.3
      - none
 
 The netlist mapped holds the devices below, each finger of W and L as given.
@@ -200,50 +200,60 @@ The netlist mapped holds the devices below, each finger of W and L as given.
      - L (um)
      - Body
    * - M1
-     - 6
+     - 36
      - 4
      - 2
      - gate
    * - M2
-     - 6
+     - 36
      - 4
      - 2
      - gate
    * - M3
-     - 11
-     - 4
-     - 2
-     - rail
+     - 21
+     - 8
+     - 0.5
+     - gate
    * - M4
-     - 11
-     - 4
-     - 2
-     - rail
+     - 21
+     - 8
+     - 0.5
+     - gate
    * - M5
-     - 13
-     - 4
-     - 2
+     - 29
+     - 8
+     - 1
      - gate
    * - M6
-     - 24
-     - 4
-     - 2
-     - rail
+     - 63
+     - 8
+     - 0.5
+     - gate
    * - M7
-     - 13
+     - 29
+     - 8
+     - 1
+     - gate
+   * - M8
+     - 63
+     - 8
+     - 0.5
+     - gate
+   * - M9
+     - 4
      - 4
      - 2
      - gate
-   * - M8
-     - 24
+   * - M10
+     - 4
      - 4
      - 2
-     - rail
+     - gate
 
 2 Columns
 =========
 
-The stand-in of the follow bench sets VAG at VDD minus the VSG of a DTMOS replica of M1 fed by an ideal sink. The estimate reads that VSG from the tables at the replica's density, with the replica holding as many unit fingers as M1, and reads VGS of M3 at its own density for the same current. Both lookups use L of the unit and VDS = 0.2 V. The columns are listed below.
+The stand-in of the benches sets VAG at VDD minus the VSG of a DTMOS replica of the unit of M1, fed by an ideal sink whose current follows the bias law of the stand-in file. The estimate reads that VSG from the tables at the replica's density, at which M1 runs as well, and reads VGS of M3 at its own density for the current of M1 and the keep-alive device M9. Both lookups use L of the unit and VDS = 0.2 V. The columns are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +261,7 @@ The stand-in of the follow bench sets VAG at VDD minus the VSG of a DTMOS replic
    * - Column
      - Meaning
    * - Estimate
-     - Larger of VSG + 4 UT + 60 mV (M6 sinks 0.6 uA at Vy = -60 mV) and VGS(M3) + 4 UT (M1 saturated)
+     - Larger of VSG + 4 UT + 60 mV (M6 keeps 4 UT of VDS at Vy = -60 mV) and VGS(M3) + 4 UT (M1 saturated)
    * - Binding
      - Which of the two conditions sets the estimate (sink or mirror)
    * - Without margins
