@@ -23,18 +23,20 @@ proc near {value expected tolerance} {
 # ----------------------------------------------------------------------------
 # Worst point of the follow sweep, both orders
 # ----------------------------------------------------------------------------
-# Slopes of 1.05 and 1.02 give errors of 4.762 and 1.961 %; the larger one
-# must come out whichever side holds it.
+# The error is |dX - dY| / |dY|. The stub leaves X through 1 ohm into
+# 100 kohm, so slopes of 1.05 and 1.02 are seen as 1.0499895 and 1.0199898,
+# errors of 4.99895 and 1.99898 %. The larger one must come out whichever
+# side holds it.
 test bench-1.1 {follow picks the worse side, low side worse} -body {
     set figures [bench bench-1.1 follow [file join $::cases ccii_knee.spice] {an 1.05 ap 1.02}]
-    list [near [dict get $figures err_pct] 4.7619 0.01] \
-         [near [dict get $figures err_low_pct] 4.7619 0.01] [near [dict get $figures err_high_pct] 1.9608 0.01]
+    list [near [dict get $figures err_pct] 4.99895 0.01] \
+         [near [dict get $figures err_low_pct] 4.99895 0.01] [near [dict get $figures err_high_pct] 1.99898 0.01]
 } -result {1 1 1}
 
 test bench-1.2 {follow picks the worse side, high side worse} -body {
     set figures [bench bench-1.2 follow [file join $::cases ccii_knee.spice] {an 1.02 ap 1.05}]
-    list [near [dict get $figures err_pct] 4.7619 0.01] \
-         [near [dict get $figures err_low_pct] 1.9608 0.01] [near [dict get $figures err_high_pct] 4.7619 0.01]
+    list [near [dict get $figures err_pct] 4.99895 0.01] \
+         [near [dict get $figures err_low_pct] 1.99898 0.01] [near [dict get $figures err_high_pct] 4.99895 0.01]
 } -result {1 1 1}
 
 # ----------------------------------------------------------------------------
@@ -53,17 +55,20 @@ test bench-2.2 {a lasting 1 mV ring reads 1 mV} -body {
 # ----------------------------------------------------------------------------
 # Rx of the CCII against a hand calculation
 # ----------------------------------------------------------------------------
-# Rx = 1 / (gm5 A1 - (W6/W3) gm1) with A1 = gm2 / (gds2 + gds4), from one
-# finger of each device scaled by its finger count. DTMOS gm includes gmbs.
+# Rx = 1 / (gm5 A1 - (W6/W3) gm1) with A1 = gm2 / (gds2 + gds4 + gds10),
+# from one finger of each device scaled by its finger count. M10 feeds A, so
+# its drain conductance loads A1. DTMOS gm includes gmbs. The netlist is
+# written here from build/size/ccii.tcl, so fingers and netlist are one
+# sizing.
 test bench-3.1 {Rx from the follow bench within 30 % of the hand value} -body {
-    set netlist [file join $::root netlist ccii.spice]
     set design  [::nq::design::load [file join $::root build size ccii.tcl]]
-    foreach device {M1 M2 M3 M4 M5 M6} {
+    set netlist [::nq::write_text [file join [scratch bench-3.1-netlist] ccii.spice] [::nq::netlist::cell $design ccii ccii.tcl]]
+    foreach device {M1 M2 M3 M4 M5 M6 M10} {
         set n($device) [dict get $design cell ccii device $device fingers]
     }
     set op [bench bench-3.1-op rx_hand.sp $netlist]
     dict with op {}
-    set a1   [expr {$n(M2) * $gm2 / ($n(M2) * $gds2 + $n(M4) * $gds4)}]
+    set a1   [expr {$n(M2) * $gm2 / ($n(M2) * $gds2 + $n(M4) * $gds4 + $n(M10) * $gds10)}]
     set hand [expr {1e-3 / ($n(M5) * $gm5 * $a1 - double($n(M6)) / $n(M3) * $n(M1) * $gm1)}]
     set measured [dict get [bench bench-3.1 follow $netlist] rx_kohm]
     set ratio [expr {$measured / $hand}]

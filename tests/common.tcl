@@ -24,6 +24,21 @@ proc nq {args} {
     list $code $output
 }
 
+# Limit of a row in signoff/nervequad.toml, by row name and key (min or max)
+proc row_limit {row key} {
+    set path [file join $::root signoff nervequad.toml]
+    set text [read_file $path]
+    foreach block [split [string map [list {[[spec]]} \x01] $text] \x01] {
+        # A row ends at the next table header
+        regexp {^(.*?)(\n\[|$)} $block -> block
+        if {[regexp -line "^name\\s*=\\s*\"$row\"\\s*$" $block]
+                && [regexp -line "^$key\\s*=\\s*(\\S+)\\s*$" $block -> value]} {
+            return $value
+        }
+    }
+    error "row $row has no $key in $path"
+}
+
 proc read_file {path} {
     set handle [open $path r]
     set text [read $handle]

@@ -135,4 +135,25 @@ test feasibility-4.3 {stand-in takes the replica fingers and current given} -bod
          [lindex [regexp -line -inline {^Iref.*$} $rewritten] 0]
 } -result {6 12 {Iref  vag  0    4.66e-09}}
 
+# ----------------------------------------------------------------------------
+# Study decks on the six-port CCII
+# ----------------------------------------------------------------------------
+# The follow and headroom studies put their own stand-in into the follow
+# bench and the supply scan deck, and both must run on the six-port cell.
+test feasibility-5.1 {the follow bench takes the study's stand-in} -body {
+    set devices [::nq::feasibility::devices [file join $::root netlist ccii.spice]]
+    set header [::nq::ngspice::header tt 27 0.5 [list [file join $::root netlist ccii.spice]]]
+    set path [::nq::feasibility::write_bench [scratch feasibility-5.1] [file join $::root benches follow.sp] $header $devices 35.7e-9]
+    file exists $path
+} -result 1
+
+test feasibility-5.2 {the supply scan deck runs on a six-port CCII} -body {
+    set folder [scratch feasibility-5.2]
+    set stub [file join $::cases ccii_series.spice]
+    set devices [::nq::feasibility::devices [file join $::root netlist ccii.spice]]
+    set header [::nq::ngspice::header tt 27 0.5 [list $stub] {rseries 1k}]
+    ::nq::feasibility::write_bench $folder $::nq::feasibility::scan $header $devices 35.7e-9
+    ::nq::ngspice::pool [list $folder] 1 feasibility-5.2
+} -match glob -result {*}
+
 cleanupTests

@@ -40,10 +40,13 @@ test netlist-1.2 {finger counts follow the design} -body {
     set wrong
 } -result {}
 
-test netlist-1.3 {DTMOS body on its gate, nfet body on VSS} -body {
-    set text [::nq::netlist::cell $design ccii ccii.tcl]
-    list [lindex [instances $text M5] 1] [lindex [instances $text M6] 1]
-} -result {{X A VDD A sky130_fd_pr__pfet_01v8_lvt 4 2} {X B VSS VSS sky130_fd_pr__nfet_01v8_lvt 4 2}}
+# The sized design ties every nfet body to its gate; the latching case keeps
+# a rail-tied mirror (nrail82) for the rail side.
+test netlist-1.3 {DTMOS body on its gate, body-gate nfet on its gate, rail nfet on VSS} -body {
+    set text  [::nq::netlist::cell $design ccii ccii.tcl]
+    set latch [::nq::netlist::cell [::nq::design::load [file join $::cases ccii_latching.tcl]] ccii ccii_latching.tcl]
+    list [lindex [instances $text M5] 1] [lindex [instances $text M6] 1] [lindex [instances $latch M3] 1]
+} -result {{X A VDD A sky130_fd_pr__pfet_01v8_lvt 8 1} {X B VSS B sky130_fd_pr__nfet_01v8_lvt 8 0.5} {B B VSS VSS sky130_fd_pr__nfet_01v8_lvt 8 2}}
 
 test netlist-1.4 {capacitor top plate first, resistor units in series} -body {
     set text  [::nq::netlist::cell $design ccii ccii.tcl]
@@ -88,8 +91,14 @@ test netlist-2.5 {unknown option} -body {
 
 test netlist-1.5 {every finger carries the drawn source and drain junctions} -body {
     set text [::nq::netlist::cell $design ccii ccii.tcl]
-    expr {[regexp -all -line {^XM5_\d+ X A VDD A sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9$} $text]
+    expr {[regexp -all -line {^XM5_\d+ X A VDD A sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=4 AS=4 PD=17 PS=17$} $text]
           == [dict get $design cell ccii device M5 fingers]}
 } -result 1
+
+test netlist-1.6 {a unit without ad and pd is written without junctions} -body {
+    set latch [::nq::design::load [file join $::cases ccii_latching.tcl]]
+    set text [::nq::netlist::cell $latch ccii ccii_latching.tcl]
+    list [regexp -all -line {^XM1_\d+ B X VDD X sky130_fd_pr__pfet_01v8_lvt W=4 L=4$} $text] [regexp -all {AD=} $text]
+} -result {24 0}
 
 cleanupTests

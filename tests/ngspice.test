@@ -82,4 +82,55 @@ test ngspice-2.5 {a sweep output line with a field missing is refused} -body {
     ::nq::gmid::read_curve [file join $::cases curve_short_line.txt]
 } -returnCodes error -match glob -result {sweep output */curve_short_line.txt: line * has 7 fields, not 8}
 
+# ----------------------------------------------------------------------------
+# Includes of a written deck
+# ----------------------------------------------------------------------------
+# deck_include.sp divides 1 V over 1 kohm and the included rlow: 1 kohm in
+# deck_part.sp gives 0.5, 3 kohm in deck_part_other.sp gives 0.75.
+proc run_written {folder} {
+    ::nq::ngspice::pool [list $folder] 1 test
+    ::nq::ngspice::figures $folder
+}
+
+proc include_lines {folder} {
+    regexp -all -inline -line {^\.include .*$} [read_file [file join $folder deck.sp]]
+}
+
+test ngspice-3.1 {a relative include resolves from the deck's folder} -body {
+    set folder [scratch ngspice-3.1]
+    ::nq::ngspice::write_deck $folder [file join $::cases deck_include.sp] "* header"
+    list [include_lines $folder] [run_written $folder]
+} -result [list [list ".include [file join $::cases deck_part.sp]"] {share 0.5}]
+
+test ngspice-3.2 {an override replaces the include of that file name} -body {
+    set folder [scratch ngspice-3.2]
+    set other [file join $::cases deck_part_other.sp]
+    ::nq::ngspice::write_deck $folder [file join $::cases deck_include.sp] "* header" [dict create deck_part.sp $other]
+    list [include_lines $folder] [run_written $folder]
+} -result [list [list ".include [file join $::cases deck_part_other.sp]"] {share 0.75}]
+
+test ngspice-3.3 {an override for another file name leaves the include alone} -body {
+    set folder [scratch ngspice-3.3]
+    set other [file join $::cases deck_part_other.sp]
+    ::nq::ngspice::write_deck $folder [file join $::cases deck_include.sp] "* header" [dict create vag_standin.sp $other]
+    include_lines $folder
+} -result [list ".include [file join $::cases deck_part.sp]"]
+
+test ngspice-3.4 {a missing include file fails, naming it} -body {
+    ::nq::ngspice::write_deck [scratch ngspice-3.4] [file join $::cases deck_missing_include.sp] "* header"
+} -returnCodes error -result "bench include [file join $::cases no_such_part.sp]: file not found"
+
+test ngspice-3.5 {an override naming a missing file fails, naming it} -body {
+    set missing [file join $::cases no_such_part.sp]
+    ::nq::ngspice::write_deck [scratch ngspice-3.5] [file join $::cases deck_include.sp] "* header" [dict create deck_part.sp $missing]
+} -returnCodes error -result "bench include [file join $::cases no_such_part.sp]: file not found"
+
+test ngspice-3.6 {a relative include in a deck given as text, with no folder, fails} -body {
+    ::nq::ngspice::place_deck [scratch ngspice-3.6] [read_file [file join $::cases deck_include.sp]] "* header"
+} -returnCodes error -result {bench include deck_part.sp: relative, and the deck has no folder}
+
+test ngspice-3.7 {a missing include fails the run of a bench as well} -body {
+    ::nq::ngspice::run [scratch ngspice-3.7] [file join $::cases deck_missing_include.sp] "* header"
+} -returnCodes error -match glob -result {bench include */no_such_part.sp: file not found}
+
 cleanupTests

@@ -75,7 +75,7 @@ test size-3.3 {two iterations pass, three are refused before any run} -body {
 test size-3.5 {a loop bench with no figure stops the sizing loop, naming its run} -body {
     set fake [scratch size-3.5]
     file mkdir [file join $fake benches]
-    foreach bench {follow step} {
+    foreach bench {follow openx step xload} {
         file copy [file join $::root benches $bench.sp] [file join $fake benches]
     }
     file copy [file join $::cases deck_silent.sp] [file join $fake benches loop.sp]
@@ -84,6 +84,39 @@ test size-3.5 {a loop bench with no figure stops the sizing loop, naming its run
     dict set design target ccii loop_corners {tt {tt 0.5 27}}
     ::nq::ccii::run $design $tables $fake [file join $fake out] 2 test
 } -returnCodes error -match glob -result {ngspice run in */iteration1/loop_tt: no figures printed}
+
+# ----------------------------------------------------------------------------
+# Open row of the sizing loop
+# ----------------------------------------------------------------------------
+# Fixed-figure decks stand in for the benches. Every figure meets its row
+# except ramp_x_mv, which is 19 mV (inside the 20 mV row) or 21 mV (past
+# it). The loop's last line is the corner's report when nothing misses.
+proc fixed_benches {name ramp} {
+    set fake [scratch $name]
+    file mkdir [file join $fake benches]
+    foreach bench {follow step loop} {
+        file copy [file join $::cases figures_$bench.sp] [file join $fake benches $bench.sp]
+    }
+    file copy [file join $::cases figures_openx_$ramp.sp] [file join $fake benches openx.sp]
+    return $fake
+}
+
+proc fixed_run {name ramp} {
+    set fake [fixed_benches $name $ramp]
+    set design $::targets
+    dict set design target ccii iterations 1
+    dict set design target ccii loop_corners {tt {tt 0.5 27}}
+    ::nq::ccii::run $design $::tables $fake [file join $fake out] 2 test
+    return
+}
+
+test size-3.6 {a ramp 19 mV off is no miss of the open row} -body {
+    fixed_run size-3.6 19
+} -match glob -output "*size: iteration 1 tt *ramp  19.00 mV *PM 60\n"
+
+test size-3.7 {a ramp 21 mV off misses the open row} -body {
+    fixed_run size-3.7 21
+} -match glob -output "*size: iteration 1 tt *ramp  21.00 mV *\nsize: iteration 1 misses open tt\n*"
 
 test size-3.4 {a missing target is named} -body {
     set design $targets

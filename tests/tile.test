@@ -50,7 +50,8 @@ test tile-2.1 {every finger of the netlist is placed once, dummies at both colum
 test tile-2.2 {drawn gates equal the netlist's W and L} -body {
     set text [read_file [file join $::root netlist ccii.spice]]
     set wrong {}
-    foreach {device unit} {M1 dtmos M3 nfet} {
+    foreach device {M1 M3} {
+        set unit [dict get $design cell ccii device $device unit]
         regexp -line "^X${device}_0 .* W=(\\S+) L=(\\S+)" $text -> w l
         set leaf [::nq::tile::leaf [file join $::root cells [dict get $design unit $unit cell].mag]]
         lassign [lindex [dict get $leaf gate] 0] layer length width

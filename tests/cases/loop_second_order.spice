@@ -5,7 +5,7 @@
 * damping (R = 2 damping sqrt(L/C)). The E source output keeps R1 and C1
 * of the bench off the response.
 
-.subckt ccii VDD VSS X Y Z
+.subckt ccii VDD VSS X Y Z VAG
 Ein  in   VSS  Y    VSS  1
 R1   in   n1   {2*damping*7957.75}
 L1   n1   n2   63.3257m

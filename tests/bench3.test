@@ -1,0 +1,249 @@
+# ----------------------------------------------------------------------------
+# bench3.test: six-port bench figures against hand values and row limits
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc bench {name bench stub {params {}}} {
+    set header [::nq::ngspice::header tt 27 0.5 [list [file join $::cases $stub]] $params]
+    ::nq::ngspice::run [scratch $name] [file join $::root benches $bench.sp] $header
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Figure against a row of the configuration: 1 when it meets the row
+proc meets {figure row} {
+    set result 1
+    if {![catch {row_limit $row min} low] && $figure < $low} {
+        set result 0
+    }
+    if {![catch {row_limit $row max} high] && $figure > $high} {
+        set result 0
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Follow error by dY, worse half in both orders
+# ----------------------------------------------------------------------------
+# The knee stub leaves X through 1 ohm into the 100 kohm load, so each slope
+# s is seen as s x 100000/100001:
+#   1.05 -> 1.0499895, error 4.99895 %      1.02 -> 1.0199898, error 1.99898 %
+# The offset of Vy = 0 enters the bench to six digits, up to 0.5 uV of a
+# 10 mV step, so 0.01 % is allowed.
+test bench3-1.1 {follow by dY, low half worse} -body {
+    set figures [bench bench3-1.1 follow ccii_knee.spice {an 1.05 ap 1.02}]
+    list [near [dict get $figures err_pct] 4.99895 0.01] \
+         [near [dict get $figures err_low_pct] 4.99895 0.01] [near [dict get $figures err_high_pct] 1.99898 0.01]
+} -result {1 1 1}
+
+test bench3-1.2 {follow by dY, high half worse} -body {
+    set figures [bench bench3-1.2 follow ccii_knee.spice {an 1.02 ap 1.05}]
+    list [near [dict get $figures err_pct] 4.99895 0.01] \
+         [near [dict get $figures err_low_pct] 1.99898 0.01] [near [dict get $figures err_high_pct] 4.99895 0.01]
+} -result {1 1 1}
+
+# A slope of 0.95 (0.9499905 loaded) errs by 5.00095 % of dY, which is
+# 5.26421 % of dX. Both halves hold the same slope.
+test bench3-1.3 {follow divides by dY, not dX, on a gain below 1} -body {
+    set figures [bench bench3-1.3 follow ccii_knee.spice {an 0.95 ap 0.95}]
+    list [near [dict get $figures err_pct] 5.00095 0.01] [near [dict get $figures err_pct] 5.26421 0.01]
+} -result {1 0}
+
+# ----------------------------------------------------------------------------
+# Rx by injection and by the loaded gain
+# ----------------------------------------------------------------------------
+# X behind 4.7 kohm: injection sees 4.7k || 100k, so 1/zx - 1/100k = 1/4.7k
+# and rx_kohm = 4.700. The loaded gain is 100/104.7 and the open gain 1, so
+# rx_ratio_kohm = 100 (1.047 - 1) = 4.700. The follow error is
+# 1 - 100/104.7 = 4.48902 % of dY (it would be 4.700 % of dX).
+test bench3-2.1 {Rx of a 4.7 kohm stub by injection and by ratio} -body {
+    set figures [bench bench3-2.1 follow ccii_series.spice {rseries 4.7k}]
+    list [near [dict get $figures rx_kohm] 4.700 0.001] [near [dict get $figures rx_ratio_kohm] 4.700 0.001] \
+         [near [dict get $figures err_pct] 4.48902 0.01]
+} -result {1 1 1}
+
+# A negative Rx of -2 kohm must read -2.000 both ways: 1/zx - 1/100k is
+# -1/2k, and the loaded gain 100/98 gives 100 (0.98 - 1) = -2.000.
+test bench3-2.2 {a negative Rx keeps its sign in both readings} -body {
+    set figures [bench bench3-2.2 follow ccii_series.spice {rseries -2k}]
+    list [near [dict get $figures rx_kohm] -2.000 0.001] [near [dict get $figures rx_ratio_kohm] -2.000 0.001] \
+         [format "rx_kohm %.4f, rx_ratio_kohm %.4f" [dict get $figures rx_kohm] [dict get $figures rx_ratio_kohm]]
+} -match glob -result {1 1 *}
+
+# ----------------------------------------------------------------------------
+# Open gain against its row
+# ----------------------------------------------------------------------------
+# The gain stub has a 1 MHz pole and 1 ohm out, so at 1 Hz into 1e12 ohm its
+# open gain is the parameter gain to 1e-6.
+test bench3-3.1 {an open gain of 0.89 fails the 0.9 row} -body {
+    set figures [bench bench3-3.1 follow loop_gain.spice {gain 0.89}]
+    set gain [dict get $figures gain_open]
+    list [near $gain 0.89 0.0001] [meets $gain x_open_gain]
+} -result {1 0}
+
+test bench3-3.2 {an open gain of 0.91 meets the 0.9 row} -body {
+    set figures [bench bench3-3.2 follow loop_gain.spice {gain 0.91}]
+    set gain [dict get $figures gain_open]
+    list [near $gain 0.91 0.0001] [meets $gain x_open_gain]
+} -result {1 1}
+
+test bench3-3.3 {a five-port CCII fails the follow bench} -body {
+    bench bench3-3.3 follow ccii_five_port.spice
+} -returnCodes error -match glob -result {ngspice run in *Error*}
+
+# ----------------------------------------------------------------------------
+# Open X: solutions and supply ramp
+# ----------------------------------------------------------------------------
+# The cubic stub sinks 1e-3 (Vx - 0.101)(Vx - 0.203)(Vx - 0.447) A, three
+# sign changes between 0 and 0.5 V. The series stub has one, at Y.
+test bench3-4.1 {three open-X solutions read 3} -body {
+    set figures [bench bench3-4.1 openx ccii_three_solutions.spice]
+    set count [dict get $figures open_solutions]
+    list $count [meets $count x_open_solutions]
+} -result {3 0}
+
+test bench3-4.2 {one open-X solution reads 1} -body {
+    set figures [bench bench3-4.2 openx ccii_series.spice {rseries 4.7k}]
+    set count [dict get $figures open_solutions]
+    list $count [meets $count x_open_solutions]
+} -result {1 1}
+
+# X = Y + offset at DC, and C1 carries no current once charged, so X - Y
+# after the ramp is the offset: 25 and -25 mV lie past the 20 mV row,
+# 15 mV inside it.
+test bench3-4.3 {a ramp that ends 25 mV high fails} -body {
+    set figures [bench bench3-4.3 openx offset_shift.spice {offset 25m}]
+    set ramp [dict get $figures ramp_x_mv]
+    list [near $ramp 25.0 0.05] [meets $ramp x_ramp_settles]
+} -result {1 0}
+
+test bench3-4.4 {a ramp that ends 25 mV low fails} -body {
+    set figures [bench bench3-4.4 openx offset_shift.spice {offset -25m}]
+    set ramp [dict get $figures ramp_x_mv]
+    list [near $ramp -25.0 0.05] [meets $ramp x_ramp_settles]
+} -result {1 0}
+
+test bench3-4.5 {a ramp that ends 15 mV high passes} -body {
+    set figures [bench bench3-4.5 openx offset_shift.spice {offset 15m}]
+    set ramp [dict get $figures ramp_x_mv]
+    list [near $ramp 15.0 0.05] [meets $ramp x_ramp_settles]
+} -result {1 1}
+
+test bench3-4.6 {a five-port CCII fails the open-X bench} -body {
+    bench bench3-4.6 openx ccii_five_port.spice
+} -returnCodes error -match glob -result {ngspice run in *Error*}
+
+# ----------------------------------------------------------------------------
+# Step error
+# ----------------------------------------------------------------------------
+# X = VAG + g (Y - VAG), so X steps 5 g mV and step_err_mv = 5 (g - 1):
+#   g = 1.09 -> +0.45   g = 1.11 -> +0.55   g = 0.91 -> -0.45   g = 0.89 -> -0.55
+# A dead X moves 0 mV, an error of -5 mV.
+test bench3-5.1 {a dead follower reads -5 mV and fails} -body {
+    set figures [bench bench3-5.1 step ccii_dead.spice]
+    set error [dict get $figures step_err_mv]
+    list [near $error -5.0 0.01] [meets $error x_step_error]
+} -result {1 0}
+
+foreach {index gain expected inside} {2 1.09 0.45 1  3 1.11 0.55 0  4 0.91 -0.45 1  5 0.89 -0.55 0} {
+    test bench3-5.$index "a gain of $gain reads $expected mV" -body {
+        set figures [bench bench3-5.$index step loop_gain.spice [list gain $gain]]
+        set error [dict get $figures step_err_mv]
+        list [near $error $expected 0.005] [meets $error x_step_error]
+    } -result [list 1 $inside]
+}
+
+test bench3-5.6 {a five-port CCII fails the step bench} -body {
+    bench bench3-5.6 step ccii_five_port.spice
+} -returnCodes error -match glob -result {ngspice run in *Error*}
+
+# ----------------------------------------------------------------------------
+# Quiet after a kick
+# ----------------------------------------------------------------------------
+# A 20 kHz sine of amplitude a swings 2a. Sampled at 0.2 us, the peaks are
+# missed by at most 1 - cos(pi 0.2/50) = 8e-5 of a.
+test bench3-6.1 {a stable follower reads 0 mV} -body {
+    set figures [bench bench3-6.1 quiet loop_gain.spice {gain 1}]
+    set quiet [dict get $figures quiet_mv]
+    list [near $quiet 0.0 0.001] [meets $quiet x_loop_quiet]
+} -result {1 1}
+
+test bench3-6.2 {a lasting 0.55 mV sine reads 1.1 mV and fails} -body {
+    set figures [bench bench3-6.2 quiet ccii_oscillating.spice {amplitude 0.55m}]
+    set quiet [dict get $figures quiet_mv]
+    list [near $quiet 1.1 0.01] [meets $quiet x_loop_quiet]
+} -result {1 0}
+
+test bench3-6.3 {a lasting 0.45 mV sine reads 0.9 mV and passes} -body {
+    set figures [bench bench3-6.3 quiet ccii_oscillating.spice {amplitude 0.45m}]
+    set quiet [dict get $figures quiet_mv]
+    list [near $quiet 0.9 0.01] [meets $quiet x_loop_quiet]
+} -result {1 1}
+
+test bench3-6.4 {a five-port CCII fails the quiet bench} -body {
+    bench bench3-6.4 quiet ccii_five_port.spice
+} -returnCodes error -match glob -result {ngspice run in *Error*}
+
+# ----------------------------------------------------------------------------
+# Loop bandwidth against closed forms
+# ----------------------------------------------------------------------------
+# The bench takes -3 dB, not -3.0103 dB, so k = 10^0.3 - 1 = 0.995262.
+# One pole fp: f = fp sqrt(k) = 0.997628 fp
+#   fp = 200 kHz -> 199.526   102 kHz -> 101.758   100 kHz -> 99.763 kHz
+# Two poles, fn = 20 kHz, damping z: x = (f/fn)^2 solves
+# x^2 + (4 z^2 - 2) x - k = 0
+#   z = 0.3 -> x = 2.111380, f = 29.061 kHz
+#   z = 0.5 -> x = 1.615913, f = 25.424 kHz
+#   z = 1.0 -> x = 0.412538, f = 12.846 kHz
+test bench3-7.1 {a 200 kHz pole reads 199.5 kHz} -body {
+    set figures [bench bench3-7.1 loop ccii_first_order.spice {pole 200k}]
+    expr {abs([dict get $figures bw_khz] / 199.526 - 1) < 0.01}
+} -result 1
+
+test bench3-7.2 {a 102 kHz pole meets the 100 kHz row, a 100 kHz pole misses it} -body {
+    set inside [dict get [bench bench3-7.2a loop ccii_first_order.spice {pole 102k}] bw_khz]
+    set past   [dict get [bench bench3-7.2b loop ccii_first_order.spice {pole 100k}] bw_khz]
+    list [near $inside 101.758 0.5] [meets $inside x_loop_bandwidth] [near $past 99.763 0.5] [meets $past x_loop_bandwidth]
+} -result {1 1 1 0}
+
+foreach {index damping expected} {3 0.3 29.061  4 0.5 25.424  5 1.0 12.846} {
+    test bench3-7.$index "damping $damping reads $expected kHz" -body {
+        set figures [bench bench3-7.$index loop loop_second_order.spice [list damping $damping]]
+        expr {abs([dict get $figures bw_khz] / $expected - 1) < 0.01}
+    } -result 1
+}
+
+# X behind 4.7 kohm into R1 and C1 never falls 3 dB: at high frequency it
+# settles at 280/284.7, -0.14 dB. The bench must print no bandwidth.
+test bench3-7.6 {a response that never falls 3 dB prints no bandwidth} -body {
+    bench bench3-7.6 loop ccii_series.spice {rseries 4.7k}
+} -returnCodes error -match glob -result {ngspice run in *}
+
+test bench3-7.7 {a five-port CCII fails the loop bench} -body {
+    bench bench3-7.7 loop ccii_five_port.spice
+} -returnCodes error -match glob -result {ngspice run in *Error*}
+
+# ----------------------------------------------------------------------------
+# Planted case: the latching sizing
+# ----------------------------------------------------------------------------
+# The earlier sizing had three open-X solutions at tt, 0.4 V and 85 C. It is
+# netlisted by the sizer's writer, with its own stand-in in place of the
+# bench's.
+test bench3-8.1 {the latching sizing shows more than one open-X solution} -body {
+    set folder  [scratch bench3-8.1]
+    set source  [file join $::cases ccii_latching.tcl]
+    set design  [::nq::design::load $source]
+    set netlist [::nq::write_text [file join $folder ccii.spice] [::nq::netlist::cell $design ccii ccii_latching.tcl]]
+    set standin [::nq::write_text [file join $folder vag_standin.sp] [::nq::netlist::standin $design ccii_latching.tcl]]
+    set run [file join $folder openx]
+    ::nq::ngspice::write_deck $run [file join $::root benches openx.sp] \
+        [::nq::ngspice::header tt 85 0.4 [list $netlist]] [dict create vag_standin.sp $standin]
+    ::nq::ngspice::pool [list $run] 1 bench3-8.1
+    set deck [read_file [file join $run deck.sp]]
+    set count [dict get [::nq::ngspice::figures $run] open_solutions]
+    list [expr {$count != 1}] [string match "*.include [file normalize $standin]*" $deck] "open_solutions $count"
+} -match glob -result {1 1 *}
+
+cleanupTests
