@@ -1,5 +1,5 @@
 * feasibility_ccii.spice: made-up netlist, M1 six fingers, M3 ten fingers
-.subckt ccii VDD VSS X Y Z
+.subckt ccii VDD VSS X Y Z VAG
 XM1_0 B X VDD X sky130_fd_pr__pfet_01v8_lvt W=4 L=2
 XM1_1 B X VDD X sky130_fd_pr__pfet_01v8_lvt W=4 L=2
 XM1_2 B X VDD X sky130_fd_pr__pfet_01v8_lvt W=4 L=2
