@@ -47,11 +47,12 @@ echo "err_high_pct = $&highv"
 echo "vag_mv = $vag_mv"
 echo "iq_ua = $iq"
 
-* Rx from 1 A injected into X, the 100 kohm taken out
+* Rx from 1 A injected into X, the 100 kohm taken out. The real part
+* keeps the sign of a latched, negative Rx.
 alter vy ac = 0
 alter iinj ac = 1
 ac lin 1 1 1
-let zx = mag(v(x))
+let zx = real(v(x))
 let rx = 1e-3/(1/zx - 1/100e3)
 echo "rx_kohm = $&rx"
 

@@ -4,6 +4,8 @@
 * ----------------------------------------------------------------------------
 * X carries R1 in series with C1, as in the biquad, so the X loop has no DC
 * load. A ringing loop shows in ring_mv, a dead or latched one in step_err_mv.
+* The overshoot is taken in % of the 5 mV Y step, so a dead follower still
+* prints its step error.
 
 * supply and VAG stand-in
 Vdd   vdd  0    {vdd}
@@ -27,7 +29,7 @@ meas tran x_final  avg  v(x) from=350u to=400u
 meas tran x_peak   max  v(x) from=20u  to=400u
 meas tran x_low    min  v(x) from=250u to=400u
 meas tran x_high   max  v(x) from=250u to=400u
-let overshoot = 100*(x_peak - x_final)/(x_final - x_before)
+let overshoot = 100*(x_peak - x_final)/5m
 let ring = 1000*(x_high - x_low)
 let final_err = 1000*(x_final - x_before - 5m)
 echo "overshoot_pct = $&overshoot"

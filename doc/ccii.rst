@@ -239,7 +239,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
      - 86.2
      - 37.4
 
-The open-X bench finds exactly one DC solution at every corner, and the quiet bench shows no deviation of X after its kick at every corner and at tt, ss and ff at 0.6 V. Over 30 mismatch samples at tt the offset Vx - Vy has its mean minus 3 sigma at +0.54 mV and its mean plus 3 sigma at +6.65 mV, so the stretch row of plus or minus 5 mV is missed at its high end. The CCII occupies 68,599 um2 in a bounding box of about 203 by 338 um.
+The operating points that the benches solve from scratch all converge through ngspice's dynamic gmin stepping, and no run of this sign-off or of the sizing loop falls back to source stepping. The earlier fallbacks came from the first point of the follow sweep at Vy = -60 mV, which was solved from scratch. The follow sweeps now run outward from Vy = 0, each point from the last. The open-X bench finds exactly one DC solution at every corner, and the quiet bench shows no deviation of X after its kick at every corner and at tt, ss and ff at 0.6 V. Over 30 mismatch samples at tt the offset Vx - Vy has its mean minus 3 sigma at +0.54 mV and its mean plus 3 sigma at +6.65 mV, so the stretch row of plus or minus 5 mV is missed at its high end. The CCII occupies 68,599 um2 in a bounding box of about 203 by 338 um.
 
 5 Open points
 =============

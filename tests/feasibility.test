@@ -114,46 +114,70 @@ test feasibility-3.5 {an ngspice error line fails the scan} -body {
 } -returnCodes error -match glob -result {scan result *run.log: Error: no such vector x}
 
 # ----------------------------------------------------------------------------
-# Variants
+# Stand-in file
 # ----------------------------------------------------------------------------
-test feasibility-4.1 {nfet body variant ties body to gate on the named devices only} -body {
-    set folder [scratch feasibility-4.1]
-    set path [file join $folder ccii.spice]
-    set count [::nq::feasibility::body_variant [file join $::cases feasibility_ccii.spice] $path {M3}]
-    set devices [::nq::feasibility::devices $path]
-    list $count [dict get $devices M3 body] [dict get $devices M4 body] [dict get $devices M1 body]
-} -result {10 dtmos rail dtmos}
+# 35.7 nA exp(0.01109 (T - 27)): 35.7 nA at 27 C, 35.7 exp(-0.74303) =
+# 16.981 nA at -40 C and 35.7 exp(0.64322) = 67.923 nA at 85 C.
+test feasibility-4.1 {the stand-in file gives fingers and law} -body {
+    set entry [::nq::feasibility::standin [file join $::cases standin_law.sp]]
+    list [dict get $entry fingers] [dict get $entry current] [dict get $entry tc] \
+        [format %.3f [expr {1e9 * [::nq::feasibility::standin_current $entry -40]}]] \
+        [format %.3f [expr {1e9 * [::nq::feasibility::standin_current $entry 85]}]]
+} -result {12 3.57e-08 0.01109 16.981 67.923}
 
-test feasibility-4.2 {a pfet named for the body variant is refused} -body {
-    ::nq::feasibility::body_variant [file join $::cases feasibility_ccii.spice] [file join [scratch feasibility-4.2] x.spice] {M1}
-} -returnCodes error -match glob -result {netlist *: M1 is not an nfet}
+test feasibility-4.2 {a stand-in without its sink law fails, naming the file} -body {
+    ::nq::feasibility::standin [file join $::cases standin_no_law.sp]
+} -returnCodes error -match glob -result {VAG stand-in */standin_no_law.sp: no replica fingers or no sink law}
 
-test feasibility-4.3 {stand-in takes the replica fingers and current given} -body {
-    set text [read_file $::nq::feasibility::scan]
-    set rewritten [::nq::feasibility::stand_in $text 12 4.66e-9 sky130_fd_pr__pfet_01v8_lvt 4 2]
-    list [regexp -all -line {^Xr\d+\s} $text] [regexp -all -line {^Xr\d+\s} $rewritten] \
-         [lindex [regexp -line -inline {^Iref.*$} $rewritten] 0]
-} -result {6 12 {Iref  vag  0    4.66e-09}}
+test feasibility-4.3 {a missing stand-in file fails, naming it} -body {
+    ::nq::feasibility::standin [file join $::cases standin_none.sp]
+} -returnCodes error -match glob -result {VAG stand-in */standin_none.sp: file not found}
+
+test feasibility-4.4 {a fixed-current copy keeps the replica and takes the current} -body {
+    set entry [::nq::feasibility::standin [file join $::cases standin_law.sp]]
+    set text [::nq::feasibility::fixed_standin $entry 4.66e-9]
+    list [regexp -all -line {^XR\d+ } $text] [lindex [regexp -line -inline {^BSINK.*$} $text] 0]
+} -result {12 {BSINK VAG 0 I = 4.66e-09}}
+
+# Same made-up curves, a stand-in of 3 fingers at 100 nA: the replica runs
+# 8.3333 nA/um, so M1 carries 6 x 4 x 8.3333 = 200 nA and M3 5 nA/um.
+#   VSG  = 0.08 log10(8333.33) = 0.313666 V
+#   VGS3 = 0.10 log10(5000)    = 0.369897 V
+#   sink   = 0.313666 + 0.103461 + 0.060 = 0.477127 V (binding)
+#   mirror = 0.369897 + 0.103461         = 0.473358 V
+test feasibility-4.5 {estimate with a replica of its own finger count} -body {
+    set devices [::nq::feasibility::devices [file join $::cases feasibility_ccii.spice]]
+    set entry [::nq::feasibility::estimate $devices [made_up_tables feasibility-4.5] tt 27 {fingers 3 current 100e-9}]
+    set wrong {}
+    foreach {key hand} {vsg 0.313666 vgs3 0.369897 estimate 0.477127} {
+        if {abs([dict get $entry $key] - $hand) > 5e-6} {
+            lappend wrong "$key [dict get $entry $key] hand $hand"
+        }
+    }
+    list $wrong [dict get $entry binding]
+} -result {{} sink}
 
 # ----------------------------------------------------------------------------
-# Study decks on the six-port CCII
+# Supply scan deck on the six-port CCII
 # ----------------------------------------------------------------------------
-# The follow and headroom studies put their own stand-in into the follow
-# bench and the supply scan deck, and both must run on the six-port cell.
-test feasibility-5.1 {the follow bench takes the study's stand-in} -body {
-    set devices [::nq::feasibility::devices [file join $::root netlist ccii.spice]]
-    set header [::nq::ngspice::header tt 27 0.5 [list [file join $::root netlist ccii.spice]]]
-    set path [::nq::feasibility::write_bench [scratch feasibility-5.1] [file join $::root benches follow.sp] $header $devices 35.7e-9]
-    file exists $path
-} -result 1
-
-test feasibility-5.2 {the supply scan deck runs on a six-port CCII} -body {
-    set folder [scratch feasibility-5.2]
+# The series stub gives X = Y through 1 kohm, so its error into 100 kohm
+# is 1 - 100/101 = 0.990 % at every supply.
+test feasibility-5.1 {the scan deck runs on a six-port CCII with the stand-in} -body {
+    set folder [scratch feasibility-5.1]
     set stub [file join $::cases ccii_series.spice]
-    set devices [::nq::feasibility::devices [file join $::root netlist ccii.spice]]
     set header [::nq::ngspice::header tt 27 0.5 [list $stub] {rseries 1k}]
-    ::nq::feasibility::write_bench $folder $::nq::feasibility::scan $header $devices 35.7e-9
-    ::nq::ngspice::pool [list $folder] 1 feasibility-5.2
-} -match glob -result {*}
+    ::nq::feasibility::write_bench $folder $::nq::feasibility::scan $header [file join $::cases standin_law.sp]
+    ::nq::ngspice::pool [list $folder] 1 feasibility-5.1
+    set scan [::nq::feasibility::read_scan [file join $folder run.log]]
+    list [dict size $scan] [format %.3f [dict get $scan 400]]
+} -result {13 0.990}
+
+test feasibility-5.2 {a fixed current is written into the run folder} -body {
+    set folder [scratch feasibility-5.2]
+    set header [::nq::ngspice::header tt 27 0.5 [list [file join $::cases ccii_series.spice]] {rseries 1k}]
+    ::nq::feasibility::write_bench $folder $::nq::feasibility::scan $header [file join $::cases standin_law.sp] 50e-9
+    list [regexp -all -line {^BSINK VAG 0 I = 5e-08$} [read_file [file join $folder vag_standin.sp]]] \
+         [regexp -all -line "^\\.include .*[file join $folder vag_standin.sp]\$" [read_file [file join $folder deck.sp]]]
+} -result {1 1}
 
 cleanupTests
