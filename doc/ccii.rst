@@ -123,7 +123,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
 4 Results after extraction
 ==========================
 
-``signoff run signoff/nervequad.toml`` on the layout of the commit that carries this record gave the figures below, on the extracted netlist with the VAG stand-in of the benches. The follow bench gives Rx twice, once from a current injected into X at the loaded operating point and once from the loaded and open gains, and the two agree within 20 % at every corner. The bandwidth and margin are those of the loop bench, the overshoot and step error those of the step bench, and the ramp that of the open-X bench.
+``signoff run signoff/nervequad.toml`` on the layout of the commit that carries this record gave the figures below, on the extracted netlist with the VAG stand-in of the benches. The follow bench gives Rx twice, once from a current injected into X at the loaded operating point and once from the loaded and open gains, and the two agree within 25 % at every corner. The bandwidth and margin are those of the loop bench, the overshoot (in % of the 5 mV step) and step error those of the step bench, and the ramp that of the open-X bench.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
      - 1.068
      - 3.4
      - 0.345
-     - 24.1
+     - 25.7
      - 87.3
      - 44.7
    * - cold_lo
@@ -158,7 +158,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
      - 1.079
      - -13.4
      - 0.377
-     - 36.8
+     - 39.5
      - 35.4
      - 37.4
    * - cold_hi
@@ -169,7 +169,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
      - 1.052
      - 1.7
      - 0.262
-     - 42.2
+     - 44.5
      - 36.1
      - 33.7
    * - hot_lo
@@ -180,7 +180,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
      - 1.083
      - -2.3
      - 0.424
-     - 7.6
+     - 8.2
      - 473
      - 50.8
    * - hot_hi
@@ -191,7 +191,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
      - 1.083
      - 3.9
      - 0.427
-     - 7.4
+     - 8.0
      - 470
      - 51.5
    * - ss
@@ -202,7 +202,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
      - 1.057
      - 0.0
      - 0.287
-     - 26.2
+     - 27.7
      - 90.9
      - 43.1
    * - ff
@@ -213,7 +213,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
      - 1.094
      - 7.5
      - 0.486
-     - 19.2
+     - 21.1
      - 79.6
      - 48.3
    * - rc_high
@@ -224,7 +224,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
      - 1.068
      - 3.4
      - 0.345
-     - 16.8
+     - 17.9
      - 94.4
      - 50.4
    * - rc_low
@@ -235,7 +235,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
      - 1.068
      - 3.4
      - 0.345
-     - 33.4
+     - 35.7
      - 86.2
      - 37.4
 

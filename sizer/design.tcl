@@ -29,6 +29,18 @@ proc ::nq::write_text {path text} {
     return $path
 }
 
+# Lines of a reStructuredText list table with one header row
+proc ::nq::rst_table {heads rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $heads] {
+        lappend lines "   * - [lindex $row 0]"
+        foreach value [lrange $row 1 end] {
+            lappend lines "     - $value"
+        }
+    }
+    return $lines
+}
+
 # ----------------------------------------------------------------------------
 # Kit limits
 # ----------------------------------------------------------------------------

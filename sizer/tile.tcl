@@ -493,6 +493,14 @@ proc ::nq::tile::device_row {planVar design cell leaves row columns x} {
     return $x
 }
 
+# Leaf of a passive part: name, geometry, origin, width, height and count
+proc ::nq::tile::passive_leaf {design leaves entry} {
+    set leafname [dict get $design unit [dict get $entry unit] cell]
+    set lf [dict get $leaves $leafname]
+    lassign [dict get $lf box] lx1 ly1 lx2 ly2
+    list $leafname $lf $lx1 $ly1 [expr {$lx2 - $lx1}] [expr {$ly2 - $ly1}] [dict get $entry units]
+}
+
 # Resistor units in series right of the nfet row, clear of every stripe.
 proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
     upvar 1 $planVar plan
@@ -501,12 +509,7 @@ proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
     variable track_w
     variable pad2_half
     variable riser3_half
-    set leafname [dict get $design unit [dict get $entry unit] cell]
-    set lf [dict get $leaves $leafname]
-    lassign [dict get $lf box] lx1 ly1 lx2 ly2
-    set lw [expr {$lx2 - $lx1}]
-    set lh [expr {$ly2 - $ly1}]
-    set count [dict get $entry units]
+    lassign [passive_leaf $design $leaves $entry] leafname lf lx1 ly1 lw lh count
     set y [round [expr {-$margin - $lh}]]
     set x0 [expr {$right + $rgap}]
     set step [expr {$lw + $rgap}]
@@ -574,12 +577,7 @@ proc ::nq::tile::capacitor_array {planVar design leaves part entry bottom} {
     variable top_pad_half
     variable top_pad_reach
     variable top_via_reach
-    set leafname [dict get $design unit [dict get $entry unit] cell]
-    set lf [dict get $leaves $leafname]
-    lassign [dict get $lf box] lx1 ly1 lx2 ly2
-    set lw [expr {$lx2 - $lx1}]
-    set lh [expr {$ly2 - $ly1}]
-    set count [dict get $entry units]
+    lassign [passive_leaf $design $leaves $entry] leafname lf lx1 ly1 lw lh count
     set rows [expr {($count + $cap_row - 1) / $cap_row}]
     for {set index 0} {$index < $count} {incr index} {
         set row [expr {$index / $cap_row}]

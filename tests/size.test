@@ -164,4 +164,40 @@ test size-5.2 {an excluded corner is left out of the worst} -body {
          [::nq::ccii::worst {cold_lo 1e7} {cold_lo}]
 } -result {{tt 4.0} {tt 4.0} {}}
 
+# ----------------------------------------------------------------------------
+# Sizing rules at the cold corner, one finger either side
+# ----------------------------------------------------------------------------
+# Law: 35.7 nA exp(0.01109 (T - 27)) is 16.981 nA at -40 C and 67.923 nA at
+# 85 C. The replica is the fewest fingers whose VSG at that current stays at
+# or below 0.4 - 0.122 = 0.278 V.
+proc cold_vsg {tables fingers} {
+    set density [expr {16.9814e-9 / ($fingers * 4.0)}]
+    dict get [::nq::gmid::lookup $tables tt -40 pfet dtmos 2.0 0.2 id_w $density] vgs
+}
+
+test size-6.1 {bias law at -40 and 85 C against the hand values} -body {
+    list [format %.3f [expr {1e9 * [::nq::ccii::law $targets -40]}]] [format %.3f [expr {1e9 * [::nq::ccii::law $targets 85]}]]
+} -result {16.981 67.923}
+
+test size-6.2 {the replica is the fewest fingers inside the VAG window} -body {
+    set sizing [::nq::ccii::size $targets $tables]
+    set replica [dict get $sizing standin fingers]
+    list [expr {[cold_vsg $tables $replica] <= 0.278}] [expr {[cold_vsg $tables [expr {$replica - 1}]] > 0.278}]
+} -result {1 1}
+
+# Sink condition: I6 >= 1.95 / (gm/ID(VB) e Rload) with VB = 0.266 V at
+# -40 C, and one finger fewer of M6 falls short of it.
+test size-6.3 {M6 is the fewest fingers that meet the sink condition} -body {
+    set sizing [::nq::ccii::size $targets $tables]
+    set cell [dict get $sizing cell ccii device]
+    foreach device {M1 M3 M6 M9} {
+        set n($device) [dict get $cell $device fingers]
+    }
+    set finger [expr {16.9814e-9 / [dict get $sizing standin fingers]}]
+    set i3 [expr {($n(M1) + $n(M9)) * $finger}]
+    set gm_id [dict get [::nq::gmid::lookup $tables tt -40 nfet dtmos 0.5 0.2 vgs 0.266] gm_id]
+    set need [expr {1.95 / ($gm_id * exp(1.0) * 100e3)}]
+    list [expr {double($n(M6)) / $n(M3) * $i3 >= $need}] [expr {double($n(M6) - 1) / $n(M3) * $i3 < $need}]
+} -result {1 1}
+
 cleanupTests

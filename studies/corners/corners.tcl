@@ -105,23 +105,11 @@ proc write_record {path rows command from} {
     lappend out ""
     lappend out "The follow, open-X and step benches ran on the schematic at each corner below. The limits are those of the rows follow_err (10 %), x_open_gain (0.9), x_open_solutions (1), x_ramp_settles (20 mV) and x_step_error (0.5 mV)."
     lappend out ""
-    lappend out ".. list-table::"
-    lappend out "   :header-rows: 1"
-    lappend out ""
     set heads {Corner Process VDD Temp}
     foreach {bench key form} $figures {
         lappend heads $key
     }
-    lappend out "   * - [lindex $heads 0]"
-    foreach head [lrange $heads 1 end] {
-        lappend out "     - $head"
-    }
-    foreach row $rows {
-        lappend out "   * - [lindex $row 0]"
-        foreach value [lrange $row 1 end] {
-            lappend out "     - $value"
-        }
-    }
+    lappend out {*}[::nq::rst_table $heads $rows]
     ::nq::write_text $path "[join $out \n]\n"
 }
 

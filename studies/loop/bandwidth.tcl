@@ -104,23 +104,11 @@ proc write_record {path rows source} {
     lappend out ""
     lappend out "The closed-loop -3 dB frequency (kHz), the equivalent phase margin (deg), the quiet-input deviation of X (mV) and the follow error (%) of every variant are listed below. A margin of none means that the loop bench found no working follower."
     lappend out ""
-    lappend out ".. list-table::"
-    lappend out "   :header-rows: 1"
-    lappend out ""
     set heads {Variant RC CC}
     foreach {corner setting} $corners {
         lappend heads "$corner bw" "$corner PM" "$corner quiet" "$corner follow"
     }
-    lappend out "   * - [lindex $heads 0]"
-    foreach head [lrange $heads 1 end] {
-        lappend out "     - $head"
-    }
-    foreach row $rows {
-        lappend out "   * - [lindex $row 0]"
-        foreach value [lrange $row 1 end] {
-            lappend out "     - $value"
-        }
-    }
+    lappend out {*}[::nq::rst_table $heads $rows]
     ::nq::write_text $path "[join $out \n]\n"
 }
 
