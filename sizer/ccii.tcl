@@ -17,9 +17,14 @@ proc ::nq::ccii::fail {message} {
     error "size: $message"
 }
 
+# Design file prefix of errors
+proc ::nq::ccii::source_of {design} {
+    expr {[dict exists $design file] ? "design [dict get $design file]: " : ""}
+}
+
 proc ::nq::ccii::target {design key} {
     if {![dict exists $design target ccii $key]} {
-        fail "target $key is missing"
+        fail "[source_of $design]target $key is missing"
     }
     set value [dict get $design target ccii $key]
     return $value
@@ -28,12 +33,12 @@ proc ::nq::ccii::target {design key} {
 proc ::nq::ccii::number {design key} {
     set value [target $design $key]
     if {![string is double -strict $value] || $value <= 0} {
-        fail "target $key = '$value' is not a positive number"
+        fail "[source_of $design]target $key = '$value' is not a positive number"
     }
     return $value
 }
 
-# Whole fingers for a width, within the tool's range
+# Whole fingers of a width
 proc ::nq::ccii::fingers {device width unit_width} {
     variable max_fingers
     set count [expr {int(round($width / $unit_width))}]
@@ -47,6 +52,8 @@ proc ::nq::ccii::fingers {device width unit_width} {
 }
 
 proc ::nq::ccii::point {tables corner temp kind body l key value device} {
+    # A bad table is the file's fault, not the device's
+    ::nq::gmid::load $tables $corner $temp
     if {[catch {::nq::gmid::lookup $tables $corner $temp $kind $body $l $::nq::ccii::table_vds $key $value} result]} {
         fail "$device: $result"
     }
@@ -56,13 +63,12 @@ proc ::nq::ccii::point {tables corner temp kind body l key value device} {
 # ----------------------------------------------------------------------------
 # Bias law and device points
 # ----------------------------------------------------------------------------
-# Replica current of the VAG stand-in at a temperature: the law is a
-# function of temperature only, I(T) = bias_current exp(bias_tc (T - 27)).
+# Stand-in law, I(T) = bias_current exp(bias_tc (T - 27))
 proc ::nq::ccii::law {design temp} {
     expr {[number $design bias_current] * exp([target $design bias_tc] * ($temp - 27.0))}
 }
 
-# Table body of a unit: DTMOS where its body is tied to its gate
+# Table body of a unit
 proc ::nq::ccii::body {design unit} {
     set kind [::nq::design::kind $design $unit]
     set default [expr {$kind eq "pmos" ? "gate" : "rail"}]
@@ -74,7 +80,7 @@ proc ::nq::ccii::table_kind {design unit} {
     expr {[::nq::design::kind $design $unit] eq "pmos" ? "pfet" : "nfet"}
 }
 
-# Table point of a unit at a density or a VGS
+# Unit point by density or VGS
 proc ::nq::ccii::unit_point {design tables corner temp unit key value what} {
     point $tables $corner $temp [table_kind $design $unit] [body $design $unit] \
         [dict get $design unit $unit l] $key $value $what
@@ -84,7 +90,7 @@ proc ::nq::ccii::device_unit {design device} {
     set key [dict get {M1 input M2 input M3 mirror M4 mirror M5 output M6 sink M7 output M8 sink M9 input M10 input} $device]
     set unit [target $design ${key}_unit]
     if {![dict exists $design unit $unit]} {
-        fail "target ${key}_unit names unit $unit, which the design does not have"
+        fail "[source_of $design]target ${key}_unit names unit $unit, which the design does not have"
     }
     return $unit
 }
@@ -99,10 +105,7 @@ proc ::nq::ccii::whole {device value} {
 # ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
-# Works from the cold supply corner, where the headroom binds: replica
-# density from the VAG window, M3 density from M1's VSD, M6 from the sink
-# condition, M5 from its VSG target, then whole fingers and compensation.
-# Returns the design with the ccii cell and its predictions filled in.
+# Every density is set at the cold supply corner, where the headroom binds.
 proc ::nq::ccii::size {design tables {adjust {}}} {
     foreach unit {mim res} {
         if {![dict exists $design unit $unit]} {
@@ -200,7 +203,7 @@ proc ::nq::ccii::size {design tables {adjust {}}} {
 # ----------------------------------------------------------------------------
 # Predictions
 # ----------------------------------------------------------------------------
-# The biquad's R1 and C1 as X sees them, from the benches' own file
+# X load of the benches
 proc ::nq::ccii::xload {} {
     variable xload_file
     set text [::nq::read_text $xload_file "X load"]
@@ -216,7 +219,7 @@ proc ::nq::ccii::xload {} {
     list [dict get $values xload_r] [dict get $values xload_c]
 }
 
-# A SPICE number with its scale suffix
+# SPICE number with suffix
 proc ::nq::ccii::spice_number {text path} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]
@@ -227,7 +230,7 @@ proc ::nq::ccii::spice_number {text path} {
     expr {$mantissa * $scale}
 }
 
-# Branch currents at a temperature from the law and the finger counts
+# Branch currents
 proc ::nq::ccii::currents {design temp} {
     set cell [dict get $design cell ccii]
     foreach device {M1 M3 M6 M9} {
@@ -241,9 +244,7 @@ proc ::nq::ccii::currents {design temp} {
     dict create i1 $i1 ika $ika i3 $i3 i6 $i6
 }
 
-# Small-signal values at one corner from the tables, at the densities that
-# the fingers give. Returns currents, Rx, the Z output conductance, matching
-# and the X loop's equivalent phase margin.
+# Small-signal prediction at one corner
 proc ::nq::ccii::predict {design tables corner temp} {
     variable avt
     set cell [dict get $design cell ccii]
@@ -274,14 +275,14 @@ proc ::nq::ccii::predict {design tables corner temp} {
     set feedback [expr {$gm6 / $gm3 * $gm1}]
     set rx [expr {1.0 / ($gm5 * $gain - $feedback)}]
 
-    # Copy and offset matching, sigma of a pair
+    # Pair mismatch sigma
     set sigma5 [expr {[dict get $p5 gm_id] * sqrt(2.0) * [dict get $avt pfet] / sqrt($area(M5))}]
     set sigma6 [expr {[dict get $p6 gm_id] * sqrt(2.0) * [dict get $avt nfet] / sqrt($area(M6))}]
     set vt1 [expr {sqrt(2.0) * [dict get $avt pfet] / sqrt($area(M1))}]
     set vt3 [expr {sqrt(2.0) * [dict get $avt nfet] / sqrt($area(M3))}]
     set offset [expr {sqrt($vt1 * $vt1 + pow($gm3 / $gm1 * $vt3, 2))}]
 
-    # Capacitance of the loop's nodes, from the tables
+    # Node capacitance
     set cap_a [expr {[dict get $p1 cdd_w] * $w(M1) + [dict get $p3 cdd_w] * $w(M3) + 2 * [dict get $p5 cgg_w] * $w(M5)}]
     set cap_b [expr {[dict get $p1 cdd_w] * $w(M1) + 2 * [dict get $p3 cgg_w] * $w(M3) + 2 * [dict get $p6 cgg_w] * $w(M6) + [dict get $p3 cdd_w] * $w(M3)}]
     set cap_x [expr {[dict get $p1 cgg_w] * $w(M1) + [dict get $p5 cdd_w] * $w(M5) + [dict get $p6 cdd_w] * $w(M6)}]
@@ -311,7 +312,7 @@ proc ::nq::ccii::predict {design tables corner temp} {
         pm_deg        [format %.1f $margin]
 }
 
-# Resistance and capacitance of the compensation units, kit nominal
+# Compensation values, kit nominal
 proc ::nq::ccii::passive_values {design} {
     set cell [dict get $design cell ccii passive]
     set res [dict get $design unit res]
@@ -327,10 +328,9 @@ proc ::nq::ccii::passive_values {design} {
 # ----------------------------------------------------------------------------
 # Loop model
 # ----------------------------------------------------------------------------
-# Nodal model of B, A, CM, X and O1 with Y driven. The closed-loop peak of
-# Vx/Vy gives the damping of an equivalent second-order loop, and from it
-# the phase margin. Without peaking the damping is 0.707 or more, and the
-# margin of that damping is returned as a lower bound.
+# The X loop closes inside the cell, so the margin is read from the
+# closed-loop peak of Vx/Vy, as benches/loop.sp does. A response without
+# peaking gives the 65.5 deg of zeta 0.707, a lower bound.
 proc ::nq::ccii::phase_margin {values} {
     dict with values {}
     set peak 1.0
@@ -358,11 +358,10 @@ proc ::nq::ccii::margin_of_peak {peak} {
     expr {atan(2.0 * $zeta / sqrt($inner)) * 180.0 / acos(-1)}
 }
 
-# |Vx/Vy| at angular frequency w, by complex Gaussian elimination
+# |Vx/Vy| at w
 proc ::nq::ccii::response {values w} {
     dict with values {}
-    # Unknowns: B A CM X O1, currents into each node equal zero. M3 and M4
-    # are equal, so gds4 stands for gds3 and gm3 for gm4; M2 equals M1.
+    # Nodes B A CM X O1; M3 stands for M4 and M1 for M2
     set g1 [expr {1.0 / $rc}]
     set gl [expr {1.0 / $r1}]
     set rows [list \
@@ -377,8 +376,7 @@ proc ::nq::ccii::response {values w} {
     expr {hypot($re, $im)}
 }
 
-# Gaussian elimination on rows of complex pairs; the last column is minus
-# the driven input term of each row.
+# Complex Gaussian elimination
 proc ::nq::ccii::solve {rows} {
     set size [llength $rows]
     for {set column 0} {$column < $size} {incr column} {
@@ -417,7 +415,7 @@ proc ::nq::ccii::solve {rows} {
     for {set row 0} {$row < $size} {incr row} {
         lassign [lindex $rows $row $row] pr pi
         lassign [lindex $rows $row $size] br bi
-        # Unknown = -rhs / pivot, the rhs holding the input on the left side
+        # The last column holds the input on the left side
         set denominator [expr {$pr * $pr + $pi * $pi}]
         lappend result [list [expr {-($br * $pr + $bi * $pi) / $denominator}] [expr {-($bi * $pr - $br * $pi) / $denominator}]]
     }
@@ -427,8 +425,7 @@ proc ::nq::ccii::solve {rows} {
 # ----------------------------------------------------------------------------
 # Headroom
 # ----------------------------------------------------------------------------
-# Margins of the headroom targets at one corner, in V, from the tables.
-# A negative margin is printed as a warning; the benches decide.
+# Headroom margins in V; the benches decide, so a negative one only warns
 proc ::nq::ccii::headroom {design tables vdd temp} {
     set cell [dict get $design cell ccii]
     foreach device {M1 M3 M5} {
@@ -486,16 +483,13 @@ proc ::nq::ccii::write_result {design path source} {
             lappend lines [list dict set design measured ccii $corner $values]
         }
     }
-    # Written whole and then moved, so a failed step leaves the old result
-    set temporary [::nq::write_text $path.partial "[join $lines \n]\n"]
-    file rename -force $temporary $path
+    ::nq::write_text $path "[join $lines \n]\n"
 }
 
 # ----------------------------------------------------------------------------
 # Sizing loop
 # ----------------------------------------------------------------------------
-# Worst value of a figure over corners, leaving out excluded ones. Returns
-# {corner value}, or {} when every corner is excluded.
+# Worst corner, {} when all are excluded
 proc ::nq::ccii::worst {values excluded} {
     set result {}
     dict for {corner value} $values {
@@ -509,18 +503,39 @@ proc ::nq::ccii::worst {values excluded} {
     return $result
 }
 
-# Figures of one bench run, printed once per corner
-proc ::nq::ccii::report {iteration corner figures} {
-    puts [format "size: iteration %d %-8s follow %6.2f %%  Rx %6.2f kohm  open %.3f  solutions %d  ramp %6.2f mV  step %6.3f mV  ring %.3g mV  PM %s" \
-        $iteration $corner [dict get $figures err_pct] [dict get $figures rx_kohm] [dict get $figures gain_open] \
-        [dict get $figures open_solutions] [dict get $figures ramp_x_mv] [dict get $figures step_err_mv] \
-        [dict get $figures ring_mv] [dict get $figures pm_deg]]
+# Figures of one bench run, one aligned line per corner
+proc ::nq::ccii::report {iteration corner setting figures} {
+    lassign $setting process vdd temp
+    set values {}
+    foreach {name width digits} {err_pct 6 2 rx_kohm 7 2 gain_open 5 3 open_solutions 1 0
+                                 ramp_x_mv 7 2 step_err_mv 6 3 ring_mv 6 3 pm_deg 5 1} {
+        set value [dict get $figures $name]
+        if {![string is double -strict $value]} {
+            set text $value
+        } elseif {abs($value) >= 1e4} {
+            # A dead follower reads as a huge error
+            set text [format %.2e $value]
+        } else {
+            set text [format %.${digits}f $value]
+        }
+        lappend values [format %${width}s $text]
+    }
+    set note ""
+    if {[dict get $figures pm_deg] eq "none"} {
+        set note "  (X does not follow Y, no loop figures)"
+    }
+    puts [format "size: iteration %d %-8s %-2s %4.2f V %4d C  follow %s %%  Rx %s kohm  open %s  solutions %s  ramp %s mV  step %s mV  ring %s mV  PM %s%s" \
+        $iteration $corner $process $vdd $temp {*}$values $note]
 }
 
-# Sizes, runs the follow, open-X, step and loop benches on the schematic at
-# the loop's corners, and adjusts once if a row misses. At most two
-# iterations; a corner recorded as out of reach is left out of the follow
-# exit test.
+# Misses of one iteration, one line per row
+proc ::nq::ccii::report_misses {iteration misses} {
+    dict for {row corners} $misses {
+        puts "size: iteration $iteration misses $row at [join $corners {, }]"
+    }
+}
+
+# Sizing loop, at most two iterations
 proc ::nq::ccii::run {design tables root out workers source} {
     set corners    [target $design loop_corners]
     set iterations [target $design iterations]
@@ -573,7 +588,7 @@ proc ::nq::ccii::run {design tables root out workers source} {
             foreach bench $benches {
                 set figures [dict merge $figures [::nq::ngspice::figures [file join $folder ${bench}_$corner]]]
             }
-            # The loop bench prints no margin where the follower is dead.
+            # Dead follower, no loop figures
             if {![dict exists $figures pm_deg]} {
                 dict set figures pm_deg none
             }
@@ -587,7 +602,7 @@ proc ::nq::ccii::run {design tables root out workers source} {
                 }
             }
             dict set sized measured ccii $corner $kept
-            report $iteration $corner $figures
+            report $iteration $corner $setting $figures
             if {[dict get $figures ring_mv] > $ring_max || abs([dict get $figures step_err_mv]) > $step_max} {
                 dict lappend misses ring $corner
             }
@@ -603,7 +618,7 @@ proc ::nq::ccii::run {design tables root out workers source} {
         if {[dict size $misses] == 0} {
             break
         }
-        puts "size: iteration $iteration misses $misses"
+        report_misses $iteration $misses
         if {$iteration == $iterations} {
             puts "size: the loop ends after $iterations iterations with these misses"
             break

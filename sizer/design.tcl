@@ -20,13 +20,47 @@ proc ::nq::read_text {path what} {
     return $text
 }
 
-# Writes text as given, making its folder first.
+# Written under a temporary name and renamed, so a step that is stopped
+# halfway leaves the old file whole.
 proc ::nq::write_text {path text} {
     file mkdir [file dirname $path]
-    set handle [open $path w]
+    set temporary $path.[pid].partial
+    set handle [open $temporary w]
     puts -nonewline $handle $text
     close $handle
+    file rename -force $temporary $path
     return $path
+}
+
+# ----------------------------------------------------------------------------
+# Machine
+# ----------------------------------------------------------------------------
+# Worker count from NQ_WORKERS, else the machine's cores, never from timing
+proc ::nq::workers {} {
+    if {[info exists ::env(NQ_WORKERS)]} {
+        set count $::env(NQ_WORKERS)
+        if {![string is integer -strict $count] || $count < 1} {
+            error "NQ_WORKERS = '$count' is not a whole number of 1 or more"
+        }
+        return $count
+    }
+    return [cores]
+}
+
+proc ::nq::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Every tool of a step is looked up before it starts.
+proc ::nq::require_tools {step tools} {
+    foreach tool $tools {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on the PATH, and the $step step needs it"
+        }
+    }
 }
 
 # Lines of a reStructuredText list table with one header row
@@ -207,6 +241,7 @@ proc ::nq::design::load {path {cells 1}} {
         }
         error $message
     }
+    dict set design file $path
     return $design
 }
 

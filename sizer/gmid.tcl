@@ -45,9 +45,7 @@ proc ::nq::gmid::points {} {
 # ----------------------------------------------------------------------------
 # Sweep deck
 # ----------------------------------------------------------------------------
-# One deck holds every device, body connection, L and VDS of one corner and
-# temperature, so the model library loads once. Sources sit at 0 V; a pfet
-# sees the negated gate and drain voltages.
+# One deck a corner and temperature, so the model library loads once
 proc ::nq::gmid::deck {corner temp} {
     variable vds
     variable lengths
@@ -188,9 +186,7 @@ proc ::nq::gmid::write_table {folder corner temp prints path} {
 # ----------------------------------------------------------------------------
 # Table step
 # ----------------------------------------------------------------------------
-# Sweeps every corner and temperature, one ngspice process each, and writes
-# tables/*.tsv. Prints the CPU time against the floor of one model load per
-# process, measured in the same step.
+# Table step, one ngspice process a corner and temperature
 proc ::nq::gmid::build {runs out workers} {
     variable corners
     variable temps
@@ -207,7 +203,7 @@ proc ::nq::gmid::build {runs out workers} {
         }
     }
 
-    # Floor: one model load alone, in the same step
+    # Model load floor
     set floor [file join $runs tables load_only]
     file delete -force $floor
     ::nq::write_text [file join $floor deck.sp] "* model load alone\n[::nq::ngspice::library_line tt]\nVload a 0 1\nRload a 0 1k\n.control\nset num_threads=1\nop\necho load_done = 1\n.endc\n.end\n"
@@ -244,7 +240,7 @@ proc ::nq::gmid::fail {path message} {
     error "table $path: $message"
 }
 
-# Reads one table into curves keyed by {device body l vds}.
+# Curves keyed by {device body l vds}
 proc ::nq::gmid::read_table {path} {
     variable columns
     set text [::nq::read_text $path table]
@@ -298,7 +294,7 @@ proc ::nq::gmid::read_table {path} {
     if {$expected eq ""} {
         fail $path "no vgs grid line in the header"
     }
-    # Every curve climbs the grid in whole steps and ends at its top
+    # Whole steps up to the grid top
     dict for {key curve} $curves {
         set vgs [dict get $curve vgs]
         if {[llength $vgs] > $expected || [llength $vgs] < 20} {
@@ -328,9 +324,7 @@ proc ::nq::gmid::load {folder corner temp} {
 # ----------------------------------------------------------------------------
 # Lookup
 # ----------------------------------------------------------------------------
-# Interpolates one curve at a given vgs, id_w or gm_id, and returns every
-# column there. ID/W is interpolated in its logarithm. A query outside the
-# curve is an error, never an extrapolation.
+# Interpolated point by vgs, id_w (in its log) or gm_id, never extrapolated
 proc ::nq::gmid::lookup {folder corner temp device body l vds key value} {
     set curves [load $folder $corner $temp]
     set id [list $device $body [expr {double($l)}] [expr {double($vds)}]]
@@ -339,7 +333,6 @@ proc ::nq::gmid::lookup {folder corner temp device body l vds key value} {
     }
     set curve [dict get $curves $id]
     set vgs   [dict get $curve vgs]
-    set count [llength $vgs]
     switch -- $key {
         vgs {
             set axis $vgs
@@ -376,11 +369,9 @@ proc ::nq::gmid::lookup {folder corner temp device body l vds key value} {
     return $result
 }
 
-# Walks down in VGS from the top of the curve and returns the first pair of
-# neighbours that holds the value, as {index fraction}. Sense 1 is an axis
-# that rises with VGS (vgs, log ID/W), sense -1 one that falls with VGS
-# (gm/ID above its peak). The walk stops where the axis turns, so leakage at
-# the bottom of a curve is never read. Returns "" when the value is outside.
+# The walk goes down from the top of the curve and stops where the axis
+# turns, so junction leakage at the bottom of a curve is never read. Sense
+# is 1 for an axis that rises with VGS, -1 for gm/ID.
 proc ::nq::gmid::bracket {axis value sense} {
     set count [llength $axis]
     for {set index [expr {$count - 2}]} {$index >= 0} {incr index -1} {
@@ -396,7 +387,7 @@ proc ::nq::gmid::bracket {axis value sense} {
     return ""
 }
 
-# Peak gm/ID of a curve, the upper end of its gm/ID range
+# Peak gm/ID
 proc ::nq::gmid::peak {values} {
     set best [lindex $values 0]
     foreach value $values {

@@ -82,14 +82,19 @@ proc ::nq::ngspice::include_line {line base {overrides {}}} {
 # ----------------------------------------------------------------------------
 # One run
 # ----------------------------------------------------------------------------
+# Tcl cannot trap a kill, so each shell and each ngspice gets a parent-death
+# signal instead. Killing the sizer then ends its whole chain of runs.
+proc ::nq::ngspice::guarded {command} {
+    list setpriv --pdeathsig KILL $command
+}
+
 # Runs a bench deck in its own folder and returns the figures it echoed as
 # "name = value".
 proc ::nq::ngspice::run {folder deck header} {
     write_deck $folder $deck $header
     set log [file join $folder run.log]
-    # In its own folder, where ngspice leaves its side files
-    set script "cd '[file normalize $folder]' && ngspice -b deck.sp > run.log 2>&1"
-    if {[catch {exec bash -c $script} message]} {
+    set script "cd '[file normalize $folder]' && [guarded ngspice] -b deck.sp > run.log 2>&1"
+    if {[catch {exec {*}[guarded bash] -c $script} message]} {
         if {![file exists $log]} {
             error "ngspice run in $folder failed to start ($message)"
         }
@@ -177,9 +182,8 @@ proc ::nq::ngspice::pool {folders workers label} {
 proc ::nq::ngspice::start {folder} {
     variable running
     set cpu  [file join $folder cpu.txt]
-    # Each run works in its own folder, where wrdata writes.
-    set script "cd '[file normalize $folder]' && TIMEFORMAT='%U %S' && time ngspice -b deck.sp > run.log 2>&1"
-    set channel [open |[list bash -c $script 2> $cpu] r]
+    set script "cd '[file normalize $folder]' && TIMEFORMAT='%U %S' && time [guarded ngspice] -b deck.sp > run.log 2>&1"
+    set channel [open |[list {*}[guarded bash] -c $script 2> $cpu] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::nq::ngspice::finish $channel $folder]
     incr running

@@ -7,33 +7,44 @@ foreach part {design netlist tile ngspice gmid ccii} {
     source [file join $root sizer $part.tcl]
 }
 
-proc usage {} {
-    puts stderr "usage: tclsh sizer/nq.tcl tables|size|netlist|layout|feasibility ?-design FILE? ?-out FOLDER?"
-    exit 2
-}
+set steps {tables size netlist layout views}
 
-# Worker count from the machine, never from timing
-proc cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
+proc usage {{reason ""}} {
+    set channel [expr {$reason eq "" ? "stdout" : "stderr"}]
+    if {$reason ne ""} {
+        puts stderr "nq: $reason"
     }
-    return $count
+    puts $channel "usage: tclsh sizer/nq.tcl [join $::steps |] ?-design FILE? ?-out FOLDER?"
+    puts $channel "       tclsh sizer/nq.tcl help"
+    exit [expr {$reason eq "" ? 0 : 2}]
 }
 
 # ----------------------------------------------------------------------------
 # Arguments
 # ----------------------------------------------------------------------------
 if {[llength $argv] < 1} {
-    usage
+    usage "no step given"
 }
 set command [lindex $argv 0]
+if {$command in {help -help --help -h}} {
+    usage
+}
+if {$command ni $steps} {
+    usage "unknown step '$command'"
+}
 # The size step reads targets; netlist and layout read its result.
 set targets [file join $root design default.tcl]
 set options [dict create -out $root]
-foreach {key value} [lrange $argv 1 end] {
-    if {$key ni {-design -out} || $value eq ""} {
-        usage
+set rest [lrange $argv 1 end]
+while {[llength $rest] > 0} {
+    set rest [lassign $rest key]
+    if {$key ni {-design -out}} {
+        usage "unknown option '$key' of $command"
     }
+    if {[llength $rest] == 0 || [lindex $rest 0] eq ""} {
+        usage "option $key of $command needs a value"
+    }
+    set rest [lassign $rest value]
     dict set options $key $value
 }
 set out [dict get $options -out]
@@ -62,19 +73,22 @@ set code [catch {
             }
         }
         layout {
+            ::nq::require_tools layout {magic}
             set design [::nq::design::load [dict get $options -design]]
             foreach path [::nq::tile::build $design [file join $root cells] $out] {
                 puts "layout: wrote $path"
             }
         }
         tables {
-            set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : [cores]}]
+            ::nq::require_tools tables {ngspice bash setpriv}
+            set workers [::nq::workers]
             foreach path [::nq::gmid::build [file join $out build runs] $out $workers] {
                 puts "tables: wrote $path"
             }
         }
         size {
-            set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : [cores]}]
+            ::nq::require_tools size {ngspice bash setpriv}
+            set workers [::nq::workers]
             set design [::nq::design::load [dict get $options -design] 0]
             set loop_corners [::nq::ccii::target $design loop_corners]
             set sized [::nq::ccii::run $design [file join $root tables] $root $out $workers [file tail [dict get $options -design]]]
@@ -90,33 +104,16 @@ set code [catch {
             }
             puts "size: wrote $path"
         }
-        feasibility {
-            source [file join $root sizer feasibility.tcl]
-            set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : [cores]}]
-            # The schematic netlist and stand-in are mapped, unless a design is named.
-            set netlist [file join $root netlist ccii.spice]
-            set standin [file join $root benches vag_standin.sp]
-            set run "tclsh sizer/nq.tcl feasibility"
-            if {[dict exists [lrange $argv 1 end] -design]} {
-                set source [dict get $options -design]
-                set design [::nq::design::load $source]
-                set folder [file join $out build runs feasibility netlist]
-                set netlist [lindex [::nq::netlist::write $design [file tail $source] $folder] 0]
-                set standin [::nq::write_text [file join $folder vag_standin.sp] [::nq::netlist::standin $design [file tail $source]]]
-                append run " -design [file tail $source]"
-            }
-            set path [::nq::feasibility::build $netlist $standin $run $root $out $workers [cores]]
-            puts "feasibility: wrote $path"
-        }
         views {
-            error "$command: this step is not built yet"
-        }
-        default {
-            usage
+            error "this step is not built yet"
         }
     }
 } message]
 if {$code} {
+    # Step errors carry the step's own prefix
+    if {[string first "$command: " $message] == 0} {
+        set message [string range $message [string length "$command: "] end]
+    }
     puts stderr "nq $command: $message"
     exit 1
 }

@@ -26,14 +26,42 @@ close $handle
 # Run
 # ----------------------------------------------------------------------------
 # One log a run, so that two runs in one tree never share a file
-set log [file join $root build tests.[pid].log]
-file mkdir [file dirname $log]
-file delete $log
-tcltest::configure -testdir $here -singleproc 1 -verbose {pass error} -outfile $log {*}$argv
-tcltest::runAllTests
+set progress_log [file join $root build tests.[pid].log]
+file mkdir [file dirname $progress_log]
+file delete $progress_log
 
-set handle [open $log r]
-set text [read $handle]
+# tcltest names each file on a line of its own before running it; that
+# line is echoed as it comes, and the rest waits for the end.
+namespace eval progress {
+    variable log ""
+    proc initialize {channel mode} {
+        return {initialize finalize watch write}
+    }
+    proc finalize {channel} {}
+    proc watch {channel events} {}
+    proc write {channel data} {
+        variable log
+        append log $data
+        foreach line [split $data \n] {
+            if {[regexp {^\S+\.test$} $line]} {
+                puts "own tests: $line"
+                flush stdout
+            }
+        }
+        return [string length $data]
+    }
+    namespace export *
+    namespace ensemble create
+}
+tcltest::configure -testdir $here -singleproc 1 -verbose {pass error} {*}$argv
+set tcltest::outputChannel [chan create write ::progress]
+chan configure $tcltest::outputChannel -buffering line
+tcltest::runAllTests
+flush $tcltest::outputChannel
+set text $progress::log
+
+set handle [open $progress_log w]
+puts -nonewline $handle $text
 close $handle
 puts -nonewline $text
 

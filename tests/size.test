@@ -112,17 +112,17 @@ proc fixed_run {name ramp} {
 
 test size-3.6 {a ramp 19 mV off is no miss of the open row} -body {
     fixed_run size-3.6 19
-} -match glob -output "*size: iteration 1 tt *ramp  19.00 mV *PM 60\n"
+} -match glob -output "*size: iteration 1 tt *ramp   19.00 mV *PM  60.0\n"
 
 test size-3.7 {a ramp 21 mV off misses the open row} -body {
     fixed_run size-3.7 21
-} -match glob -output "*size: iteration 1 tt *ramp  21.00 mV *\nsize: iteration 1 misses open tt\n*"
+} -match glob -output "*size: iteration 1 tt *ramp   21.00 mV *\nsize: iteration 1 misses open at tt\n*"
 
 test size-3.4 {a missing target is named} -body {
     set design $targets
     dict unset design target ccii load
     ::nq::ccii::size $design $tables
-} -returnCodes error -result {size: target load is missing}
+} -returnCodes error -match glob -result {size: design */design/default.tcl: target load is missing}
 
 # ----------------------------------------------------------------------------
 # Unreachable targets leave the previous result in place

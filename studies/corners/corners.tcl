@@ -52,7 +52,7 @@ proc main {argv} {
     }
     lassign $argv set record source
     set corners [dict get $sets $set]
-    set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : 4}]
+    set workers [::nq::workers]
     set runs [file join $root build runs corners_$set]
     file delete -force $runs
     if {$source eq ""} {

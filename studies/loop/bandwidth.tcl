@@ -37,7 +37,7 @@ set variants {
 proc main {argv} {
     global root corners variants
     set source [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build size ccii.tcl]}]
-    set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : 4}]
+    set workers [::nq::workers]
     set design [::nq::design::load $source]
     set targets [::nq::design::load [file join $root design default.tcl] 0]
     set runs [file join $root build runs loop_study]

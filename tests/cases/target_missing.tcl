@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# target_missing.tcl: default targets without cold_vdd
+# ----------------------------------------------------------------------------
+# The paper's Table 1 sizes ("Realization of Universal Biquad Using Ultra Low
+# Power DT-MOS Based CCII", section III) were the first starting point; the
+# sizer now works from these targets and the gm/ID tables.
+
+# ----------------------------------------------------------------------------
+# Unit fingers
+# ----------------------------------------------------------------------------
+dict set design unit dtmos    {cell dtmos_unit     dummy dummy_p     model sky130_fd_pr__pfet_01v8_lvt  w 4.0  l 2.0  ad 2.0   pd 9.0}
+dict set design unit dtmos_l1 {cell dtmos_l1_unit  dummy dummy_p_l1  model sky130_fd_pr__pfet_01v8_lvt  w 8.0  l 1.0  ad 4.0   pd 17.0}
+dict set design unit nfet_dt  {cell nfet_dnw_unit  dummy dummy_dnw   model sky130_fd_pr__nfet_01v8_lvt  w 8.0  l 0.5  ad 3.68  pd 16.92  body gate}
+dict set design unit mim      {cell mim_unit       model sky130_fd_pr__cap_mim_m3_1   w 20.0  l 20.0}
+dict set design unit res      {cell res_unit       model sky130_fd_pr__res_xhigh_po_0p69  w 0.69  l 40.16}
+
+# ad and pd give each source and drain of a finger as drawn, so that the
+# schematic carries the junctions that the layout has. In a DTMOS finger the
+# source junction is forward biased by VSG and feeds the gate net.
+# The res_unit body is drawn 40 um long. Magic extracts it 0.08 um into
+# each contact, so the schematic uses the extracted 40.16 um.
+
+# ----------------------------------------------------------------------------
+# CCII targets
+# ----------------------------------------------------------------------------
+# The bias law is that of the VAG stand-in: a replica current of
+# bias_current at 27 C that rises 4 times from -40 to 85 C. The follow
+# limit is in %, the ring, step and ramp limits in mV.
+dict set design target ccii {
+    input_unit       dtmos
+    mirror_unit      nfet_dt
+    output_unit      dtmos_l1
+    sink_unit        nfet_dt
+    bias_current     35.7e-9
+    bias_tc          0.01109
+    cold_temp        -40
+    vag_cold         0.122
+    input_ratio      3
+    keepalive_ratio  0.11
+    vb_cold          0.266
+    load             100e3
+    sink_margin      1.95
+    vsg_output       0.183
+    swing            0.06
+    rc_units         2
+    cc_units         16
+    follow_limit     10
+    ring_limit       0.5
+    step_limit       0.5
+    open_gain_min    0.9
+    ramp_limit       20
+    iterations       2
+    loop_corners     {tt {tt 0.5 27} cold_lo {tt 0.4 -40} hot_lo {tt 0.4 85} hot_hi {tt 0.6 85}}
+    follow_excluded  {}
+}
+
+# The input unit sets VAG through the replica, so the replica, M1, M2 and the
+# keep-alive devices M9 and M10 share it. M3, M4, M6 and M8 are nfets with
+# body tied to gate in deep n-wells; at 0.4 V and -40 C only they carry the
+# sink current at a VB that leaves M1 its VSD.
