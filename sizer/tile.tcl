@@ -2,8 +2,7 @@
 # tile.tcl: Magic tiling of the leaf cells
 # ----------------------------------------------------------------------------
 namespace eval ::nq::tile {
-    # Floorplan, in um. The pfet column gap clears the n-well spacing rule
-    # (1.27) between DTMOS columns of different devices.
+    # Floorplan, um; pfet gap clears nwell.2a (1.27)
     variable pgap           2.0
     variable ngap           1.0
     variable rgap           1.5
@@ -21,8 +20,8 @@ namespace eval ::nq::tile {
     variable via_size       0.3
     variable via3_size      0.4
 
-    # Deep n-well columns. Columns of one device abut so that their deep
-    # n-wells merge; different devices keep the dnwell.3 spacing.
+    # Columns of one device merge their deep n-wells; different devices
+    # keep the dnwell.3 spacing.
     variable dnwell_space   6.3
     variable ring_port      NW
     variable ring_net       VDD
@@ -53,7 +52,7 @@ namespace eval ::nq::tile {
 # ----------------------------------------------------------------------------
 # Leaf cell reading
 # ----------------------------------------------------------------------------
-# Layers that carry a metal's net, its contacts included.
+# Net layers of each metal
 set ::nq::tile::conductors {
     metal1  {metal1 viali via1}
     metal2  {metal2 via1 via2}
@@ -67,7 +66,7 @@ proc ::nq::tile::touches {a b} {
     expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
 }
 
-# Rectangles connected to a seed box, by touching or overlapping.
+# Pieces connected to a seed
 proc ::nq::tile::connected {pieces seed} {
     set region {}
     set frontier [list $seed]
@@ -108,8 +107,7 @@ proc ::nq::tile::extent {boxes} {
     list $x1 $y1 $x2 $y2
 }
 
-# Returns the bounding box, the drawn gate or body size, the junctions, the
-# deep n-well extent and the metal extents of each labelled port, all in um.
+# Leaf geometry, um
 proc ::nq::tile::leaf {path} {
     set text [::nq::read_text $path "leaf cell"]
     if {![string match "magic*" $text]} {
@@ -138,7 +136,7 @@ proc ::nq::tile::leaf {path} {
         error "leaf cell $path: no geometry"
     }
 
-    # The pitch is the fixed box where the cell sets one
+    # Fixed box as pitch
     if {$fixed ne ""} {
         set box $fixed
     } else {
@@ -147,7 +145,7 @@ proc ::nq::tile::leaf {path} {
     set result [dict create]
     dict set result box [lmap value $box {expr {$value * $unit}}]
 
-    # Gate and body extents for the W and L cross-check
+    # Gate and body extents
     foreach {kind layers} {gate {pmoslvt nmoslvt pfetlvt nfetlvt} body {xhighpoly uhrpoly xres mimcap capm}} {
         foreach rect $rects {
             lassign $rect layer x1 y1 x2 y2
@@ -157,7 +155,7 @@ proc ::nq::tile::leaf {path} {
         }
     }
 
-    # Source and drain diffusion beside the gate, contacts included
+    # Junctions beside the gate
     if {[dict exists $result gate]} {
         foreach rect $rects {
             lassign $rect layer x1 y1 x2 y2
@@ -200,7 +198,7 @@ proc ::nq::tile::leaf {path} {
         dict set result dnwell [lmap value [extent $wells] {expr {$value * $unit}}]
     }
 
-    # Port extents: the connected metal under each label, contacts included
+    # Port extents
     foreach label $labels {
         lassign $label name llayer lx1 ly1 lx2 ly2
         if {![dict exists $::nq::tile::conductors $llayer]} {
@@ -223,7 +221,7 @@ proc ::nq::tile::leaf {path} {
     return $result
 }
 
-# Full-height stripe of a port, as {x1 x2}, or an error naming the cell.
+# Full-height port stripe
 proc ::nq::tile::stripe {leaf name port} {
     if {![dict exists $leaf port $port]} {
         error "leaf cell $name: no $port stripe"
@@ -290,7 +288,7 @@ proc ::nq::tile::check_unit {design unit leaf} {
 # ----------------------------------------------------------------------------
 # Floorplan helpers
 # ----------------------------------------------------------------------------
-# Splits a finger count into columns of at most column_max.
+# Fingers into columns
 proc ::nq::tile::columns {fingers} {
     variable column_max
     set count [expr {($fingers + $column_max - 1) / $column_max}]
@@ -308,7 +306,7 @@ proc ::nq::tile::round {value} {
     expr {round($value * $grid_steps) / double($grid_steps)}
 }
 
-# Paint and vias go into the plan held by the caller's variable.
+# Plan painting
 proc ::nq::tile::paint {planVar layer x1 y1 x2 y2} {
     upvar 1 $planVar plan
     dict lappend plan paint [list $layer [round $x1] [round $y1] [round $x2] [round $y2]]
@@ -331,7 +329,7 @@ proc ::nq::tile::place {planVar leafname iname x y} {
     dict lappend plan instances [list $leafname $iname [round $x] [round $y]]
 }
 
-# Space between two neighbouring columns of one row.
+# Gap between neighbour columns
 proc ::nq::tile::column_gap {design leaves row before after} {
     variable pgap
     variable ngap
@@ -354,7 +352,7 @@ proc ::nq::tile::column_gap {design leaves row before after} {
 # ----------------------------------------------------------------------------
 # Plan steps
 # ----------------------------------------------------------------------------
-# Geometry of every unit and dummy leaf, each unit checked against its leaf.
+# Leaves of the design
 proc ::nq::tile::leaves {design cells} {
     set leaves [dict create]
     dict for {unit entry} [dict get $design unit] {
@@ -369,7 +367,7 @@ proc ::nq::tile::leaves {design cells} {
     return $leaves
 }
 
-# Ports first, then inner nets in the order the devices name them.
+# Net order, ports first
 proc ::nq::tile::nets {cell} {
     set nets [dict get $cell ports]
     dict for {device entry} [dict get $cell device] {
@@ -391,7 +389,7 @@ proc ::nq::tile::nets {cell} {
     return $nets
 }
 
-# Columns of each row, as {device unit count first-finger}.
+# Columns of each row
 proc ::nq::tile::device_columns {design cell} {
     set pcolumns {}
     set ncolumns {}
@@ -411,7 +409,7 @@ proc ::nq::tile::device_columns {design cell} {
     list $pcolumns $ncolumns
 }
 
-# Track centre of each net, from the channel's lower edge at y = 0.
+# Track centres
 proc ::nq::tile::tracks {nets} {
     variable track_pitch
     set tracks [dict create]
@@ -423,8 +421,7 @@ proc ::nq::tile::tracks {nets} {
     return $tracks
 }
 
-# One column at x: dummies at both ends, its stripes run to their tracks.
-# The pfet row sits above the channel and the nfet row below it.
+# One device column with its dummies
 proc ::nq::tile::device_column {planVar design cell leaves row column x} {
     upvar 1 $planVar plan
     variable margin
@@ -459,7 +456,7 @@ proc ::nq::tile::device_column {planVar design cell leaves row column x} {
     }
     place plan $dummycell ${device}_D${first}b $x $cy
 
-    # Stripe extensions to the channel tracks
+    # Stripes to the tracks
     set links [list S [dict get $entry s] G [dict get $entry g] D [dict get $entry d]]
     if {[dict exists $ulf port $ring_port]} {
         lappend links $ring_port $ring_net
@@ -479,7 +476,7 @@ proc ::nq::tile::device_column {planVar design cell leaves row column x} {
     expr {$x + $ux2 - $ux1}
 }
 
-# A row of columns from x; returns its right edge.
+# Device row
 proc ::nq::tile::device_row {planVar design cell leaves row columns x} {
     upvar 1 $planVar plan
     set previous {}
@@ -493,7 +490,7 @@ proc ::nq::tile::device_row {planVar design cell leaves row columns x} {
     return $x
 }
 
-# Leaf of a passive part: name, geometry, origin, width, height and count
+# Passive leaf
 proc ::nq::tile::passive_leaf {design leaves entry} {
     set leafname [dict get $design unit [dict get $entry unit] cell]
     set lf [dict get $leaves $leafname]
@@ -501,7 +498,7 @@ proc ::nq::tile::passive_leaf {design leaves entry} {
     list $leafname $lf $lx1 $ly1 [expr {$lx2 - $lx1}] [expr {$ly2 - $ly1}] [dict get $entry units]
 }
 
-# Resistor units in series right of the nfet row, clear of every stripe.
+# Resistor chain
 proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
     upvar 1 $planVar plan
     variable margin
@@ -516,7 +513,7 @@ proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
     lassign [dict get $lf port R0 box] p0x1 p0y1 p0x2 p0y2
     lassign [dict get $lf port R1 box] p1x1 p1y1 p1x2 p1y2
 
-    # Series links alternate between bottom and top pads
+    # Series links
     for {set index 0} {$index < $count} {incr index} {
         set ux [round [expr {$x0 + $index * $step}]]
         place plan $leafname ${part}_$index $ux $y
@@ -532,8 +529,7 @@ proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
         }
     }
 
-    # Chain ends up to the channel. The chain enters at the first unit's top
-    # pad and leaves the last unit at its top pad when that index is odd.
+    # Chain ends to the channel
     set last [expr {$count - 1}]
     set ends [list 0 R1 [dict get $entry a] $last [expr {$last % 2 == 1 ? "R1" : "R0"}] [dict get $entry b]]
     foreach {index port net} $ends {
@@ -547,7 +543,7 @@ proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
             paint plan metal1 $wx1 [expr {$y + $py1 - $ly1}] $wx2 [expr {$ty + $track_w / 2.0}]
             via plan via1 $vx $ty
         } else {
-            # Bottom pad: up on metal3 over the units
+            # Bottom pad riser
             set py [expr {$y + ($py1 + $py2) / 2.0 - $ly1}]
             via plan via1 $vx $py
             via plan via2 $vx $py
@@ -561,8 +557,7 @@ proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
     expr {$x0 + $count * $step - $rgap}
 }
 
-# Capacitor units in rows of at most cap_row below everything else, each
-# row starting at x = 0; returns the array width.
+# Capacitor array
 proc ::nq::tile::capacitor_array {planVar design leaves part entry bottom} {
     upvar 1 $planVar plan
     variable margin
@@ -587,8 +582,7 @@ proc ::nq::tile::capacitor_array {planVar design leaves part entry bottom} {
     }
     set y [round [expr {$bottom - $margin - $rows * $lh}]]
 
-    # Bottom plate (b) on metal3 and top plate (a) on metal4, both up the
-    # left edge through every row to the channel.
+    # Plate risers, b on metal3 and a on metal4
     lassign [dict get $lf port BOT box] bx1 by1 bx2 by2
     lassign [dict get $lf port TOP box] tx1 ty1 tx2 ty2
     set wx [round [expr {$bx1 - $lx1 + $bottom_inset}]]
@@ -605,8 +599,7 @@ proc ::nq::tile::capacitor_array {planVar design leaves part entry bottom} {
     expr {min($count, $cap_row) * $lw}
 }
 
-# Passives below the channel: resistors right of the nfet row, capacitors
-# under the lowest instance. Returns the new right edge.
+# Passives
 proc ::nq::tile::passives {planVar design cell leaves right} {
     upvar 1 $planVar plan
     if {![dict exists $cell passive]} {
@@ -629,8 +622,8 @@ proc ::nq::tile::passives {planVar design cell leaves right} {
     return $right
 }
 
-# A p-tap ties the substrate to its net past the right end of the channel,
-# because the body-tied nfets sit in deep n-wells and tap nothing.
+# The body-tied nfets sit in deep n-wells and tap nothing, so the
+# substrate gets its own p-tap past the channel end.
 proc ::nq::tile::substrate_tap {planVar right} {
     upvar 1 $planVar plan
     variable tap_net
@@ -661,7 +654,7 @@ proc ::nq::tile::substrate_tap {planVar right} {
     return $end
 }
 
-# Channel tracks from x = 0 to the right edge, ports labelled at the left.
+# Channel tracks and port labels
 proc ::nq::tile::channel {planVar cell right} {
     upvar 1 $planVar plan
     variable track_w
@@ -679,7 +672,7 @@ proc ::nq::tile::channel {planVar cell right} {
 # ----------------------------------------------------------------------------
 # Plan
 # ----------------------------------------------------------------------------
-# Instances, paint, vias and labels of one cell, in um.
+# Cell plan, um
 proc ::nq::tile::plan {design name cells} {
     variable pgap
     variable track_pitch
@@ -713,7 +706,7 @@ proc ::nq::tile::plan {design name cells} {
 # ----------------------------------------------------------------------------
 # Magic script
 # ----------------------------------------------------------------------------
-# Path of target relative to folder, both absolute
+# Relative path
 proc ::nq::tile::relative {folder target} {
     set from [file split $folder]
     set to   [file split $target]

@@ -45,6 +45,32 @@ test size-2.1 {phase margin from the closed-loop peak} -body {
     list [format %.2f [::nq::ccii::margin_of_peak 1.1547]] [format %.2f [::nq::ccii::margin_of_peak 1.0]]
 } -result {51.83 65.53}
 
+# The margin formula lives twice, in the sizer's Tcl and in the loop
+# bench's control script; both must give the same figure.
+test size-2.3 {loop bench margin formula equals the sizer's} -body {
+    set folder [scratch size-2.3]
+    set bench [read_file [file join $::root benches loop.sp]]
+    set lines [regexp -all -inline -line {^let (?:zeta2|pm) = .*$} $bench]
+    set deck [list "* margin formula of the loop bench" "Vone one 0 1" "Rone one 0 1k" .control]
+    foreach peak {1.0 1.1547 1.5 2.5} index {0 1 2 3} {
+        lappend deck "let mp = $peak" {*}$lines "echo \"pm$index = \$&pm\""
+    }
+    lappend deck .endc .end
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+    catch {exec ngspice -b [file join $folder deck.sp] 2>@1} text
+    set wrong [list [llength $lines]]
+    foreach peak {1.0 1.1547 1.5 2.5} index {0 1 2 3} {
+        if {![regexp -line "^pm$index = (\\S+)" $text -> bench]} {
+            lappend wrong "no pm$index"
+        } elseif {abs($bench - [::nq::ccii::margin_of_peak $peak]) > 0.01} {
+            lappend wrong "peak $peak bench $bench sizer [::nq::ccii::margin_of_peak $peak]"
+        }
+    }
+    set wrong
+} -result 2
+
 test size-2.2 {complex solver on a system with a known answer} -body {
     # (1+j) u = 2  and  2 v = 4j, written as coefficient plus input term
     set rows [list [list {1 1} {0 0} {-2 0}] [list {0 0} {2 0} {0 -4}]]
