@@ -23,12 +23,6 @@ all: size netlist layout
 tables:
 	$(TCLSH) sizer/nq.tcl tables
 
-# Follow-row study
-.PHONY: feasibility
-
-feasibility:
-	$(TCLSH) sizer/nq.tcl feasibility
-
 size: $(SIZE)
 
 $(SIZE): $(DESIGN) $(SIZER) $(TABLES) $(BENCHES)

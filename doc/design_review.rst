@@ -30,7 +30,7 @@ The plan was reviewed once before design work began. Eight faults were found. Ea
      - At 0.4 V no reference law opens the headroom window at both -40 and 85 C within 5 uA.
      - high
      - The bias law is derived from the windows. The row that gives way stays unmet with the analysis and three recorded attempts.
-     - The ``follow`` bench runs at every corner and misses at cold_lo only. ``tclsh sizer/nq.tcl feasibility`` writes the feasibility map, and "nervequad sizer: headroom of the follow row" records the analysis and three attempts (a steeper law, the nfet with gate and body tied, a lower density). The sizing loop leaves cold_lo out of its follow test, and the row stays open in ``signoff/pending``.
+     - The ``follow`` bench runs at every corner and misses at cold_lo only. ``tclsh studies/feasibility/feasibility.tcl`` writes the feasibility map, and "nervequad sizer: headroom of the follow row" records the analysis and three attempts (a steeper law, the nfet with gate and body tied, a lower density). The sizing loop leaves cold_lo out of its follow test, and the row stays open in ``signoff/pending``.
    * - R4
      - The VAG replica is too weak for the follow load and for its 2 % rule.
      - high

@@ -7,7 +7,7 @@ nervequad sizer: feasibility map of the follow row
 
 The map gives, for each process corner and temperature, the lowest supply at which the follow row (follow_err, at most 10 %) holds on the schematic of ccii. The table estimate comes from the gm/ID tables and the simulated supply from the follow bench logic, scanned from 0.300 to 0.600 V in 25 mV steps. A supply counts only when the error holds there and at every step above it, and "none" means that no step holds up to 0.600 V.
 
-The table below was written by ``tclsh sizer/nq.tcl feasibility``, run on 2026-12-24 on a machine of 8 cores with 2 workers. Temperatures are in C, voltages in mV and the error in %, except the lowest VDD, which is in V.
+The table below was written by ``tclsh studies/feasibility/feasibility.tcl`` from netlist/ccii.spice and benches/vag_standin.sp, run on 2026-12-24 on 3 cores with 3 workers. Temperatures are in C, voltages in mV and the error in %, except the lowest VDD, which is in V.
 
 .. list-table::
    :header-rows: 1

@@ -330,7 +330,8 @@ proc ::nq::gmid::load {folder corner temp} {
 # ----------------------------------------------------------------------------
 # Interpolates one curve at a given vgs, id_w or gm_id, and returns every
 # column there. ID/W is interpolated in its logarithm. A query outside the
-# curve is an error, never an extrapolation.
+# curve is an error, never an extrapolation, and carries the error code
+# NQ GMID OUTSIDE so that a study can tell it from a broken table.
 proc ::nq::gmid::lookup {folder corner temp device body l vds key value} {
     set curves [load $folder $corner $temp]
     set id [list $device $body [expr {double($l)}] [expr {double($vds)}]]
@@ -360,7 +361,7 @@ proc ::nq::gmid::lookup {folder corner temp device body l vds key value} {
     }
     set bracket [bracket $axis $value [expr {$key eq "gm_id" ? -1 : 1}]]
     if {$bracket eq ""} {
-        error "lookup of $key = [expr {$key eq "id_w" ? exp($value) : $value}] outside the table for $device $body L=$l VDS=$vds at $corner $temp C"
+        throw {NQ GMID OUTSIDE} "lookup of $key = [expr {$key eq "id_w" ? exp($value) : $value}] outside the table for $device $body L=$l VDS=$vds at $corner $temp C"
     }
     lassign $bracket index fraction
     set result [dict create]

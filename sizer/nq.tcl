@@ -8,7 +8,7 @@ foreach part {design netlist tile ngspice gmid ccii} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh sizer/nq.tcl tables|size|netlist|layout|feasibility ?-design FILE? ?-out FOLDER?"
+    puts stderr "usage: tclsh sizer/nq.tcl tables|size|netlist|layout ?-design FILE? ?-out FOLDER?"
     exit 2
 }
 
@@ -89,24 +89,6 @@ set code [catch {
                     [dict get $values gz_ns] [dict get $values vsg_input] [dict get $values pm_deg]]
             }
             puts "size: wrote $path"
-        }
-        feasibility {
-            source [file join $root sizer feasibility.tcl]
-            set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : [cores]}]
-            # The schematic netlist and stand-in are mapped, unless a design is named.
-            set netlist [file join $root netlist ccii.spice]
-            set standin [file join $root benches vag_standin.sp]
-            set run "tclsh sizer/nq.tcl feasibility"
-            if {[dict exists [lrange $argv 1 end] -design]} {
-                set source [dict get $options -design]
-                set design [::nq::design::load $source]
-                set folder [file join $out build runs feasibility netlist]
-                set netlist [lindex [::nq::netlist::write $design [file tail $source] $folder] 0]
-                set standin [::nq::write_text [file join $folder vag_standin.sp] [::nq::netlist::standin $design [file tail $source]]]
-                append run " -design [file tail $source]"
-            }
-            set path [::nq::feasibility::build $netlist $standin $run $root $out $workers [cores]]
-            puts "feasibility: wrote $path"
         }
         views {
             error "$command: this step is not built yet"

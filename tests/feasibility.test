@@ -2,6 +2,7 @@
 # feasibility.test: follow-row supply map and its parts
 # ----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::root studies feasibility feasibility.tcl]
 
 proc made_up_tables {name} {
     set folder [scratch $name]
@@ -178,6 +179,215 @@ test feasibility-5.2 {a fixed current is written into the run folder} -body {
     ::nq::feasibility::write_bench $folder $::nq::feasibility::scan $header [file join $::cases standin_law.sp] 50e-9
     list [regexp -all -line {^BSINK VAG 0 I = 5e-08$} [read_file [file join $folder vag_standin.sp]]] \
          [regexp -all -line "^\\.include .*[file join $folder vag_standin.sp]\$" [read_file [file join $folder deck.sp]]]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Corners of the lock
+# ----------------------------------------------------------------------------
+# Writes the made-up lock with one change into a scratch folder. A change
+# that finds nothing to replace is an error, so the base is never tested
+# by mistake.
+proc lock_variant {name from to} {
+    set text [read_file [file join $::cases lock_corners.toml]]
+    set changed [string map [list $from $to] $text]
+    if {$changed eq $text} {
+        error "lock_corners.toml holds no '$from'"
+    }
+    ::nq::write_text [file join [scratch $name] lock.toml] $changed
+}
+
+test feasibility-6.1 {the map covers the corners of the lock, each with its tables} -body {
+    set path [file join $::root signoff nervequad.limits.toml]
+    set text [read_file $path]
+    set held_temps {}
+    foreach {-> temp} [regexp -all -inline -line {^temp\s*=\s*(\S+)\s*$} $text] {
+        lappend held_temps $temp
+    }
+    set held_processes {}
+    foreach {-> process} [regexp -all -inline -line {^process\s*=\s*"(\w+)"\s*$} $text] {
+        lappend held_processes $process
+    }
+    lassign [::nq::feasibility::grid $path] processes temps
+    set lock_processes [lrange $processes 0 [expr {[llength [lsort -unique $held_processes]] - 1}]]
+    set missing {}
+    foreach process $processes {
+        foreach temp $temps {
+            set table [file join $::root tables [::nq::gmid::table_name $process $temp]]
+            if {![file readable $table]} {
+                lappend missing [file tail $table]
+            }
+        }
+    }
+    list [expr {[llength $held_temps] > 0}] \
+         [expr {$temps eq [lsort -integer -unique $held_temps]}] \
+         [expr {[lsort $lock_processes] eq [lsort -unique $held_processes]}] \
+         [expr {[lsort $processes] eq [lsort $::nq::gmid::corners]}] $missing
+} -result {1 1 1 1 {}}
+
+test feasibility-6.2 {lock processes come first, then the skew corners of the tables} -body {
+    ::nq::feasibility::grid [file join $::cases lock_corners.toml]
+} -result {{ss tt ff sf fs} {-40 27 85}}
+
+test feasibility-6.3 {a lock temperature just past the tables fails, naming it} -body {
+    lmap temp {84 86 170} {
+        set path [lock_variant feasibility-6.3-$temp "temp    = 85" "temp    = $temp"]
+        list [catch {::nq::feasibility::grid $path} message] [string match "lock $path: temperature $temp C has no gm/ID tables*" $message]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test feasibility-6.4 {a lock process without tables fails, naming it} -body {
+    set path [lock_variant feasibility-6.4 {process = "ss"} {process = "xx"}]
+    ::nq::feasibility::grid $path
+} -returnCodes error -match glob -result {lock */lock.toml: process xx has no gm/ID tables (tables at tt, ss, ff, sf, fs)}
+
+test feasibility-6.5 {a missing lock fails, naming it} -body {
+    ::nq::feasibility::grid [file join $::cases lock_none.toml]
+} -returnCodes error -match glob -result {lock */lock_none.toml: file not found}
+
+test feasibility-6.6 {a temperature that is not a whole number fails} -body {
+    lmap value {-40.5 cold} {
+        set path [lock_variant feasibility-6.6 "temp    = -40" "temp    = $value"]
+        list [catch {::nq::feasibility::grid $path} message] [string match "lock $path: corner cold: temp = '$value' is not a whole number" $message]
+    }
+} -result {{1 1} {1 1}}
+
+test feasibility-6.7 {a corner line that does not read fails, naming the line} -body {
+    set path [lock_variant feasibility-6.7 "vdd     = 0.6" "vdd 0.6"]
+    ::nq::feasibility::grid $path
+} -returnCodes error -match glob -result {lock */lock.toml: line 22: 'vdd 0.6' does not read as key = value}
+
+test feasibility-6.8 {a corner without its temperature fails} -body {
+    set path [lock_variant feasibility-6.8 "temp    = 27\n" ""]
+    ::nq::feasibility::grid $path
+} -returnCodes error -match glob -result {lock */lock.toml: corner at line 25 has no temp}
+
+test feasibility-6.9 {a lock without corners fails} -body {
+    set path [lock_variant feasibility-6.9 {[[corner]]} {[[spec]]}]
+    ::nq::feasibility::grid $path
+} -returnCodes error -result "lock [file join $::root build test feasibility-6.9 lock.toml]: no \[\[corner\]\] table"
+
+test feasibility-6.10 {a key given twice in a corner fails} -body {
+    set path [lock_variant feasibility-6.10 "temp    = 27\n" "temp    = 27\ntemp    = 85\n"]
+    ::nq::feasibility::grid $path
+} -returnCodes error -match glob -result {lock */lock.toml: line 30: temp given twice}
+
+test feasibility-6.11 {a supply that is not a number fails} -body {
+    set path [lock_variant feasibility-6.11 "vdd     = 0.5" "vdd     = 0.5V"]
+    ::nq::feasibility::grid $path
+} -returnCodes error -match glob -result {lock */lock.toml: corner mid: vdd = '0.5V' is not a number}
+
+# ----------------------------------------------------------------------------
+# Rows of the record
+# ----------------------------------------------------------------------------
+proc made_up_result {} {
+    dict create \
+        {tt 27} {vsg 0.185 vgs3 0.207 ut 0.025852 estimate 0.349 binding sink bare 0.245 source 0.022
+                 current 3.57e-8 scan {400 6.64 425 6.5} lowest 350} \
+        {ff 85} {outside {lookup of id_w = 1e-15 outside the table} current 6.8e-8 scan {400 18.5 425 18.0} lowest none}
+}
+
+test feasibility-7.1 {an outside entry gives an outside row, an estimate a full one} -body {
+    ::nq::feasibility::rows [made_up_result]
+} -result {{tt 27 185 207 103 349 sink 245 22 6.64 0.350} {ff 85 - - - - outside - - 18.5 none}}
+
+test feasibility-7.2 {the record holds both rows and the command that made it} -body {
+    set path [file join [scratch feasibility-7.2] feasibility.rst]
+    ::nq::feasibility::write_rst $path [made_up_result] "tclsh studies/feasibility/feasibility.tcl" "made-up entries" 8 3
+    set text [read_file $path]
+    list [string match "*written by ``tclsh studies/feasibility/feasibility.tcl`` from made-up entries, run on * on 8 cores with 3 workers.*" $text] \
+         [string match "*   \\* - ff\n     - 85\n     - -\n     - -\n     - -\n     - -\n     - outside\n     - -\n     - -\n     - 18.5\n     - none\n*" $text] \
+         [string match "*   \\* - tt\n     - 27\n     - 185\n*     - sink\n*" $text]
+} -result {1 1 1}
+
+# ----------------------------------------------------------------------------
+# Errors of the map
+# ----------------------------------------------------------------------------
+# Made-up curves: the pfet starts at 1.7783e-11 A/um, so 6 fingers of 4 um
+# leave it below 4.26792e-10 A. The nfet ends at 1e-8 A/um, which M3 of
+# 10 x 4 um reaches at 4e-7 A through M1.
+test feasibility-8.1 {only a density 0.1 % past either end of the table is outside} -body {
+    set devices [::nq::feasibility::devices [file join $::cases feasibility_ccii.spice]]
+    set tables [made_up_tables feasibility-8.1]
+    lmap current {4.2637e-10 4.2722e-10 3.996e-7 4.004e-7} {
+        set point [::nq::feasibility::point $devices $tables tt 27 [dict create fingers 6 current $current]]
+        if {[dict exists $point outside]} {
+            regexp -inline {for \S+ \S+} [dict get $point outside]
+        } else {
+            list inside
+        }
+    }
+} -result {{{for pfet dtmos}} inside inside {{for nfet rail}}}
+
+test feasibility-8.2 {a zero sink current stops the estimate} -body {
+    set devices [::nq::feasibility::devices [file join $::cases feasibility_ccii.spice]]
+    ::nq::feasibility::point $devices [made_up_tables feasibility-8.2] tt 27 {fingers 6 current 0}
+} -returnCodes error -result {lookup of id_w needs a positive value}
+
+test feasibility-8.3 {a missing table stops the map before any run, naming the file} -body {
+    set runs [file join [scratch feasibility-8.3] runs]
+    set code [catch {
+        ::nq::feasibility::map [file join $::cases feasibility_ccii.spice] [file join $::cases standin_law.sp] \
+            [made_up_tables feasibility-8.3-tables] $runs 1 {tt} {27 85}
+    } message]
+    list $code [string match "table */feasibility-8.3-tables/tt_85.tsv: file not found" $message] [file exists $runs]
+} -result {1 1 0}
+
+test feasibility-8.4 {a garbled table stops the map, naming the file} -body {
+    set tables [scratch feasibility-8.4]
+    file copy [file join $::cases table_garbled.tsv] [file join $tables tt_27.tsv]
+    ::nq::feasibility::map [file join $::cases feasibility_ccii.spice] [file join $::cases standin_law.sp] \
+        $tables [file join $tables runs] 1 {tt} {27}
+} -returnCodes error -match glob -result {table */feasibility-8.4/tt_27.tsv: line *}
+
+test feasibility-8.5 {a missing netlist stops the map, naming it} -body {
+    set folder [scratch feasibility-8.5]
+    ::nq::feasibility::map [file join $::cases feasibility_none.spice] [file join $::cases standin_law.sp] \
+        [made_up_tables feasibility-8.5-tables] [file join $folder runs] 1 {tt} {27}
+} -returnCodes error -match glob -result {netlist */feasibility_none.spice: file not found}
+
+test feasibility-8.6 {a table without the unit's curve stops the map} -body {
+    set folder [scratch feasibility-8.6]
+    file copy [file join $::cases table_small.tsv] [file join $folder tt_27.tsv]
+    ::nq::feasibility::map [file join $::cases feasibility_ccii.spice] [file join $::cases standin_law.sp] \
+        $folder [file join $folder runs] 1 {tt} {27}
+} -returnCodes error -match glob -result {table tt_27.tsv: no curve for pfet dtmos L=2 VDS=0.2}
+
+# One scan of the made-up netlist with a 1 pA sink, about 5 s of ngspice
+test feasibility-8.7 {a density below the table still gives an outside row} -body {
+    set folder [scratch feasibility-8.7]
+    set result [::nq::feasibility::map [file join $::cases feasibility_ccii.spice] [file join $::cases standin_tiny.sp] \
+        [made_up_tables feasibility-8.7-tables] [file join $folder runs] 1 {tt} {27} feasibility-8.7]
+    list [string match "lookup of id_w = * outside the table for pfet dtmos*" [dict get $result {tt 27} outside]] \
+         [dict size [dict get $result {tt 27} scan]] [lrange [lindex [::nq::feasibility::rows $result] 0] 0 8]
+} -result {1 13 {tt 27 - - - - outside - -}}
+
+# ----------------------------------------------------------------------------
+# Study command line
+# ----------------------------------------------------------------------------
+proc study {args} {
+    set code [catch {exec tclsh [file join $::root studies feasibility feasibility.tcl] {*}$args 2>@1} output options]
+    set status 0
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+test feasibility-9.1 {more than one argument stops the study with its usage} -body {
+    study a.tcl b.tcl
+} -result {2 {usage: tclsh studies/feasibility/feasibility.tcl ?DESIGN?}}
+
+test feasibility-9.2 {a missing design stops the study and leaves the record alone} -body {
+    set record [file join $::root doc feasibility.rst]
+    set before [read_file $record]
+    lassign [study [file join $::cases no_such_design.tcl]] status output
+    list $status [string match "feasibility: design */no_such_design.tcl: file not found" $output] [expr {[read_file $record] eq $before}]
+} -result {1 1 1}
+
+test feasibility-9.3 {the sizer has no feasibility step} -body {
+    lassign [nq feasibility] code output
+    list $code [string match "usage: tclsh sizer/nq.tcl tables|size|netlist|layout *" $output]
 } -result {1 1}
 
 cleanupTests

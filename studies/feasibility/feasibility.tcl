@@ -1,9 +1,11 @@
+#!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
 # feasibility.tcl: lowest supply of the follow row
 # ----------------------------------------------------------------------------
 namespace eval ::nq::feasibility {
-    variable corners  {tt ss ff sf fs}
-    variable temps    {-40 27 85}
+    variable here     [file dirname [file normalize [info script]]]
+    variable root     [file dirname [file dirname $here]]
+    variable lock     [file join $root signoff nervequad.limits.toml]
     variable steps    {300 325 350 375 400 425 450 475 500 525 550 575 600}
     variable limit    10.0
     variable vds      0.2
@@ -13,11 +15,112 @@ namespace eval ::nq::feasibility {
         Process Temp {VSG replica} {VGS M3} {4 UT} Estimate Binding
         {Without margins} {M5 margin} {Error at 0.4 V} {Lowest VDD}
     }
-    variable scan     [file join [file dirname [file normalize [info script]]] decks follow_scan.sp]
+    variable scan     [file join $here follow_scan.sp]
+}
+foreach part {design netlist ngspice gmid} {
+    source [file join $::nq::feasibility::root sizer $part.tcl]
 }
 
 proc ::nq::feasibility::run_name {corner temp} {
     file rootname [::nq::gmid::table_name $corner $temp]
+}
+
+# ----------------------------------------------------------------------------
+# Corners of the lock
+# ----------------------------------------------------------------------------
+proc ::nq::feasibility::lock_fail {path message} {
+    error "lock $path: $message"
+}
+
+# Reads the [[corner]] tables of the lock as dicts of name, process, vdd
+# and temp. Other tables are skipped, but a corner line that does not read
+# as key = value stops the study.
+proc ::nq::feasibility::lock_corners {path} {
+    set text [::nq::read_text $path lock]
+    set corners {}
+    set entry ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            if {$entry ne ""} {
+                lappend corners [lock_entry $path $entry]
+            }
+            set entry [expr {$line eq {[[corner]]} ? [dict create line $number] : ""}]
+            continue
+        }
+        if {$entry eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*("[^"]*"|[^\s"#]+)\s*(#.*)?$} $line -> key value]} {
+            lock_fail $path "line $number: '$line' does not read as key = value"
+        }
+        if {[dict exists $entry $key]} {
+            lock_fail $path "line $number: $key given twice"
+        }
+        dict set entry $key [string trim $value \"]
+    }
+    if {$entry ne ""} {
+        lappend corners [lock_entry $path $entry]
+    }
+    if {[llength $corners] == 0} {
+        lock_fail $path "no \[\[corner\]\] table"
+    }
+    return $corners
+}
+
+proc ::nq::feasibility::lock_entry {path entry} {
+    set line [dict get $entry line]
+    foreach key {name process vdd temp} {
+        if {![dict exists $entry $key]} {
+            lock_fail $path "corner at line $line has no $key"
+        }
+    }
+    set name [dict get $entry name]
+    if {![regexp {^[a-z]+$} [dict get $entry process]]} {
+        lock_fail $path "corner $name: process '[dict get $entry process]' is not a corner name"
+    }
+    if {![string is double -strict [dict get $entry vdd]]} {
+        lock_fail $path "corner $name: vdd = '[dict get $entry vdd]' is not a number"
+    }
+    if {![regexp {^-?(0|[1-9]\d*)$} [dict get $entry temp]]} {
+        lock_fail $path "corner $name: temp = '[dict get $entry temp]' is not a whole number"
+    }
+    dict create name $name process [dict get $entry process] vdd [dict get $entry vdd] temp [dict get $entry temp]
+}
+
+# Processes and temperatures of the map: those of the lock, then the skew
+# corners that the gm/ID tables hold as well. A lock corner without tables
+# stops the study, because the estimate could not be read there.
+proc ::nq::feasibility::grid {path} {
+    set processes {}
+    set temps {}
+    foreach corner [lock_corners $path] {
+        set process [dict get $corner process]
+        set temp    [dict get $corner temp]
+        if {$process ni $::nq::gmid::corners} {
+            lock_fail $path "process $process has no gm/ID tables (tables at [join $::nq::gmid::corners {, }])"
+        }
+        if {$temp ni $::nq::gmid::temps} {
+            lock_fail $path "temperature $temp C has no gm/ID tables (tables at [join $::nq::gmid::temps {, }] C)"
+        }
+        if {$process ni $processes} {
+            lappend processes $process
+        }
+        if {$temp ni $temps} {
+            lappend temps $temp
+        }
+    }
+    foreach process $::nq::gmid::corners {
+        if {$process ni $processes} {
+            lappend processes $process
+        }
+    }
+    list $processes [lsort -integer $temps]
 }
 
 # ----------------------------------------------------------------------------
@@ -127,7 +230,7 @@ proc ::nq::feasibility::standin_current {entry temp} {
 
 # A stand-in of the same replica with a fixed sink current
 proc ::nq::feasibility::fixed_standin {entry current} {
-    set lines [list "* fixed-current VAG stand-in, written by sizer/feasibility.tcl" ".subckt vag_standin VDD VAG"]
+    set lines [list "* fixed-current VAG stand-in, written by studies/feasibility/feasibility.tcl" ".subckt vag_standin VDD VAG"]
     for {set index 0} {$index < [dict get $entry fingers]} {incr index} {
         lappend lines "XR$index [dict get $entry finger]"
     }
@@ -195,16 +298,37 @@ proc ::nq::feasibility::lowest {scan {limit ""}} {
 # ----------------------------------------------------------------------------
 # Map
 # ----------------------------------------------------------------------------
-# One ngspice process per process corner and temperature, each scanning
-# every supply step, with the stand-in of the benches.
-proc ::nq::feasibility::map {netlist path tables runs workers {label feasibility}} {
-    variable corners
-    variable temps
+# Table estimate at one corner. Only a density outside the table's curves
+# is kept, as an outside point, because the simulated figure stands without
+# it. Any other error stops the study.
+proc ::nq::feasibility::point {devices tables corner temp stand_in} {
+    try {
+        estimate $devices $tables $corner $temp $stand_in
+    } trap {NQ GMID OUTSIDE} {message} {
+        dict create outside $message
+    }
+}
+
+# Every estimate is read before the first ngspice run, so a missing or
+# garbled table stops the study at once. Then one ngspice process per
+# process corner and temperature scans every supply step, with the
+# stand-in of the benches.
+proc ::nq::feasibility::map {netlist path tables runs workers processes temps {label feasibility}} {
     variable scan
     set devices [devices $netlist]
     set entry [standin $path]
+    set result [dict create]
+    foreach corner $processes {
+        foreach temp $temps {
+            set current [standin_current $entry $temp]
+            set values [point $devices $tables $corner $temp [dict create fingers [dict get $entry fingers] current $current]]
+            dict set values current $current
+            dict set result [list $corner $temp] $values
+        }
+    }
+
     set folders {}
-    foreach corner $corners {
+    foreach corner $processes {
         foreach temp $temps {
             set folder [file join $runs [run_name $corner $temp]]
             file delete -force $folder
@@ -213,24 +337,12 @@ proc ::nq::feasibility::map {netlist path tables runs workers {label feasibility
             lappend folders $folder
         }
     }
-
     ::nq::ngspice::pool $folders $workers $label
 
-    set result [dict create]
-    foreach corner $corners {
-        foreach temp $temps {
-            set current [standin_current $entry $temp]
-            # A density below the table's curves leaves the estimate out,
-            # never the simulated figure.
-            if {[catch {estimate $devices $tables $corner $temp [dict create fingers [dict get $entry fingers] current $current]} point]} {
-                set point [dict create outside $point]
-            }
-            set errors [read_scan [file join $runs [run_name $corner $temp] run.log]]
-            dict set point current $current
-            dict set point scan $errors
-            dict set point lowest [lowest $errors]
-            dict set result [list $corner $temp] $point
-        }
+    foreach key [dict keys $result] {
+        set errors [read_scan [file join $runs [run_name {*}$key] run.log]]
+        dict set result $key scan $errors
+        dict set result $key lowest [lowest $errors]
     }
     return $result
 }
@@ -277,7 +389,7 @@ proc ::nq::feasibility::text {result} {
     join $lines \n
 }
 
-proc ::nq::feasibility::write_rst {path result command cores workers {netlist ""}} {
+proc ::nq::feasibility::write_rst {path result command from cores workers {netlist ""}} {
     variable heads
     variable limit
     variable steps
@@ -288,7 +400,7 @@ proc ::nq::feasibility::write_rst {path result command cores workers {netlist ""
     lappend lines "1 Map" "=====" ""
     lappend lines "The map gives, for each process corner and temperature, the lowest supply at which the follow row (follow_err, at most [format %g $limit] %) holds on the schematic of ccii. The table estimate comes from the gm/ID tables and the simulated supply from the follow bench logic, scanned from [volts [lindex $steps 0]] to [volts [lindex $steps end]] V in [expr {[lindex $steps 1] - [lindex $steps 0]}] mV steps. A supply counts only when the error holds there and at every step above it, and \"none\" means that no step holds up to [volts [lindex $steps end]] V."
     lappend lines ""
-    lappend lines "The table below was written by \`\`$command\`\`, run on $date on a machine of $cores cores with $workers workers. Temperatures are in C, voltages in mV and the error in %, except the lowest VDD, which is in V."
+    lappend lines "The table below was written by \`\`$command\`\` from $from, run on $date on $cores cores with $workers workers. Temperatures are in C, voltages in mV and the error in %, except the lowest VDD, which is in V."
     lappend lines ""
     lappend lines ".. list-table::" "   :header-rows: 1" ""
     set first 1
@@ -333,11 +445,54 @@ proc ::nq::feasibility::write_rst {path result command cores workers {netlist ""
 }
 
 # ----------------------------------------------------------------------------
-# Step
+# Study
 # ----------------------------------------------------------------------------
-proc ::nq::feasibility::build {netlist standin command root out workers cores} {
-    set runs [file join $out build runs feasibility]
-    set result [map $netlist $standin [file join $root tables] $runs $workers]
+proc ::nq::feasibility::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Maps the schematic of the project, or a sizing result that is netlisted
+# here, and writes the record into doc/.
+proc ::nq::feasibility::main {argv} {
+    variable root
+    variable lock
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh studies/feasibility/feasibility.tcl ?DESIGN?"
+        exit 2
+    }
+    set workers [expr {[info exists ::env(NQ_WORKERS)] ? $::env(NQ_WORKERS) : 4}]
+    set command "tclsh studies/feasibility/feasibility.tcl"
+    set runs [file join $root build runs feasibility]
+    lassign [grid $lock] processes temps
+    if {[llength $argv] == 1} {
+        set source [lindex $argv 0]
+        set design [::nq::design::load $source]
+    }
+
+    file delete -force $runs
+    if {[llength $argv] == 1} {
+        set netlist [::nq::write_text [file join $runs netlist ccii.spice] [::nq::netlist::cell $design ccii [file tail $source]]]
+        set standin [::nq::write_text [file join $runs netlist vag_standin.sp] [::nq::netlist::standin $design [file tail $source]]]
+        append command " [file tail $source]"
+        set from "[file tail $source], netlisted by the study"
+    } else {
+        set netlist [file join $root netlist ccii.spice]
+        set standin [file join $root benches vag_standin.sp]
+        set from "netlist/ccii.spice and benches/vag_standin.sp"
+    }
+
+    set result [map $netlist $standin [file join $root tables] $runs $workers $processes $temps]
     puts [text $result]
-    write_rst [file join $out doc feasibility.rst] $result $command $cores $workers $netlist
+    set path [write_rst [file join $root doc feasibility.rst] $result $command $from [cores] $workers $netlist]
+    puts "feasibility: wrote $path"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::nq::feasibility::main $::argv} message]} {
+        puts stderr "feasibility: $message"
+        exit 1
+    }
 }
