@@ -324,7 +324,9 @@ proc ::nq::gmid::load {folder corner temp} {
 # ----------------------------------------------------------------------------
 # Lookup
 # ----------------------------------------------------------------------------
-# Interpolated point by vgs, id_w (in its log) or gm_id, never extrapolated
+# Interpolated point by vgs, id_w (in its log) or gm_id, never extrapolated.
+# A query outside the curve raises the code NQ GMID OUTSIDE, which a study
+# tells apart from a broken table.
 proc ::nq::gmid::lookup {folder corner temp device body l vds key value} {
     set curves [load $folder $corner $temp]
     set id [list $device $body [expr {double($l)}] [expr {double($vds)}]]
@@ -353,7 +355,7 @@ proc ::nq::gmid::lookup {folder corner temp device body l vds key value} {
     }
     set bracket [bracket $axis $value [expr {$key eq "gm_id" ? -1 : 1}]]
     if {$bracket eq ""} {
-        error "lookup of $key = [expr {$key eq "id_w" ? exp($value) : $value}] outside the table for $device $body L=$l VDS=$vds at $corner $temp C"
+        throw {NQ GMID OUTSIDE} "lookup of $key = [expr {$key eq "id_w" ? exp($value) : $value}] outside the table for $device $body L=$l VDS=$vds at $corner $temp C"
     }
     lassign $bracket index fraction
     set result [dict create]
