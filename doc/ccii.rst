@@ -241,7 +241,36 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
 
 The operating points that the benches solve from scratch all converge through ngspice's dynamic gmin stepping, and no run of this sign-off or of the sizing loop falls back to source stepping. The earlier fallbacks came from the first point of the follow sweep at Vy = -60 mV, which was solved from scratch. The follow sweeps now run outward from Vy = 0, each point from the last. The open-X bench finds exactly one DC solution at every corner, and the quiet bench shows no deviation of X after its kick at every corner and at tt, ss and ff at 0.6 V. Over 30 mismatch samples at tt the offset Vx - Vy has its mean minus 3 sigma at +0.54 mV and its mean plus 3 sigma at +6.65 mV, so the stretch row of plus or minus 5 mV is missed at its high end. The CCII occupies 68,599 um2 in a bounding box of about 203 by 338 um.
 
-5 Open points
+5 Planted faults
+================
+
+Each fault below is a patch in ``tests/faults/`` that the sign-off applies to a copy of the project before it rebuilds and checks the copy. The table gives what each patch opens and the check that must fail. All five were caught in the fault group of ``signoff run signoff/nervequad.toml`` by the CI run of the commit that carries this record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What the patch does
+     - Caught by
+   * - m2_well_untied
+     - M2 is tiled from copies of dtmos_unit and dummy_p without the contact from the n-tap to the gate stripe, so the n-wells of its four columns float
+     - LVS of ccii (four floating wells of 11 pfets each, port Y short of one body)
+   * - body_gate_tie_opened
+     - dtmos_unit loses the contact from its n-tap to the gate stripe
+     - LVS of dtmos_unit only
+   * - nfet_body_tie_opened
+     - the p-tap of nfet_dnw_unit loses its contact to the gate stripe, so every isolated p-well of M3, M4, M6 and M8 floats
+     - LVS of ccii
+   * - mim_unit_shrunk
+     - the MiM plate of mim_unit is cut from 20 um to 18 um wide, 10 % below the schematic
+     - LVS of ccii
+   * - x_feedback_undersized
+     - M6 of the sizing result falls from 63 to 4 fingers
+     - follow_err (99.8 % at cold_lo)
+
+The leaf fault body_gate_tie_opened leaves the CCII clean. Every DTMOS column ends in a dummy_p at each end, whose tap ties the same n-well to the same gate net, so the open tap of one finger changes no net of the block. With that patch applied by hand, the LVS of ccii matched (324 devices and 6 ports) and only the leaf's own LVS failed, with its well as a net of its own. The fault is kept because it is the only check of the leaf's own tie. m2_well_untied removes every tie of one device, fingers and dummies together, and the block's LVS sees it.
+
+6 Open points
 =============
 
 The bandwidth row misses at cold_lo, with 35.4 kHz against 100 kHz ("nervequad sizer: X loop bandwidth"). The stretch rows loop_margin and x_loop_overshoot miss at the cold corners and at rc_low, where the loop is slowest. The copy mismatch of M5 to M8 and the offset need more area in those devices. The crossings outside the specification's corners miss the follow row ("nervequad sizer: headroom of the follow row", section 6). All of these stand in ``signoff/pending``.

@@ -55,10 +55,10 @@ proc ::nq::cores {} {
 }
 
 # Every tool of a step is looked up before it starts.
-proc ::nq::require_tools {step tools} {
+proc ::nq::require_tools {user tools} {
     foreach tool $tools {
         if {[auto_execok $tool] eq ""} {
-            error "$tool is not on the PATH, and the $step step needs it"
+            error "$tool is not on the PATH, and the $user needs it"
         }
     }
 }

@@ -73,21 +73,21 @@ set code [catch {
             }
         }
         layout {
-            ::nq::require_tools layout {magic}
+            ::nq::require_tools "layout step" {magic}
             set design [::nq::design::load [dict get $options -design]]
             foreach path [::nq::tile::build $design [file join $root cells] $out] {
                 puts "layout: wrote $path"
             }
         }
         tables {
-            ::nq::require_tools tables {ngspice bash setpriv}
+            ::nq::require_tools "tables step" {ngspice bash setpriv}
             set workers [::nq::workers]
             foreach path [::nq::gmid::build [file join $out build runs] $out $workers] {
                 puts "tables: wrote $path"
             }
         }
         size {
-            ::nq::require_tools size {ngspice bash setpriv}
+            ::nq::require_tools "size step" {ngspice bash setpriv}
             set workers [::nq::workers]
             set design [::nq::design::load [dict get $options -design] 0]
             set loop_corners [::nq::ccii::target $design loop_corners]

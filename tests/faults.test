@@ -25,11 +25,12 @@ proc added_file {patch path} {
 # Patches
 # ----------------------------------------------------------------------------
 # A patch that no longer applies would make its fault crash, which catches
-# nothing, so each is tried against the tree as it is built now.
+# nothing, so each is tried against the tree as it is built now, without
+# fuzz, so that stale context shows before it drifts.
 foreach patch [lsort [glob -directory $faults *.patch]] {
     set name [file rootname [file tail $patch]]
     test faults-$name "$name applies to the current tree" -body {
-        set code [catch {exec patch -p1 --dry-run -d $::root -i $patch} output]
+        set code [catch {exec patch -p1 --dry-run --fuzz=0 -d $::root -i $patch} output]
         regexp {^(.*?)\n(diff |--- )} [read_file $patch] -> header
         list $code [string match "*deliberate test bug*" [string tolower $header]]
     } -result {0 1}

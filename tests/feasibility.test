@@ -387,7 +387,7 @@ test feasibility-9.2 {a missing design stops the study and leaves the record alo
 
 test feasibility-9.3 {the sizer has no feasibility step} -body {
     lassign [nq feasibility] code output
-    list $code [string match "usage: tclsh sizer/nq.tcl tables|size|netlist|layout *" $output]
+    list $code [string match "nq: unknown step 'feasibility'\nusage: tclsh sizer/nq.tcl tables|size|netlist|layout|views *" $output]
 } -result {1 1}
 
 cleanupTests

@@ -52,6 +52,7 @@ proc main {argv} {
     }
     lassign $argv set record source
     set corners [dict get $sets $set]
+    ::nq::require_tools "corner study" {ngspice bash setpriv}
     set workers [::nq::workers]
     set runs [file join $root build runs corners_$set]
     file delete -force $runs

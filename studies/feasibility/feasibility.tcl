@@ -456,6 +456,7 @@ proc ::nq::feasibility::main {argv} {
         puts stderr "usage: tclsh studies/feasibility/feasibility.tcl ?DESIGN?"
         exit 2
     }
+    ::nq::require_tools "feasibility study" {ngspice bash setpriv}
     set workers [::nq::workers]
     set command "tclsh studies/feasibility/feasibility.tcl"
     set runs [file join $root build runs feasibility]

@@ -37,6 +37,7 @@ set variants {
 proc main {argv} {
     global root corners variants
     set source [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build size ccii.tcl]}]
+    ::nq::require_tools "loop study" {ngspice bash setpriv}
     set workers [::nq::workers]
     set design [::nq::design::load $source]
     set targets [::nq::design::load [file join $root design default.tcl] 0]

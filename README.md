@@ -10,12 +10,14 @@ The two commands below run from the repository root.
 
 | Command | Does |
 |---|---|
-| `make` | builds the embedded default design: sizes the CCII from the targets in `design/default.tcl` and the committed tables into `build/size/ccii.tcl`, then writes `netlist/ccii.spice`, `build/mag/ccii.mag` and `build/gds/ccii.gds` |
-| `make test` | runs the own tests (`tclsh tests/all.tcl`), then `signoff run signoff/nervequad.toml` |
+| `make` | builds the embedded default design: sizes the CCII from the targets in `design/default.tcl` and the committed tables into `build/size/ccii.tcl`, then writes `netlist/ccii.spice`, `benches/vag_standin.sp`, `build/mag/ccii.mag` and `build/gds/ccii.gds` |
+| `make test` | runs `make`, the own tests (`tclsh tests/all.tcl`) and then `signoff run signoff/nervequad.toml` |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item listed in `signoff/pending`, which CI prints.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until `signoff/pending` is empty the verdict is `SIGNOFF OPEN`, and every failing item of such a run stands in that list, which CI prints. The readable result table of the last run is `build/signoff/nervequad/spec/table.md`, with its figures in `values.csv` beside it and the whole verdict in `build/signoff/nervequad/report.json`.
 
-The steps of the command line are listed below. Steps that are not built yet stop with an error and stand in `signoff/pending`. The feasibility step is a study; `make` does not run it.
+The cost of each command is given in the table below. COSTS_TABLE
+
+The steps of the command line are listed below. `tclsh sizer/nq.tcl help` prints them. A step that is not built yet stops with an error and stands in `signoff/pending`.
 
 | Step | Command | Writes | State |
 |---|---|---|---|
@@ -24,11 +26,16 @@ The steps of the command line are listed below. Steps that are not built yet sto
 | Netlist | `tclsh sizer/nq.tcl netlist` | `netlist/*.spice` and `benches/vag_standin.sp`, the VAG stand-in that every bench includes | built |
 | Layout | `tclsh sizer/nq.tcl layout` | `build/mag/*.mag`, `build/gds/*.gds` | built |
 | Views | `tclsh sizer/nq.tcl views` | symbols, LEF, Verilog-A, datasheet | not built yet |
-| Feasibility | `tclsh sizer/nq.tcl feasibility` (`make feasibility`) | `doc/feasibility.rst`, the lowest supply at which the follow row holds at each process corner and temperature | built |
 
-Two studies run outside the flow on the sizing of `make` and write records into `doc/`: `tclsh studies/loop/bandwidth.tcl` runs the loop, quiet and follow benches over a grid of compensation units, and `tclsh studies/corners/corners.tcl crossings|lock RECORD ?DESIGN?` runs the follow, open-X and step benches of one sizing at the crossings or at the corners of the lock.
+`size` takes `-design FILE` (default `design/default.tcl`, the targets). `netlist` and `layout` take `-design FILE` (default `build/size/ccii.tcl`, the sizing result). Every step takes `-out FOLDER` (default the repository root). A step checks that its tools are on the PATH before it starts. The table and size steps run one ngspice process for each corner and bench, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. Each step writes its files under a temporary name and renames them, and its ngspice runs end with it, so a step that is stopped leaves the earlier outputs as they were. `make` reads the committed tables and never sweeps.
 
-`size` takes `-design FILE` (default `design/default.tcl`, the targets). `netlist` and `layout` take `-design FILE` (default `build/size/ccii.tcl`, the sizing result). Every step takes `-out FOLDER` (default the repository root). The table step runs one ngspice process for each corner and temperature, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. `make` reads the committed tables and never sweeps.
+Three studies run outside the flow and outside `make`. They write their records only into `doc/` and keep their runs under `build/runs/`.
+
+| Study | Command | Record |
+|---|---|---|
+| X loop bandwidth | `tclsh studies/loop/bandwidth.tcl ?DESIGN?` | loop, quiet and follow benches over a grid of compensation units |
+| Corner runs | `tclsh studies/corners/corners.tcl crossings\|lock RECORD ?DESIGN?` | follow, open-X and step benches of one sizing at the crossings or at the corners of the lock |
+| Feasibility | `tclsh studies/feasibility/feasibility.tcl ?DESIGN?` | `doc/feasibility.rst`, the lowest supply at which the follow row holds at each process corner and temperature of the lock and at the skew corners of the tables |
 
 ## 2 Tools
 
@@ -37,6 +44,7 @@ The tools below must be on the PATH. `PDK_ROOT` must name the folder that holds 
 | Tool | Use |
 |---|---|
 | `tclsh` 8.6 with tcltest | the sizer and the own tests |
+| `bash`, `setpriv` | ngspice runs of the sizer, which end with it |
 | `ngspice` 45 | benches and sizing runs, one thread a run |
 | `magic` 8.3 | leaf cells, tiling, extraction |
 | `netgen` | LVS, through `signoff` |
@@ -54,7 +62,7 @@ The tools below must be on the PATH. `PDK_ROOT` must name the folder that holds 
 | `cells/` | hand-drawn leaf cells (`.mag`) and their schematics |
 | `netlist/` | schematic netlists, generated by `sizer/netlist.tcl` |
 | `benches/` | ngspice decks that `signoff` runs at every corner, the biquad X load they share and the generated VAG stand-in |
-| `studies/` | studies outside the flow: X loop bandwidth against the compensation, and corner runs of one sizing (crossings) |
+| `studies/` | studies outside the flow: X loop bandwidth against the compensation, corner runs of one sizing and the feasibility map of the follow row |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review and reports |
-| `tests/` | own tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted-fault patches |
+| `tests/` | own tests, with the inputs written here in `cases/` and the planted-fault patches in `faults/` |
