@@ -15,7 +15,14 @@ The two commands below run from the repository root.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until `signoff/pending` is empty the verdict is `SIGNOFF OPEN`, and every failing item of such a run stands in that list, which CI prints. The readable result table of the last run is `build/signoff/nervequad/spec/table.md`, with its figures in `values.csv` beside it and the whole verdict in `build/signoff/nervequad/report.json`.
 
-The cost of each command is given in the table below. COSTS_TABLE
+The cost of each command is given in the table below, as measured on a clone of the commit that carries it, with two cores given to the run (`taskset -c 2,3`, `NQ_WORKERS=2`). Every ngspice run uses one thread.
+
+| Command | Runs | Time |
+|---|---|---|
+| `make` | 16 ngspice runs of the sizing loop (four benches at four corners), one Magic run | 66 s |
+| `tclsh tests/all.tcl` | about 240 tests, a rebuild of the 15 gm/ID tables among them | 6 min |
+| `signoff run signoff/nervequad.toml` | 78 bench runs, DRC, LVS and extraction of 9 cells, 5 planted faults | 4.6 min |
+| `.ci/run` on a clean clone, `make test` included | all of the above | 11 min 40 s |
 
 The steps of the command line are listed below. `tclsh sizer/nq.tcl help` prints them. A step that is not built yet stops with an error and stands in `signoff/pending`.
 
