@@ -106,3 +106,357 @@ proc ::nq::biquad::cdiv {x y} {
     set n [expr {$c * $c + $d * $d}]
     list [expr {($a * $c + $b * $d) / $n}] [expr {($b * $c - $a * $d) / $n}]
 }
+
+# ----------------------------------------------------------------------------
+# Corner values
+# ----------------------------------------------------------------------------
+proc ::nq::biquad::target {design key} {
+    if {![dict exists $design target biquad $key]} {
+        fail "[::nq::ccii::source_of $design]target biquad $key is missing"
+    }
+    dict get $design target biquad $key
+}
+
+proc ::nq::biquad::number {design key} {
+    set value [target $design $key]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "[::nq::ccii::source_of $design]target biquad $key = '$value' is not a positive number"
+    }
+    return $value
+}
+
+# CCII small-signal values at every corner of the lock. The copies are
+# equal, so alpha is 1; VO1 sees only the resistor and plate ends.
+proc ::nq::biquad::ccii_corners {ccii tables corners} {
+    set result [dict create]
+    dict for {corner setting} $corners {
+        set values [::nq::ccii::predict $ccii $tables [dict get $setting process] [dict get $setting temp]]
+        dict set result $corner [dict create \
+            rx    [expr {[dict get $values rx_kohm] * 1e3}] \
+            gz    [expr {[dict get $values gz_ns] * 1e-9}] \
+            alpha 1.0 \
+            cp1   0.0 \
+            cp2   [expr {([dict get $values cap_y_pf] + [dict get $values cap_z_pf]) * 1e-12}] \
+            i_z   [expr {[dict get $values i_output_na] * 1e-9}] \
+            copy  [expr {hypot([dict get $values copy_p_pct], [dict get $values copy_n_pct]) / 100.0}]]
+    }
+    return $result
+}
+
+# Unit R and C of a corner from the passive table; silicon R with the
+# kit's temperature coefficients, which ngspice does not apply.
+proc ::nq::biquad::units_at {passives setting} {
+    set section [::nq::passive::section [dict get $setting res] [dict get $setting cap]]
+    set unit [::nq::passive::unit $passives $section [dict get $setting temp]]
+    set typical [::nq::passive::unit $passives $section 27]
+    dict create r [dict get $unit r] c [dict get $unit c] \
+        silicon_r [::nq::passive::silicon_r [dict get $typical r] [dict get $setting temp]]
+}
+
+# ----------------------------------------------------------------------------
+# Predictions
+# ----------------------------------------------------------------------------
+# f0 and Q of one choice at every corner, simulator and silicon
+proc ::nq::biquad::predict {choice ccii_values passives corners} {
+    set result [dict create]
+    dict for {corner setting} $corners {
+        set units [units_at $passives $setting]
+        set small [dict get $ccii_values $corner]
+        set c [expr {[dict get $choice c_units] * [dict get $units c]}]
+        set values [dict create c1 $c c2 $c rx [dict get $small rx] gz [dict get $small gz] \
+            alpha [dict get $small alpha] cp1 [dict get $small cp1] cp2 [dict get $small cp2]]
+        set entry [dict create]
+        foreach {kind r} [list sim [dict get $units r] silicon [dict get $units silicon_r]] {
+            set r [expr {[dict get $choice r_units] * $r}]
+            dict set values r1 $r
+            dict set values r2 $r
+            lassign [f0_q $values] f0 q
+            dict set entry ${kind}_r_kohm [format %.2f [expr {$r / 1e3}]]
+            dict set entry ${kind}_f0_khz [format %.3f [expr {$f0 / 1e3}]]
+            dict set entry ${kind}_q      [format %.3f $q]
+        }
+        # Z copy error into R2 in parallel with 1 / gz, 3 sigma
+        set r2 [expr {[dict get $choice r_units] * [dict get $units r]}]
+        set offset [expr {3.0 * [dict get $small copy] * [dict get $small i_z] / (1.0 / $r2 + [dict get $small gz])}]
+        dict set entry c_pf      [format %.2f [expr {$c * 1e12}]]
+        dict set entry gz_ns     [format %.1f [expr {[dict get $small gz] * 1e9}]]
+        dict set entry rx_kohm   [format %.2f [expr {[dict get $small rx] / 1e3}]]
+        dict set entry offset_mv [format %.2f [expr {$offset * 1e3}]]
+        dict set result $corner $entry
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Choice of R and C
+# ----------------------------------------------------------------------------
+# C for the f0 target at tt with the CCII's gz, by fixed-point steps on
+# f0 proportional to 1 / C, then whole units
+proc ::nq::biquad::c_units {r_units ccii_values passives corners f0_target} {
+    set setting [dict get $corners tt]
+    set units [units_at $passives $setting]
+    set small [dict get $ccii_values tt]
+    set r [expr {$r_units * [dict get $units r]}]
+    set c [expr {1.0 / (2.0 * acos(-1) * $f0_target * $r)}]
+    for {set step 0} {$step < 20} {incr step} {
+        set values [dict create r1 $r r2 $r c1 $c c2 $c rx [dict get $small rx] gz [dict get $small gz] \
+            alpha [dict get $small alpha] cp1 [dict get $small cp1] cp2 [dict get $small cp2]]
+        lassign [f0_q $values] f0
+        set c [expr {$c * $f0 / $f0_target}]
+    }
+    expr {max(1, int(round($c / [dict get $units c])))}
+}
+
+# Every R of the candidate list with its C, the figures that decide, and
+# the verdict. The chosen one meets every limit with the least area.
+proc ::nq::biquad::trade {design ccii tables passives cells corners lock} {
+    set f0_target [number $design f0]
+    set low   [expr {[::nq::lock::limit $lock f0_bp min] * 1e3}]
+    set high  [expr {[::nq::lock::limit $lock f0_bp max] * 1e3}]
+    set area_limit [::nq::lock::limit $lock area max]
+    set offset_max [number $design offset_max]
+    set r_min [number $design r_min]
+    set overhead [expr {[number $design bias_area] + [number $design routing_area]}]
+
+    set ccii_values [ccii_corners $ccii $tables $corners]
+    set ccii_area [::nq::tile::area $ccii ccii $cells]
+    set leaves [::nq::tile::leaves $ccii $cells]
+    foreach {kind unit} {res res mim mim} {
+        lassign [dict get $leaves [dict get $ccii unit $unit cell] box] x1 y1 x2 y2
+        set leaf_area($kind) [expr {($x2 - $x1) * ($y2 - $y1)}]
+    }
+    set r_unit [dict get [units_at $passives [dict get $corners tt]] r]
+
+    set rows {}
+    foreach r_units [target $design r_units] {
+        if {![string is integer -strict $r_units] || $r_units < 1} {
+            fail "[::nq::ccii::source_of $design]target biquad r_units holds '$r_units', not a whole number of 1 or more"
+        }
+        set choice [dict create r_units $r_units]
+        dict set choice c_units [c_units $r_units $ccii_values $passives $corners $f0_target]
+        set predicted [predict $choice $ccii_values $passives $corners]
+        set sim {}
+        set offset 0.0
+        dict for {corner entry} $predicted {
+            lappend sim [expr {[dict get $entry sim_f0_khz] * 1e3}]
+            set offset [expr {max($offset, [dict get $entry offset_mv])}]
+        }
+        set area [expr {$ccii_area + $overhead + 3 * $r_units * $leaf_area(res) + 2 * [dict get $choice c_units] * $leaf_area(mim)}]
+        set misses {}
+        if {$r_units * $r_unit < $r_min} {
+            lappend misses "R below [format %.0f [expr {$r_min / 1e3}]] kohm"
+        }
+        if {[tcl::mathfunc::min {*}$sim] < $low || [tcl::mathfunc::max {*}$sim] > $high} {
+            lappend misses "f0 outside the window"
+        }
+        if {$area > $area_limit} {
+            lappend misses "area over the limit"
+        }
+        if {$offset > $offset_max * 1e3} {
+            lappend misses "VO2 offset over [format %.0f [expr {$offset_max * 1e3}]] mV"
+        }
+        dict set choice r_kohm [format %.1f [expr {$r_units * $r_unit / 1e3}]]
+        dict set choice c_pf [dict get $predicted tt c_pf]
+        dict set choice f0_low_khz [format %.3f [expr {[tcl::mathfunc::min {*}$sim] / 1e3}]]
+        dict set choice f0_high_khz [format %.3f [expr {[tcl::mathfunc::max {*}$sim] / 1e3}]]
+        dict set choice offset_mv [format %.2f $offset]
+        dict set choice area_um2 [format %.0f $area]
+        dict set choice misses $misses
+        dict set choice predict $predicted
+        lappend rows $choice
+    }
+    return $rows
+}
+
+# Least area among the rows that miss nothing, else the fewest misses
+proc ::nq::biquad::choose {rows} {
+    set best ""
+    foreach row $rows {
+        if {$best eq ""} {
+            set best $row
+            continue
+        }
+        set misses [llength [dict get $row misses]]
+        set best_misses [llength [dict get $best misses]]
+        if {$misses < $best_misses
+                || ($misses == $best_misses && [dict get $row area_um2] < [dict get $best area_um2])} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+# The biquad cell from the chosen row; the CCII is an instance of the
+# CCII result, with Y and Z both on VO2.
+proc ::nq::biquad::size {ccii targets tables passives cells lock} {
+    set design [dict create]
+    foreach unit {res mim} {
+        if {![dict exists $ccii unit $unit]} {
+            fail "the CCII result has no unit $unit"
+        }
+        dict set design unit $unit [dict get $ccii unit $unit]
+    }
+    if {![dict exists $targets target biquad]} {
+        fail "[::nq::ccii::source_of $targets]no biquad targets"
+    }
+    dict set design target biquad [dict get $targets target biquad]
+    dict set design file [dict get $targets file]
+    set corners [::nq::lock::corners $lock]
+    set rows [trade $design $ccii $tables $passives $cells $corners $lock]
+    set chosen [choose $rows]
+    set r [dict get $chosen r_units]
+    set c [dict get $chosen c_units]
+
+    dict set design cell biquad ports {VDD VSS VAG V1 V2 V3 VO1 VO2 X AP}
+    dict set design cell biquad instance XCCII {cell ccii nets {VDD VSS X VO2 VO2 VAG}}
+    dict set design cell biquad passive R1A [list unit res units $r a X   b VO1]
+    dict set design cell biquad passive R1B [list unit res units $r a VO1 b AP]
+    dict set design cell biquad passive R2  [list unit res units $r a VO2 b V2]
+    dict set design cell biquad passive C1  [list unit mim units $c a VO1 b V1]
+    dict set design cell biquad passive C2  [list unit mim units $c a VO2 b V3]
+    dict set design predict biquad [dict get $chosen predict]
+    dict set design trade [lmap row $rows {dict remove $row predict}]
+    dict set design corners $corners
+    return $design
+}
+
+proc ::nq::biquad::write_result {design path source} {
+    set lines {}
+    lappend lines "# [string repeat - 76]"
+    lappend lines "# [file tail $path]: biquad sizing result, generated by sizer/biquad.tcl"
+    lappend lines "# [string repeat - 76]"
+    lappend lines "# Written by tclsh sizer/nq.tcl size from $source. The netlist step"
+    lappend lines "# reads only this file and the CCII result."
+    lappend lines ""
+    foreach unit [dict keys [dict get $design unit]] {
+        lappend lines [list dict set design unit $unit [dict get $design unit $unit]]
+    }
+    lappend lines ""
+    lappend lines [list dict set design cell biquad ports [dict get $design cell biquad ports]]
+    dict for {name entry} [dict get $design cell biquad instance] {
+        lappend lines [list dict set design cell biquad instance $name $entry]
+    }
+    dict for {part entry} [dict get $design cell biquad passive] {
+        lappend lines [list dict set design cell biquad passive $part $entry]
+    }
+    lappend lines ""
+    lappend lines [list dict set design target biquad [dict get $design target biquad]]
+    dict for {corner values} [dict get $design predict biquad] {
+        lappend lines [list dict set design predict biquad $corner $values]
+    }
+    foreach row [dict get $design trade] {
+        lappend lines [list dict lappend design trade $row]
+    }
+    ::nq::write_text $path "[join $lines \n]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Printing
+# ----------------------------------------------------------------------------
+proc ::nq::biquad::report {design} {
+    puts [format "size: biquad %7s %8s %7s %7s %9s %9s %9s %9s  %s" \
+        "R units" "R kohm" "C units" "C pF" "f0 low" "f0 high" "VO2 3s mV" "area um2" misses]
+    foreach row [dict get $design trade] {
+        puts [format "size: biquad %7d %8.1f %7d %7.2f %9.3f %9.3f %9.2f %9.0f  %s" \
+            [dict get $row r_units] [dict get $row r_kohm] [dict get $row c_units] [dict get $row c_pf] \
+            [dict get $row f0_low_khz] [dict get $row f0_high_khz] [dict get $row offset_mv] \
+            [dict get $row area_um2] [expr {[llength [dict get $row misses]] ? [join [dict get $row misses] {, }] : "none"}]]
+    }
+    puts [format "size: biquad %-8s %-2s %4s %5s %-4s %8s %7s %7s %7s %6s %8s %6s" \
+        corner "" VDD temp R/C "R kohm" "C pF" "gz nS" "f0 kHz" Q "Si f0" "Si Q"]
+    dict for {corner entry} [dict get $design predict biquad] {
+        set setting [dict get $design corners $corner]
+        set passives [expr {[dict get $setting res] eq "" ? "typ" : "[dict get $setting res]"}]
+        puts [format "size: biquad %-8s %-2s %4.2f %5d %-4s %8.2f %7.2f %7.1f %7.3f %6.3f %8.3f %6.3f" \
+            $corner [dict get $setting process] [dict get $setting vdd] [dict get $setting temp] $passives \
+            [dict get $entry sim_r_kohm] [dict get $entry c_pf] [dict get $entry gz_ns] \
+            [dict get $entry sim_f0_khz] [dict get $entry sim_q] [dict get $entry silicon_f0_khz] [dict get $entry silicon_q]]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Schematic runs
+# ----------------------------------------------------------------------------
+# Band-pass at the named corners against the prediction, and the quiet
+# filter after a kick. A latched operating point stops the step.
+proc ::nq::biquad::bench_runs {design ccii root out workers source} {
+    set corners [dict get $design corners]
+    set folder [file join $out build runs size biquad]
+    file delete -force $folder
+    file mkdir $folder
+    set ccii_netlist [::nq::write_text [file join $folder ccii.spice] [::nq::netlist::cell $ccii ccii $source]]
+    set netlist [::nq::write_text [file join $folder biquad.spice] [::nq::netlist::cell $design biquad $source]]
+    set standin [::nq::write_text [file join $folder vag_standin.sp] [::nq::netlist::standin $ccii $source]]
+
+    set plan {}
+    foreach corner [target $design bandpass_corners] {
+        if {![dict exists $corners $corner]} {
+            fail "[::nq::ccii::source_of $design]bandpass corner $corner is no corner of the specification"
+        }
+        set setting [dict get $corners $corner]
+        lappend plan bandpass $corner [list [dict get $setting process] [dict get $setting vdd] [dict get $setting temp]]
+    }
+    foreach {name setting} [target $design quiet_corners] {
+        lappend plan biquad_quiet $name $setting
+    }
+    set decks {}
+    foreach {bench name setting} $plan {
+        lassign $setting process vdd temp
+        set run [file join $folder ${bench}_$name]
+        ::nq::ngspice::write_deck $run [file join $root benches $bench.sp] \
+            [::nq::ngspice::header $process $temp $vdd [list $ccii_netlist $netlist]] [dict create vag_standin.sp $standin]
+        lappend decks $run
+    }
+    ::nq::ngspice::pool $decks $workers "size, biquad"
+
+    set measured [dict create]
+    foreach {bench name setting} $plan {
+        set run [file join $folder ${bench}_$name]
+        set log [::nq::read_text [file join $run run.log] "run log"]
+        if {[regexp -line {^\S+: latched, (.*)$} $log -> signature]} {
+            fail "biquad latched in $bench at $name ($signature)"
+        }
+        dict set measured $name $bench [::nq::ngspice::figures $run]
+    }
+    return $measured
+}
+
+# Measured against predicted, one aligned line per run; returns the misses
+proc ::nq::biquad::compare {design measured} {
+    set tolerance [number $design predict_tolerance]
+    set quiet_max [number $design quiet_limit]
+    set misses {}
+    dict for {name benches} $measured {
+        if {[dict exists $benches bandpass]} {
+            set figures [dict get $benches bandpass]
+            set predicted [dict get $design predict biquad $name]
+            set f0_error [expr {100.0 * ([dict get $figures f0_khz] / [dict get $predicted sim_f0_khz] - 1.0)}]
+            set q_error  [expr {100.0 * ([dict get $figures q] / [dict get $predicted sim_q] - 1.0)}]
+            set verdict {}
+            if {abs($f0_error) > $tolerance} {
+                lappend verdict "f0 off by more than $tolerance %"
+            }
+            if {abs($q_error) > $tolerance} {
+                lappend verdict "Q off by more than $tolerance %"
+            }
+            puts [format "size: biquad bandpass %-8s f0 %7.3f kHz (predicted %7.3f, %+6.1f %%)  Q %6.3f (predicted %6.3f, %+6.1f %%)  %s" \
+                $name [dict get $figures f0_khz] [dict get $predicted sim_f0_khz] $f0_error \
+                [dict get $figures q] [dict get $predicted sim_q] $q_error [expr {[llength $verdict] ? [join $verdict {, }] : "met"}]]
+            foreach item $verdict {
+                lappend misses "$name: $item"
+            }
+        }
+        if {[dict exists $benches biquad_quiet]} {
+            set quiet [dict get $benches biquad_quiet quiet_mv]
+            set verdict [expr {$quiet > $quiet_max ? "over $quiet_max mV" : "met"}]
+            puts [format "size: biquad quiet    %-8s late deviation %8.4f mV  %s" $name $quiet $verdict]
+            if {$quiet > $quiet_max} {
+                lappend misses "$name: quiet $verdict"
+            }
+        }
+    }
+    return $misses
+}

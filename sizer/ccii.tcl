@@ -309,6 +309,8 @@ proc ::nq::ccii::predict {design tables corner temp} {
         copy_p_pct    [format %.3f [expr {$sigma5 * 100}]] \
         copy_n_pct    [format %.3f [expr {$sigma6 * 100}]] \
         offset_mv     [format %.3f [expr {$offset * 1e3}]] \
+        cap_y_pf      [format %.4f [expr {[dict get $p1 cgg_w] * $w(M1) * 1e12}]] \
+        cap_z_pf      [format %.4f [expr {([dict get $p5 cdd_w] * $w(M5) + [dict get $p6 cdd_w] * $w(M6)) * 1e12}]] \
         pm_deg        [format %.1f $margin]
 }
 

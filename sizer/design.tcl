@@ -152,10 +152,23 @@ proc ::nq::design::check_cell {path design name} {
     if {![dict exists $cell ports] || [llength [dict get $cell ports]] == 0} {
         fail $path "cell $name has no ports"
     }
-    if {![dict exists $cell device] || [dict size [dict get $cell device]] == 0} {
+    set devices   [expr {[dict exists $cell device] ? [dict get $cell device] : {}}]
+    set instances [expr {[dict exists $cell instance] ? [dict get $cell instance] : {}}]
+    if {[catch {dict size $devices}] || [catch {dict size $instances}]} {
+        fail $path "cell $name has a device or instance list that is not a dictionary"
+    }
+    if {[dict size $devices] == 0 && [dict size $instances] == 0} {
         fail $path "cell $name has no devices"
     }
-    dict for {device entry} [dict get $cell device] {
+    dict for {instance entry} $instances {
+        if {[catch {dict size $entry}] || ![dict exists $entry cell] || ![dict exists $entry nets]} {
+            fail $path "instance $instance of $name needs a cell and its nets"
+        }
+        if {[dict get $entry cell] eq $name} {
+            fail $path "instance $instance of $name is the cell itself"
+        }
+    }
+    dict for {device entry} $devices {
         if {[catch {dict size $entry}]} {
             fail $path "device $device of $name is not a list of keys and values"
         }

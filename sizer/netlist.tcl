@@ -34,7 +34,15 @@ proc ::nq::netlist::cell {design name source} {
     lappend lines ""
     lappend lines ".subckt $name [join [dict get $cell ports]]"
 
-    dict for {device entry} [dict get $cell device] {
+    if {[dict exists $cell instance]} {
+        dict for {instance entry} [dict get $cell instance] {
+            lappend lines ""
+            lappend lines "$instance [join [dict get $entry nets]] [dict get $entry cell]"
+        }
+    }
+
+    set devices [expr {[dict exists $cell device] ? [dict get $cell device] : {}}]
+    dict for {device entry} $devices {
         set unit  [dict get $entry unit]
         set model [dict get $design unit $unit model]
         set w     [number [dict get $design unit $unit w]]

@@ -790,3 +790,26 @@ proc ::nq::tile::build {design cells out} {
     }
     return $written
 }
+
+# ----------------------------------------------------------------------------
+# Area estimate
+# ----------------------------------------------------------------------------
+# Bounding box of a cell's plan in um2, without running Magic. A placed
+# instance sits with its lower-left corner at its point.
+proc ::nq::tile::area {design name cells} {
+    set plan [plan $design $name $cells]
+    set leaves [leaves $design $cells]
+    set boxes {}
+    foreach instance [dict get $plan instances] {
+        lassign $instance leafname iname x y
+        lassign [dict get $leaves $leafname box] x1 y1 x2 y2
+        lappend boxes [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
+    }
+    foreach part {paint vias labels} {
+        foreach entry [dict get $plan $part] {
+            lappend boxes [lrange $entry end-3 end]
+        }
+    }
+    lassign [extent $boxes] x1 y1 x2 y2
+    expr {($x2 - $x1) * ($y2 - $y1)}
+}
