@@ -1,11 +1,11 @@
-==============================
-nervequad sizer: gm/ID tables
-==============================
+==========================================
+nervequad sizer: gm/ID and passive tables
+==========================================
 
 1 Contents
 ==========
 
-The tables in ``tables/`` hold the weak-inversion behaviour of the two lvt devices of the design, ``sky130_fd_pr__pfet_01v8_lvt`` and ``sky130_fd_pr__nfet_01v8_lvt``, each with its body tied to its gate (DTMOS) and with its body at its rail. One file holds one process corner and temperature, so there are 15 files for the corners tt, ss, ff, sf and fs at -40, 27 and 85 C. ``sizer/gmid.tcl`` writes them, and ``make tables`` runs it.
+The gm/ID tables in ``tables/`` hold the weak-inversion behaviour of the two lvt devices of the design, ``sky130_fd_pr__pfet_01v8_lvt`` and ``sky130_fd_pr__nfet_01v8_lvt``, each with its body tied to its gate (DTMOS) and with its body at its rail. One file holds one process corner and temperature, so there are 15 files for the corners tt, ss, ff, sf and fs at -40, 27 and 85 C. ``sizer/gmid.tcl`` writes them, and ``make tables`` runs it.
 
 The sweep grid is listed below.
 
@@ -97,3 +97,50 @@ The sweeps therefore cost about as much again as a fifth of the model loads. A s
 .. code-block:: text
 
    tables: 15 processes, CPU 89.8 s, floor 15 x 6.5 s = 97.3 s (ratio 0.92), wall 46.3 s on 2 workers
+
+5 Passive units
+===============
+
+``tables/passives.tsv`` holds one res_unit (``sky130_fd_pr__res_xhigh_po_0p69``, L = 40.16 um) and one mim_unit (``sky130_fd_pr__cap_mim_m3_1``, 20 um x 20 um) as the kit models them. ``sizer/passive.tcl`` writes it in the table step, with one ngspice run for each of the kit sections tt, hh (res high, cap high) and ll (res low, cap low). The ss and ff sections read the typical passive files, so a corner maps to a section by its res and cap alone. R is read at 0.1 V DC with the body at 0, and C from the current at 1 MHz. The model and sizes come from the units of ``design/default.tcl``.
+
+The figures at 27 C are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Unit R
+     - Unit C
+     - Body tc1
+   * - tt
+     - 126.69 kohm
+     - 812.0 fF
+     - -2.47e-3 /K
+   * - hh
+     - 145.68 kohm
+     - 914.0 fF
+     - -2.62e-3 /K
+   * - ll
+     - 107.69 kohm
+     - 715.9 fF
+     - -2.32e-3 /K
+
+The unit R includes the two head resistances and the width offset of the model, so it lies 8.8 % above 2000 ohm/sq x 40.16/0.69. The MIM model has no edge term. Its W and L each grow by 0.15 um at tt.
+
+The body of the xhigh_po model is a behavioural resistor, whose temperature coefficients ngspice does not apply. The simulated R therefore stays within 0.02 % from -40 to 85 C. The table carries the body's tc1 and tc2 as the kit gives them for each section (tc2 = 2.7e-6 /K2), about their reference temperature of 25 C, and ``::nq::passive::silicon_r`` applies them. The silicon estimate of a tt unit is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Simulated R
+     - Silicon estimate
+   * - -40 C
+     - 126.68 kohm
+     - 148.46 kohm
+   * - 27 C
+     - 126.69 kohm
+     - 126.06 kohm
+   * - 85 C
+     - 126.67 kohm
+     - 109.13 kohm

@@ -3,7 +3,7 @@
 # nq.tcl: nervequad sizer command line
 # ----------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {design netlist tile ngspice gmid ccii} {
+foreach part {design netlist tile ngspice gmid ccii passive} {
     source [file join $root sizer $part.tcl]
 }
 
@@ -82,9 +82,11 @@ set code [catch {
         tables {
             ::nq::require_tools "tables step" {ngspice bash setpriv}
             set workers [::nq::workers]
+            set units [::nq::design::load $targets 0]
             foreach path [::nq::gmid::build [file join $out build runs] $out $workers] {
                 puts "tables: wrote $path"
             }
+            puts "tables: wrote [::nq::passive::build [file join $out build runs] $out $workers $units]"
         }
         size {
             ::nq::require_tools "size step" {ngspice bash setpriv}

@@ -179,6 +179,6 @@ test gmid-7.1 {committed tables equal freshly built ones} -body {
         }
     }
     list $code [llength [glob -directory $tables *.tsv]] $differ
-} -result {0 15 {}}
+} -result {0 16 {}}
 
 cleanupTests
