@@ -8,12 +8,18 @@ SIGNOFF ?= signoff
 SIZER   := $(wildcard sizer/*.tcl)
 CELLS   := $(wildcard cells/*.mag)
 TABLES  := $(wildcard tables/*.tsv)
-BENCHES := benches/follow.sp benches/openx.sp benches/step.sp benches/loop.sp benches/xload.sp
-SIZE    := build/size/ccii.tcl
+BENCHES := benches/follow.sp benches/openx.sp benches/step.sp benches/loop.sp benches/xload.sp \
+           benches/bandpass.sp benches/biquad_quiet.sp
+SIZE    := build/size/ccii.tcl build/size/biquad.tcl
 
-.PHONY: all tables size netlist layout test tests signoff clean
+.PHONY: all tables size netlist layout ccii biquad test tests signoff clean
 
 all: size netlist layout
+
+# Blocks
+ccii: netlist/ccii.spice build/mag/ccii.mag
+
+biquad: netlist/biquad.spice
 
 # ----------------------------------------------------------------------------
 # Build
@@ -25,18 +31,22 @@ tables:
 
 size: $(SIZE)
 
-$(SIZE): $(DESIGN) $(SIZER) $(TABLES) $(BENCHES)
+# One size run writes both results
+$(SIZE) &: $(DESIGN) $(SIZER) $(TABLES) $(BENCHES)
 	$(TCLSH) sizer/nq.tcl size -design $(DESIGN)
 
-netlist: netlist/ccii.spice
+netlist: netlist/ccii.spice netlist/biquad.spice
 
-netlist/ccii.spice: $(SIZE) $(SIZER)
-	$(TCLSH) sizer/nq.tcl netlist -design $(SIZE)
+netlist/ccii.spice: build/size/ccii.tcl $(SIZER)
+	$(TCLSH) sizer/nq.tcl netlist -design build/size/ccii.tcl
+
+netlist/biquad.spice: build/size/biquad.tcl $(SIZER)
+	$(TCLSH) sizer/nq.tcl netlist -design build/size/biquad.tcl
 
 layout: build/mag/ccii.mag
 
-build/mag/ccii.mag: $(SIZE) $(SIZER) $(CELLS)
-	$(TCLSH) sizer/nq.tcl layout -design $(SIZE)
+build/mag/ccii.mag: build/size/ccii.tcl $(SIZER) $(CELLS)
+	$(TCLSH) sizer/nq.tcl layout -design build/size/ccii.tcl
 
 # ----------------------------------------------------------------------------
 # Test

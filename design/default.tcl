@@ -59,3 +59,23 @@ dict set design target ccii {
 # keep-alive devices M9 and M10 share it. M3, M4, M6 and M8 are nfets with
 # body tied to gate in deep n-wells; at 0.4 V and -40 C only they carry the
 # sink current at a VB that leaves M1 its VSD.
+
+# ----------------------------------------------------------------------------
+# Biquad targets
+# ----------------------------------------------------------------------------
+# R is tried at each whole number of res_unit in r_units, each with the C
+# that puts f0 on target at tt. r_min keeps R1 no lighter than the follow
+# row's load. The VO2 offset is held to half of the 40 mV latch guard.
+dict set design target biquad {
+    f0                 10e3
+    r_units            {2 3 4 5 6}
+    r_min              100e3
+    offset_max         0.02
+    bias_area          20000
+    routing_area       15000
+    bandpass_corners   {tt cold_lo hot_hi}
+    quiet_corners      {hot_hi {tt 0.6 85} ff_hi {ff 0.6 27}}
+    quiet_limit        1
+    predict_tolerance  10
+}
+

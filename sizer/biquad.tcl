@@ -108,6 +108,102 @@ proc ::nq::biquad::cdiv {x y} {
 }
 
 # ----------------------------------------------------------------------------
+# Transistor-level model
+# ----------------------------------------------------------------------------
+# The closed forms above hold X at Y. The prediction instead solves the
+# CCII's own nodes B, A and CM with X, VO1 and VO2, because at the cold
+# corners the X loop is only a few times faster than f0 and raises Q.
+# loop holds the small-signal values of ::nq::ccii::small_signal.
+proc ::nq::biquad::response {loop values mode output frequency} {
+    variable modes
+    variable two_pi
+    lassign [conductances [dict merge $values {rx 0.0}] $mode] gr g2
+    dict with loop {}
+    dict with values {}
+    set w [expr {$two_pi * $frequency}]
+    foreach input {V1 V2 V3} {
+        set drive($input) [expr {$input in [dict get $modes $mode] ? 1.0 : 0.0}]
+    }
+    set gc [expr {1.0 / $rc}]
+    # Columns B A CM X VO1 VO2, then the input terms
+    set rows [list \
+        [list [list [expr {-($gm3 + $gds4)}] [expr {-$w * $cap_b}]] {0 0} {0 0} [list [expr {-$gm1}] 0] {0 0} {0 0} {0 0}] \
+        [list [list [expr {-$gm3}] 0] [list [expr {-($gds2 + $gds4 + $gc)}] [expr {-$w * $cap_a}]] [list $gc 0] {0 0} {0 0} [list [expr {-$gm1}] 0] {0 0}] \
+        [list {0 0} [list $gc 0] [list [expr {-$gc}] [expr {-$w * $cc}]] [list 0 [expr {$w * $cc}]] {0 0} {0 0} {0 0}] \
+        [list [list [expr {-$gm6}] 0] [list [expr {-$gm5}] 0] [list 0 [expr {$w * $cc}]] \
+            [list [expr {-($gds5 + $gds6 + $gr)}] [expr {-$w * ($cc + $cap_x)}]] [list $gr 0] {0 0} {0 0}] \
+        [list {0 0} {0 0} {0 0} [list $gr 0] [list [expr {-$gr}] [expr {-$w * ($c1 + $cp1)}]] {0 0} \
+            [list 0 [expr {$w * $c1 * $drive(V1)}]]] \
+        [list [list [expr {-$gm6}] 0] [list [expr {-$gm5}] 0] {0 0} {0 0} {0 0} \
+            [list [expr {-($gds5 + $gds6 + $g2)}] [expr {-$w * ($c2 + $cap_y + $cap_z)}]] \
+            [list [expr {$g2 * $drive(V2)}] [expr {$w * $c2 * $drive(V3)}]]]]
+    set solution [::nq::ccii::solve $rows]
+    lindex $solution [expr {$output eq "vo1" ? 4 : 5}]
+}
+
+proc ::nq::biquad::magnitude {loop values frequency} {
+    lassign [response $loop $values ii vo1 $frequency] re im
+    expr {hypot($re, $im)}
+}
+
+# Band-pass f0 and Q of mode ii at VO1, found as the bench finds them: the
+# peak, then the two frequencies where the response is 3 dB below it
+proc ::nq::biquad::bandpass {loop values} {
+    set low 100.0
+    set high 1e6
+    set steps 120
+    set best 0
+    set peak 0.0
+    for {set step 0} {$step <= $steps} {incr step} {
+        set frequency [expr {$low * pow($high / $low, double($step) / $steps)}]
+        set value [magnitude $loop $values $frequency]
+        lappend grid $frequency
+        if {$value > $peak} {
+            set peak $value
+            set best $step
+        }
+    }
+    if {$best == 0 || $best == $steps} {
+        fail "band-pass response has no peak between 100 Hz and 1 MHz"
+    }
+
+    # Golden-section search for the peak between the grid neighbours
+    set a [lindex $grid [expr {$best - 1}]]
+    set b [lindex $grid [expr {$best + 1}]]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set step 0} {$step < 40} {incr step} {
+        set c [expr {$b - $ratio * ($b - $a)}]
+        set d [expr {$a + $ratio * ($b - $a)}]
+        if {[magnitude $loop $values $c] > [magnitude $loop $values $d]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set top [expr {($a + $b) / 2.0}]
+    set edge [expr {[magnitude $loop $values $top] / sqrt(2.0)}]
+
+    # Bisection of each -3 dB edge
+    set edges {}
+    foreach {from to} [list $low $top $top $high] {
+        if {([magnitude $loop $values $from] - $edge) * ([magnitude $loop $values $to] - $edge) > 0} {
+            fail "band-pass response does not fall 3 dB on both sides of its peak"
+        }
+        for {set step 0} {$step < 50} {incr step} {
+            set middle [expr {sqrt($from * $to)}]
+            if {([magnitude $loop $values $from] - $edge) * ([magnitude $loop $values $middle] - $edge) <= 0} {
+                set to $middle
+            } else {
+                set from $middle
+            }
+        }
+        lappend edges [expr {sqrt($from * $to)}]
+    }
+    lassign $edges f_low f_high
+    list [expr {sqrt($f_low * $f_high)}] [expr {sqrt($f_low * $f_high) / ($f_high - $f_low)}]
+}
+
+# ----------------------------------------------------------------------------
 # Corner values
 # ----------------------------------------------------------------------------
 proc ::nq::biquad::target {design key} {
@@ -125,13 +221,16 @@ proc ::nq::biquad::number {design key} {
     return $value
 }
 
-# CCII small-signal values at every corner of the lock. The copies are
-# equal, so alpha is 1; VO1 sees only the resistor and plate ends.
+# CCII small-signal values at every corner of the lock, for the closed
+# forms and for the transistor-level model. The copies are equal, so alpha
+# is 1; VO1 sees only the resistor and plate ends.
 proc ::nq::biquad::ccii_corners {ccii tables corners} {
     set result [dict create]
     dict for {corner setting} $corners {
         set values [::nq::ccii::predict $ccii $tables [dict get $setting process] [dict get $setting temp]]
+        set loop [::nq::ccii::small_signal $ccii $tables [dict get $setting process] [dict get $setting temp]]
         dict set result $corner [dict create \
+            loop  [dict remove $loop points flow] \
             rx    [expr {[dict get $values rx_kohm] * 1e3}] \
             gz    [expr {[dict get $values gz_ns] * 1e-9}] \
             alpha 1.0 \
@@ -150,7 +249,7 @@ proc ::nq::biquad::units_at {passives setting} {
     set unit [::nq::passive::unit $passives $section [dict get $setting temp]]
     set typical [::nq::passive::unit $passives $section 27]
     dict create r [dict get $unit r] c [dict get $unit c] \
-        silicon_r [::nq::passive::silicon_r [dict get $typical r] [dict get $setting temp]]
+        silicon_r [::nq::passive::silicon_r [dict get $typical r] [dict get $setting temp] $section $passives]
 }
 
 # ----------------------------------------------------------------------------
@@ -170,10 +269,15 @@ proc ::nq::biquad::predict {choice ccii_values passives corners} {
             set r [expr {[dict get $choice r_units] * $r}]
             dict set values r1 $r
             dict set values r2 $r
-            lassign [f0_q $values] f0 q
+            lassign [bandpass [dict get $small loop] [dict merge $values {cp1 0.0 cp2 0.0}]] f0 q
             dict set entry ${kind}_r_kohm [format %.2f [expr {$r / 1e3}]]
             dict set entry ${kind}_f0_khz [format %.3f [expr {$f0 / 1e3}]]
             dict set entry ${kind}_q      [format %.3f $q]
+            if {$kind eq "sim"} {
+                lassign [f0_q $values] f0 q
+                dict set entry closed_f0_khz [format %.3f [expr {$f0 / 1e3}]]
+                dict set entry closed_q      [format %.3f $q]
+            }
         }
         # Z copy error into R2 in parallel with 1 / gz, 3 sigma
         set r2 [expr {[dict get $choice r_units] * [dict get $units r]}]
@@ -190,18 +294,16 @@ proc ::nq::biquad::predict {choice ccii_values passives corners} {
 # ----------------------------------------------------------------------------
 # Choice of R and C
 # ----------------------------------------------------------------------------
-# C for the f0 target at tt with the CCII's gz, by fixed-point steps on
-# f0 proportional to 1 / C, then whole units
+# C for the f0 target at tt, by fixed-point steps on f0 proportional to
+# 1 / C, then whole units
 proc ::nq::biquad::c_units {r_units ccii_values passives corners f0_target} {
     set setting [dict get $corners tt]
     set units [units_at $passives $setting]
     set small [dict get $ccii_values tt]
     set r [expr {$r_units * [dict get $units r]}]
     set c [expr {1.0 / (2.0 * acos(-1) * $f0_target * $r)}]
-    for {set step 0} {$step < 20} {incr step} {
-        set values [dict create r1 $r r2 $r c1 $c c2 $c rx [dict get $small rx] gz [dict get $small gz] \
-            alpha [dict get $small alpha] cp1 [dict get $small cp1] cp2 [dict get $small cp2]]
-        lassign [f0_q $values] f0
+    for {set step 0} {$step < 8} {incr step} {
+        lassign [bandpass [dict get $small loop] [dict create r1 $r r2 $r c1 $c c2 $c cp1 0.0 cp2 0.0]] f0
         set c [expr {$c * $f0 / $f0_target}]
     }
     expr {max(1, int(round($c / [dict get $units c])))}
@@ -350,6 +452,12 @@ proc ::nq::biquad::write_result {design path source} {
     foreach row [dict get $design trade] {
         lappend lines [list dict lappend design trade $row]
     }
+    if {[dict exists $design measured biquad]} {
+        dict for {name benches} [dict get $design measured biquad] {
+            lappend lines [list dict set design measured biquad $name $benches]
+        }
+        lappend lines [list dict set design misses [dict get $design misses]]
+    }
     ::nq::write_text $path "[join $lines \n]\n"
 }
 
@@ -365,15 +473,16 @@ proc ::nq::biquad::report {design} {
             [dict get $row f0_low_khz] [dict get $row f0_high_khz] [dict get $row offset_mv] \
             [dict get $row area_um2] [expr {[llength [dict get $row misses]] ? [join [dict get $row misses] {, }] : "none"}]]
     }
-    puts [format "size: biquad %-8s %-2s %4s %5s %-4s %8s %7s %7s %7s %6s %8s %6s" \
-        corner "" VDD temp R/C "R kohm" "C pF" "gz nS" "f0 kHz" Q "Si f0" "Si Q"]
+    puts [format "size: biquad %-8s %-2s %4s %5s %-4s %8s %7s %7s %7s %6s %8s %6s %8s %6s" \
+        corner "" VDD temp R/C "R kohm" "C pF" "gz nS" "f0 kHz" Q "Si f0" "Si Q" "CF f0" "CF Q"]
     dict for {corner entry} [dict get $design predict biquad] {
         set setting [dict get $design corners $corner]
         set passives [expr {[dict get $setting res] eq "" ? "typ" : "[dict get $setting res]"}]
-        puts [format "size: biquad %-8s %-2s %4.2f %5d %-4s %8.2f %7.2f %7.1f %7.3f %6.3f %8.3f %6.3f" \
+        puts [format "size: biquad %-8s %-2s %4.2f %5d %-4s %8.2f %7.2f %7.1f %7.3f %6.3f %8.3f %6.3f %8.3f %6.3f" \
             $corner [dict get $setting process] [dict get $setting vdd] [dict get $setting temp] $passives \
             [dict get $entry sim_r_kohm] [dict get $entry c_pf] [dict get $entry gz_ns] \
-            [dict get $entry sim_f0_khz] [dict get $entry sim_q] [dict get $entry silicon_f0_khz] [dict get $entry silicon_q]]
+            [dict get $entry sim_f0_khz] [dict get $entry sim_q] [dict get $entry silicon_f0_khz] [dict get $entry silicon_q] \
+            [dict get $entry closed_f0_khz] [dict get $entry closed_q]]
     }
 }
 

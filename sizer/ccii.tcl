@@ -245,14 +245,13 @@ proc ::nq::ccii::currents {design temp} {
 }
 
 # Small-signal prediction at one corner
-proc ::nq::ccii::predict {design tables corner temp} {
-    variable avt
+# Loop values at one corner: transconductances, output conductances, node
+# capacitances and compensation, with the unit points they came from
+proc ::nq::ccii::small_signal {design tables corner temp} {
     set cell [dict get $design cell ccii]
     foreach device {M1 M3 M5 M6} {
-        set n($device) [dict get $cell device $device fingers]
         set unit($device) [dict get $cell device $device unit]
-        set w($device) [expr {$n($device) * [dict get $design unit $unit($device) w]}]
-        set area($device) [expr {$w($device) * [dict get $design unit $unit($device) l]}]
+        set w($device) [expr {[dict get $cell device $device fingers] * [dict get $design unit $unit($device) w]}]
     }
     set flow [currents $design $temp]
     dict with flow {}
@@ -262,15 +261,41 @@ proc ::nq::ccii::predict {design tables corner temp} {
     set p3 [unit_point $design $tables $corner $temp $unit(M3) id_w [expr {$i3 / $w(M3)}] M3]
     set p5 [unit_point $design $tables $corner $temp $unit(M5) id_w [expr {$i5 / $w(M5)}] M5]
     set p6 [unit_point $design $tables $corner $temp $unit(M6) id_w [expr {$i6 / $w(M6)}] M6]
+    set passives [passive_values $design $tables]
 
-    set gm1  [expr {[dict get $p1 gm_id] * $i1}]
-    set gds2 [expr {[dict get $p1 gds_id] * $i1}]
-    set gm3  [expr {[dict get $p3 gm_id] * $i3}]
-    set gds4 [expr {[dict get $p3 gds_id] * $i3}]
-    set gm5  [expr {[dict get $p5 gm_id] * $i5}]
-    set gds5 [expr {[dict get $p5 gds_id] * $i5}]
-    set gm6  [expr {[dict get $p6 gm_id] * $i6}]
-    set gds6 [expr {[dict get $p6 gds_id] * $i6}]
+    dict create \
+        gm1   [expr {[dict get $p1 gm_id] * $i1}] \
+        gds2  [expr {[dict get $p1 gds_id] * $i1}] \
+        gm3   [expr {[dict get $p3 gm_id] * $i3}] \
+        gds4  [expr {[dict get $p3 gds_id] * $i3}] \
+        gm5   [expr {[dict get $p5 gm_id] * $i5}] \
+        gds5  [expr {[dict get $p5 gds_id] * $i5}] \
+        gm6   [expr {[dict get $p6 gm_id] * $i6}] \
+        gds6  [expr {[dict get $p6 gds_id] * $i6}] \
+        cap_a [expr {[dict get $p1 cdd_w] * $w(M1) + [dict get $p3 cdd_w] * $w(M3) + 2 * [dict get $p5 cgg_w] * $w(M5)}] \
+        cap_b [expr {[dict get $p1 cdd_w] * $w(M1) + 2 * [dict get $p3 cgg_w] * $w(M3) + 2 * [dict get $p6 cgg_w] * $w(M6) + [dict get $p3 cdd_w] * $w(M3)}] \
+        cap_x [expr {[dict get $p1 cgg_w] * $w(M1) + [dict get $p5 cdd_w] * $w(M5) + [dict get $p6 cdd_w] * $w(M6)}] \
+        cap_y [expr {[dict get $p1 cgg_w] * $w(M1)}] \
+        cap_z [expr {[dict get $p5 cdd_w] * $w(M5) + [dict get $p6 cdd_w] * $w(M6)}] \
+        rc    [dict get $passives rc] \
+        cc    [dict get $passives cc] \
+        points [dict create p1 $p1 p3 $p3 p5 $p5 p6 $p6] \
+        flow  [dict merge $flow [dict create i5 $i5]]
+}
+
+# Small-signal prediction at one corner
+proc ::nq::ccii::predict {design tables corner temp} {
+    variable avt
+    set cell [dict get $design cell ccii]
+    foreach device {M1 M3 M5 M6} {
+        set unit($device) [dict get $cell device $device unit]
+        set w($device) [expr {[dict get $cell device $device fingers] * [dict get $design unit $unit($device) w]}]
+        set area($device) [expr {$w($device) * [dict get $design unit $unit($device) l]}]
+    }
+    set loop [small_signal $design $tables $corner $temp]
+    dict with loop {}
+    dict with points {}
+    dict with flow {}
     set gain [expr {$gm1 / ($gds2 + $gds4)}]
     set feedback [expr {$gm6 / $gm3 * $gm1}]
     set rx [expr {1.0 / ($gm5 * $gain - $feedback)}]
@@ -282,17 +307,8 @@ proc ::nq::ccii::predict {design tables corner temp} {
     set vt3 [expr {sqrt(2.0) * [dict get $avt nfet] / sqrt($area(M3))}]
     set offset [expr {sqrt($vt1 * $vt1 + pow($gm3 / $gm1 * $vt3, 2))}]
 
-    # Node capacitance
-    set cap_a [expr {[dict get $p1 cdd_w] * $w(M1) + [dict get $p3 cdd_w] * $w(M3) + 2 * [dict get $p5 cgg_w] * $w(M5)}]
-    set cap_b [expr {[dict get $p1 cdd_w] * $w(M1) + 2 * [dict get $p3 cgg_w] * $w(M3) + 2 * [dict get $p6 cgg_w] * $w(M6) + [dict get $p3 cdd_w] * $w(M3)}]
-    set cap_x [expr {[dict get $p1 cgg_w] * $w(M1) + [dict get $p5 cdd_w] * $w(M5) + [dict get $p6 cdd_w] * $w(M6)}]
-
     lassign [xload] r1 c1
-    set passives [passive_values $design]
-    set margin [phase_margin [dict create gm1 $gm1 gm3 $gm3 gm5 $gm5 gm6 $gm6 \
-        gds2 $gds2 gds4 $gds4 gds5 $gds5 gds6 $gds6 \
-        cap_a $cap_a cap_b $cap_b cap_x $cap_x \
-        rc [dict get $passives rc] cc [dict get $passives cc] r1 $r1 c1 $c1]]
+    set margin [phase_margin [dict merge [dict remove $loop points flow] [dict create r1 $r1 c1 $c1]]]
 
     dict create \
         corner        $corner \
@@ -309,22 +325,16 @@ proc ::nq::ccii::predict {design tables corner temp} {
         copy_p_pct    [format %.3f [expr {$sigma5 * 100}]] \
         copy_n_pct    [format %.3f [expr {$sigma6 * 100}]] \
         offset_mv     [format %.3f [expr {$offset * 1e3}]] \
-        cap_y_pf      [format %.4f [expr {[dict get $p1 cgg_w] * $w(M1) * 1e12}]] \
-        cap_z_pf      [format %.4f [expr {([dict get $p5 cdd_w] * $w(M5) + [dict get $p6 cdd_w] * $w(M6)) * 1e12}]] \
+        cap_y_pf      [format %.4f [expr {$cap_y * 1e12}]] \
+        cap_z_pf      [format %.4f [expr {$cap_z * 1e12}]] \
         pm_deg        [format %.1f $margin]
 }
 
-# Compensation values, kit nominal
-proc ::nq::ccii::passive_values {design} {
+# Compensation values from the passive table, typical at 27 C
+proc ::nq::ccii::passive_values {design tables} {
     set cell [dict get $design cell ccii passive]
-    set res [dict get $design unit res]
-    set mim [dict get $design unit mim]
-    # xhigh_po is 2000 ohm/sq; MiM 2 fF/um2 plus 0.19 fF/um of edge
-    set unit_r [expr {2000.0 * [dict get $res l] / [dict get $res w]}]
-    set w [dict get $mim w]
-    set l [dict get $mim l]
-    set unit_c [expr {2e-15 * $w * $l + 0.19e-15 * 2 * ($w + $l)}]
-    dict create rc [expr {$unit_r * [dict get $cell RC units]}] cc [expr {$unit_c * [dict get $cell CC units]}]
+    set unit [::nq::passive::unit $tables tt 27]
+    dict create rc [expr {[dict get $unit r] * [dict get $cell RC units]}] cc [expr {[dict get $unit c] * [dict get $cell CC units]}]
 }
 
 # ----------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 # nq.tcl: nervequad sizer command line
 # ----------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {design netlist tile ngspice gmid ccii passive} {
+foreach part {design lock netlist tile ngspice gmid ccii passive biquad} {
     source [file join $root sizer $part.tcl]
 }
 
@@ -104,6 +104,19 @@ set code [catch {
                     [lindex $setting 1] [lindex $setting 2] [dict get $values iq_ua] [dict get $values rx_kohm] \
                     [dict get $values gz_ns] [dict get $values vsg_input] [dict get $values pm_deg]]
             }
+            puts "size: wrote $path"
+
+            # Biquad R and C, predictions and schematic runs
+            set source [file tail [dict get $options -design]]
+            set lock [file join $root signoff nervequad.limits.toml]
+            set tables [file join $root tables]
+            set biquad [::nq::biquad::size $sized $design $tables $tables [file join $root cells] $lock]
+            ::nq::biquad::report $biquad
+            set measured [::nq::biquad::bench_runs $biquad $sized $root $out $workers $source]
+            dict set biquad misses [::nq::biquad::compare $biquad $measured]
+            dict set biquad measured biquad $measured
+            set path [file join $out build size biquad.tcl]
+            ::nq::biquad::write_result $biquad $path $source
             puts "size: wrote $path"
         }
         views {
