@@ -6,7 +6,7 @@ namespace import -force ::tcltest::*
 
 set ::root  [file dirname [file dirname [file normalize [info script]]]]
 set ::cases [file join $::root tests cases]
-foreach part {design netlist tile ngspice gmid ccii} {
+foreach part {design netlist tile ngspice gmid ccii biquad} {
     source [file join $::root sizer $part.tcl]
 }
 
