@@ -94,7 +94,7 @@ A second reading of the plan gave five cases. Each was run on the shortest simul
 3 Findings of the third review
 ==============================
 
-The follow row at cold_lo had been recorded as out of reach under R3. A sizing of the same eight transistors with another bias law then met it at seven corners, and the premise of that record (the replica must carry the follow load) was found false for the bench as built. The plan was reviewed again, and five faults were found. Each row below names the failing case, the fix that the design carries and the test or run that covers it. R9, R12 and R13 come with later parts of the design and say so.
+The follow row at cold_lo had been recorded as out of reach under R3. A sizing of the same eight transistors with another bias law then met it at seven corners, and the premise of that record (the replica must carry the follow load) was found false for the bench as built. The plan was reviewed again, and five faults were found. Each row below names the failing case, the fix that the design carries and the test or run that covers it. R9 and the mismatch part of R13 come with later parts of the design and say so.
 
 .. list-table::
    :header-rows: 1
@@ -123,13 +123,13 @@ The follow row at cold_lo had been recorded as out of reach under R3. A sizing o
    * - R12
      - The Z output conductance is not small against G of the biquad's resistors.
      - high
-     - R sized against gz at 85 C.
-     - Comes with the biquad (``open:biquad``, ``open:r2_budget``). The benches already load X with R1 and C1 of 280 kohm and 56 pF. The sizer predicts gz of 542 nS at tt and 964 nS at 85 C for this sizing, which the R choice of the biquad must take.
+     - R and C chosen against f0 at every corner, the VO2 offset and the area, with the CCII modelled at transistor level.
+     - The premise does not hold in this connection. With Y and Z on VO2 the matched X stage cancels gz: ``tclsh studies/biquad/port.tcl`` leaves 108, 83 and -51 nS at VO2 at tt, cold_lo and hot_hi against a predicted gz of 542, 291 and 964 nS, and the X loop's lag shows as -4.5 to -6.3 pF ("nervequad sizer: biquad sizing record", section 3). The sizer's prediction solves the CCII's nodes with the filter, and the size step's schematic band-pass runs hold it to within 10 % except f0 at tt (+10.3 %) and Q at cold_lo (+13.7 %). The R choice is 506.7 kohm, set by the area limit and the VO2 offset, not by gz. The benches of the CCII still load X with 280 kohm and 56 pF.
    * - R13
      - A 10 mV operating-point guard rejects good mismatch samples.
      - medium
      - Latches detected by their signatures, not by a fixed offset.
-     - Comes with the biquad's band-pass mismatch bench. The CCII benches carry no such guard except the loop bench, which prints no margin where X sits more than 50 mV from Y.
+     - The band-pass and quiet benches of the biquad refuse a point by these signatures (A within 50 mV of VDD, B below 50 mV, VO1 or VO2 more than 40 mV from VAG), and the size step stops on one (test biquad-5.1). The mismatch bench comes with the biquad's sign-off. The CCII benches carry no such guard except the loop bench, which prints no margin where X sits more than 50 mV from Y.
 
 3.1 Changes of the plan
 -----------------------

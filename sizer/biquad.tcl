@@ -279,9 +279,10 @@ proc ::nq::biquad::predict {choice ccii_values passives corners} {
                 dict set entry closed_q      [format %.3f $q]
             }
         }
-        # Z copy error into R2 in parallel with 1 / gz, 3 sigma
+        # Z copy error into R2, 3 sigma. With Y and Z on one node the matched
+        # X stage cancels gz, so R2 alone carries it.
         set r2 [expr {[dict get $choice r_units] * [dict get $units r]}]
-        set offset [expr {3.0 * [dict get $small copy] * [dict get $small i_z] / (1.0 / $r2 + [dict get $small gz])}]
+        set offset [expr {3.0 * [dict get $small copy] * [dict get $small i_z] * $r2}]
         dict set entry c_pf      [format %.2f [expr {$c * 1e12}]]
         dict set entry gz_ns     [format %.1f [expr {[dict get $small gz] * 1e9}]]
         dict set entry rx_kohm   [format %.2f [expr {[dict get $small rx] / 1e3}]]

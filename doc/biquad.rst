@@ -1,0 +1,258 @@
+======================================
+nervequad sizer: biquad sizing record
+======================================
+
+1 Design
+========
+
+The filter is the single-CCII+ universal biquad of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section IV). The CCII's Y and Z share node VO2, R1 runs from X to VO1, C1 from V1 to VO1, R2 from VO2 to V2 and C2 from VO2 to V3. R1 is drawn as two branches of R2's value: R1A from X to VO1 and R1B from VO1 to the pin AP, which is strapped to X for the all-pass mode. ``tclsh sizer/nq.tcl size`` sizes the CCII first and then R and C of the filter, and writes ``build/size/biquad.tcl``. ``tclsh sizer/nq.tcl netlist -design build/size/biquad.tcl`` writes ``netlist/biquad.spice``. The layout of the biquad is not built yet.
+
+The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Use
+   * - VDD, VSS
+     - supply, 0.4 to 0.6 V; VSS is the substrate and the body of every xhigh_po unit
+   * - VAG
+     - analog ground, gate and well of the CCII's keep-alive devices
+   * - V1, V2, V3
+     - filter inputs, at VAG when not driven
+   * - VO1, VO2
+     - high-impedance outputs; MiM top plates face them
+   * - X
+     - CCII X terminal, for the all-pass strap and for test
+   * - AP
+     - end of R1B, tied to X for mode v
+
+R1A, R1B and R2 are each a series chain of res_unit and C1 and C2 are each a parallel array of mim_unit. Every unit is its own kit instance in the netlist.
+
+2 Passive units
+===============
+
+The resistance and capacitance of one unit are read from ``tables/passives.tsv``, which ``tclsh sizer/nq.tcl tables`` writes from one ngspice run per kit section (see "nervequad sizer: gm/ID and passive tables", section 5). The rc_high and rc_low corners of the specification map to the kit's hh and ll sections. The table at 27 C is shown below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - res_unit (kohm)
+     - mim_unit (fF)
+     - tc1 of xhigh_po (1/K)
+   * - tt
+     - 126.685
+     - 812.045
+     - -2.47e-3
+   * - hh
+     - 145.683
+     - 913.988
+     - -2.62e-3
+   * - ll
+     - 107.687
+     - 715.921
+     - -2.32e-3
+
+The sheet estimate of 2000 ohm/sq times 40.16/0.69 gives 116.4 kohm, 8 % below the model. ngspice applies no temperature coefficient to the xhigh_po body, so the simulated unit stays within 0.011 % from -40 to 85 C. The sizer also gives a silicon estimate with the kit's tc1 and tc2 (2.7e-6/K2) about 25 C, in which the unit is 17.2 % higher at -40 C and 13.8 % lower at 85 C than the simulated one. The CCII's compensation prediction reads the same table.
+
+3 Model
+=======
+
+The sizer's prediction solves the CCII's own nodes (B, A and CM of the X loop) together with X, VO1 and VO2 from the tables' gm, gds and capacitances, and finds f0 and Q of mode ii at VO1 from the peak and the two 3 dB points, as the band-pass bench does. The closed forms with Rx, gz, the current gain and the node capacitances are kept beside it. They agree with a sympy solution of the nodal equations (``checks/closed_forms.py``, test file ``closed_forms.test``) to 1e-15.
+
+The closed forms treat gz as a conductance from VO2 to ground. In this connection that is wrong. Y and Z share VO2, X follows Y, and M5 and M6 at X match M7 and M8 at Z, so the output conductance of the Z stage is cancelled by that of the X stage. ``tclsh studies/biquad/port.tcl`` drives one node holding Y and Z at 10 kHz with the biquad's R1 and C1 on X and subtracts the current of the X branch ("nervequad sizer: CCII admittance at VO2"). What is left is 108, 83 and -51 nS at tt, cold_lo and hot_hi against a predicted gz of 542, 291 and 964 nS. The larger part is a negative capacitance of -4.5 to -6.3 pF, the phase lag of the X loop, which raises f0 and Q. The transistor-level model carries both effects, and with an ideal loop it falls to the closed form without gz (test biquad-4.1).
+
+4 Choice of R and C
+===================
+
+Each whole number of res_unit from 2 to 6 is tried with the C that puts the predicted f0 at 10 kHz at tt. The table below is the trade of the size run of the commit that carries this record. The area is that of the tiled CCII (68,599 um2, from the tiler's plan), the three R branches and the two C arrays at their leaf areas, and 35,000 um2 kept for the bias cell and the routing. The VO2 offset is the 3 sigma copy error of M5 to M8 times the Z quiescent current times R2 at its worst corner (85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - R units
+     - R (kohm)
+     - C units
+     - C (pF)
+     - f0 lowest (kHz)
+     - f0 highest (kHz)
+     - VO2 offset, 3 sigma (mV)
+     - Area (um2)
+     - Misses
+   * - 2
+     - 253.4
+     - 79
+     - 64.15
+     - 7.758
+     - 13.231
+     - 14.4
+     - 175,538
+     - f0 window, area
+   * - 3
+     - 380.1
+     - 54
+     - 43.85
+     - 7.674
+     - 13.393
+     - 21.7
+     - 153,264
+     - f0 window, area
+   * - 4
+     - 506.7
+     - 41
+     - 33.29
+     - 7.654
+     - 13.538
+     - 28.9
+     - 141,826
+     - f0 window
+   * - 5
+     - 633.4
+     - 33
+     - 26.80
+     - 7.671
+     - 13.700
+     - 36.1
+     - 134,903
+     - f0 window, offset
+   * - 6
+     - 760.1
+     - 28
+     - 22.74
+     - 7.582
+     - 13.643
+     - 43.3
+     - 130,689
+     - f0 window, offset
+
+Four units (R = 506.7 kohm) and 41 units (C = 33.29 pF) are chosen. Fewer resistor units break the 150,000 um2 limit, because C grows as R falls, and more break the offset target of 30 mV, three quarters of the 40 mV latch guard of the band-pass bench. Every row misses the f0 window at rc_low. The passive corners alone spread RC by 1.73 times (ll against hh) and the predicted f0 by 1.77 times, more than the window's 1.667, so no choice of R and C meets f0_bp at both rc corners untrimmed. The f0 trim by switched C units is the lever. R is five times the follow row's 100 kohm, so X drives it with margin.
+
+5 Predictions
+=============
+
+The predicted f0 and Q at every corner of the specification are listed below, from the simulator's view of the passives, from the silicon estimate, and from the closed forms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R (kohm)
+     - C (pF)
+     - f0 (kHz)
+     - Q
+     - Silicon f0 (kHz)
+     - Silicon Q
+     - Closed-form f0 (kHz)
+     - Closed-form Q
+   * - tt
+     - 506.74
+     - 33.29
+     - 10.027
+     - 1.154
+     - 10.078
+     - 1.154
+     - 10.487
+     - 0.877
+   * - cold_lo, cold_hi
+     - 506.72
+     - 33.29
+     - 10.196
+     - 1.394
+     - 8.744
+     - 1.265
+     - 9.926
+     - 0.920
+   * - hot_lo, hot_hi
+     - 506.69
+     - 33.29
+     - 9.805
+     - 1.130
+     - 11.419
+     - 1.138
+     - 11.346
+     - 0.814
+   * - ss
+     - 506.74
+     - 33.29
+     - 10.050
+     - 1.146
+     - 10.101
+     - 1.147
+     - 10.468
+     - 0.878
+   * - ff
+     - 506.74
+     - 33.29
+     - 10.002
+     - 1.161
+     - 10.052
+     - 1.162
+     - 10.508
+     - 0.875
+   * - rc_high
+     - 582.73
+     - 37.47
+     - 7.654
+     - 1.121
+     - 7.695
+     - 1.122
+     - 8.247
+     - 0.864
+   * - rc_low
+     - 430.75
+     - 29.35
+     - 13.538
+     - 1.226
+     - 13.601
+     - 1.228
+     - 13.735
+     - 0.889
+
+The prediction depends on VDD only through the CCII's currents, which the bias law sets by temperature, so the low and high supply corners share a line.
+
+6 Schematic runs
+================
+
+The size step runs the band-pass bench (mode ii, V3 driven, VO1 out) on the schematic with the VAG stand-in at tt, cold_lo and hot_hi, and the quiet bench (a 1 mV, 1 us kick on V3, deviation of VO1 and VO2 from 1 to 3 ms) at hot_hi and at ff with 0.6 V. Solved from scratch, ngspice's operating point lands in the latch near VSS (design review, R2), with VO1 and VO2 at about 0 V. Both benches therefore solve it once with VO2 held at VAG through 1 ohm and again from that solution as nodesets with the hold raised to 1e15 ohm, and refuse any point with A within 50 mV of VDD, B below 50 mV, or VO1 or VO2 more than 40 mV from VAG. The size step stops on such a point (test biquad-5.1). The results of the size run of the commit that carries this record are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 (kHz)
+     - Predicted f0 (kHz)
+     - Q
+     - Predicted Q
+     - Quiet deviation (mV)
+   * - tt
+     - 11.059
+     - 10.027 (+10.3 %)
+     - 1.124
+     - 1.154 (-2.6 %)
+     - not run
+   * - cold_lo
+     - 11.063
+     - 10.196 (+8.5 %)
+     - 1.586
+     - 1.394 (+13.7 %)
+     - not run
+   * - hot_hi
+     - 10.132
+     - 9.805 (+3.3 %)
+     - 1.233
+     - 1.130 (+9.2 %)
+     - 0.0002
+   * - ff, 0.6 V
+     - not run
+     - 
+     - 
+     - 
+     - 0.0004
+
+The filter is quiet at hot_hi and at ff with 0.6 V, far inside the 1 mV limit, so the oscillation of finding R11 does not occur with this compensation and load. The prediction is within 10 % except f0 at tt (+10.3 %) and Q at cold_lo (+13.7 %). Both errors have the sign of a loop that peaks more than the model's, as the CCII's own margin does (58.2 deg predicted against 52.1 deg from the loop bench at tt). The simulated f0 at tt is therefore 11.06 kHz rather than 10 kHz.
+
+7 Open points
+=============
+
+The f0 window is missed at rc_low in every sizing (13.54 kHz predicted), and the silicon estimate adds 13.60 kHz there. The prediction misses of section 6 come from the X loop model. The area estimate of 141,826 um2 leaves 8,174 um2 under the limit, and the CCII alone takes 68,599 um2 against 35,000 um2 in the plan's budget. The biquad layout, its sign-off benches (band-pass, notch, modes, supply, startup) and the bias cell are not built. All of these stand in ``signoff/pending``.

@@ -1,0 +1,279 @@
+# ----------------------------------------------------------------------------
+# biquad.test: biquad sizing, prediction and schematic runs
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set lock    [file join $::root signoff nervequad.limits.toml]
+set tables  [file join $::root tables]
+set cells   [file join $::root cells]
+set targets [::nq::design::load [file join $::root design default.tcl] 0]
+
+proc ccii_result {} {
+    ::nq::design::load [file join $::root build size ccii.tcl]
+}
+
+# One candidate R only, so a trade run stays short
+proc one_row {design {lock ""}} {
+    if {$lock eq ""} {
+        set lock $::lock
+    }
+    dict set design target biquad r_units {4}
+    set corners [::nq::lock::corners $lock]
+    lindex [::nq::biquad::trade $design [ccii_result] $::tables $::tables $::cells $corners $lock] 0
+}
+
+proc lock_with {name from to} {
+    set folder [scratch $name]
+    set text [string map [list $from $to] [read_file $::lock]]
+    if {$text eq [read_file $::lock]} {
+        error "lock_with: '$from' not found"
+    }
+    set path [file join $folder limits.toml]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# ----------------------------------------------------------------------------
+# Choice
+# ----------------------------------------------------------------------------
+test biquad-1.1 {fewest misses first, whichever comes first} -body {
+    set a {r_units 3 area_um2 150000 misses {}}
+    set b {r_units 4 area_um2 140000 misses {{f0 outside the window}}}
+    list [dict get [::nq::biquad::choose [list $a $b]] r_units] [dict get [::nq::biquad::choose [list $b $a]] r_units]
+} -result {3 3}
+
+test biquad-1.2 {least area among equal misses, both orders} -body {
+    set a {r_units 3 area_um2 150000 misses {x}}
+    set b {r_units 4 area_um2 140000 misses {y}}
+    list [dict get [::nq::biquad::choose [list $a $b]] r_units] [dict get [::nq::biquad::choose [list $b $a]] r_units]
+} -result {4 4}
+
+# ----------------------------------------------------------------------------
+# Limits of the trade
+# ----------------------------------------------------------------------------
+# The four-unit row of the default design has R = 506.74 kohm, a VO2
+# offset of 19.39 mV and an area estimate of 141,826 um2.
+test biquad-2.1 {R just below r_min is a miss, just above is none} -body {
+    set design $targets
+    dict set design target biquad r_min 506.8e3
+    set below [dict get [one_row $design] misses]
+    dict set design target biquad r_min 506.6e3
+    set above [dict get [one_row $design] misses]
+    list [expr {"R below 507 kohm" in $below}] [expr {[lsearch -glob $above "R below*"] >= 0}]
+} -result {1 0}
+
+test biquad-2.2 {VO2 offset just past its target} -body {
+    set design $targets
+    set row [one_row $design]
+    set offset [dict get $row offset_mv]
+    dict set design target biquad offset_max [expr {($offset - 0.02) / 1e3}]
+    set past [dict get [one_row $design] misses]
+    dict set design target biquad offset_max [expr {($offset + 0.02) / 1e3}]
+    set within [dict get [one_row $design] misses]
+    list [expr {[lsearch -glob $past "VO2 offset*"] >= 0}] [expr {[lsearch -glob $within "VO2 offset*"] >= 0}]
+} -result {1 0}
+
+test biquad-2.3 {area limit of the lock just past and just within} -body {
+    set area [dict get [one_row $targets] area_um2]
+    set tight [lock_with biquad-2.3a "max    = 150000" "max    = [expr {$area - 10}]"]
+    set loose [lock_with biquad-2.3b "max    = 150000" "max    = [expr {$area + 10}]"]
+    list [expr {"area over the limit" in [dict get [one_row $targets $tight] misses]}] \
+         [expr {"area over the limit" in [dict get [one_row $targets $loose] misses]}]
+} -result {1 0}
+
+test biquad-2.4 {f0 window of the lock just past its highest corner} -body {
+    set row [one_row $targets]
+    set high [dict get $row f0_high_khz]
+    set tight [lock_with biquad-2.4a "max    = 12.5" "max    = [expr {$high - 0.01}]"]
+    set loose [lock_with biquad-2.4b "max    = 12.5" "max    = [expr {$high + 0.01}]"]
+    list [expr {"f0 outside the window" in [dict get [one_row $targets $tight] misses]}] \
+         [expr {"f0 outside the window" in [dict get [one_row $targets $loose] misses]}]
+} -result {1 0}
+
+# ----------------------------------------------------------------------------
+# Bad inputs
+# ----------------------------------------------------------------------------
+test biquad-3.1 {a missing passive table is named} -body {
+    set folder [scratch biquad-3.1]
+    foreach path [glob -directory $::tables *.tsv] {
+        if {[file tail $path] ne "passives.tsv"} {
+            file copy $path $folder
+        }
+    }
+    set corners [::nq::lock::corners $::lock]
+    ::nq::biquad::trade $targets [ccii_result] $folder $folder $::cells $corners $::lock
+} -returnCodes error -match glob -result {*biquad-3.1/passives.tsv*}
+
+test biquad-3.2 {a garbled passive table is refused} -body {
+    set folder [scratch biquad-3.2]
+    set text [read_file [file join $::tables passives.tsv]]
+    set text [regsub {(\ntt\s+27\s+)\S+} $text "\\1twelve"]
+    set handle [open [file join $folder passives.tsv] w]
+    puts -nonewline $handle $text
+    close $handle
+    set corners [::nq::lock::corners $::lock]
+    ::nq::biquad::trade $targets [ccii_result] $::tables $folder $::cells $corners $::lock
+} -returnCodes error -match glob -result {*passives.tsv*}
+
+test biquad-3.3 {a missing biquad target names the design file} -body {
+    set design $targets
+    dict unset design target biquad offset_max
+    one_row $design
+} -returnCodes error -match glob -result {size: design */default.tcl: target biquad offset_max is missing}
+
+test biquad-3.4 {a candidate R that is no whole number is refused} -body {
+    set design $targets
+    dict set design target biquad r_units {2.5}
+    set corners [::nq::lock::corners $::lock]
+    ::nq::biquad::trade $design [ccii_result] $::tables $::tables $::cells $corners $::lock
+} -returnCodes error -match glob -result {*r_units holds '2.5'*}
+
+test biquad-3.5 {a lock row without its limit is named} -body {
+    set path [lock_with biquad-3.5 "max    = 150000" ""]
+    ::nq::lock::limit $path area max
+} -returnCodes error -match glob -result {lock */limits.toml: row area has no max}
+
+test biquad-3.6 {a garbled lock line is named} -body {
+    set path [lock_with biquad-3.6 {name    = "rc_low"} {name    = rc low}]
+    ::nq::lock::corners $path
+} -returnCodes error -match glob -result {lock */limits.toml: line * does not read as key = value}
+
+test biquad-3.7 {a passive corner other than high or low is refused} -body {
+    set path [lock_with biquad-3.7 {res     = "low"} {res     = "typical"}]
+    ::nq::lock::corners $path
+} -returnCodes error -match glob -result {lock *: corner rc_low: res = 'typical' is not high or low}
+
+test biquad-3.8 {a missing lock fails} -body {
+    ::nq::lock::corners [file join $::root no_such_lock.toml]
+} -returnCodes error -match glob -result {lock */no_such_lock.toml: file not found}
+
+# ----------------------------------------------------------------------------
+# Transistor-level model
+# ----------------------------------------------------------------------------
+# With every transconductance a thousand times larger and no loop
+# capacitance, X follows Y at once, the Z stage's conductance is cancelled
+# by that of the X stage, and f0 falls to 1 / (2 pi R C'):
+# R = 506.74 kohm, C' = 33.29 pF + cap_y + cap_z on the VO2 side only.
+test biquad-4.1 {ideal loop limit against the closed form without gz} -body {
+    set loop [dict remove [::nq::ccii::small_signal [ccii_result] $::tables tt 27] points flow]
+    foreach key {gm1 gm3 gm5 gm6} {
+        dict set loop $key [expr {[dict get $loop $key] * 1e3}]
+    }
+    foreach key {cap_a cap_b cap_x} {
+        dict set loop $key 0.0
+    }
+    dict set loop cc 1e-18
+    set values {r1 506.74e3 r2 506.74e3 c1 33.29e-12 c2 33.29e-12 cp1 0.0 cp2 0.0}
+    lassign [::nq::biquad::bandpass $loop $values] f0 q
+    set closed [dict merge $values [dict create rx 0.0 gz 0.0 alpha 1.0 cp2 [expr {[dict get $loop cap_y] + [dict get $loop cap_z]}]]]
+    lassign [::nq::biquad::f0_q $closed] f0_closed q_closed
+    list [expr {abs($f0 / $f0_closed - 1) < 0.01}] [expr {abs($q / $q_closed - 1) < 0.02}] \
+         [expr {abs($f0 / (1.0 / (2 * acos(-1) * 506.74e3 * 33.29e-12)) - 1) < 0.03}]
+} -result {1 1 1}
+
+test biquad-4.2 {a response without a peak is refused} -body {
+    set loop [dict remove [::nq::ccii::small_signal [ccii_result] $::tables tt 27] points flow]
+    ::nq::biquad::bandpass $loop {r1 1e3 r2 1e3 c1 1e-15 c2 1e-15 cp1 0.0 cp2 0.0}
+} -returnCodes error -match glob -result {size: band-pass response *}
+
+# ----------------------------------------------------------------------------
+# Schematic runs
+# ----------------------------------------------------------------------------
+proc fake_benches {name bandpass quiet} {
+    set fake [scratch $name]
+    file mkdir [file join $fake benches]
+    foreach {deck line} [list bandpass $bandpass biquad_quiet $quiet] {
+        set handle [open [file join $fake benches $deck.sp] w]
+        puts $handle "* fake $deck\nVone one 0 1\nRone one 0 1k\n.control\nset num_threads=1\nop\necho \"$line\"\n.endc\n.end"
+        close $handle
+    }
+    return $fake
+}
+
+proc fake_design {} {
+    set design [::nq::design::load [file join $::root build size biquad.tcl]]
+    dict set design corners [::nq::lock::corners $::lock]
+    dict set design target biquad bandpass_corners {tt}
+    dict set design target biquad quiet_corners {hot_hi {tt 0.6 85}}
+    return $design
+}
+
+test biquad-5.1 {a latched operating point stops the step} -body {
+    set fake [fake_benches biquad-5.1 "bandpass: latched, A 0.01 V below VDD" "quiet_mv = 0.1"]
+    ::nq::biquad::bench_runs [fake_design] [ccii_result] $fake $fake 2 test
+} -returnCodes error -result {size: biquad latched in bandpass at tt (A 0.01 V below VDD)}
+
+test biquad-5.2 {quiet just past its limit is a miss, just within is none} -body {
+    set design [fake_design]
+    set measured [dict create hot_hi [dict create biquad_quiet {quiet_mv 1.001}] \
+        ff_hi [dict create biquad_quiet {quiet_mv 0.999}]]
+    ::nq::biquad::compare $design $measured
+} -match glob -output {*hot_hi *over 1 mV*ff_hi *met*} -result {{hot_hi: quiet over 1 mV}}
+
+test biquad-5.3 {band-pass f0 just past the tolerance, both signs} -body {
+    set design [fake_design]
+    set predicted [dict get $design predict biquad tt sim_f0_khz]
+    set q [dict get $design predict biquad tt sim_q]
+    set result {}
+    foreach factor {1.1002 0.8998 1.0998 0.9002} {
+        set measured [dict create tt [dict create bandpass [dict create f0_khz [expr {$predicted * $factor}] q $q]]]
+        lappend result [llength [::nq::biquad::compare $design $measured]]
+    }
+    set result
+} -match glob -output * -result {1 1 0 0}
+
+# ----------------------------------------------------------------------------
+# Netlist and area
+# ----------------------------------------------------------------------------
+test biquad-6.1 {biquad netlist holds the CCII and every unit} -body {
+    set text [read_file [file join $::root netlist biquad.spice]]
+    set design [::nq::design::load [file join $::root build size biquad.tcl]]
+    set r [dict get $design cell biquad passive R2 units]
+    set c [dict get $design cell biquad passive C1 units]
+    list [regexp -line {^XCCII X VO2 VO2 VAG ccii$} [string map {"VDD VSS " ""} $text]] \
+         [regexp -all -line {^XR1A_\d+ } $text] [regexp -all -line {^XR2_\d+ } $text] \
+         [expr {[regexp -all -line {^XC[12]_\d+ } $text] == 2 * $c}] [expr {$r > 0}]
+} -match glob -result {1 * * 1 1}
+
+test biquad-6.2 {an instance without nets is refused} -body {
+    set folder [scratch biquad-6.2]
+    set path [file join $folder design.tcl]
+    set handle [open $path w]
+    puts $handle [read_file [file join $::root build size biquad.tcl]]
+    puts $handle {dict set design cell biquad instance XCCII {cell ccii}}
+    close $handle
+    ::nq::design::load $path
+} -returnCodes error -match glob -result {design *: instance XCCII of biquad needs a cell and its nets}
+
+# The area estimate against the bounding box of the Magic layout that the
+# layout step wrote, read from its placed instances and its paint
+test biquad-6.3 {tiler area estimate against the written layout} -body {
+    set text [read_file [file join $::root build mag ccii.mag]]
+    set scale 0.005
+    set boxes {}
+    set transform ""
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $line -> a b c d e f]} {
+            set transform [list $a $b $c $d $e $f]
+        } elseif {[regexp {^box (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lassign $transform a b c d e f
+            set xs [list [expr {$a * $x1 + $b * $y1 + $c}] [expr {$a * $x2 + $b * $y2 + $c}]]
+            set ys [list [expr {$d * $x1 + $e * $y1 + $f}] [expr {$d * $x2 + $e * $y2 + $f}]]
+            lappend boxes [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+        } elseif {$layer ni {checkpaint labels} && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend boxes [list $x1 $y1 $x2 $y2]
+        }
+    }
+    lassign [::nq::tile::extent $boxes] x1 y1 x2 y2
+    set drawn [expr {($x2 - $x1) * ($y2 - $y1) * $scale * $scale}]
+    set estimate [::nq::tile::area [ccii_result] ccii $::cells]
+    list [expr {abs($estimate / $drawn - 1) < 0.01}] [format %.0f $drawn]
+} -match glob -result {1 *}
+
+cleanupTests

@@ -10,7 +10,7 @@ The two commands below run from the repository root.
 
 | Command | Does |
 |---|---|
-| `make` | builds the embedded default design: sizes the CCII from the targets in `design/default.tcl` and the committed tables into `build/size/ccii.tcl`, then writes `netlist/ccii.spice`, `benches/vag_standin.sp`, `build/mag/ccii.mag` and `build/gds/ccii.gds` |
+| `make` | builds the embedded default design: sizes the CCII and then R and C of the biquad from the targets in `design/default.tcl` and the committed tables into `build/size/ccii.tcl` and `build/size/biquad.tcl`, then writes `netlist/ccii.spice`, `netlist/biquad.spice`, `benches/vag_standin.sp`, `build/mag/ccii.mag` and `build/gds/ccii.gds`. `make ccii` and `make biquad` build one block's views. |
 | `make test` | runs `make`, the own tests (`tclsh tests/all.tcl`) and then `signoff run signoff/nervequad.toml` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until `signoff/pending` is empty the verdict is `SIGNOFF OPEN`, and every failing item of such a run stands in that list, which CI prints. The readable result table of the last run is `build/signoff/nervequad/spec/table.md`, with its figures in `values.csv` beside it and the whole verdict in `build/signoff/nervequad/report.json`.
@@ -28,20 +28,21 @@ The steps of the command line are listed below. `tclsh sizer/nq.tcl help` prints
 
 | Step | Command | Writes | State |
 |---|---|---|---|
-| Tables | `tclsh sizer/nq.tcl tables` (`make tables`) | `tables/*.tsv`, committed | built |
-| Size | `tclsh sizer/nq.tcl size` | `build/size/ccii.tcl` | built for the CCII; the bias block and the biquad are not built yet |
+| Tables | `tclsh sizer/nq.tcl tables` (`make tables`) | `tables/*.tsv`, the gm/ID tables and the passive units, committed | built |
+| Size | `tclsh sizer/nq.tcl size` | `build/size/ccii.tcl` and `build/size/biquad.tcl`; prints the biquad's R and C trade, f0 and Q predicted at every corner with the silicon estimate beside them, and the schematic band-pass and quiet runs against the prediction | built for the CCII and the biquad; the bias block is not built yet |
 | Netlist | `tclsh sizer/nq.tcl netlist` | `netlist/*.spice` and `benches/vag_standin.sp`, the VAG stand-in that every bench includes | built |
-| Layout | `tclsh sizer/nq.tcl layout` | `build/mag/*.mag`, `build/gds/*.gds` | built |
+| Layout | `tclsh sizer/nq.tcl layout` | `build/mag/*.mag`, `build/gds/*.gds` | built for the CCII; the biquad layout is not built yet |
 | Views | `tclsh sizer/nq.tcl views` | symbols, LEF, Verilog-A, datasheet | not built yet |
 
-`size` takes `-design FILE` (default `design/default.tcl`, the targets). `netlist` and `layout` take `-design FILE` (default `build/size/ccii.tcl`, the sizing result). Every step takes `-out FOLDER` (default the repository root). A step checks that its tools are on the PATH before it starts. The table and size steps run one ngspice process for each corner and bench, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. Each step writes its files under a temporary name and renames them, and its ngspice runs end with it, so a step that is stopped leaves the earlier outputs as they were. `make` reads the committed tables and never sweeps.
+`size` takes `-design FILE` (default `design/default.tcl`, the targets). `netlist` and `layout` take `-design FILE` (default `build/size/ccii.tcl`, the sizing result; `build/size/biquad.tcl` for the biquad). Every step takes `-out FOLDER` (default the repository root). A step checks that its tools are on the PATH before it starts. The table and size steps run one ngspice process for each corner and bench, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. Each step writes its files under a temporary name and renames them, and its ngspice runs end with it, so a step that is stopped leaves the earlier outputs as they were. `make` reads the committed tables and never sweeps.
 
-Three studies run outside the flow and outside `make`. They write their records only into `doc/` and keep their runs under `build/runs/`.
+Four studies run outside the flow and outside `make`. They write their records only into `doc/` and keep their runs under `build/runs/`.
 
 | Study | Command | Record |
 |---|---|---|
 | X loop bandwidth | `tclsh studies/loop/bandwidth.tcl ?DESIGN?` | loop, quiet and follow benches over a grid of compensation units |
 | Corner runs | `tclsh studies/corners/corners.tcl crossings\|lock RECORD ?DESIGN?` | follow, open-X and step benches of one sizing at the crossings or at the corners of the lock |
+| CCII admittance at VO2 | `tclsh studies/biquad/port.tcl` | `doc/biquad_port_runs.rst`, what the CCII adds at VO2 beside the X branch, against the predicted gz |
 | Feasibility | `tclsh studies/feasibility/feasibility.tcl ?DESIGN?` | `doc/feasibility.rst`, the lowest supply at which the follow row holds at each process corner and temperature of the lock and at the skew corners of the tables |
 
 ## 2 Tools
