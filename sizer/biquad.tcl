@@ -207,18 +207,11 @@ proc ::nq::biquad::bandpass {loop values} {
 # Corner values
 # ----------------------------------------------------------------------------
 proc ::nq::biquad::target {design key} {
-    if {![dict exists $design target biquad $key]} {
-        fail "[::nq::ccii::source_of $design]target biquad $key is missing"
-    }
-    dict get $design target biquad $key
+    ::nq::target_of $design biquad $key
 }
 
 proc ::nq::biquad::number {design key} {
-    set value [target $design $key]
-    if {![string is double -strict $value] || $value <= 0} {
-        fail "[::nq::ccii::source_of $design]target biquad $key = '$value' is not a positive number"
-    }
-    return $value
+    ::nq::number_of $design biquad $key
 }
 
 # CCII small-signal values at every corner of the lock, for the closed
@@ -333,23 +326,18 @@ proc ::nq::biquad::trade {design ccii tables passives cells corners lock} {
     set rows {}
     foreach r_units [target $design r_units] {
         if {![string is integer -strict $r_units] || $r_units < 1} {
-            fail "[::nq::ccii::source_of $design]target biquad r_units holds '$r_units', not a whole number of 1 or more"
+            fail "[::nq::source_of $design]target biquad r_units holds '$r_units', not a whole number of 1 or more"
         }
         set choice [dict create r_units $r_units]
         dict set choice c_units [c_units $r_units $ccii_values $passives $corners $f0_target]
         set predicted [predict $choice $ccii_values $passives $corners]
-        set sim {}
-        set offset 0.0
-        dict for {corner entry} $predicted {
-            lappend sim [expr {[dict get $entry sim_f0_khz] * 1e3}]
-            set offset [expr {max($offset, [dict get $entry offset_mv])}]
-        }
+        lassign [extremes $predicted] f0_low f0_high offset
         set area [expr {$ccii_area + $overhead + 3 * $r_units * $leaf_area(res) + 2 * [dict get $choice c_units] * $leaf_area(mim)}]
         set misses {}
         if {$r_units * $r_unit < $r_min} {
             lappend misses "R below [format %.0f [expr {$r_min / 1e3}]] kohm"
         }
-        if {[tcl::mathfunc::min {*}$sim] < $low || [tcl::mathfunc::max {*}$sim] > $high} {
+        if {$f0_low < $low || $f0_high > $high} {
             lappend misses "f0 outside the window"
         }
         if {$area > $area_limit} {
@@ -360,8 +348,8 @@ proc ::nq::biquad::trade {design ccii tables passives cells corners lock} {
         }
         dict set choice r_kohm [format %.1f [expr {$r_units * $r_unit / 1e3}]]
         dict set choice c_pf [dict get $predicted tt c_pf]
-        dict set choice f0_low_khz [format %.3f [expr {[tcl::mathfunc::min {*}$sim] / 1e3}]]
-        dict set choice f0_high_khz [format %.3f [expr {[tcl::mathfunc::max {*}$sim] / 1e3}]]
+        dict set choice f0_low_khz [format %.3f [expr {$f0_low / 1e3}]]
+        dict set choice f0_high_khz [format %.3f [expr {$f0_high / 1e3}]]
         dict set choice offset_mv [format %.2f $offset]
         dict set choice area_um2 [format %.0f $area]
         dict set choice misses $misses
@@ -369,6 +357,17 @@ proc ::nq::biquad::trade {design ccii tables passives cells corners lock} {
         lappend rows $choice
     }
     return $rows
+}
+
+# Lowest and highest simulator f0 in Hz and the worst VO2 offset in mV
+proc ::nq::biquad::extremes {predicted} {
+    set f0 {}
+    set offset {}
+    dict for {corner entry} $predicted {
+        lappend f0 [expr {[dict get $entry sim_f0_khz] * 1e3}]
+        lappend offset [dict get $entry offset_mv]
+    }
+    list [tcl::mathfunc::min {*}$f0] [tcl::mathfunc::max {*}$f0] [tcl::mathfunc::max {*}$offset]
 }
 
 # Least area among the rows that miss nothing, else the fewest misses
@@ -403,7 +402,7 @@ proc ::nq::biquad::size {ccii targets tables passives cells lock} {
         dict set design unit $unit [dict get $ccii unit $unit]
     }
     if {![dict exists $targets target biquad]} {
-        fail "[::nq::ccii::source_of $targets]no biquad targets"
+        fail "[::nq::source_of $targets]no biquad targets"
     }
     dict set design target biquad [dict get $targets target biquad]
     dict set design file [dict get $targets file]
@@ -504,7 +503,7 @@ proc ::nq::biquad::bench_runs {design ccii root out workers source} {
     set plan {}
     foreach corner [target $design bandpass_corners] {
         if {![dict exists $corners $corner]} {
-            fail "[::nq::ccii::source_of $design]bandpass corner $corner is no corner of the specification"
+            fail "[::nq::source_of $design]bandpass corner $corner is no corner of the specification"
         }
         set setting [dict get $corners $corner]
         lappend plan bandpass $corner [list [dict get $setting process] [dict get $setting vdd] [dict get $setting temp]]

@@ -17,25 +17,12 @@ proc ::nq::ccii::fail {message} {
     error "size: $message"
 }
 
-# Design file prefix of errors
-proc ::nq::ccii::source_of {design} {
-    expr {[dict exists $design file] ? "design [dict get $design file]: " : ""}
-}
-
 proc ::nq::ccii::target {design key} {
-    if {![dict exists $design target ccii $key]} {
-        fail "[source_of $design]target $key is missing"
-    }
-    set value [dict get $design target ccii $key]
-    return $value
+    ::nq::target_of $design ccii $key
 }
 
 proc ::nq::ccii::number {design key} {
-    set value [target $design $key]
-    if {![string is double -strict $value] || $value <= 0} {
-        fail "[source_of $design]target $key = '$value' is not a positive number"
-    }
-    return $value
+    ::nq::number_of $design ccii $key
 }
 
 # Whole fingers of a width
@@ -90,7 +77,7 @@ proc ::nq::ccii::device_unit {design device} {
     set key [dict get {M1 input M2 input M3 mirror M4 mirror M5 output M6 sink M7 output M8 sink M9 input M10 input} $device]
     set unit [target $design ${key}_unit]
     if {![dict exists $design unit $unit]} {
-        fail "[source_of $design]target ${key}_unit names unit $unit, which the design does not have"
+        fail "[::nq::source_of $design]target ${key}_unit names unit $unit, which the design does not have"
     }
     return $unit
 }

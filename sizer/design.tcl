@@ -33,6 +33,30 @@ proc ::nq::write_text {path text} {
 }
 
 # ----------------------------------------------------------------------------
+# Targets
+# ----------------------------------------------------------------------------
+# A target of one block, with the design file named in the error
+proc ::nq::target_of {design block key} {
+    if {![dict exists $design target $block $key]} {
+        error "size: [::nq::source_of $design]target[expr {$block eq "ccii" ? "" : " $block"}] $key is missing"
+    }
+    dict get $design target $block $key
+}
+
+proc ::nq::number_of {design block key} {
+    set value [target_of $design $block $key]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "size: [::nq::source_of $design]target[expr {$block eq "ccii" ? "" : " $block"}] $key = '$value' is not a positive number"
+    }
+    return $value
+}
+
+# Design file prefix of errors
+proc ::nq::source_of {design} {
+    expr {[dict exists $design file] ? "design [dict get $design file]: " : ""}
+}
+
+# ----------------------------------------------------------------------------
 # Machine
 # ----------------------------------------------------------------------------
 # Worker count from NQ_WORKERS, else the machine's cores, never from timing

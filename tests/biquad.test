@@ -50,6 +50,13 @@ test biquad-1.2 {least area among equal misses, both orders} -body {
     list [dict get [::nq::biquad::choose [list $a $b]] r_units] [dict get [::nq::biquad::choose [list $b $a]] r_units]
 } -result {4 4}
 
+test biquad-1.3 {lowest and highest f0 and worst offset, both orders} -body {
+    set a {sim_f0_khz 7.6 offset_mv 12.0}
+    set b {sim_f0_khz 13.5 offset_mv 28.9}
+    list [::nq::biquad::extremes [dict create rc_high $a rc_low $b]] \
+         [::nq::biquad::extremes [dict create rc_low $b rc_high $a]]
+} -result {{7600.0 13500.0 28.9} {7600.0 13500.0 28.9}}
+
 # ----------------------------------------------------------------------------
 # Limits of the trade
 # ----------------------------------------------------------------------------

@@ -17,7 +17,7 @@ namespace eval ::nq::feasibility {
     }
     variable scan     [file join $here follow_scan.sp]
 }
-foreach part {design netlist ngspice gmid} {
+foreach part {design lock netlist ngspice gmid} {
     source [file join $::nq::feasibility::root sizer $part.tcl]
 }
 
@@ -32,45 +32,11 @@ proc ::nq::feasibility::lock_fail {path message} {
     error "lock $path: $message"
 }
 
-# Reads the [[corner]] tables of the lock as dicts of name, process, vdd
-# and temp. Other tables are skipped, but a corner line that does not read
-# as key = value stops the study.
+# Corners of the lock as dicts of name, process, vdd and temp
 proc ::nq::feasibility::lock_corners {path} {
-    set text [::nq::read_text $path lock]
-    set corners {}
-    set entry ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[string index $line 0] eq "\["} {
-            if {$entry ne ""} {
-                lappend corners [lock_entry $path $entry]
-            }
-            set entry [expr {$line eq {[[corner]]} ? [dict create line $number] : ""}]
-            continue
-        }
-        if {$entry eq ""} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*("[^"]*"|[^\s"#]+)\s*(#.*)?$} $line -> key value]} {
-            lock_fail $path "line $number: '$line' does not read as key = value"
-        }
-        if {[dict exists $entry $key]} {
-            lock_fail $path "line $number: $key given twice"
-        }
-        dict set entry $key [string trim $value \"]
+    lmap entry [::nq::lock::tables $path corner] {
+        lock_entry $path $entry
     }
-    if {$entry ne ""} {
-        lappend corners [lock_entry $path $entry]
-    }
-    if {[llength $corners] == 0} {
-        lock_fail $path "no \[\[corner\]\] table"
-    }
-    return $corners
 }
 
 proc ::nq::feasibility::lock_entry {path entry} {
