@@ -19,10 +19,10 @@ The cost of each command is given in the table below, as measured on a clone of 
 
 | Command | Runs | Time |
 |---|---|---|
-| `make` | 16 ngspice runs of the sizing loop (four benches at four corners), one Magic run | 66 s |
-| `tclsh tests/all.tcl` | about 240 tests, a rebuild of the 15 gm/ID tables among them | 6 min |
-| `signoff run signoff/nervequad.toml` | 78 bench runs, DRC, LVS and extraction of 9 cells, 5 planted faults | 4.6 min |
-| `.ci/run` on a clean clone, `make test` included | all of the above | 11 min 40 s |
+| `make` | 16 ngspice runs of the CCII sizing loop (four benches at four corners), 5 schematic runs of the biquad, one Magic run | 2 min 22 s |
+| `tclsh tests/all.tcl` | about 300 tests, a rebuild of the 15 gm/ID tables and of the passive table among them | 9 min |
+| `signoff run signoff/nervequad.toml` | 78 bench runs, DRC, LVS and extraction of 9 cells, 5 planted faults | 5 min |
+| `.ci/run` on a clean clone, `make test` included | all of the above | 16 min 5 s |
 
 The steps of the command line are listed below. `tclsh sizer/nq.tcl help` prints them. A step that is not built yet stops with an error and stands in `signoff/pending`.
 
