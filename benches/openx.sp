@@ -5,8 +5,9 @@
 * X carries the biquad's R1 and C1, which load it at DC with nothing. The
 * solutions are counted as sign changes of the current that holds X when X
 * is forced from 0 to VDD through Rforce. Rforce is open for the free
-* operating point and the ramp. Y and C1 return to an ideal buffer of VAG,
-* because the stand-in cannot drive C1 through a ramp.
+* operating point and the ramp. A current of exactly zero on a grid point
+* counts once, as the end of a sign run. Y and C1 return to an ideal
+* buffer of VAG, because the stand-in cannot drive C1 through a ramp.
 
 * supply ramp and VAG stand-in
 Vdd   vdd  0    dc {vdd} pwl(0 0 50u {vdd})
@@ -47,11 +48,14 @@ dc vfx 0 $vmax 2m
 let cur = i(vfx)
 let points = length(cur)
 let count = 0
+if cur[0] eq 0
+  let count = 1
+end
 let k = 1
 while k < points
   let before = cur[k-1]
   let here = cur[k]
-  if before*here < 0
+  if ((before lt 0) and (here ge 0)) or ((before gt 0) and (here le 0))
     let count = count + 1
   end
   let k = k + 1

@@ -110,6 +110,15 @@ test bench3-4.2 {one open-X solution reads 1} -body {
     list $count [meets $count x_open_solutions]
 } -result {1 1}
 
+test bench3-4.3 {solutions on grid points are each counted once} -body {
+    set result {}
+    foreach low {0.100 0.0} {
+        set figures [bench bench3-4.3-$low openx ccii_grid_solutions.spice [dict create low $low]]
+        lappend result [dict get $figures open_solutions]
+    }
+    set result
+} -result {3 3}
+
 # X = Y + offset at DC, and C1 carries no current once charged, so X - Y
 # after the ramp is the offset: 25 and -25 mV lie past the 20 mV row,
 # 15 mV inside it.
