@@ -295,6 +295,7 @@ proc record_text {results commit workers count} {
     set worst_final 0.0
     set worst_settle 0.0
     set worst_share 0.0
+    set worst_zero 0.0
     foreach process $processes {
         foreach temp $temps {
             foreach vdd $supplies {
@@ -311,6 +312,9 @@ proc record_text {results commit workers count} {
                 set worst_final [expr {max($worst_final, abs(100 * ([dict get $ramp ramp_irep_na] / $steady - 1)))}]
                 set worst_settle [expr {max($worst_settle, [dict get $ramp ramp_settle_us])}]
                 set worst_share [expr {max($worst_share, [dict get $law $process $temp $vdd start_pct])}]
+                foreach run [list $ramp $bare] {
+                    set worst_zero [expr {max($worst_zero, abs(100 * ([dict get $run izero_na] / $steady - 1)))}]
+                }
             }
         }
     }
@@ -509,7 +513,7 @@ proc record_text {results commit workers count} {
         "and stacks of body-at-gate fingers lose much of their current to forward junctions at 85 C, which is why" \
         "each cascode is one wide group above single fingers."]
     lappend out {*}[title 2 "6.2 Process"]
-    lappend out {*}[paragraph "The current moves with the process far less than a threshold-set current would. At 27 C" \
+    lappend out {*}[paragraph "The current follows the process by about 15 % either way. At 27 C" \
         "and 0.4 V it is [f1 $ss_pct] % at ss and [f1 $ff_pct] % at ff against tt. The direction helps ff_hot_lo," \
         "where the reference gives [f1 $ff_hot] % more current than the law and the follow error falls from" \
         "[f2 [dict get $results follow_standin ff_hot_lo err_pct]] to [f2 [dict get $results follow_reference ff_hot_lo err_pct]] %," \
@@ -535,7 +539,9 @@ proc record_text {results commit workers count} {
         "XMU on at -40 C. Once running, the off XMU adds at most" \
         "[format %.2g $worst_share] % to the replica current, against the 5 % limit. The start-up relies on the ramp," \
         "because SX is charged through XCU: a reference that stops while VDD stays up is not restarted. A DC start-up" \
-        "would need a pull-up on SX, which costs static current."]
+        "would need a pull-up on SX, which costs static current. Note that a DC operating point cannot show the zero" \
+        "state: started from VAGR at VDD and IBN at VSS, ngspice reached the running point at every point, within" \
+        "[format %.2g $worst_zero] %, with or without XMU."]
     lappend out {*}[title 2 "6.5 Open problems"]
     lappend out {*}[paragraph "The following points are unmet or were not run."]
     lappend out \
