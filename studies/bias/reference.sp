@@ -2,7 +2,7 @@
 * reference.sp: bias reference with VAG replica and start-up
 * ----------------------------------------------------------------------------
 * The replica closes the PTAT loop, so VAGR is the reference's own diode
-* node. XMR are plain nfets with body at VSS; no leaf cell holds them yet.
+* node. XMR are plain nfets with body at VSS, and no leaf cell holds them yet.
 
 .subckt bias_reference VDD VSS VAGR IBN
 
