@@ -136,7 +136,9 @@ test cli-3.3 {layout without magic names it and leaves the layout} -body {
 test cli-4.1 {a missing target names the design file} -body {
     set folder [scratch cli-4.1]
     set old [write_file [file join $folder build size ccii.tcl] "# previous result\n"]
-    set design [file join $::cases target_missing.tcl]
+    set design [file join $folder target_missing.tcl]
+    set lines [lsearch -all -inline -not -regexp [split [read_file [file join $::root design default.tcl]] \n] {^\s+cold_vdd\s}]
+    write_file $design [join $lines \n]
     lassign [nq size -design $design -out $folder] code output
     set output [string map {"\nchild process exited abnormally" ""} $output]
     list $code [expr {$output eq "nq size: design $design: target cold_vdd is missing"}] [read_file $old]
