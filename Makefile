@@ -9,10 +9,11 @@ SIZER   := $(wildcard sizer/*.tcl)
 CELLS   := $(wildcard cells/*.mag)
 TABLES  := $(wildcard tables/*.tsv)
 BENCHES := benches/follow.sp benches/openx.sp benches/step.sp benches/loop.sp benches/xload.sp \
-           benches/bandpass.sp benches/biquad_quiet.sp
-SIZE    := build/size/ccii.tcl build/size/biquad.tcl
+           benches/bandpass.sp benches/biquad_quiet.sp benches/bias_law.sp benches/bias.sp \
+           benches/bias_startup.sp benches/vag_zout.sp
+SIZE    := build/size/ccii.tcl build/size/biquad.tcl build/size/bias.tcl
 
-.PHONY: all tables size netlist layout ccii biquad test tests signoff clean
+.PHONY: all tables size netlist layout ccii biquad bias test tests signoff clean
 
 all: size netlist layout
 
@@ -20,6 +21,8 @@ all: size netlist layout
 ccii: netlist/ccii.spice build/mag/ccii.mag
 
 biquad: netlist/biquad.spice
+
+bias: netlist/bias.spice build/mag/bias.mag
 
 # ----------------------------------------------------------------------------
 # Build
@@ -31,11 +34,11 @@ tables:
 
 size: $(SIZE)
 
-# One size run writes both results
+# One size run writes all three results
 $(SIZE) &: $(DESIGN) $(SIZER) $(TABLES) $(BENCHES)
 	$(TCLSH) sizer/nq.tcl size -design $(DESIGN)
 
-netlist: netlist/ccii.spice netlist/biquad.spice
+netlist: netlist/ccii.spice netlist/biquad.spice netlist/bias.spice
 
 netlist/ccii.spice: build/size/ccii.tcl $(SIZER)
 	$(TCLSH) sizer/nq.tcl netlist -design build/size/ccii.tcl
@@ -43,10 +46,16 @@ netlist/ccii.spice: build/size/ccii.tcl $(SIZER)
 netlist/biquad.spice: build/size/biquad.tcl $(SIZER)
 	$(TCLSH) sizer/nq.tcl netlist -design build/size/biquad.tcl
 
-layout: build/mag/ccii.mag
+netlist/bias.spice: build/size/bias.tcl $(SIZER)
+	$(TCLSH) sizer/nq.tcl netlist -design build/size/bias.tcl
+
+layout: build/mag/ccii.mag build/mag/bias.mag
 
 build/mag/ccii.mag: build/size/ccii.tcl $(SIZER) $(CELLS)
 	$(TCLSH) sizer/nq.tcl layout -design build/size/ccii.tcl
+
+build/mag/bias.mag: build/size/bias.tcl $(SIZER) $(CELLS)
+	$(TCLSH) sizer/nq.tcl layout -design build/size/bias.tcl
 
 # ----------------------------------------------------------------------------
 # Test

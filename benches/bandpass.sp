@@ -7,10 +7,9 @@
 * VAG is that latch, and the bench prints no figures for it. For a second
 * order band-pass f0 = sqrt(f_low f_high) and Q = f0 / (f_high - f_low).
 
-* supply and VAG stand-in
+* supply and bias
 Vdd   vdd  0    {vdd}
-Xvag  vdd  vag  vag_standin
-.include vag_standin.sp
+Xbias vdd  0    vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test, V1 and V2 at VAG

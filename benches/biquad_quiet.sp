@@ -5,10 +5,9 @@
 * A stable filter has forgotten the kick after 1 ms. An X loop that the
 * filter's load makes oscillate grows from it into a limit cycle.
 
-* supply and VAG stand-in
+* supply and bias
 Vdd   vdd  0    {vdd}
-Xvag  vdd  vag  vag_standin
-.include vag_standin.sp
+Xbias vdd  0    vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test, kick on V3 at 20 us

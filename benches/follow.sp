@@ -2,14 +2,13 @@
 * ----------------------------------------------------------------------------
 * follow.sp: Vx against Vy over +-60 mV, X loaded
 * ----------------------------------------------------------------------------
-* The load and the Y source return to an ideal buffer of VAG, so the VAG
-* stand-in carries no load current. The sweep runs outward from Vy = 0 in
+* The load and the Y source return to an ideal buffer of VAG, so the bias
+* block carries no load current. The sweep runs outward from Vy = 0 in
 * two halves, each point seeded by the last.
 
-* supply and VAG stand-in
+* supply and bias
 Vdd   vdd  0    {vdd}
-Xvag  vdd  vag  vag_standin
-.include vag_standin.sp
+Xbias vdd  0    vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test

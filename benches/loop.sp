@@ -15,10 +15,9 @@
 * of Y and the 10 Hz gain within 0.2 of 1, because a starved or latched
 * stage shows no peaking and would otherwise read as the 65.5 deg bound.
 
-* supply and VAG stand-in
+* supply and bias
 Vdd   vdd  0    {vdd}
-Xvag  vdd  vag  vag_standin
-.include vag_standin.sp
+Xbias vdd  0    vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test, biquad X load

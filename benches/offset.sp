@@ -2,13 +2,12 @@
 * ----------------------------------------------------------------------------
 * offset.sp: Vx - Vy at Vy = VAG, X loaded
 * ----------------------------------------------------------------------------
-* Stand-in, load and buffered reference are those of follow.sp. Each run is
+* Bias, load and buffered reference are those of follow.sp. Each run is
 * one mismatch sample and prints one vos_mv.
 
-* supply and VAG stand-in
+* supply and bias
 Vdd   vdd  0    {vdd}
-Xvag  vdd  vag  vag_standin
-.include vag_standin.sp
+Xbias vdd  0    vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test

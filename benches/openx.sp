@@ -7,12 +7,11 @@
 * is forced from 0 to VDD through Rforce. Rforce is open for the free
 * operating point and the ramp. A current of exactly zero on a grid point
 * counts once, as the end of a sign run. Y and C1 return to an ideal
-* buffer of VAG, because the stand-in cannot drive C1 through a ramp.
+* buffer of VAG, so that the ramp tests the CCII and not the bias block.
 
-* supply ramp and VAG stand-in
+* supply ramp and bias
 Vdd   vdd  0    dc {vdd} pwl(0 0 50u {vdd})
-Xvag  vdd  vag  vag_standin
-.include vag_standin.sp
+Xbias vdd  0    vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test, biquad X load

@@ -5,10 +5,9 @@
 * A stable loop has forgotten the kick after 500 us. An unstable one grows
 * from it into a limit cycle, which shows as the peak-to-peak of X.
 
-* supply and VAG stand-in
+* supply and bias
 Vdd   vdd  0    {vdd}
-Xvag  vdd  vag  vag_standin
-.include vag_standin.sp
+Xbias vdd  0    vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test, kick at 20 us

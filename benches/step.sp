@@ -7,10 +7,9 @@
 * The overshoot is taken in % of the 5 mV Y step, so a dead follower still
 * prints its step error.
 
-* supply and VAG stand-in
+* supply and bias
 Vdd   vdd  0    {vdd}
-Xvag  vdd  vag  vag_standin
-.include vag_standin.sp
+Xbias vdd  0    vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test, 5 mV step at 20 us

@@ -11,6 +11,8 @@
 dict set design unit dtmos    {cell dtmos_unit     dummy dummy_p     model sky130_fd_pr__pfet_01v8_lvt  w 4.0  l 2.0  ad 2.0   pd 9.0}
 dict set design unit dtmos_l1 {cell dtmos_l1_unit  dummy dummy_p_l1  model sky130_fd_pr__pfet_01v8_lvt  w 8.0  l 1.0  ad 4.0   pd 17.0}
 dict set design unit nfet_dt  {cell nfet_dnw_unit  dummy dummy_dnw   model sky130_fd_pr__nfet_01v8_lvt  w 8.0  l 0.5  ad 3.68  pd 16.92  body gate}
+dict set design unit dtmos_s  {cell dtmos_s_unit   dummy dummy_p_s   model sky130_fd_pr__pfet_01v8_lvt  w 8.0  l 0.35 ad 4.0   pd 17.0}
+dict set design unit nfet     {cell nfet_unit      dummy dummy_n     model sky130_fd_pr__nfet_01v8_lvt  w 8.0  l 0.5  ad 3.68  pd 16.92}
 dict set design unit mim      {cell mim_unit       model sky130_fd_pr__cap_mim_m3_1   w 20.0  l 20.0}
 dict set design unit res      {cell res_unit       model sky130_fd_pr__res_xhigh_po_0p69  w 0.69  l 40.16}
 
@@ -81,3 +83,54 @@ dict set design target biquad {
     predict_tolerance  10
 }
 
+
+# ----------------------------------------------------------------------------
+# Bias targets
+# ----------------------------------------------------------------------------
+# The replica REP closes the reference's PTAT loop against MA through the
+# resistor R, so VAGR follows the same device as M1 and M2. The resistor
+# is the largest of r_units whose replica current, with the kit's tc,
+# still meets the CCII's law at the choice corner. The buffer copies VAGR
+# to VAG on its own current, drawn from IBN by MI. An nfet unit keeps its
+# body on VSS, so its source must be VSS.
+dict set design target bias {
+    replica         REP
+    resistor        R
+    r_units         {22 24 26 28 30 32}
+    choice_corner   {tt 0.4 -40}
+    startup_corner  {ss 0.4 -40}
+    startup_limit   5
+    zout_fraction   0.02
+    device {
+        REP    {unit dtmos     fingers 12   d VAGR  g VAGR  s VDD}
+        MA     {unit dtmos     fingers 36   d P2    g VAGR  s NR}
+        MB     {unit dtmos_l1  fingers 48   d IBN   g VAGR  s P2}
+        MD     {unit nfet_dt   fingers 2    d IBN   g IBN   s VSS}
+        MS     {unit nfet_dt   fingers 4    d Y     g IBN   s VSS}
+        MR     {unit nfet      fingers 10   d Y     g IBN   s VSS}
+        MC     {unit nfet_dt   fingers 48   d VAGR  g IBN   s Y}
+        MU     {unit nfet_dt   fingers 1    d VAGR  g SX    s VSS}
+        MK     {unit nfet_dt   fingers 1    d SX    g IBN   s VSS}
+        MI     {unit nfet_dt   fingers 3    d IB    g IBN   s VSS}
+        MBIAS  {unit dtmos     fingers 2    d IB    g IB    s VDD}
+        MTAIL  {unit dtmos     fingers 10   d S     g IB    s VDD}
+        MIA    {unit dtmos_s   fingers 6    d DA    g VAGR  s S}
+        MIB    {unit dtmos_s   fingers 6    d DB    g VAG   s S}
+        MLA    {unit nfet_dt   fingers 8    d DA    g DA    s VSS}
+        MLB    {unit nfet_dt   fingers 8    d DB    g DB    s VSS}
+        MCA    {unit nfet_dt   fingers 8    d PA    g DA    s VSS}
+        MCB    {unit nfet_dt   fingers 8    d N     g DB    s VSS}
+        MPD    {unit dtmos_l1  fingers 3    d PA    g PA    s VDD}
+        MPN    {unit dtmos_l1  fingers 3    d N     g PA    s VDD}
+        MOUT   {unit dtmos_l1  fingers 36   d VAG   g N     s VDD}
+        MSINK  {unit nfet_dt   fingers 144  d VAG   g DA    s VSS}
+        MLEAK  {unit nfet_dt   fingers 72   d VSS   g DB    s VSS}
+    }
+    passive {
+        R      {unit res  a VDD  b NR}
+        CU     {unit mim  units 1   a SX   b VDD}
+        RZ     {unit res  units 16  a N    b CM}
+        CC     {unit mim  units 1   a CM   b VAG}
+        CVAG   {unit mim  units 10  a VAG  b VSS}
+    }
+}

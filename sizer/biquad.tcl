@@ -482,14 +482,14 @@ proc ::nq::biquad::report {design} {
 # ----------------------------------------------------------------------------
 # Band-pass at the named corners against the prediction, and the quiet
 # filter after a kick. A latched operating point stops the step.
-proc ::nq::biquad::bench_runs {design ccii root out workers source} {
+proc ::nq::biquad::bench_runs {design ccii bias root out workers source} {
     set corners [dict get $design corners]
     set folder [file join $out build runs size biquad]
     file delete -force $folder
     file mkdir $folder
     set ccii_netlist [::nq::write_text [file join $folder ccii.spice] [::nq::netlist::cell $ccii ccii $source]]
     set netlist [::nq::write_text [file join $folder biquad.spice] [::nq::netlist::cell $design biquad $source]]
-    set standin [::nq::write_text [file join $folder vag_standin.sp] [::nq::netlist::standin $ccii $source]]
+    set bias_netlist [::nq::write_text [file join $folder bias.spice] [::nq::netlist::cell $bias bias $source]]
 
     set plan {}
     foreach corner [target $design bandpass_corners] {
@@ -507,7 +507,7 @@ proc ::nq::biquad::bench_runs {design ccii root out workers source} {
         lassign $setting process vdd temp
         set run [file join $folder ${bench}_$name]
         ::nq::ngspice::write_deck $run [file join $root benches $bench.sp] \
-            [::nq::ngspice::header $process $temp $vdd [list $ccii_netlist $netlist]] [dict create vag_standin.sp $standin]
+            [::nq::ngspice::header $process $temp $vdd [list $bias_netlist $ccii_netlist $netlist]]
         lappend decks $run
     }
     ::nq::ngspice::pool $decks $workers "size, biquad"
@@ -559,4 +559,16 @@ proc ::nq::biquad::compare {design measured} {
         }
     }
     return $misses
+}
+
+# ----------------------------------------------------------------------------
+# Filter resistance
+# ----------------------------------------------------------------------------
+# R2 at tt and 27 C, the resistance that every input tied to VAG meets
+proc ::nq::biquad::resistance {design {tables ""}} {
+    if {$tables eq ""} {
+        set tables $::nq::passive::committed
+    }
+    set units [dict get $design cell biquad passive R2 units]
+    expr {$units * [dict get [::nq::passive::unit $tables tt 27] r]}
 }

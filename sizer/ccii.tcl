@@ -168,7 +168,7 @@ proc ::nq::ccii::size {design tables {adjust {}}} {
         }
     }
 
-    dict set design standin [dict create unit $input fingers $replica \
+    dict set design law [dict create unit $input fingers $replica \
         current [number $design bias_current] tc [target $design bias_tc]]
     dict set design cell ccii ports {VDD VSS X Y Z VAG}
     dict set design cell ccii device M1  [list unit $input  fingers $n1 d B g X   s VDD]
@@ -223,7 +223,7 @@ proc ::nq::ccii::currents {design temp} {
     foreach device {M1 M3 M6 M9} {
         set n($device) [dict get $cell device $device fingers]
     }
-    set finger [expr {[law $design $temp] / [dict get $design standin fingers]}]
+    set finger [expr {[law $design $temp] / [dict get $design law fingers]}]
     set i1 [expr {$n(M1) * $finger}]
     set ika [expr {$n(M9) * $finger}]
     set i3 [expr {$i1 + $ika}]
@@ -455,7 +455,7 @@ proc ::nq::ccii::headroom {design tables vdd temp} {
 proc ::nq::ccii::write_result {design path source} {
     set lines [::nq::result_head $design $path CCII sizer/ccii.tcl $source \
         "The netlist and\n# layout steps read only this file."]
-    lappend lines [list dict set design standin [dict get $design standin]]
+    lappend lines [list dict set design law [dict get $design law]]
     lappend lines [list dict set design cell ccii ports [dict get $design cell ccii ports]]
     dict for {device entry} [dict get $design cell ccii device] {
         lappend lines [list dict set design cell ccii device $device $entry]
@@ -526,7 +526,7 @@ proc ::nq::ccii::report_misses {iteration misses} {
 }
 
 # Sizing loop, at most two iterations
-proc ::nq::ccii::run {design tables root out workers source} {
+proc ::nq::ccii::run {design tables root out workers source bias} {
     set corners    [target $design loop_corners]
     set iterations [target $design iterations]
     set follow_max [number $design follow_limit]
@@ -556,7 +556,7 @@ proc ::nq::ccii::run {design tables root out workers source} {
         file delete -force $folder
         file mkdir $folder
         ::nq::netlist::write $sized $source $folder
-        set standin [::nq::write_text [file join $folder vag_standin.sp] [::nq::netlist::standin $sized $source]]
+        set bias_netlist [::nq::write_text [file join $folder bias.spice] [::nq::netlist::cell $bias bias $source]]
         set netlist [file join $folder ccii.spice]
         set decks {}
         foreach {corner setting} $corners {
@@ -564,7 +564,7 @@ proc ::nq::ccii::run {design tables root out workers source} {
             foreach bench $benches {
                 set run [file join $folder ${bench}_$corner]
                 ::nq::ngspice::write_deck $run [file join $root benches $bench.sp] \
-                    [::nq::ngspice::header $process $temp $vdd [list $netlist]] [dict create vag_standin.sp $standin]
+                    [::nq::ngspice::header $process $temp $vdd [list $bias_netlist $netlist]]
                 lappend decks $run
             }
         }

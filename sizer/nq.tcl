@@ -3,7 +3,7 @@
 # nq.tcl: nervequad sizer command line
 # ----------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {design lock netlist tile ngspice gmid ccii passive biquad} {
+foreach part {design lock netlist tile ngspice gmid ccii passive biquad bias} {
     source [file join $root sizer $part.tcl]
 }
 
@@ -67,10 +67,6 @@ set code [catch {
             foreach path [::nq::netlist::write $design $source [file join $out netlist]] {
                 puts "netlist: wrote $path"
             }
-            if {[dict exists $design standin]} {
-                set path [::nq::write_text [file join $out benches vag_standin.sp] [::nq::netlist::standin $design $source]]
-                puts "netlist: wrote $path"
-            }
         }
         layout {
             ::nq::require_tools "layout step" {magic}
@@ -93,10 +89,17 @@ set code [catch {
             set workers [::nq::workers]
             set design [::nq::design::load [dict get $options -design] 0]
             set loop_corners [::nq::ccii::target $design loop_corners]
-            set sized [::nq::ccii::run $design [file join $root tables] $root $out $workers [file tail [dict get $options -design]]]
+            set source [file tail [dict get $options -design]]
+            set tables [file join $root tables]
             file mkdir [file join $out build size]
+
+            # Bias block on the CCII's law, before the CCII's bench runs
+            set law [::nq::ccii::size $design $tables {}]
+            set bias [::nq::bias::size $law $tables $root $out $workers $source]
+
+            set sized [::nq::ccii::run $design $tables $root $out $workers $source $bias]
             set path [file join $out build size ccii.tcl]
-            ::nq::ccii::write_result $sized $path [file tail [dict get $options -design]]
+            ::nq::ccii::write_result $sized $path $source
             puts [format "size: %-8s %4s %5s  %8s %8s %8s %8s %6s" corner VDD temp "Iq uA" "Rx kohm" "gz nS" "VSG1 V" "PM"]
             dict for {corner values} [dict get $sized predict ccii] {
                 set setting [expr {[dict exists $loop_corners $corner] ? [dict get $loop_corners $corner] : {tt 0.5 27}}]
@@ -107,16 +110,21 @@ set code [catch {
             puts "size: wrote $path"
 
             # Biquad R and C, predictions and schematic runs
-            set source [file tail [dict get $options -design]]
             set lock [file join $root signoff nervequad.limits.toml]
-            set tables [file join $root tables]
             set biquad [::nq::biquad::size $sized $design $tables $tables [file join $root cells] $lock]
             ::nq::biquad::report $biquad
-            set measured [::nq::biquad::bench_runs $biquad $sized $root $out $workers $source]
+            set measured [::nq::biquad::bench_runs $biquad $sized $bias $root $out $workers $source]
             dict set biquad misses [::nq::biquad::compare $biquad $measured]
             dict set biquad measured biquad $measured
             set path [file join $out build size biquad.tcl]
             ::nq::biquad::write_result $biquad $path $source
+            puts "size: wrote $path"
+
+            # Bias misses, VAG impedance against the biquad's R
+            dict set bias misses [::nq::bias::misses $bias [dict get $bias measured bias] [::nq::biquad::resistance $biquad]]
+            ::nq::bias::report $bias
+            set path [file join $out build size bias.tcl]
+            ::nq::bias::write_result $bias $path $source
             puts "size: wrote $path"
         }
         views {

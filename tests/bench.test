@@ -12,7 +12,7 @@ proc bench_path {bench} {
 }
 
 proc bench {name bench netlist {params {}}} {
-    set header [::nq::ngspice::header tt 27 0.5 [list $netlist] $params]
+    set header [::nq::ngspice::header tt 27 0.5 [list [file join $::cases bias_standin.spice] $netlist] $params]
     ::nq::ngspice::run [scratch $name] [bench_path $bench] $header
 }
 

@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc bench {name bench netlist {params {}}} {
-    set header [::nq::ngspice::header tt 27 0.5 [list $netlist] $params]
+    set header [::nq::ngspice::header tt 27 0.5 [list [file join $::cases bias_standin.spice] $netlist] $params]
     ::nq::ngspice::run [scratch $name] [file join $::root benches $bench.sp] $header
 }
 

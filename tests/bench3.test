@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc bench {name bench stub {params {}}} {
-    set header [::nq::ngspice::header tt 27 0.5 [list [file join $::cases $stub]] $params]
+    set header [::nq::ngspice::header tt 27 0.5 [list [file join $::cases bias_standin.spice] [file join $::cases $stub]] $params]
     ::nq::ngspice::run [scratch $name] [file join $::root benches $bench.sp] $header
 }
 
@@ -238,21 +238,35 @@ test bench3-7.7 {a five-port CCII fails the loop bench} -body {
 # Planted case: the latching sizing
 # ----------------------------------------------------------------------------
 # The earlier sizing had three open-X solutions at tt, 0.4 V and 85 C. It is
-# netlisted by the sizer's writer, with its own stand-in in place of the
-# bench's.
+# netlisted by the sizer's writer. It was sized on an ideal sink law, so
+# the bias here is its replica over that sink, written by the test.
+proc law_bias {design} {
+    set law   [dict get $design law]
+    set unit  [dict get $law unit]
+    set entry [dict get $design unit $unit]
+    set lines [list ".subckt bias VDD VSS VAG"]
+    for {set finger 0} {$finger < [dict get $law fingers]} {incr finger} {
+        lappend lines [format "XR%d VAG VAG VDD VAG %s W=%s L=%s" $finger \
+            [dict get $entry model] [dict get $entry w] [dict get $entry l]]
+    }
+    lappend lines [format "BSINK VAG VSS I = %g*exp(%g*(temper-27))" [dict get $law current] [dict get $law tc]]
+    lappend lines ".ends bias"
+    return "[join $lines \n]\n"
+}
+
 test bench3-8.1 {the latching sizing shows more than one open-X solution} -body {
     set folder  [scratch bench3-8.1]
     set source  [file join $::cases ccii_latching.tcl]
     set design  [::nq::design::load $source]
     set netlist [::nq::write_text [file join $folder ccii.spice] [::nq::netlist::cell $design ccii ccii_latching.tcl]]
-    set standin [::nq::write_text [file join $folder vag_standin.sp] [::nq::netlist::standin $design ccii_latching.tcl]]
+    set bias    [::nq::write_text [file join $folder bias.spice] [law_bias $design]]
     set run [file join $folder openx]
     ::nq::ngspice::write_deck $run [file join $::root benches openx.sp] \
-        [::nq::ngspice::header tt 85 0.4 [list $netlist]] [dict create vag_standin.sp $standin]
+        [::nq::ngspice::header tt 85 0.4 [list $bias $netlist]]
     ::nq::ngspice::pool [list $run] 1 bench3-8.1
     set deck [read_file [file join $run deck.sp]]
     set count [dict get [::nq::ngspice::figures $run] open_solutions]
-    list [expr {$count != 1}] [string match "*.include [file normalize $standin]*" $deck] "open_solutions $count"
+    list [expr {$count != 1}] [string match "*.include [file normalize $bias]*" $deck] "open_solutions $count"
 } -match glob -result {1 1 *}
 
 cleanupTests

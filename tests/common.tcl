@@ -6,7 +6,7 @@ namespace import -force ::tcltest::*
 
 set ::root  [file dirname [file dirname [file normalize [info script]]]]
 set ::cases [file join $::root tests cases]
-foreach part {design lock netlist tile ngspice gmid ccii passive biquad} {
+foreach part {design lock netlist tile ngspice gmid ccii passive biquad bias} {
     source [file join $::root sizer $part.tcl]
 }
 

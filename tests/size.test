@@ -92,10 +92,15 @@ test size-3.2 {forty compensation units pass, forty-one fail} -body {
     list $passed [catch {::nq::ccii::size $design $tables} message] $message
 } -result {40 1 {size: cc_units = '41' is outside 1 to 40}}
 
+# Bias block of the default targets, not run
+proc default_bias {} {
+    ::nq::bias::cell [::nq::ccii::size $::targets $::tables {}] 26
+}
+
 test size-3.3 {two iterations pass, three are refused before any run} -body {
     set design $targets
     dict set design target ccii iterations 3
-    ::nq::ccii::run $design $tables $::root [scratch size-3.3] 1 test
+    ::nq::ccii::run $design $tables $::root [scratch size-3.3] 1 test [default_bias]
 } -returnCodes error -result {size: iterations = '3' is outside 1 to 2}
 
 test size-3.5 {a loop bench with no figure stops the sizing loop, naming its run} -body {
@@ -108,7 +113,7 @@ test size-3.5 {a loop bench with no figure stops the sizing loop, naming its run
     set design $targets
     dict set design target ccii iterations 1
     dict set design target ccii loop_corners {tt {tt 0.5 27}}
-    ::nq::ccii::run $design $tables $fake [file join $fake out] 2 test
+    ::nq::ccii::run $design $tables $fake [file join $fake out] 2 test [default_bias]
 } -returnCodes error -match glob -result {ngspice run in */iteration1/loop_tt: no figures printed}
 
 # ----------------------------------------------------------------------------
@@ -132,7 +137,7 @@ proc fixed_run {name ramp} {
     set design $::targets
     dict set design target ccii iterations 1
     dict set design target ccii loop_corners {tt {tt 0.5 27}}
-    ::nq::ccii::run $design $::tables $fake [file join $fake out] 2 test
+    ::nq::ccii::run $design $::tables $fake [file join $fake out] 2 test [default_bias]
     return
 }
 
@@ -207,7 +212,7 @@ test size-6.1 {bias law at -40 and 85 C against the hand values} -body {
 
 test size-6.2 {the replica is the fewest fingers inside the VAG window} -body {
     set sizing [::nq::ccii::size $targets $tables]
-    set replica [dict get $sizing standin fingers]
+    set replica [dict get $sizing law fingers]
     list [expr {[cold_vsg $tables $replica] <= 0.278}] [expr {[cold_vsg $tables [expr {$replica - 1}]] > 0.278}]
 } -result {1 1}
 
@@ -219,7 +224,7 @@ test size-6.3 {M6 is the fewest fingers that meet the sink condition} -body {
     foreach device {M1 M3 M6 M9} {
         set n($device) [dict get $cell $device fingers]
     }
-    set finger [expr {16.9814e-9 / [dict get $sizing standin fingers]}]
+    set finger [expr {16.9814e-9 / [dict get $sizing law fingers]}]
     set i3 [expr {($n(M1) + $n(M9)) * $finger}]
     set gm_id [dict get [::nq::gmid::lookup $tables tt -40 nfet dtmos 0.5 0.2 vgs 0.266] gm_id]
     set need [expr {1.95 / ($gm_id * exp(1.0) * 100e3)}]

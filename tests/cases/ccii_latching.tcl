@@ -35,4 +35,4 @@ dict set design cell ccii passive CC {unit mim units 20 a CM b X}
 # ----------------------------------------------------------------------------
 # VAG stand-in
 # ----------------------------------------------------------------------------
-dict set design standin {unit dtmos44 fingers 8 current 2.12e-08 tc 0.02014}
+dict set design law {unit dtmos44 fingers 8 current 2.12e-08 tc 0.02014}

@@ -36,4 +36,4 @@ dict set design cell ccii passive CC {unit mim units 16 a CM b X}
 # ----------------------------------------------------------------------------
 # VAG stand-in
 # ----------------------------------------------------------------------------
-dict set design standin {unit dtmos fingers 12 current 3.57e-08 tc 0.01109}
+dict set design law {unit dtmos fingers 12 current 3.57e-08 tc 0.01109}

@@ -2,13 +2,12 @@
 * ----------------------------------------------------------------------------
 * rx_hand.sp: operating point for the hand calculation of Rx
 * ----------------------------------------------------------------------------
-* Same VAG stand-in, buffered reference and load as benches/follow.sp, with
+* Same bias, buffered reference and load as benches/follow.sp, with
 * Vy at VAG.
 
-* supply and VAG stand-in
+* supply and bias
 Vdd   vdd  0    {vdd}
-Xvag  vdd  vag  vag_standin
-.include ../../benches/vag_standin.sp
+Xbias vdd  0    vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test

@@ -1,0 +1,190 @@
+# ----------------------------------------------------------------------------
+# bias.test: bias block sizing, checks and benches
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set tables [file join $::root tables]
+
+# Default design with its CCII law, no runs
+proc law_design {} {
+    set design [::nq::design::load [file join $::root design default.tcl] 0]
+    ::nq::ccii::size $design $::tables {}
+}
+
+# Bias target with one device or passive entry changed
+proc changed_target {design kind group entry} {
+    set target [dict get $design target bias]
+    dict set target $kind $group $entry
+    dict set design target bias $target
+    return $design
+}
+
+# A bias bench on a behavioural block, no kit models
+proc fake_run {name bench vdd block} {
+    set folder [scratch $name]
+    set header [join [list ".param vdd=$vdd" ".subckt bias VDD VSS VAG" {*}$block ".ends bias"] \n]
+    ::nq::ngspice::run $folder [file join $::root benches $bench.sp] $header
+}
+
+# ----------------------------------------------------------------------------
+# Resistor choice
+# ----------------------------------------------------------------------------
+test bias-1.1 {the largest resistor at or just above the law wins} -body {
+    ::nq::bias::choose {24 17.01e-9 26 16.99e-9 22 18.5e-9} 17.0e-9
+} -result 24
+
+test bias-1.2 {the same choice with the candidates in the other order} -body {
+    ::nq::bias::choose {22 18.5e-9 26 16.99e-9 24 17.01e-9} 17.0e-9
+} -result 24
+
+test bias-1.3 {a candidate exactly at the law is taken} -body {
+    ::nq::bias::choose {24 17.0e-9 26 16.99e-9} 17.0e-9
+} -result 24
+
+test bias-1.4 {no candidate reaches the law, the nearest is named} -body {
+    ::nq::bias::choose {26 16.99e-9 24 16.5e-9} 17.0e-9
+} -returnCodes error -result {size: bias: no resistor reaches the law's 17.00 nA at the cold corner; 26 units give 16.99 nA}
+
+test bias-1.5 {a garbled current fails} -body {
+    ::nq::bias::choose {24 17.1e-9 26 nan} 17.0e-9
+} -returnCodes error -result {size: bias: resistor candidate 26: replica current 'nan' is not a positive number}
+
+test bias-1.6 {no candidates fail} -body {
+    ::nq::bias::choose {} 17.0e-9
+} -returnCodes error -result {size: bias: no resistor candidates to choose from}
+
+test bias-1.7 {a candidate that is no whole count fails} -body {
+    ::nq::bias::choose {24.5 17.1e-9} 17.0e-9
+} -returnCodes error -result {size: bias: resistor candidate '24.5' is not a whole number of units}
+
+# ----------------------------------------------------------------------------
+# Cell from the targets
+# ----------------------------------------------------------------------------
+test bias-2.1 {the default targets give a checked cell with the chosen resistor} -body {
+    set design [::nq::bias::cell [law_design] 26]
+    list [dict get $design cell bias ports] [dict get $design cell bias passive R units] \
+        [dict get $design cell bias device REP fingers]
+} -result {{VDD VSS VAG} 26 12}
+
+test bias-2.2 {a replica other than the CCII's law fails} -body {
+    set design [law_design]
+    ::nq::bias::cell [changed_target $design device REP {unit dtmos fingers 11 d VAGR g VAGR s VDD}] 26
+} -returnCodes error -result {size: bias: replica REP has fingers '11', the CCII's law needs '12'}
+
+test bias-2.3 {a body-on-VSS nfet with its source off VSS fails} -body {
+    set design [law_design]
+    ::nq::bias::cell [changed_target $design device MR {unit nfet fingers 10 d Y g IBN s Y2}] 26
+} -returnCodes error -result {size: bias: device MR of unit nfet has its body on VSS, so its source must be VSS, not Y2}
+
+test bias-2.4 {a body-at-gate nfet may sit off VSS} -body {
+    set design [::nq::bias::cell [law_design] 26]
+    dict get $design cell bias device MC s
+} -result Y
+
+test bias-2.5 {a garbled device list fails} -body {
+    set design [law_design]
+    dict set design target bias device {REP}
+    ::nq::bias::cell $design 26
+} -returnCodes error -result {size: bias: device and passive targets must be lists of keys and values}
+
+test bias-2.6 {a resistor count of 0 fails} -body {
+    ::nq::bias::cell [law_design] 0
+} -returnCodes error -result {size: bias: resistor units '0' is not a whole number of 1 or more}
+
+test bias-2.7 {a passive without units other than the resistor fails} -body {
+    set design [law_design]
+    ::nq::bias::cell [changed_target $design passive CU {unit mim a SX b VDD}] 26
+} -returnCodes error -result {size: bias: passive CU has no units}
+
+# ----------------------------------------------------------------------------
+# Silicon resistor scale and netlist stretch
+# ----------------------------------------------------------------------------
+# By hand from the kit's coefficients in the table: 1 + tc1 dT + tc2 dT^2
+test bias-3.1 {the resistor scale at -40 C against a hand calculation} -body {
+    set coefficients [dict get [::nq::passive::load $::tables] coefficients tt]
+    set delta [expr {-40.0 - [dict get $coefficients tnom]}]
+    set hand [expr {1.0 + [dict get $coefficients tc1] * $delta + [dict get $coefficients tc2] * $delta * $delta}]
+    set scale [::nq::bias::res_scale -40 $::tables]
+    list [expr {abs($scale - $hand) < 1e-9}] [expr {$scale > 1.15 && $scale < 1.2}]
+} -result {1 1}
+
+test bias-3.2 {the netlist stretches every resistor body and nothing else} -body {
+    set design [::nq::bias::cell [law_design] 26]
+    set text [::nq::netlist::cell $design bias test [dict create res 1.1]]
+    list [regexp -all -line {^XR_\d+ .* L=44\.176$} $text] [regexp -all -line {^XRZ_\d+ .* L=44\.176$} $text] \
+        [regexp -all -line {^XCVAG_\d+ .* W=20 L=20$} $text] [regexp -all -line {^XREP_\d+ .* L=2 } $text]
+} -result {26 16 10 12}
+
+# ----------------------------------------------------------------------------
+# Worst and misses
+# ----------------------------------------------------------------------------
+test bias-4.1 {the worst figure is the largest magnitude, either sign} -body {
+    list [::nq::bias::worst {tt {change_pct 3.0} ss {change_pct -7.5}} change_pct] \
+         [::nq::bias::worst {ss {change_pct -7.5} tt {change_pct 3.0}} change_pct] \
+         [::nq::bias::worst {tt {change_pct 8.0} ss {change_pct -7.5}} change_pct]
+} -result {{ss -7.5} {ss -7.5} {tt 8.0}}
+
+test bias-4.2 {a garbled figure fails the worst} -body {
+    ::nq::bias::worst {tt {change_pct 3.0} ss {change_pct x}} change_pct
+} -returnCodes error -result {size: bias: ss: change_pct = 'x' is not a number}
+
+test bias-4.3 {a figure that no corner printed fails} -body {
+    ::nq::bias::worst {tt {idd_ua 1.0}} change_pct
+} -returnCodes error -result {size: bias: no corner printed change_pct}
+
+test bias-4.4 {just past each limit is a miss, just inside is not} -body {
+    set design [law_design]
+    set measured {
+        tt  {change_pct 9.99  start_idd_pct 4.99  start_vag_pct -4.99 zout_kohm 10.13}
+        ss  {change_pct -10.01 start_idd_pct -5.01 start_vag_pct 5.01 zout_kohm 10.14}
+        ff  {change_pct 10.01}
+    }
+    lsort [::nq::bias::misses $design $measured 506.5e3]
+} -result {{change_pct ff 10.01} {change_pct ss -10.01} {start_idd_pct ss -5.01} {start_vag_pct ss 5.01} {zout_kohm ss 10.14}}
+
+test bias-4.5 {a garbled figure fails the misses} -body {
+    ::nq::bias::misses [law_design] {tt {change_pct ten}} 507e3
+} -returnCodes error -result {size: bias: tt: change_pct = 'ten' is not a number}
+
+# ----------------------------------------------------------------------------
+# Benches on behavioural blocks
+# ----------------------------------------------------------------------------
+# I = k VDD^2: at 0.5 V the sweep ends at -36 % and +44 %; at 0.6 V the
+# largest deviation is -55.6 %, at 0.4 V +125 %.
+set square {"Bsup VDD VSS I = 1e-6*V(VDD,VSS)*V(VDD,VSS)" "Rvag VAG VSS 1e12" "Rtop VDD VAG 1e12"}
+
+test bias-5.1 {supply change picks the larger side, positive} -body {
+    set figures [fake_run bias-5.1 bias 0.5 $::square]
+    list [expr {abs([dict get $figures change_pct] - 44.0) < 0.1}] [format %.4f [dict get $figures idd_ua]] \
+        [format %.1f [dict get $figures vag_mv]]
+} -result {1 0.2500 250.0}
+
+test bias-5.2 {supply change picks the larger side, negative} -body {
+    expr {abs([dict get [fake_run bias-5.2 bias 0.6 $::square] change_pct] + 55.56) < 0.1}
+} -result 1
+
+test bias-5.3 {supply change from the low end} -body {
+    expr {abs([dict get [fake_run bias-5.3 bias 0.4 $::square] change_pct] - 125.0) < 0.1}
+} -result 1
+
+# |Z| = 1 / |1/10k + 1/250k + j w 70p| at 10 kHz = 9.607 kohm by hand
+test bias-5.4 {VAG impedance against a hand calculation} -body {
+    set figures [fake_run bias-5.4 vag_zout 0.5 {"Vmid MID VSS 0.3" "Rout VAG MID 10k" "Rsup VDD VSS 1meg"}]
+    set hand [expr {1.0 / hypot(1.0 / 10e3 + 1.0 / 250e3, 2 * acos(-1) * 1e4 * 70e-12) / 1e3}]
+    list [format %.3f $hand] [expr {abs([dict get $figures zout_kohm] - $hand) < 0.005 * $hand}]
+} -result {9.607 1}
+
+test bias-5.5 {a block that settles at once starts within a hair} -body {
+    set figures [fake_run bias-5.5 bias_startup 0.5 {"Rtop VDD VAG 1meg" "Rvag VAG VSS 1meg"}]
+    list [expr {abs([dict get $figures start_idd_pct]) < 0.01}] [expr {abs([dict get $figures start_vag_pct]) < 0.5}]
+} -result {1 1}
+
+# VAG behind 1.5 Mohm onto 1 nF ends about 14 % short after 2.9 ms
+test bias-5.6 {a slow VAG is caught by the start-up bench} -body {
+    set figures [fake_run bias-5.6 bias_startup 0.5 {"Rtop VDD MID 1meg" "Rmid MID VSS 1meg" "Rslow MID VAG 1meg" "Cslow VAG VSS 1n"}]
+    expr {[dict get $figures start_vag_pct] < -5.0}
+} -result 1
+
+test bias-5.7 {a block that prints nothing fails the bench} -body {
+    fake_run bias-5.7 bias 0.5 {"Rbad VDD VSS"}
+} -returnCodes error -match glob -result {*}
