@@ -1,0 +1,75 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1798147007
+<< nmoslvt >>
+rect 152 176 252 1776
+<< ndiff >>
+rect 60 1764 152 1776
+rect 60 188 76 1764
+rect 110 188 152 1764
+rect 60 176 152 188
+rect 252 1764 344 1776
+rect 252 188 294 1764
+rect 328 188 344 1764
+rect 252 176 344 188
+<< ndiffc >>
+rect 76 188 110 1764
+rect 294 188 328 1764
+<< psubdiff >>
+rect 33 1944 153 1968
+rect 33 1910 76 1944
+rect 110 1910 153 1944
+rect 33 1886 153 1910
+<< psubdiffcont >>
+rect 76 1910 110 1944
+<< poly >>
+rect 152 1776 252 1806
+rect 152 104 252 176
+rect 152 70 185 104
+rect 219 70 252 104
+rect 152 40 252 70
+<< polycont >>
+rect 185 70 219 104
+<< locali >>
+rect 60 1944 126 1948
+rect 60 1910 76 1944
+rect 110 1910 126 1944
+rect 60 1906 126 1910
+rect 76 1844 328 1848
+rect 76 1810 185 1844
+rect 219 1810 328 1844
+rect 76 1806 328 1810
+rect 76 1764 110 1806
+rect 76 172 110 188
+rect 294 1764 328 1806
+rect 294 172 328 188
+rect 169 104 235 108
+rect 169 70 185 104
+rect 219 70 235 104
+rect 169 66 235 70
+<< viali >>
+rect 76 1910 110 1944
+rect 185 1810 219 1844
+rect 185 70 219 104
+<< metal1 >>
+rect 63 1944 123 2000
+rect 63 1910 76 1944
+rect 110 1910 123 1944
+rect 63 0 123 1910
+rect 162 1844 242 2000
+rect 162 1810 185 1844
+rect 219 1810 242 1844
+rect 162 104 242 1810
+rect 162 70 185 104
+rect 219 70 242 104
+rect 162 0 242 70
+rect 281 0 341 2000
+<< labels >>
+rlabel metal1 162 950 242 1050 0 G
+port 1 nsew
+rlabel metal1 63 950 123 1050 0 S
+port 2 nsew
+<< properties >>
+string FIXED_BBOX 0 0 404 2000
+<< end >>
