@@ -11,12 +11,16 @@
 dict set design unit dtmos    {cell dtmos_unit     dummy dummy_p     model sky130_fd_pr__pfet_01v8_lvt  w 4.0  l 2.0  ad 2.0   pd 9.0}
 dict set design unit dtmos_l1 {cell dtmos_l1_unit  dummy dummy_p_l1  model sky130_fd_pr__pfet_01v8_lvt  w 8.0  l 1.0  ad 4.0   pd 17.0}
 dict set design unit nfet_dt  {cell nfet_dnw_unit  dummy dummy_dnw   model sky130_fd_pr__nfet_01v8_lvt  w 8.0  l 0.5  ad 3.68  pd 16.92  body gate}
+dict set design unit nfet     {cell nfet_unit      dummy dummy_n     model sky130_fd_pr__nfet_01v8_lvt  w 8.0  l 0.5  ad 3.68  pd 16.92}
+dict set design unit dtmos_s  {cell dtmos_s_unit   dummy dummy_p_s   model sky130_fd_pr__pfet_01v8_lvt  w 8.0  l 0.35 ad 4.0   pd 17.0}
 dict set design unit mim      {cell mim_unit       model sky130_fd_pr__cap_mim_m3_1   w 20.0  l 20.0}
 dict set design unit res      {cell res_unit       model sky130_fd_pr__res_xhigh_po_0p69  w 0.69  l 40.16}
 
 # ad and pd give each source and drain of a finger as drawn, so that the
 # schematic carries the junctions that the layout has. In a DTMOS finger the
 # source junction is forward biased by VSG and feeds the gate net.
+# The nfet unit has its body in the substrate, and its leaf ties the
+# substrate tap to S, so the tiler places it only with its source on VSS.
 # The res_unit body is drawn 40 um long. Magic extracts it 0.08 um into
 # each contact, so the schematic uses the extracted 40.16 um.
 
