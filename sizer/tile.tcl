@@ -367,6 +367,28 @@ proc ::nq::tile::leaves {design cells} {
     return $leaves
 }
 
+# A leaf of a rail-body nfet ties its substrate tap to S, so a source on
+# any net but the substrate's would short that net to the substrate.
+proc ::nq::tile::rail_sources {design name cell} {
+    variable tap_net
+    if {![dict exists $cell device]} {
+        return
+    }
+    dict for {device entry} [dict get $cell device] {
+        set unit [dict get $entry unit]
+        if {[::nq::design::kind $design $unit] ne "nmos"} {
+            continue
+        }
+        if {[dict exists $design unit $unit body] && [dict get $design unit $unit body] eq "gate"} {
+            continue
+        }
+        set source [dict get $entry s]
+        if {$source ne $tap_net} {
+            error "cell $name: device $device has s = $source, but leaf [dict get $design unit $unit cell] of unit $unit ties its substrate tap to S, so s must be $tap_net"
+        }
+    }
+}
+
 # Net order, ports first
 proc ::nq::tile::nets {cell} {
     set nets [dict get $cell ports]
@@ -479,12 +501,31 @@ proc ::nq::tile::device_column {planVar design cell leaves row column x} {
 # Device row
 proc ::nq::tile::device_row {planVar design cell leaves row columns x} {
     upvar 1 $planVar plan
+    variable dnwell_space
     set previous {}
+    set well {}
     foreach column $columns {
         if {$previous ne ""} {
             set x [expr {$x + [column_gap $design $leaves $row $previous $column]}]
         }
-        set x [device_column plan $design $cell $leaves $row $column [round $x]]
+
+        # A column with no deep n-well between two deep n-wells of
+        # different devices is narrower than the dnwell.3 spacing, so the
+        # spacing is kept from the last deep n-well of the row.
+        lassign $column device unit
+        set leaf [dict get $leaves [dict get $design unit $unit cell]]
+        set isolated [dict exists $leaf dnwell]
+        if {$isolated && $well ne "" && [lindex $well 0] ne $device} {
+            set inset [expr {[lindex [dict get $leaf dnwell] 0] - [lindex [dict get $leaf box] 0]}]
+            set x [expr {max($x, [lindex $well 1] + $dnwell_space - $inset)}]
+        }
+
+        set start [round $x]
+        set x [device_column plan $design $cell $leaves $row $column $start]
+        if {$isolated} {
+            set edge [expr {$start + [lindex [dict get $leaf dnwell] 2] - [lindex [dict get $leaf box] 0]}]
+            set well [list $device $edge]
+        }
         set previous $column
     }
     return $x
@@ -557,8 +598,8 @@ proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
     expr {$x0 + $count * $step - $rgap}
 }
 
-# Capacitor array
-proc ::nq::tile::capacitor_array {planVar design leaves part entry bottom} {
+# Capacitor array, returns its right edge and floor
+proc ::nq::tile::capacitor_array {planVar design leaves part entry bottom left} {
     upvar 1 $planVar plan
     variable margin
     variable cap_row
@@ -576,7 +617,7 @@ proc ::nq::tile::capacitor_array {planVar design leaves part entry bottom} {
     set rows [expr {($count + $cap_row - 1) / $cap_row}]
     for {set index 0} {$index < $count} {incr index} {
         set row [expr {$index / $cap_row}]
-        set ux [round [expr {($index % $cap_row) * $lw}]]
+        set ux [round [expr {$left + ($index % $cap_row) * $lw}]]
         set uy [round [expr {$bottom - $margin - ($row + 1) * $lh}]]
         place plan $leafname ${part}_$index $ux $uy
     }
@@ -585,23 +626,24 @@ proc ::nq::tile::capacitor_array {planVar design leaves part entry bottom} {
     # Plate risers, b on metal3 and a on metal4
     lassign [dict get $lf port BOT box] bx1 by1 bx2 by2
     lassign [dict get $lf port TOP box] tx1 ty1 tx2 ty2
-    set wx [round [expr {$bx1 - $lx1 + $bottom_inset}]]
+    set wx [round [expr {$left + $bx1 - $lx1 + $bottom_inset}]]
     set ty [dict get $plan tracks [dict get $entry b]]
     paint plan metal3 $wx [expr {$y + $by1 - $ly1 + $riser_lift}] [expr {$wx + $riser_w}] [expr {$ty + $riser3_half}]
     via plan via2 [expr {$wx + $riser_w / 2.0}] $ty
 
-    set ex [round [expr {$tx1 - $lx1 + $top_inset}]]
+    set ex [round [expr {$left + $tx1 - $lx1 + $top_inset}]]
     set ty [dict get $plan tracks [dict get $entry a]]
     paint plan metal4 $ex [expr {$y + $ty1 - $ly1 + $riser_lift}] [expr {$ex + $riser_w}] [expr {$ty + $top_pad_half}]
     paint plan metal3 [expr {$ex - $top_pad_reach}] [expr {$ty - $top_pad_half}] [expr {$ex + $riser_w}] [expr {$ty + $top_pad_half}]
     via plan via3 [expr {$ex + $riser_w / 2.0}] $ty $via3_size
     via plan via2 [expr {$ex - $top_via_reach + $via_size / 2.0}] $ty
-    expr {min($count, $cap_row) * $lw}
+    list [expr {$left + min($count, $cap_row) * $lw}] $y
 }
 
 # Passives
 proc ::nq::tile::passives {planVar design cell leaves right} {
     upvar 1 $planVar plan
+    variable margin
     if {![dict exists $cell passive]} {
         return $right
     }
@@ -609,13 +651,20 @@ proc ::nq::tile::passives {planVar design cell leaves right} {
     foreach instance [dict get $plan instances] {
         set bottom [expr {min($bottom, [lindex $instance 3])}]
     }
+
+    # Each further capacitor array is placed below the previous one and
+    # right of every earlier array, so that its plate risers pass beside
+    # the earlier plates instead of crossing them.
+    set left 0.0
     dict for {part entry} [dict get $cell passive] {
         switch [::nq::design::kind $design [dict get $entry unit]] {
             res {
                 set right [resistor_chain plan $design $leaves $part $entry $right]
             }
             cap {
-                set right [expr {max($right, [capacitor_array plan $design $leaves $part $entry $bottom])}]
+                lassign [capacitor_array plan $design $leaves $part $entry $bottom $left] edge bottom
+                set right [expr {max($right, $edge)}]
+                set left [expr {$edge + $margin}]
             }
         }
     }
@@ -680,6 +729,7 @@ proc ::nq::tile::plan {design name cells} {
     variable ring_net
     set cell [dict get $design cell $name]
     set leaves [leaves $design $cells]
+    rail_sources $design $name $cell
     set nets [nets $cell]
     set plan [dict create instances {} paint {} vias {} labels {} \
         tracks [tracks $nets] channel_top [expr {[llength $nets] * $track_pitch}]]

@@ -16,6 +16,27 @@ proc uses {path} {
     return $counts
 }
 
+# A case that holds cells alone, loaded after the units of design/default.tcl
+proc with_default_units {name} {
+    set path [file join [scratch $name] $name.tcl]
+    set text "[read_file [file join $::root design default.tcl]]\n[read_file [file join $::cases $name.tcl]]"
+    ::nq::write_text $path $text
+    ::nq::design::load $path
+}
+
+# Placed boxes of one leaf cell in a plan
+proc placed {plan leafname} {
+    lassign [dict get [::nq::tile::leaf [file join $::root cells $leafname.mag]] box] x1 y1 x2 y2
+    set boxes [dict create]
+    foreach instance [dict get $plan instances] {
+        lassign $instance name iname x y
+        if {$name eq $leafname} {
+            dict set boxes $iname [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
+        }
+    }
+    return $boxes
+}
+
 # ----------------------------------------------------------------------------
 # Columns
 # ----------------------------------------------------------------------------
@@ -155,6 +176,56 @@ test tile-2.7 {one substrate tap, on the VSS track, right of every instance} -bo
     lassign [lindex $taps 0] x1 y1 x2 y2
     list [llength $taps] [expr {$y1 < $vss && $y2 > $vss}] [expr {$x1 > $right}]
 } -result {1 1 1}
+
+# ----------------------------------------------------------------------------
+# Bias cell plan
+# ----------------------------------------------------------------------------
+test tile-4.1 {no two capacitor units of the bias cell overlap} -body {
+    set bias [with_default_units bias_tile]
+    set plan [::nq::tile::plan $bias bias [file join $::root cells]]
+    set boxes [placed $plan mim_unit]
+    set names [dict keys $boxes]
+    set overlaps {}
+    foreach a $names {
+        foreach b [lrange $names [expr {[lsearch $names $a] + 1}] end] {
+            lassign [dict get $boxes $a] ax1 ay1 ax2 ay2
+            lassign [dict get $boxes $b] bx1 by1 bx2 by2
+            if {$ax1 < $bx2 - 1e-6 && $bx1 < $ax2 - 1e-6 && $ay1 < $by2 - 1e-6 && $by1 < $ay2 - 1e-6} {
+                lappend overlaps "$a $b"
+            }
+        }
+    }
+    list [llength $names] $overlaps
+} -result {12 {}}
+
+test tile-4.2 {each further capacitor array lies below and right of the one before} -body {
+    set boxes [placed $plan mim_unit]
+    set wrong {}
+    foreach {upper lower} {CU CC CC CVAG} {
+        set above [::nq::tile::extent [lmap {name box} $boxes {if {[string match ${upper}_* $name]} {set box} continue}]]
+        set below [::nq::tile::extent [lmap {name box} $boxes {if {[string match ${lower}_* $name]} {set box} continue}]]
+        if {[lindex $below 3] > [lindex $above 1] - 1e-6 || [lindex $below 0] < [lindex $above 2] + 1e-6} {
+            lappend wrong "$lower against $upper"
+        }
+    }
+    set wrong
+} -result {}
+
+test tile-4.3 {deep n-wells of MS and MC keep their spacing across the plain MR column} -body {
+    set wells [dict get [::nq::tile::leaf [file join $::root cells nfet_dnw_unit.mag]] dnwell]
+    set width [lindex $wells 2]
+    set ms [::nq::tile::extent [dict values [dict filter [placed $plan nfet_dnw_unit] key MS_*]]]
+    set mc [::nq::tile::extent [dict values [dict filter [placed $plan nfet_dnw_unit] key MC_*]]]
+    set mr [::nq::tile::extent [dict values [dict filter [placed $plan nfet_unit] key MR_*]]]
+    list [expr {[lindex $mr 0] > [lindex $ms 2] && [lindex $mr 2] < [lindex $mc 0]}] \
+        [format %.3f [expr {[lindex $mc 0] - [lindex $ms 2]}]]
+} -result {1 6.300}
+
+test tile-4.4 {rail-body nfet whose source is not VSS} -body {
+    set refused $bias
+    dict set refused cell bias device MR s NR
+    ::nq::tile::plan $refused bias [file join $::root cells]
+} -returnCodes error -result {cell bias: device MR has s = NR, but leaf nfet_unit of unit nfet ties its substrate tap to S, so s must be VSS}
 
 # ----------------------------------------------------------------------------
 # Refusals
