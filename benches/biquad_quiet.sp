@@ -15,27 +15,39 @@ V3    v3   ref  pwl(0 0 20u 0 20.1u 1m 21u 1m 21.1u 0)
 Xdut  vdd  0    vag  ref  ref  v3   vo1  vo2  x    ap   biquad
 
 * hold for the first operating point, released for the second
-.param rhold=1 a_set=0 b_set=0 cm_set=0 vo_set=0
+.param rhold=1 a_set=0 b_set=0 cm_set=0 vo_set=0 vag_set=0
 Rhold vo2  ref  {rhold}
 .nodeset v(xdut.xccii.a)={a_set} v(xdut.xccii.b)={b_set} v(xdut.xccii.cm)={cm_set}
-.nodeset v(vo1)={vo_set} v(vo2)={vo_set} v(x)={vo_set}
+.nodeset v(vo1)={vo_set} v(vo2)={vo_set} v(x)={vo_set} v(vag)={vag_set}
+
+* bias block nodes, held alike for the second solve
+.param bias_vagr=0 bias_p2=0 bias_nr=0 bias_ibn=0 bias_y=0 bias_sx=0 bias_ib=0 bias_s=0 bias_da=0 bias_db=0 bias_pa=0 bias_n=0 bias_cm=0
+.nodeset v(xbias.vagr)={bias_vagr} v(xbias.p2)={bias_p2} v(xbias.nr)={bias_nr} v(xbias.ibn)={bias_ibn} v(xbias.y)={bias_y} v(xbias.sx)={bias_sx} v(xbias.ib)={bias_ib}
+.nodeset v(xbias.s)={bias_s} v(xbias.da)={bias_da} v(xbias.db)={bias_db} v(xbias.pa)={bias_pa} v(xbias.n)={bias_n} v(xbias.cm)={bias_cm}
 
 .control
 set num_threads=1
 
 * Solved from scratch, the operating point lands in the latch. It is
 * solved once with VO2 held at VAG through 1 ohm, and again from that
-* solution as nodesets with the hold raised to 1e15 ohm.
+* solution as nodesets, VAG and the bias block's nodes among them, with
+* the hold raised to 1e15 ohm.
 op
 let a_hold = v(xdut.xccii.a)
 let b_hold = v(xdut.xccii.b)
 let cm_hold = v(xdut.xccii.cm)
 let vo_hold = v(vo2)
+let vag_hold = v(vag)
 alterparam rhold = 1e15
 alterparam a_set = $&a_hold
 alterparam b_set = $&b_hold
 alterparam cm_set = $&cm_hold
 alterparam vo_set = $&vo_hold
+alterparam vag_set = $&vag_hold
+foreach net vagr p2 nr ibn y sx ib s da db pa n cm
+  let bias_hold = v(xbias.$net)
+  alterparam bias_$net = $&bias_hold
+end
 reset
 
 * released operating point and latch signatures

@@ -91,16 +91,21 @@ dict set design target biquad {
 # ----------------------------------------------------------------------------
 # The replica REP closes the reference's PTAT loop against MA through the
 # resistor R, so VAGR follows the same device as M1 and M2. The resistor
-# is the largest of r_units whose replica current, with the kit's tc,
-# still meets the CCII's law at the choice corner. The buffer copies VAGR
+# is the largest of r_units whose replica current as simulated still
+# meets the CCII's law at the choice corner; the current with the kit's
+# tc is quoted beside it. The buffer copies VAGR
 # to VAG on its own current, drawn from IBN by MI. An nfet unit keeps its
 # body on VSS, so its source must be VSS.
 dict set design target bias {
     replica         REP
     resistor        R
-    r_units         {22 24 26 28 30 32}
+    r_units         {26 28 30 32 34 36}
     choice_corner   {tt 0.4 -40}
     startup_corner  {ss 0.4 -40}
+    hot_corner      {tt 0.6 85}
+    hot_total       4.2
+    hand_ground     {VDD VSS IBN P2 NR Y SX}
+    hand_tolerance  20
     startup_limit   5
     zout_fraction   0.02
     device {

@@ -120,8 +120,10 @@ set code [catch {
             ::nq::biquad::write_result $biquad $path $source
             puts "size: wrote $path"
 
-            # Bias misses, VAG impedance against the biquad's R
-            dict set bias misses [::nq::bias::misses $bias [dict get $bias measured bias] [::nq::biquad::resistance $biquad]]
+            # Bias misses, VAG impedance against the biquad's R, hot budget
+            dict set bias budget [::nq::bias::budget $bias [dict get $sized measured ccii hot_hi iq_ua]]
+            dict set bias misses [::nq::bias::misses $bias [dict get $bias measured bias] \
+                [::nq::biquad::resistance $biquad] [dict get $bias budget]]
             ::nq::bias::report $bias
             set path [file join $out build size bias.tcl]
             ::nq::bias::write_result $bias $path $source

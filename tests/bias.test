@@ -147,6 +147,110 @@ test bias-4.5 {a garbled figure fails the misses} -body {
 } -returnCodes error -result {size: bias: tt: change_pct = 'ten' is not a number}
 
 # ----------------------------------------------------------------------------
+# Hot budget
+# ----------------------------------------------------------------------------
+# By hand: replica 5.0 to 5.5 nA a finger with tc is 1.1 times, so the CCII's
+# 1.8 uA becomes 1.98 uA; 1.98 + 1.6 = 3.58 uA with tc, 1.8 + 1.5 = 3.3 uA
+# as simulated.
+proc hot_bias {sim tc} {
+    set design [law_design]
+    dict set design hot [dict create sim [list idd_ua $sim rep_finger_na 5.0] tc [list idd_ua $tc rep_finger_na 5.5]]
+    return $design
+}
+
+test bias-6.1 {hot budget against a hand calculation} -body {
+    set budget [::nq::bias::budget [hot_bias 1.5 1.6] 1.8]
+    lmap name {total_ua ccii_tc_ua total_tc_ua limit_ua} {format %.3f [dict get $budget $name]}
+} -result {3.300 1.980 3.580 4.200}
+
+test bias-6.2 {a simulated total just past the budget is a miss, just inside is not} -body {
+    set design [hot_bias 2.41 2.5]
+    set over  [::nq::bias::misses $design {} 506.5e3 [::nq::bias::budget $design 1.8]]
+    set design [hot_bias 2.39 2.5]
+    set under [::nq::bias::misses $design {} 506.5e3 [::nq::bias::budget $design 1.8]]
+    list $over $under
+} -match glob -result {{{total_ua hot 4.21*}} {}}
+
+test bias-6.3 {a garbled hot current fails} -body {
+    ::nq::bias::budget [hot_bias 1.5 none] 1.8
+} -returnCodes error -result {size: bias: hot budget: 'none' is not a positive current}
+
+# ----------------------------------------------------------------------------
+# Hand calculation of the VAG impedance
+# ----------------------------------------------------------------------------
+# A one-device cell whose answer is known: a conductance or a diode on VAG
+# in parallel with the 250 kohm and 70 pF load.
+proc toy_design {entry passives} {
+    set design [law_design]
+    dict set design target bias hand_ground {VDD VSS}
+    dict set design cell bias [dict create ports {VDD VSS VAG} device [dict create MX $entry] passive $passives]
+    return $design
+}
+
+proc toy_figures {gm gds} {
+    set figures [dict create]
+    foreach parameter {gm gmbs gds cgg cbb cgb capbs capbd} {
+        dict set figures mx_$parameter 0.0
+    }
+    dict set figures mx_gm $gm
+    dict set figures mx_gds $gds
+    return $figures
+}
+
+proc load_z {g c} {
+    set omega [expr {2 * acos(-1) * 1e4}]
+    expr {1.0 / hypot($g + 1.0 / 250e3, $omega * (70e-12 + $c))}
+}
+
+test bias-7.1 {a drain conductance on VAG by the nodal solution and by hand} -body {
+    set design [toy_design {unit nfet fingers 2 d VAG g VSS s VSS} {}]
+    set z [::nq::bias::hand_zout $design [toy_figures 0.0 5e-5] $::tables]
+    list [format %.1f $z] [format %.1f [load_z 1e-4 0.0]]
+} -result {9606.8 9606.8}
+
+test bias-7.3 {a diode and three MiM units on VAG agree with the hand value to a part in a million} -body {
+    set design [toy_design {unit nfet fingers 1 d VAG g VAG s VSS} {CX {unit mim units 3 a VAG b VSS}}]
+    set c [expr {3 * [dict get [::nq::passive::unit $::tables tt 27] c]}]
+    set z [::nq::bias::hand_zout $design [toy_figures 2e-4 0.0] $::tables]
+    expr {abs($z / [load_z 2e-4 $c] - 1) < 1e-6}
+} -result 1
+
+test bias-7.4 {a missing operating-point figure fails} -body {
+    set design [toy_design {unit nfet fingers 1 d VAG g VAG s VSS} {}]
+    ::nq::bias::hand_zout $design [dict remove [toy_figures 2e-4 0.0] mx_gds] $::tables
+} -returnCodes error -result {size: bias: hand calculation: no number for mx_gds}
+
+test bias-7.5 {a cell whose devices all sit on AC ground fails} -body {
+    set design [toy_design {unit nfet fingers 1 d VDD g VDD s VSS} {}]
+    ::nq::bias::hand_deck $design
+} -returnCodes error -result {size: bias: hand calculation: every device sits on the AC ground nets}
+
+test bias-7.6 {a hand error just past the tolerance is a miss, in either sense} -body {
+    set design [law_design]
+    set result {}
+    foreach error {19.99 20.01 -19.99 -20.01} {
+        dict set design hand [dict create hand_kohm 1 sim_kohm 1 err_pct $error]
+        lappend result [llength [::nq::bias::misses $design {} 506.5e3]]
+    }
+    return $result
+} -result {0 1 0 1}
+
+# The default bias at tt: the nodal solution from one op against the AC run
+# of vag_zout.sp, both with the heavy load
+test bias-7.7 {VAG impedance by hand within 10 % of the simulation at tt} -body {
+    set folder [scratch bias-7.7]
+    set design [::nq::bias::cell [law_design] 32]
+    set netlist [::nq::write_text [file join $folder bias.spice] [::nq::netlist::cell $design bias test]]
+    set header [::nq::ngspice::header tt 27 0.5 [list $netlist]]
+    ::nq::ngspice::place_deck [file join $folder op] [::nq::bias::hand_deck $design] $header
+    ::nq::ngspice::write_deck [file join $folder zout] [file join $::root benches vag_zout.sp] $header
+    ::nq::ngspice::pool [list [file join $folder op] [file join $folder zout]] 2 bias-7.7
+    set hand [expr {[::nq::bias::hand_zout $design [::nq::ngspice::figures [file join $folder op]] $::tables] / 1e3}]
+    set simulated [dict get [::nq::ngspice::figures [file join $folder zout]] zout_kohm]
+    list [expr {abs($hand / $simulated - 1) < 0.1}] [format "hand %.3f kohm, simulated %.3f kohm" $hand $simulated]
+} -match glob -result {1 *}
+
+# ----------------------------------------------------------------------------
 # Benches on behavioural blocks
 # ----------------------------------------------------------------------------
 # I = k VDD^2: at 0.5 V the sweep ends at -36 % and +44 %; at 0.6 V the

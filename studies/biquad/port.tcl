@@ -30,7 +30,7 @@ proc main {argv} {
     set runs [file join $root build runs port_study]
     file delete -force $runs
     set netlist [::nq::write_text [file join $runs ccii.spice] [::nq::netlist::cell $ccii ccii ccii.tcl]]
-    set standin [::nq::write_text [file join $runs vag_standin.sp] [::nq::netlist::standin $ccii ccii.tcl]]
+    set bias [file join $root netlist bias.spice]
     set names {tt cold_lo hot_hi}
     set decks {}
     foreach name $names {
@@ -38,7 +38,7 @@ proc main {argv} {
         set folder [file join $runs $name]
         ::nq::ngspice::write_deck $folder [file join $root studies biquad vo2_admittance.sp] \
             [::nq::ngspice::header [dict get $setting process] [dict get $setting temp] [dict get $setting vdd] \
-                [list $netlist] [dict create r1 $r1 c1 $c1]] [dict create vag_standin.sp $standin]
+                [list $bias $netlist] [dict create r1 $r1 c1 $c1]]
         lappend decks $folder
     }
     ::nq::ngspice::pool $decks [::nq::workers] "port study"

@@ -6,10 +6,9 @@
 * take from X (Vxm measures it), so the node's admittance is -Y1. What is left over is the
 * conductance and capacitance that the CCII adds at VO2 in the biquad.
 
-* supply and VAG stand-in
+* supply and bias
 Vdd   vdd  0    {vdd}
-Xvag  vdd  vag  vag_standin
-.include vag_standin.sp
+Xbias vdd  0    vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test, the biquad's R1 and C1 on X

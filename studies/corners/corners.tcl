@@ -56,15 +56,14 @@ proc main {argv} {
     set workers [::nq::workers]
     set runs [file join $root build runs corners_$set]
     file delete -force $runs
+    set bias [file join $root netlist bias.spice]
     if {$source eq ""} {
         set netlist [file join $root netlist ccii.spice]
-        set standin [file join $root benches vag_standin.sp]
-        set from "netlist/ccii.spice and benches/vag_standin.sp"
+        set from "netlist/ccii.spice and netlist/bias.spice"
     } else {
         set design [::nq::design::load $source]
         set netlist [::nq::write_text [file join $runs ccii.spice] [::nq::netlist::cell $design ccii [file tail $source]]]
-        set standin [::nq::write_text [file join $runs vag_standin.sp] [::nq::netlist::standin $design [file tail $source]]]
-        set from "[file tail $source], netlisted by the study"
+        set from "[file tail $source], netlisted by the study, and netlist/bias.spice"
     }
     set decks {}
     foreach {name setting} $corners {
@@ -72,7 +71,7 @@ proc main {argv} {
         foreach bench $benches {
             set run [file join $runs ${bench}_$name]
             ::nq::ngspice::write_deck $run [file join $root benches $bench.sp] \
-                [::nq::ngspice::header $process $temp $vdd [list $netlist]] [dict create vag_standin.sp $standin]
+                [::nq::ngspice::header $process $temp $vdd [list $bias $netlist]]
             lappend decks $run
         }
     }

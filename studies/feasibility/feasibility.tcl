@@ -189,6 +189,24 @@ proc ::nq::feasibility::standin {path} {
     dict create fingers $fingers finger $finger current [lindex $law 0] tc [lindex $law 1]
 }
 
+# The law of a CCII sizing as a stand-in: its replica over an ideal sink
+proc ::nq::feasibility::law_standin {design source} {
+    set law   [dict get $design law]
+    set entry [dict get $design unit [dict get $law unit]]
+    set lines [list "* VAG stand-in on the law of $source, written by studies/feasibility/feasibility.tcl" \
+        ".subckt vag_standin VDD VAG"]
+    set junction ""
+    if {[dict exists $entry ad]} {
+        set junction [format " AD=%g AS=%g PD=%g PS=%g" [dict get $entry ad] [dict get $entry ad] [dict get $entry pd] [dict get $entry pd]]
+    }
+    for {set index 0} {$index < [dict get $law fingers]} {incr index} {
+        lappend lines [format "XR%d VAG VAG VDD VAG %s W=%g L=%g%s" $index \
+            [dict get $entry model] [dict get $entry w] [dict get $entry l] $junction]
+    }
+    lappend lines [format "BSINK VAG 0 I = %g*exp(%g*(temper-27))" [dict get $law current] [dict get $law tc]] ".ends vag_standin"
+    return "[join $lines \n]\n"
+}
+
 # Sink current of a stand-in at one temperature
 proc ::nq::feasibility::standin_current {entry temp} {
     expr {[dict get $entry current] * exp([dict get $entry tc] * ($temp - 27.0))}
@@ -435,13 +453,14 @@ proc ::nq::feasibility::main {argv} {
     file delete -force $runs
     if {[llength $argv] == 1} {
         set netlist [::nq::write_text [file join $runs netlist ccii.spice] [::nq::netlist::cell $design ccii [file tail $source]]]
-        set standin [::nq::write_text [file join $runs netlist vag_standin.sp] [::nq::netlist::standin $design [file tail $source]]]
+        set standin [::nq::write_text [file join $runs netlist vag_standin.sp] [law_standin $design [file tail $source]]]
         append command " [file tail $source]"
         set from "[file tail $source], netlisted by the study"
     } else {
+        set design  [::nq::design::load [file join $root build size ccii.tcl]]
         set netlist [file join $root netlist ccii.spice]
-        set standin [file join $root benches vag_standin.sp]
-        set from "netlist/ccii.spice and benches/vag_standin.sp"
+        set standin [::nq::write_text [file join $runs netlist vag_standin.sp] [law_standin $design build/size/ccii.tcl]]
+        set from "netlist/ccii.spice and the law of build/size/ccii.tcl"
     }
 
     set result [map $netlist $standin [file join $root tables] $runs $workers $processes $temps]

@@ -43,6 +43,7 @@ proc main {argv} {
     set targets [::nq::design::load [file join $root design default.tcl] 0]
     set runs [file join $root build runs loop_study]
     file delete -force $runs
+    set bias [file join $root netlist bias.spice]
     set decks {}
     dict for {name units} $variants {
         lassign $units rc cc changes
@@ -58,13 +59,12 @@ proc main {argv} {
         dict set changed cell ccii passive CC units $cc
         set folder [file join $runs $name]
         set netlist [::nq::write_text [file join $folder ccii.spice] [::nq::netlist::cell $changed ccii [file tail $source]]]
-        set standin [::nq::write_text [file join $folder vag_standin.sp] [::nq::netlist::standin $changed [file tail $source]]]
         foreach {corner setting} $corners {
             lassign $setting process vdd temp
             foreach bench {loop quiet follow} {
                 set run [file join $folder ${bench}_$corner]
                 ::nq::ngspice::write_deck $run [file join $root benches $bench.sp] \
-                    [::nq::ngspice::header $process $temp $vdd [list $netlist]] [dict create vag_standin.sp $standin]
+                    [::nq::ngspice::header $process $temp $vdd [list $bias $netlist]]
                 lappend decks $run
             }
         }

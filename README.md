@@ -10,7 +10,7 @@ The two commands below run from the repository root.
 
 | Command | Does |
 |---|---|
-| `make` | builds the embedded default design: sizes the CCII and then R and C of the biquad from the targets in `design/default.tcl` and the committed tables into `build/size/ccii.tcl` and `build/size/biquad.tcl`, then writes `netlist/ccii.spice`, `netlist/biquad.spice`, `benches/vag_standin.sp`, `build/mag/ccii.mag` and `build/gds/ccii.gds`. `make ccii` and `make biquad` build one block's views. |
+| `make` | builds the embedded default design: sizes the bias block on the CCII's law, the CCII on that bias, and then R and C of the biquad, from the targets in `design/default.tcl` and the committed tables, into `build/size/bias.tcl`, `build/size/ccii.tcl` and `build/size/biquad.tcl`; then writes `netlist/bias.spice`, `netlist/ccii.spice`, `netlist/biquad.spice`, and the layouts `build/mag/ccii.mag`, `build/mag/bias.mag` with their GDS. `make ccii`, `make bias` and `make biquad` build one block's views. |
 | `make test` | runs `make`, the own tests (`tclsh tests/all.tcl`) and then `signoff run signoff/nervequad.toml` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until `signoff/pending` is empty the verdict is `SIGNOFF OPEN`, and every failing item of such a run stands in that list, which CI prints. The readable result table of the last run is `build/signoff/nervequad/spec/table.md`, with its figures in `values.csv` beside it and the whole verdict in `build/signoff/nervequad/report.json`.
@@ -29,12 +29,12 @@ The steps of the command line are listed below. `tclsh sizer/nq.tcl help` prints
 | Step | Command | Writes | State |
 |---|---|---|---|
 | Tables | `tclsh sizer/nq.tcl tables` (`make tables`) | `tables/*.tsv`, the gm/ID tables and the passive units, committed | built |
-| Size | `tclsh sizer/nq.tcl size` | `build/size/ccii.tcl` and `build/size/biquad.tcl`; prints the biquad's R and C trade, f0 and Q predicted at every corner with the silicon estimate beside them, and the schematic band-pass and quiet runs against the prediction | built for the CCII and the biquad; the bias block is not built yet |
-| Netlist | `tclsh sizer/nq.tcl netlist` | `netlist/*.spice` and `benches/vag_standin.sp`, the VAG stand-in that every bench includes | built |
-| Layout | `tclsh sizer/nq.tcl layout` | `build/mag/*.mag`, `build/gds/*.gds` | built for the CCII; the biquad layout is not built yet |
+| Size | `tclsh sizer/nq.tcl size` | `build/size/bias.tcl`, `build/size/ccii.tcl` and `build/size/biquad.tcl`; prints the bias resistor choice, the bias block's supply change, start-up and VAG impedance at the corners, the CCII's bench runs, the biquad's R and C trade, f0 and Q predicted at every corner with the silicon estimate beside them, and the schematic band-pass and quiet runs against the prediction | built |
+| Netlist | `tclsh sizer/nq.tcl netlist` | `netlist/*.spice`; every bench takes VAG from `bias` | built |
+| Layout | `tclsh sizer/nq.tcl layout` | `build/mag/*.mag`, `build/gds/*.gds` | built for the CCII and the bias block; the biquad layout is not built yet |
 | Views | `tclsh sizer/nq.tcl views` | symbols, LEF, Verilog-A, datasheet | not built yet |
 
-`size` takes `-design FILE` (default `design/default.tcl`, the targets). `netlist` and `layout` take `-design FILE` (default `build/size/ccii.tcl`, the sizing result; `build/size/biquad.tcl` for the biquad). Every step takes `-out FOLDER` (default the repository root). A step checks that its tools are on the PATH before it starts. The table and size steps run one ngspice process for each corner and bench, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. Each step writes its files under a temporary name and renames them, and its ngspice runs end with it, so a step that is stopped leaves the earlier outputs as they were. `make` reads the committed tables and never sweeps.
+`size` takes `-design FILE` (default `design/default.tcl`, the targets). `netlist` and `layout` take `-design FILE` (default `build/size/ccii.tcl`, the sizing result; `build/size/bias.tcl` and `build/size/biquad.tcl` for the other blocks). Every step takes `-out FOLDER` (default the repository root). A step checks that its tools are on the PATH before it starts. The table and size steps run one ngspice process for each corner and bench, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. Each step writes its files under a temporary name and renames them, and its ngspice runs end with it, so a step that is stopped leaves the earlier outputs as they were. `make` reads the committed tables and never sweeps.
 
 Five studies run outside the flow and outside `make`. They write their records only into `doc/` and keep their runs under `build/runs/`.
 
@@ -43,7 +43,7 @@ Five studies run outside the flow and outside `make`. They write their records o
 | X loop bandwidth | `tclsh studies/loop/bandwidth.tcl ?DESIGN?` | loop, quiet and follow benches over a grid of compensation units |
 | Corner runs | `tclsh studies/corners/corners.tcl crossings\|lock RECORD ?DESIGN?` | follow, open-X and step benches of one sizing at the crossings or at the corners of the lock |
 | CCII admittance at VO2 | `tclsh studies/biquad/port.tcl` | `doc/biquad_port_runs.rst`, what the CCII adds at VO2 beside the X branch, against the predicted gz |
-| Bias reference | `tclsh studies/bias/law.tcl ?RECORD?` | `doc/bias_reference_runs.rst`, the transistor reference of `studies/bias/reference.sp` against the law of the VAG stand-in over process, temperature and supply, its supply change and start-up, and the follow bench on it (155 ngspice runs, about 10 minutes on two workers) |
+| Bias reference | `tclsh studies/bias/law.tcl ?RECORD?` | `doc/bias_reference_runs.rst`, the transistor reference of `studies/bias/reference.sp` against the law of the former VAG stand-in over process, temperature and supply, its supply change and start-up, and the follow bench on it (155 ngspice runs, about 10 minutes on two workers) |
 | Feasibility | `tclsh studies/feasibility/feasibility.tcl ?DESIGN?` | `doc/feasibility.rst`, the lowest supply at which the follow row holds at each process corner and temperature of the lock and at the skew corners of the tables |
 | VAG buffer | `tclsh studies/bias/buffer.tcl` | `doc/vag_buffer_runs.rst`, output impedance, offset, current, loop margin, kick and start-up of the VAG buffer in `studies/bias/buffer.sp` at the corners and three crossings, with a hand calculation of the impedance at tt |
 
@@ -72,7 +72,7 @@ The tools below must be on the PATH. `PDK_ROOT` must name the folder that holds 
 | `design/` | the embedded default design targets and sizing |
 | `cells/` | hand-drawn leaf cells (`.mag`) and their schematics |
 | `netlist/` | schematic netlists, generated by `sizer/netlist.tcl` |
-| `benches/` | ngspice decks that `signoff` runs at every corner, the biquad X load they share and the generated VAG stand-in |
+| `benches/` | ngspice decks that `signoff` runs at every corner, the biquad X load they share, and `bias_law.sp`, which only the sizer runs on the schematic |
 | `studies/` | studies outside the flow: X loop bandwidth against the compensation, corner runs of one sizing, the CCII admittance at VO2, the feasibility map of the follow row, the bias reference and the VAG buffer |
 | `checks/` | own checks: the sympy closed forms of the biquad, which read the parameters as JSON on stdin and print f0, Q and the transfer of every mode |
 | `signoff/` | configuration, locked limits, pending list |
