@@ -96,6 +96,13 @@ dict set design target biquad {
 # tc is quoted beside it. The buffer copies VAGR
 # to VAG on its own current, drawn from IBN by MI. An nfet unit keeps its
 # body on VSS, so its source must be VSS.
+#
+# The bodies of MSINK draw forward junction current from DA, which at 85 C
+# puts VAG 12 mV above VAGR. MLEAK draws two thirds as much from DB. Its
+# drains sit on a net of their own, LK, because Magic extracts a finger
+# with drain and source on one net without its source junction. RL holds
+# LK at VSS; left floating, it stalls the operating point at ss and -40 C.
+# More MLEAK fingers slow DB and the VAG loop rings more.
 dict set design target bias {
     replica         REP
     resistor        R
@@ -131,13 +138,14 @@ dict set design target bias {
         MPN    {unit dtmos_l1  fingers 3    d N     g PA    s VDD}
         MOUT   {unit dtmos_l1  fingers 36   d VAG   g N     s VDD}
         MSINK  {unit nfet_dt   fingers 144  d VAG   g DA    s VSS}
-        MLEAK  {unit nfet_dt   fingers 72   d VSS   g DB    s VSS}
+        MLEAK  {unit nfet_dt   fingers 48   d LK    g DB    s VSS}
     }
     passive {
         R      {unit res  a VDD  b NR}
         CU     {unit mim  units 1   a SX   b VDD}
         RZ     {unit res  units 16  a N    b CM}
         CC     {unit mim  units 1   a CM   b VAG}
+        RL     {unit res  units 1   a LK   b VSS}
         CVAG   {unit mim  units 10  a VAG  b VSS}
     }
 }

@@ -123,7 +123,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
 4 Results after extraction
 ==========================
 
-``signoff run signoff/nervequad.toml`` on the layout of the commit that carries this record gave the figures below, on the extracted netlist with the VAG stand-in of the benches. The follow bench gives Rx twice, once from a current injected into X at the loaded operating point and once from the loaded and open gains, and the two agree within 25 % at every corner. The bandwidth and margin are those of the loop bench, the overshoot (in % of the 5 mV step) and step error those of the step bench, and the ramp that of the open-X bench.
+``signoff run signoff/nervequad.toml`` on the layout of the commit that carries this record gave the figures below, on the extracted netlists of the CCII and of the bias block, which gives every bench its VAG. The follow bench gives Rx twice, once from a current injected into X at the loaded operating point and once from the loaded and open gains, and the two agree within 25 % at every corner. The bandwidth and margin are those of the loop bench, the overshoot (in % of the 5 mV step) and step error those of the step bench, and the ramp that of the open-X bench.
 
 .. list-table::
    :header-rows: 1
@@ -140,106 +140,106 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
      - Bandwidth (kHz)
      - Margin (deg)
    * - tt
-     - 5.09
-     - 1.027
-     - 3.69
-     - 4.03
-     - 1.068
-     - 3.4
-     - 0.345
-     - 25.7
-     - 87.3
-     - 44.7
+     - 5.27
+     - 1.167
+     - 3.27
+     - 3.54
+     - 1.067
+     - 3.1
+     - 0.341
+     - 21.4
+     - 124
+     - 47.1
    * - cold_lo
-     - 7.59
-     - 0.337
-     - 12.2
-     - 10.4
-     - 1.079
-     - -13.4
-     - 0.377
-     - 39.5
-     - 35.4
+     - 7.94
+     - 0.358
+     - 11.7
+     - 9.90
+     - 1.080
+     - -6.6
+     - 0.388
      - 37.4
+     - 37.8
+     - 38.7
    * - cold_hi
-     - 3.58
-     - 0.488
-     - 5.10
-     - 5.35
+     - 3.85
+     - 0.544
+     - 4.69
+     - 4.88
      - 1.052
-     - 1.7
-     - 0.262
-     - 44.5
-     - 36.1
-     - 33.7
+     - 1.5
+     - 0.265
+     - 39.8
+     - 42.4
+     - 36.5
    * - hot_lo
-     - 6.97
-     - 1.833
-     - 5.12
-     - 4.76
-     - 1.083
-     - -2.3
-     - 0.424
-     - 8.2
-     - 473
-     - 50.8
+     - 6.76
+     - 1.412
+     - 7.28
+     - 6.98
+     - 1.092
+     - -1.3
+     - 0.469
+     - 10.9
+     - 168
+     - 54.5
    * - hot_hi
-     - 5.64
-     - 1.953
-     - 4.18
-     - 4.70
-     - 1.083
-     - 3.9
-     - 0.427
-     - 8.0
-     - 470
-     - 51.5
+     - 5.55
+     - 1.577
+     - 5.55
+     - 6.42
+     - 1.091
+     - 4.7
+     - 0.470
+     - 10.9
+     - 184
+     - 54.2
    * - ss
-     - 4.97
-     - 0.962
-     - 3.56
-     - 3.57
+     - 4.96
+     - 0.956
+     - 3.58
+     - 3.59
      - 1.057
-     - 0.0
-     - 0.287
-     - 27.7
-     - 90.9
-     - 43.1
+     - 0.1
+     - 0.288
+     - 27.9
+     - 89.5
+     - 43.0
    * - ff
-     - 5.73
-     - 1.115
-     - 5.04
-     - 6.30
-     - 1.094
-     - 7.5
-     - 0.486
-     - 21.1
-     - 79.6
-     - 48.3
+     - 6.11
+     - 1.436
+     - 3.82
+     - 4.62
+     - 1.088
+     - 6.7
+     - 0.455
+     - 13.3
+     - 193
+     - 52.6
    * - rc_high
-     - 5.09
-     - 1.027
-     - 3.69
-     - 4.03
+     - 5.11
+     - 1.037
+     - 3.65
+     - 3.99
      - 1.068
      - 3.4
      - 0.345
-     - 17.9
-     - 94.4
-     - 50.4
+     - 17.5
+     - 97.7
+     - 50.6
    * - rc_low
-     - 5.09
-     - 1.027
-     - 3.69
-     - 4.03
-     - 1.068
-     - 3.4
-     - 0.345
-     - 35.7
-     - 86.2
-     - 37.4
+     - 5.44
+     - 1.344
+     - 2.88
+     - 3.08
+     - 1.066
+     - 2.8
+     - 0.336
+     - 27.8
+     - 158
+     - 41.7
 
-The operating points that the benches solve from scratch all converge through ngspice's dynamic gmin stepping, and no run of this sign-off or of the sizing loop falls back to source stepping. The earlier fallbacks came from the first point of the follow sweep at Vy = -60 mV, which was solved from scratch. The follow sweeps now run outward from Vy = 0, each point from the last. The open-X bench finds exactly one DC solution at every corner, and the quiet bench shows no deviation of X after its kick at every corner and at tt, ss and ff at 0.6 V. Over 30 mismatch samples at tt the offset Vx - Vy has its mean minus 3 sigma at +0.54 mV and its mean plus 3 sigma at +6.65 mV, so the stretch row of plus or minus 5 mV is missed at its high end. The CCII occupies 68,599 um2 in a bounding box of about 203 by 338 um.
+The operating points that the benches solve from scratch converge through ngspice's dynamic gmin stepping, except one point of the follow bench at cold_hi in this sign-off, which converges by source stepping after gmin stepping fails. No run of the sizing loop falls back to source stepping. The earlier fallbacks came from the first point of the follow sweep at Vy = -60 mV, which was solved from scratch. The follow sweeps now run outward from Vy = 0, each point from the last. The open-X bench finds exactly one DC solution at every corner, and the quiet bench shows no deviation of X after its kick at every corner and at tt, ss and ff at 0.6 V. Over 30 mismatch samples at tt the offset Vx - Vy has its mean minus 3 sigma at -0.69 mV and its mean plus 3 sigma at +7.64 mV, so the stretch row of plus or minus 5 mV is missed at its high end. The CCII occupies 68,599 um2 in a bounding box of about 203 by 338 um.
 
 5 Planted faults
 ================
@@ -273,4 +273,4 @@ The leaf fault body_gate_tie_opened leaves the CCII clean. Every DTMOS column en
 6 Open points
 =============
 
-The bandwidth row misses at cold_lo, with 35.4 kHz against 100 kHz ("nervequad sizer: X loop bandwidth"). The stretch rows loop_margin and x_loop_overshoot miss at the cold corners and at rc_low, where the loop is slowest. The copy mismatch of M5 to M8 and the offset need more area in those devices. The crossings outside the specification's corners miss the follow row ("nervequad sizer: headroom of the follow row", section 6). All of these stand in ``signoff/pending``.
+The bandwidth row misses at cold_lo, with 37.8 kHz against 100 kHz ("nervequad sizer: X loop bandwidth"). The stretch rows loop_margin and x_loop_overshoot miss at the cold corners and at rc_low, where the loop is slowest. The copy mismatch of M5 to M8 and the offset need more area in those devices. The crossings outside the specification's corners miss the follow row ("nervequad sizer: headroom of the follow row", section 6). All of these stand in ``signoff/pending``.

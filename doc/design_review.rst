@@ -84,12 +84,12 @@ A second reading of the plan gave five cases. Each was run on the shortest simul
      - With M6 and M8 cut to a 30 nA quiescent current, the follow error at tt reaches 1800 %. The sizer now budgets M6 from the load (218 nA at rest) and meets the follow row at eight corners. The Iq R2 and Z copy-mismatch part waits for the biquad and is listed as ``open:r2_budget``; the predicted Z output conductance is 184 nS at tt.
    * - 4
      - The startup row passes when the bias reference never starts.
-     - not built yet
-     - The startup bench must also hold the final supply current and VAG within 5 % of the running operating point, and the bias start-up check must run at 0.4 V. Listed as ``open:startup_bias_check``.
+     - held for the bias block, biquad not built yet
+     - The bias_startup bench ramps VDD from 0 in 100 us and compares the supply current and VAG at 3 ms with the running point, with 2 pF and with the heavy VAG load. Rows bias_startup_idd and bias_startup_vag hold both within 5 % at every corner, and bias_startup_cold runs the bench at ss, 0.4 V and -40 C ("nervequad sizer: bias block datasheet", section 8). The biquad's startup bench must still hold the same figures for the filter, listed as ``open:startup_bias_check``.
    * - 5
      - The supply-current row at 85 C omits the resistor's temperature coefficient.
-     - not built yet
-     - The bias law must apply the kit's coefficient to the reference resistor, hold the simulated total at 85 C to 4.2 uA, and quote both currents. Listed as ``open:supply_tc``.
+     - held, fixed
+     - The size step runs the reference with the kit's tc1 and tc2 applied to every res_unit body and quotes both currents. At tt, 0.6 V and 85 C the CCII and bias draw 2.898 uA as simulated and 3.308 uA with the kit's tc, under the 4.2 uA that the simulated total is held to ("nervequad sizer: bias block datasheet", section 3).
 
 3 Findings of the third review
 ==============================
@@ -109,7 +109,7 @@ The follow row at cold_lo had been recorded as out of reach under R3. A sizing o
      - A second CCII used as the VAG buffer does not work at -40 C: its output impedance at 10 kHz is far above 2 % of R, and it sticks or oscillates with a VAG capacitor.
      - high
      - A buffer with its own current and loop gain, output resistance below 2 % of R at 10 kHz at every corner.
-     - Comes with the bias block (``open:bias``, ``own:vag_resistance``). Until then every bench buffers VAG with an ideal source, so the CCII never drives VAG's load.
+     - The bias block's buffer is a two-stage amplifier with Miller compensation on a current copied from the reference. Row vag_zout holds its impedance at 10 kHz with the heavy load to 2 % of R at every corner, and row vag_ring its step response; both miss at some corners ("nervequad sizer: bias block datasheet", section 7). The size step holds the impedance at tt to a nodal hand calculation within 20 % (test bias-7.7).
    * - R10
      - With X unloaded the CCII has a latched DC solution, and a VDD ramp lands in it.
      - high
@@ -147,4 +147,4 @@ Two choices of this design depart from the plan, and the reasons are given below
    * - The stand-in law rises 4 times from -40 to 85 C (35.7 nA exp(0.01109 (T - 27)) into 12 replica fingers)
      - With the 12 times law no compensation gave margin at both ends. The law still opens the VAG window at both ends at 0.4 V.
 
-Not covered by any run of this design: the junction leakage of the deep n-wells and isolated p-wells (not in the models nor in the extracted netlist), the bias block itself, and mismatch beyond the offset row.
+Not covered by any run of this design: the junction leakage of the deep n-wells and isolated p-wells (not in the models nor in the extracted netlist), and mismatch beyond the offset row, in the bias block as in the CCII.

@@ -292,3 +292,43 @@ test bias-5.6 {a slow VAG is caught by the start-up bench} -body {
 test bias-5.7 {a block that prints nothing fails the bench} -body {
     fake_run bias-5.7 bias 0.5 {"Rbad VDD VSS"}
 } -returnCodes error -match glob -result {*}
+
+# Decay of a pole pair: each swing past the settled value is
+# exp(-pi zeta / sqrt(1 - zeta^2)) of the one before, whatever the zeros.
+proc ring_hand {zeta} {
+    expr {100.0 * exp(-acos(-1) * $zeta / sqrt(1.0 - $zeta * $zeta))}
+}
+
+# Series R and L from a stiff source: the 2 pF load rings more than the
+# heavy one. Light zeta = R/2 sqrt(C/L) = 0.0667; heavy, with 250 kohm,
+# zeta = (RC + L/RL) / (2 sqrt(LC (1 + R/RL))) = 0.457.
+set series {"Vsrc SRC VSS 0.3" "Rout SRC MID 35.36k" "Lout MID VAG 0.1407" "Rsup VDD VSS 1meg"}
+
+test bias-5.8 {VAG ring against the decay of a pole pair, light load worst} -body {
+    set figures [fake_run bias-5.8 vag_step 0.5 $::series]
+    set r 35.36e3; set l 0.1407; set rl 250e3
+    set light [ring_hand [expr {$r / 2.0 * sqrt(2e-12 / $l)}]]
+    set heavy [ring_hand [expr {($r * 72e-12 + $l / $rl) / (2.0 * sqrt($l * 72e-12 * (1.0 + $r / $rl)))}]]
+    set result [format "hand %.1f %.1f" $light $heavy]
+    foreach {name hand} [list ring_light_drawn_pct $light ring_light_pushed_pct $light \
+            ring_heavy_drawn_pct $heavy ring_heavy_pushed_pct $heavy ring_pct $light] {
+        lappend result [expr {abs([dict get $figures $name] - $hand) < 0.02 * $hand + 0.3}]
+    }
+    return $result
+} -result {hand 81.1 19.9 1 1 1 1 1}
+
+# R and L in parallel from a stiff source, DC deviation zero: the heavy
+# load rings, the light one is past critical damping. Heavy zeta =
+# (1/R + 1/RL)/2 sqrt(L/C) = 0.488; light zeta = 2.4.
+set parallel {"Vsrc SRC VSS 0.3" "Rout SRC VAG 55.26k" "Lout SRC VAG 0.1407" "Rsup VDD VSS 1meg"}
+
+test bias-5.9 {VAG ring, heavy load worst} -body {
+    set figures [fake_run bias-5.9 vag_step 0.5 $::parallel]
+    set heavy [ring_hand [expr {(1.0 / 55.26e3 + 1.0 / 250e3) / 2.0 * sqrt(0.1407 / 72e-12)}]]
+    list [format "hand %.1f" $heavy] [expr {abs([dict get $figures ring_pct] - $heavy) < 0.02 * $heavy + 0.3}] \
+        [expr {abs([dict get $figures ring_light_drawn_pct]) < 0.5}]
+} -result {{hand 17.2} 1 1}
+
+test bias-5.10 {a block that prints nothing fails the ring bench} -body {
+    fake_run bias-5.10 vag_step 0.5 {"Rbad VDD VSS"}
+} -returnCodes error -match glob -result {*}

@@ -209,7 +209,8 @@ proc fake_design {} {
 
 test biquad-5.1 {a latched operating point stops the step} -body {
     set fake [fake_benches biquad-5.1 "bandpass: latched, A 0.01 V below VDD" "quiet_mv = 0.1"]
-    ::nq::biquad::bench_runs [fake_design] [ccii_result] $fake $fake 2 test
+    set bias [::nq::design::load [file join $::root build size bias.tcl]]
+    ::nq::biquad::bench_runs [fake_design] [ccii_result] $bias $fake $fake 2 test
 } -returnCodes error -result {size: biquad latched in bandpass at tt (A 0.01 V below VDD)}
 
 test biquad-5.2 {quiet just past its limit is a miss, just within is none} -body {

@@ -1,0 +1,108 @@
+===============================
+nervequad sizer: bias block runs
+===============================
+
+Written by studies/bias/block.tcl at commit 2ff563a with uncommitted changes: 115 ngspice runs,
+3 at a time, one thread each. The law and corner runs are of
+netlist/bias.spice; the variants of section 3 are netlists written by
+the study from it and are not part of the flow.
+
+1. Law of the block
+-------------------
+
+Replica current of REP (12 fingers of the M1 unit), supply current and
+VAG of the block, unloaded. Rise is the replica current at 85 C over
+-40 C at the same supply.
+
+=======  =====  ==========  =====  =====  ====  ==========  ======  ======  =====  ======  =====
+process  VDD V  REP nA -40  27     85     rise  Idd uA -40  VAG mV  Idd 27  VAG    Idd 85  VAG  
+=======  =====  ==========  =====  =====  ====  ==========  ======  ======  =====  ======  =====
+tt       0.4    17.37       39.43  54.45  3.14  0.501       122.7   1.107   210.2  1.092   292.9
+tt       0.5    18.44       40.48  55.75  3.02  0.638       221.3   1.271   309.4  1.211   392.2
+tt       0.6    18.89       41.09  56.71  3.00  0.739       320.7   1.412   409.0  1.320   491.6
+ss       0.4    13.89       33.79  37.03  2.67  0.306       66.4    0.862   152.3  0.597   246.3
+ss       0.5    15.99       35.05  38.39  2.40  0.494       163.4   1.022   251.3  0.672   345.1
+ss       0.6    16.47       35.66  39.30  2.39  0.586       262.7   1.147   350.8  0.739   444.2
+ff       0.4    20.47       46.01  75.03  3.66  0.672       180.7   1.395   267.8  1.813   335.7
+ff       0.5    21.35       46.99  76.34  3.58  0.810       279.7   1.575   367.3  1.989   435.7
+ff       0.6    21.80       47.61  77.32  3.55  0.925       379.2   1.736   466.9  2.153   535.5
+sf       0.4    11.86       42.27  65.38  5.51  0.153       30.3    0.921   103.6  1.160   178.5
+sf       0.5    19.07       44.15  67.53  3.54  0.515       118.7   1.136   202.6  1.319   277.5
+sf       0.6    19.69       44.93  68.78  3.49  0.627       218.0   1.284   302.1  1.453   376.9
+fs       0.4    16.59       37.73  50.99  3.07  0.602       232.0   1.303   317.4  1.215   369.0
+fs       0.5    18.29       39.05  52.26  2.86  0.776       329.8   1.495   417.1  1.311   470.2
+fs       0.6    18.73       39.60  53.05  2.83  0.887       429.1   1.647   516.8  1.402   570.3
+=======  =====  ==========  =====  =====  ====  ==========  ======  ======  =====  ======  =====
+
+2. Corners of the signed-off block
+----------------------------------
+
+Supply change over 0.4 to 0.6 V from the corner's own supply
+(benches/bias.sp), VAG impedance at 10 kHz with the heavy load
+(benches/vag_zout.sp) and the ring after a 50 nA step
+(benches/vag_step.sp).
+
+=======  ======  ======  ========  =========  =========  ============  ============  ======
+corner   Idd uA  VAG mV  change %  Zout kohm  peak kohm  ring heavy %  ring light %  ring %
+=======  ======  ======  ========  =========  =========  ============  ============  ======
+tt       1.271   309.4   -12.9     3.68       31.0       22.8          10.2          22.8  
+cold_lo  0.501   122.7   +47.4     25.04      61.9       13.3          0.0           13.3  
+cold_hi  0.739   320.7   -32.1     7.37       45.6       24.6          3.5           24.6  
+hot_lo   1.092   292.9   +20.9     9.03       35.7       14.0          0.0           14.0  
+hot_hi   1.320   491.6   -17.3     5.43       31.3       19.1          8.5           19.1  
+ss       1.022   251.3   -15.6     5.53       39.6       24.6          5.5           24.6  
+ff       1.575   367.3   -11.4     2.82       24.1       19.7          15.3          19.7  
+=======  ======  ======  ========  =========  =========  ============  ============  ======
+
+3. Variants
+-----------
+
+stack_sink stacks MSINK as two series devices, stack_tail also MI.
+cc2 has two CC units in place of one. Each keeps every other device
+of the block.
+
+stack_sink
+~~~~~~~~~~
+
+=======  ======  ======  ========  =========  =========
+corner   Idd uA  VAG mV  change %  Zout kohm  peak kohm
+=======  ======  ======  ========  =========  =========
+tt       0.775   311.1   -10.8     9.28       67.5     
+cold_lo  0.318   124.2   +38.2     117.72     126.9    
+cold_hi  0.440   321.6   -27.6     28.02      107.6    
+hot_lo   0.628   307.0   +16.7     39.18      65.2     
+hot_hi   0.732   504.7   -14.3     24.39      59.7     
+ss       0.629   253.3   -13.3     15.19      90.5     
+ff       0.952   369.2   -9.4      7.33       47.2     
+=======  ======  ======  ========  =========  =========
+
+stack_tail
+~~~~~~~~~~
+
+=======  ======  ======  ========  =========  =========
+corner   Idd uA  VAG mV  change %  Zout kohm  peak kohm
+=======  ======  ======  ========  =========  =========
+tt       0.428   311.3   -7.7      54.04      118.1    
+cold_lo  0.185   124.2   +25.6     141.73     181.5    
+cold_hi  0.233   321.6   -20.4     138.84     157.0    
+hot_lo   0.351   309.5   +11.2     106.36     107.0    
+hot_hi   0.390   507.1   -10.1     93.26      94.8     
+ss       0.354   253.6   -9.6      123.17     142.4    
+ff       0.519   369.4   -6.7      31.29      82.1     
+=======  ======  ======  ========  =========  =========
+
+cc2
+~~~
+
+=======  ======  ======  ========  =========  =========  ============  ============  ======
+corner   Idd uA  VAG mV  change %  Zout kohm  peak kohm  ring heavy %  ring light %  ring %
+=======  ======  ======  ========  =========  =========  ============  ============  ======
+tt       1.271   309.4   -12.9     5.04       25.1       0.0           4.3           4.3   
+cold_lo  0.501   122.7   +47.4     34.43      55.3       1.5           0.0           1.9   
+cold_hi  0.739   320.7   -32.1     10.60      35.5       0.1           0.0           1.0   
+hot_lo   1.092   292.9   +20.9     11.39      30.0       0.0           0.0           0.0   
+hot_hi   1.320   491.6   -17.3     6.85       25.9       0.0           1.9           1.9   
+ss       1.022   251.3   -15.6     7.72       30.9       0.0           0.0           0.0   
+ff       1.575   367.3   -11.4     3.63       20.5       0.0           10.2          10.2  
+=======  ======  ======  ========  =========  =========  ============  ============  ======
+
