@@ -1,38 +1,38 @@
-===============================
+================================
 nervequad sizer: bias block runs
-===============================
+================================
 
-Written by studies/bias/block.tcl at commit 2ff563a with uncommitted changes: 115 ngspice runs,
-3 at a time, one thread each. The law and corner runs are of
+Written by studies/bias/block.tcl at commit 3425019: 115 ngspice runs,
+4 at a time, one thread each. The law and corner runs are of
 netlist/bias.spice; the variants of section 3 are netlists written by
 the study from it and are not part of the flow.
 
 1. Law of the block
 -------------------
 
-Replica current of REP (12 fingers of the M1 unit), supply current and
-VAG of the block, unloaded. Rise is the replica current at 85 C over
--40 C at the same supply.
+Replica current of REP (12 fingers of the M1 unit), supply current,
+VAG and the buffer's offset VAG - VAGR of the block, unloaded. Rise is
+the replica current at 85 C over -40 C at the same supply.
 
-=======  =====  ==========  =====  =====  ====  ==========  ======  ======  =====  ======  =====
-process  VDD V  REP nA -40  27     85     rise  Idd uA -40  VAG mV  Idd 27  VAG    Idd 85  VAG  
-=======  =====  ==========  =====  =====  ====  ==========  ======  ======  =====  ======  =====
-tt       0.4    17.37       39.43  54.45  3.14  0.501       122.7   1.107   210.2  1.092   292.9
-tt       0.5    18.44       40.48  55.75  3.02  0.638       221.3   1.271   309.4  1.211   392.2
-tt       0.6    18.89       41.09  56.71  3.00  0.739       320.7   1.412   409.0  1.320   491.6
-ss       0.4    13.89       33.79  37.03  2.67  0.306       66.4    0.862   152.3  0.597   246.3
-ss       0.5    15.99       35.05  38.39  2.40  0.494       163.4   1.022   251.3  0.672   345.1
-ss       0.6    16.47       35.66  39.30  2.39  0.586       262.7   1.147   350.8  0.739   444.2
-ff       0.4    20.47       46.01  75.03  3.66  0.672       180.7   1.395   267.8  1.813   335.7
-ff       0.5    21.35       46.99  76.34  3.58  0.810       279.7   1.575   367.3  1.989   435.7
-ff       0.6    21.80       47.61  77.32  3.55  0.925       379.2   1.736   466.9  2.153   535.5
-sf       0.4    11.86       42.27  65.38  5.51  0.153       30.3    0.921   103.6  1.160   178.5
-sf       0.5    19.07       44.15  67.53  3.54  0.515       118.7   1.136   202.6  1.319   277.5
-sf       0.6    19.69       44.93  68.78  3.49  0.627       218.0   1.284   302.1  1.453   376.9
-fs       0.4    16.59       37.73  50.99  3.07  0.602       232.0   1.303   317.4  1.215   369.0
-fs       0.5    18.29       39.05  52.26  2.86  0.776       329.8   1.495   417.1  1.311   470.2
-fs       0.6    18.73       39.60  53.05  2.83  0.887       429.1   1.647   516.8  1.402   570.3
-=======  =====  ==========  =====  =====  ====  ==========  ======  ======  =====  ======  =====
+=======  =====  ==========  =====  =====  ====  ==========  =====  =====  ==========  =====  =====  ===============  ====  ====
+process  VDD V  REP nA -40  27     85     rise  Idd uA -40  27     85     VAG mV -40  27     85     VAG-VAGR mV -40  27    85  
+=======  =====  ==========  =====  =====  ====  ==========  =====  =====  ==========  =====  =====  ===============  ====  ====
+tt       0.4    17.37       39.43  54.45  3.14  0.501       1.107  1.092  122.7       210.2  292.9  -0.8             -0.7  +1.9
+tt       0.5    18.44       40.48  55.75  3.02  0.638       1.271  1.211  221.3       309.4  392.2  -0.5             -0.6  +2.1
+tt       0.6    18.89       41.09  56.71  3.00  0.739       1.412  1.320  320.7       409.0  491.6  -0.5             -0.5  +2.2
+ss       0.4    13.89       33.79  37.03  2.67  0.306       0.862  0.597  66.4        152.3  246.3  -1.4             -0.6  +3.1
+ss       0.5    15.99       35.05  38.39  2.40  0.494       1.022  0.672  163.4       251.3  345.1  -0.5             -0.4  +3.3
+ss       0.6    16.47       35.66  39.30  2.39  0.586       1.147  0.739  262.7       350.8  444.2  -0.4             -0.4  +3.3
+ff       0.4    20.47       46.01  75.03  3.66  0.672       1.395  1.813  180.7       267.8  335.7  -0.9             -1.1  -1.6
+ff       0.5    21.35       46.99  76.34  3.58  0.810       1.575  1.989  279.7       367.3  435.7  -0.6             -0.9  -1.1
+ff       0.6    21.80       47.61  77.32  3.55  0.925       1.736  2.153  379.2       466.9  535.5  -0.6             -0.8  -0.8
+sf       0.4    11.86       42.27  65.38  5.51  0.153       0.921  1.160  30.3        103.6  178.5  -1.9             -1.2  -2.3
+sf       0.5    19.07       44.15  67.53  3.54  0.515       1.136  1.319  118.7       202.6  277.5  -0.6             -0.8  -2.0
+sf       0.6    19.69       44.93  68.78  3.49  0.627       1.284  1.453  218.0       302.1  376.9  -0.4             -0.7  -1.9
+fs       0.4    16.59       37.73  50.99  3.07  0.602       1.303  1.215  232.0       317.4  369.0  -1.4             -2.0  -7.6
+fs       0.5    18.29       39.05  52.26  2.86  0.776       1.495  1.311  329.8       417.1  470.2  -0.7             -1.3  -5.9
+fs       0.6    18.73       39.60  53.05  2.83  0.887       1.647  1.402  429.1       516.8  570.3  -0.6             -1.1  -5.5
+=======  =====  ==========  =====  =====  ====  ==========  =====  =====  ==========  =====  =====  ===============  ====  ====
 
 2. Corners of the signed-off block
 ----------------------------------
