@@ -15,14 +15,14 @@ The two commands below run from the repository root.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until `signoff/pending` is empty the verdict is `SIGNOFF OPEN`, and every failing item of such a run stands in that list, which CI prints. The readable result table of the last run is `build/signoff/nervequad/spec/table.md`, with its figures in `values.csv` beside it and the whole verdict in `build/signoff/nervequad/report.json`.
 
-The cost of each command is given in the table below, as measured on a clone of the commit that carries it, with two cores given to the run (`taskset -c 2,3`, `NQ_WORKERS=2`). Every ngspice run uses one thread.
+The cost of each command is given in the table below, from the `.ci/run` of commit 24dbdc9 on a clean clone with an empty HOME and two cores given to the run (`taskset -c 2,3`, `NQ_WORKERS=2`); the commit that carries the table differs from it only in this table. Every ngspice run uses one thread.
 
 | Command | Runs | Time |
 |---|---|---|
-| `make` | 16 ngspice runs of the CCII sizing loop (four benches at four corners), 5 schematic runs of the biquad, one Magic run | 2 min 22 s |
-| `tclsh tests/all.tcl` | about 300 tests, a rebuild of the 15 gm/ID tables and of the passive table among them | 9 min |
-| `signoff run signoff/nervequad.toml` | 78 bench runs, DRC, LVS and extraction of 9 cells, 5 planted faults | 5 min |
-| `.ci/run` on a clean clone, `make test` included | all of the above | 16 min 5 s |
+| `make` | 30 ngspice runs of the bias sizing (12 runs of the resistor candidates, 2 hot runs, 14 runs of the supply and impedance benches at seven corners, the hand-check deck and the cold start-up), 16 of the CCII sizing loop (four benches at four corners), 5 schematic runs of the biquad, one Magic run | 7 min 40 s |
+| `tclsh tests/all.tcl` | 345 tests and one listed miss, a rebuild of the 15 gm/ID tables and of the passive table among them | 8 min 36 s |
+| `signoff run signoff/nervequad.toml` | 115 bench runs, DRC, LVS and extraction of 14 cells, 5 planted faults; the 9 openx runs take 18 min of it | 40 min 29 s |
+| `.ci/run` on a clean clone, `make test` included | all of the above | 56 min 48 s |
 
 The steps of the command line are listed below. `tclsh sizer/nq.tcl help` prints them. A step that is not built yet stops with an error and stands in `signoff/pending`.
 
