@@ -205,11 +205,8 @@ proc ::nq::bias::corner_runs {design root folder workers source} {
     set netlist [::nq::write_text [file join $folder bias.spice] [::nq::netlist::cell $design bias $source]]
     set decks {}
     set plan {}
-    dict for {corner setting} [::nq::lock::corners $lock] {
-        if {[dict get $setting res] ne "" || [dict get $setting cap] ne ""} {
-            continue
-        }
-        dict with setting {}
+    dict for {corner setting} [::nq::lock::device_corners $lock] {
+        lassign $setting process vdd temp
         foreach bench $checks {
             set run [file join $folder ${bench}_$corner]
             ::nq::ngspice::write_deck $run [file join $root benches $bench.sp] \

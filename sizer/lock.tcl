@@ -82,6 +82,17 @@ proc ::nq::lock::corners {path} {
     return $result
 }
 
+# Corners with typical passives, as name to {process vdd temp}
+proc ::nq::lock::device_corners {path} {
+    set result [dict create]
+    dict for {name entry} [corners $path] {
+        if {[dict get $entry res] eq "" && [dict get $entry cap] eq ""} {
+            dict set result $name [list [dict get $entry process] [dict get $entry vdd] [dict get $entry temp]]
+        }
+    }
+    return $result
+}
+
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------

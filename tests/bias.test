@@ -332,3 +332,38 @@ test bias-5.9 {VAG ring, heavy load worst} -body {
 test bias-5.10 {a block that prints nothing fails the ring bench} -body {
     fake_run bias-5.10 vag_step 0.5 {"Rbad VDD VSS"}
 } -returnCodes error -match glob -result {*}
+
+# The parallel block with a second damping resistor switched between the
+# steps, at 390 us, when no current flows in it: the drawn and the pushed
+# step ring by different amounts. With Rp, heavy zeta =
+# (1/R + 1/Rp + 1/RL)/2 sqrt(L/C) = 0.709.
+proc ring_switched {closed_at_start} {
+    set from [expr {$closed_at_start ? 1 : 0}]
+    list "Vsrc SRC VSS 0.3" "Rout SRC VAG 55.26k" "Lout SRC VAG 0.1407" "Rsup VDD VSS 1meg" \
+        "Rp SRC SW 100k" "Sp SW VAG CT VSS swp" "Vct CT VSS pwl(0 $from 390u $from 391u [expr {1 - $from}])" \
+        ".model swp sw vt=0.5 vh=0 ron=1 roff=1e15"
+}
+
+proc ring_switched_hands {} {
+    set root [expr {sqrt(0.1407 / 72e-12) / 2.0}]
+    list [ring_hand [expr {(1.0 / 55.26e3 + 1.0 / 250e3) * $root}]] \
+        [ring_hand [expr {(1.0 / 55.26e3 + 1.0 / 100e3 + 1.0 / 250e3) * $root}]]
+}
+
+proc ring_near {figure hand} {
+    expr {abs($figure - $hand) < 0.02 * $hand + 0.3}
+}
+
+test bias-5.11 {VAG ring, drawn step worst} -body {
+    set figures [fake_run bias-5.11 vag_step 0.5 [ring_switched 0]]
+    lassign [ring_switched_hands] bare damped
+    list [format "hand %.1f %.1f" $bare $damped] [ring_near [dict get $figures ring_heavy_drawn_pct] $bare] \
+        [ring_near [dict get $figures ring_heavy_pushed_pct] $damped] [ring_near [dict get $figures ring_pct] $bare]
+} -result {{hand 17.2 4.2} 1 1 1}
+
+test bias-5.12 {VAG ring, pushed step worst} -body {
+    set figures [fake_run bias-5.12 vag_step 0.5 [ring_switched 1]]
+    lassign [ring_switched_hands] bare damped
+    list [format "hand %.1f %.1f" $bare $damped] [ring_near [dict get $figures ring_heavy_drawn_pct] $damped] \
+        [ring_near [dict get $figures ring_heavy_pushed_pct] $bare] [ring_near [dict get $figures ring_pct] $bare]
+} -result {{hand 17.2 4.2} 1 1 1}

@@ -156,6 +156,21 @@ test biquad-3.8 {a missing lock fails} -body {
     ::nq::lock::corners [file join $::root no_such_lock.toml]
 } -returnCodes error -match glob -result {lock */no_such_lock.toml: file not found}
 
+test biquad-3.9 {device corners are the lock's corners with typical passives} -body {
+    ::nq::lock::device_corners $::lock
+} -result {tt {tt 0.5 27} cold_lo {tt 0.4 -40} cold_hi {tt 0.6 -40} hot_lo {tt 0.4 85} hot_hi {tt 0.6 85} ss {ss 0.5 27} ff {ff 0.5 27}}
+
+test biquad-3.10 {a corner with one passive corner set is no device corner} -body {
+    set path [lock_with biquad-3.10 "res     = \"high\"\ncap     = \"high\"" "cap     = \"high\""]
+    set low [lock_with biquad-3.10b "res     = \"low\"\ncap     = \"low\"" "res     = \"low\""]
+    list [dict keys [::nq::lock::device_corners $path]] [dict keys [::nq::lock::device_corners $low]]
+} -result {{tt cold_lo cold_hi hot_lo hot_hi ss ff} {tt cold_lo cold_hi hot_lo hot_hi ss ff}}
+
+test biquad-3.11 {a garbled corner fails the device corners} -body {
+    set path [lock_with biquad-3.11 "temp    = -40" "temp    = cold"]
+    ::nq::lock::device_corners $path
+} -returnCodes error -match glob -result {lock *: corner cold_lo: temp = 'cold' is not a whole number}
+
 # ----------------------------------------------------------------------------
 # Transistor-level model
 # ----------------------------------------------------------------------------

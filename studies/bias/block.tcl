@@ -7,7 +7,7 @@
 # the ring. The variants are study netlists only; the flow does not use them.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-foreach part {design ngspice} {
+foreach part {design lock ngspice} {
     source [file join $root sizer $part.tcl]
 }
 
@@ -15,17 +15,10 @@ set processes {tt ss ff sf fs}
 set temps     {-40 27 85}
 set supplies  {0.4 0.5 0.6}
 
-# Lock corners. The two crossings are in the law table; the op of the
-# supply bench at ss, 0.4 V and -40 C needs source stepping, which voids it.
-set corners {
-    tt       {tt 0.5 27}
-    cold_lo  {tt 0.4 -40}
-    cold_hi  {tt 0.6 -40}
-    hot_lo   {tt 0.4 85}
-    hot_hi   {tt 0.6 85}
-    ss       {ss 0.5 27}
-    ff       {ff 0.5 27}
-}
+# Lock corners with typical passives, read in main. The two crossings are
+# in the law table; the op of the supply bench at ss, 0.4 V and -40 C needs
+# source stepping, which voids it.
+set corners {}
 
 # Variant: groups stacked as two series devices, RZ units, CC units
 set variants {
@@ -100,6 +93,7 @@ proc main {argv} {
     set workers [::nq::workers]
     set runs [file join $root build runs bias_block]
     file delete -force $runs
+    set corners [::nq::lock::device_corners [file join $root signoff nervequad.limits.toml]]
 
     set netlist [file join $root netlist bias.spice]
     set text [::nq::read_text $netlist "bias netlist"]
@@ -158,25 +152,6 @@ proc main {argv} {
 # ----------------------------------------------------------------------------
 proc f {format value} { format $format $value }
 
-proc table {header rows} {
-    set widths {}
-    foreach cell $header { lappend widths [string length $cell] }
-    foreach row $rows {
-        set i 0
-        foreach cell $row {
-            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
-            incr i
-        }
-    }
-    set rule [join [lmap w $widths {string repeat = $w}] "  "]
-    set out [list $rule [join [lmap w $widths c $header {format %-${w}s $c}] "  "] $rule]
-    foreach row $rows {
-        lappend out [join [lmap w $widths c $row {format %-${w}s $c}] "  "]
-    }
-    lappend out $rule
-    join $out \n
-}
-
 proc record_text {results commit workers count} {
     global processes temps supplies corners variants ring_variants
     set out {}
@@ -213,14 +188,14 @@ proc record_text {results commit workers count} {
             lappend rows $row
         }
     }
-    lappend out [table {process "VDD V" "REP nA -40" "27" "85" rise "Idd uA -40" "27" "85" "VAG mV -40" "27" "85" "VAG-VAGR mV -40" "27" "85"} $rows] ""
+    lappend out {*}[::nq::rst_table {Process "VDD (V)" "REP -40 C (nA)" "REP 27 C (nA)" "REP 85 C (nA)" "Rise" "Idd -40 C (uA)" "Idd 27 C (uA)" "Idd 85 C (uA)" "VAG -40 C (mV)" "VAG 27 C (mV)" "VAG 85 C (mV)" "VAG - VAGR -40 C (mV)" "VAG - VAGR 27 C (mV)" "VAG - VAGR 85 C (mV)"} $rows] ""
 
     lappend out "2. Corners of the signed-off block" "----------------------------------" ""
     lappend out "Supply change over 0.4 to 0.6 V from the corner's own supply" \
         "(benches/bias.sp), VAG impedance at 10 kHz with the heavy load" \
         "(benches/vag_zout.sp) and the ring after a 50 nA step" \
         "(benches/vag_step.sp)." ""
-    lappend out [corner_table $results base] ""
+    lappend out {*}[corner_table $results base] ""
 
     lappend out "3. Variants" "-----------" ""
     lappend out "stack_sink stacks MSINK as two series devices, stack_tail also MI." \
@@ -230,7 +205,7 @@ proc record_text {results commit workers count} {
         if {$name eq "base"} {
             continue
         }
-        lappend out $name [string repeat ~ [string length $name]] "" [corner_table $results $name] ""
+        lappend out $name [string repeat ~ [string length $name]] "" {*}[corner_table $results $name] ""
     }
     return "[join $out \n]\n"
 }
@@ -250,11 +225,11 @@ proc corner_table {results name} {
         }
         lappend rows $row
     }
-    set header {corner "Idd uA" "VAG mV" "change %" "Zout kohm" "peak kohm"}
+    set header {Corner "Idd (uA)" "VAG (mV)" "Change (%)" "Zout (kohm)" "Peak (kohm)"}
     if {$name in $ring_variants} {
-        lappend header "ring heavy %" "ring light %" "ring %"
+        lappend header "Ring, heavy (%)" "Ring, light (%)" "Ring (%)"
     }
-    table $header $rows
+    ::nq::rst_table $header $rows
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

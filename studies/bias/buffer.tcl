@@ -316,13 +316,7 @@ proc main {argv} {
     ::nq::require_tools "vag buffer study" {ngspice bash setpriv git}
     set netlist [file join $here buffer.sp]
     set groups [read_groups $netlist]
-    set lock [::nq::lock::corners [file join $root signoff nervequad.limits.toml]]
-    set corners [dict create]
-    dict for {name entry} $lock {
-        if {[dict get $entry res] eq "" && [dict get $entry cap] eq ""} {
-            dict set corners $name [list [dict get $entry process] [dict get $entry vdd] [dict get $entry temp]]
-        }
-    }
+    set corners [::nq::lock::device_corners [file join $root signoff nervequad.limits.toml]]
     set corners [dict merge $corners $crossings]
 
     set runs [file join $root build runs vag_buffer]

@@ -4,11 +4,12 @@
 # ----------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-foreach part {design netlist ngspice} {
+foreach part {design lock netlist ngspice} {
     source [file join $root sizer $part.tcl]
 }
 
-# Corner sets: the crossings, each process where it is worst, and the lock
+# Corner sets: the crossings, each process where it is worst, and the
+# lock's corners with typical passives, read in main
 set sets {
     crossings {
         ss_cold_lo {ss 0.4 -40}
@@ -18,15 +19,7 @@ set sets {
         sf_cold_lo {sf 0.4 -40}
         fs_hot_lo  {fs 0.4 85}
     }
-    lock {
-        tt      {tt 0.5 27}
-        cold_lo {tt 0.4 -40}
-        cold_hi {tt 0.6 -40}
-        hot_lo  {tt 0.4 85}
-        hot_hi  {tt 0.6 85}
-        ss      {ss 0.5 27}
-        ff      {ff 0.5 27}
-    }
+    lock {}
 }
 set benches {follow openx step}
 set figures {
@@ -52,6 +45,9 @@ proc main {argv} {
     }
     lassign $argv set record source
     set corners [dict get $sets $set]
+    if {$set eq "lock"} {
+        set corners [::nq::lock::device_corners [file join $root signoff nervequad.limits.toml]]
+    }
     ::nq::require_tools "corner study" {ngspice bash setpriv}
     set workers [::nq::workers]
     set runs [file join $root build runs corners_$set]
