@@ -45,7 +45,7 @@ Seven studies run outside the flow and outside `make`. They write their records 
 | CCII admittance at VO2 | `tclsh studies/biquad/port.tcl` | `doc/biquad_port_runs.rst`, what the CCII adds at VO2 beside the X branch, against the predicted gz |
 | Bias reference | `tclsh studies/bias/law.tcl ?RECORD?` | `doc/bias_reference_runs.rst`, the transistor reference of `studies/bias/reference.sp` against the law of the former VAG stand-in over process, temperature and supply, its supply change and start-up, and the follow bench on it (155 ngspice runs, about 10 minutes on two workers) |
 | Feasibility | `tclsh studies/feasibility/feasibility.tcl ?DESIGN?` | `doc/feasibility.rst`, the lowest supply at which the follow row holds at each process corner and temperature of the lock and at the skew corners of the tables |
-| Bias block | `tclsh studies/bias/block.tcl ?RECORD?` | `doc/bias_block_runs.rst`, the law of the signed-off bias block at five process corners, three temperatures and three supplies, its supply change, VAG impedance and ring at the corners and the two crossings, and study variants against the supply change and the ring (135 ngspice runs, about 6 minutes on three workers) |
+| Bias block | `tclsh studies/bias/block.tcl ?RECORD?` | `doc/bias_block_runs.rst`, the law of the signed-off bias block at five process corners, three temperatures and three supplies, the two crossings among them, its supply change, VAG impedance and ring at the lock's corners with typical passives, and study variants against the supply change and the ring (115 ngspice runs, 8 min on three workers at commit ebd8ebf) |
 | VAG buffer | `tclsh studies/bias/buffer.tcl` | `doc/vag_buffer_runs.rst`, output impedance, offset, current, loop margin, kick and start-up of the VAG buffer in `studies/bias/buffer.sp` at the corners and three crossings, with a hand calculation of the impedance at tt |
 
 ## 2 Tools
