@@ -15,7 +15,7 @@ The two commands below run from the repository root.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until `signoff/pending` is empty the verdict is `SIGNOFF OPEN`, and every failing item of such a run stands in that list, which CI prints. The readable result table of the last run is `build/signoff/nervequad/spec/table.md`, with its figures in `values.csv` beside it and the whole verdict in `build/signoff/nervequad/report.json`.
 
-The cost of each command is given in the table below, from the `.ci/run` of commit 24dbdc9 on a clean clone with an empty HOME and two cores given to the run (`taskset -c 2,3`, `NQ_WORKERS=2`); the commit that carries the table differs from it only in this table. Every ngspice run uses one thread.
+The cost of each command is given in the table below, from the `.ci/run` of commit 24dbdc9 on a clean clone with an empty HOME and two cores given to the run (`taskset -c 2,3`, `NQ_WORKERS=2`); the commits after it, up to the one that carries the table, add five tests and change no bench, cell or design file. Every ngspice run uses one thread.
 
 | Command | Runs | Time |
 |---|---|---|
