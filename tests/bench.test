@@ -11,7 +11,12 @@ proc bench_path {bench} {
     file join $::root benches $bench.sp
 }
 
-proc bench {name bench netlist {params {}}} {
+proc bench {name bench stub {params {}}} {
+    ::nq::ngspice::run [scratch $name] [bench_path $bench] [stub_header $stub $params]
+}
+
+# A bench on a netlist of kit devices, with the law replica for VAG
+proc kit_bench {name bench netlist {params {}}} {
     set header [::nq::ngspice::header tt 27 0.5 [list [file join $::cases bias_standin.spice] $netlist] $params]
     ::nq::ngspice::run [scratch $name] [bench_path $bench] $header
 }
@@ -66,11 +71,11 @@ test bench-3.1 {Rx from the follow bench within 30 % of the hand value} -body {
     foreach device {M1 M2 M3 M4 M5 M6 M10} {
         set n($device) [dict get $design cell ccii device $device fingers]
     }
-    set op [bench bench-3.1-op rx_hand.sp $netlist]
+    set op [kit_bench bench-3.1-op rx_hand.sp $netlist]
     dict with op {}
     set a1   [expr {$n(M2) * $gm2 / ($n(M2) * $gds2 + $n(M4) * $gds4 + $n(M10) * $gds10)}]
     set hand [expr {1e-3 / ($n(M5) * $gm5 * $a1 - double($n(M6)) / $n(M3) * $n(M1) * $gm1)}]
-    set measured [dict get [bench bench-3.1 follow $netlist] rx_kohm]
+    set measured [dict get [kit_bench bench-3.1 follow $netlist] rx_kohm]
     set ratio [expr {$measured / $hand}]
     list [expr {$ratio > 0.7 && $ratio < 1.3}] [format "hand %.2f kohm, bench %.2f kohm" $hand $measured]
 } -match glob -result {1 *}

@@ -3,7 +3,12 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc bench {name bench netlist {params {}}} {
+proc bench {name bench stub {params {}}} {
+    ::nq::ngspice::run [scratch $name] [file join $::root benches $bench.sp] [stub_header $stub $params]
+}
+
+# A bench on a netlist of kit devices, with the law replica for VAG
+proc kit_bench {name bench netlist {params {}}} {
     set header [::nq::ngspice::header tt 27 0.5 [list [file join $::cases bias_standin.spice] $netlist] $params]
     ::nq::ngspice::run [scratch $name] [file join $::root benches $bench.sp] $header
 }
@@ -110,13 +115,13 @@ test bench2-3.5 {a gain of 0.79 prints no margin} -body {
 # Schematic at tt
 # ----------------------------------------------------------------------------
 test bench2-4.1 {offset bench runs clean on the schematic} -body {
-    set figures [bench bench2-4.1 offset [file join $::root netlist ccii.spice]]
+    set figures [kit_bench bench2-4.1 offset [file join $::root netlist ccii.spice]]
     set vos [dict get $figures vos_mv]
     list [finite $vos] [format "vos %.3f mV" $vos]
 } -match glob -result {1 *}
 
 test bench2-4.2 {loop bench runs clean on the schematic} -body {
-    set figures [bench bench2-4.2 loop [file join $::root netlist ccii.spice]]
+    set figures [kit_bench bench2-4.2 loop [file join $::root netlist ccii.spice]]
     set pm [dict get $figures pm_deg]
     set peak [dict get $figures peak_db]
     list [finite $pm] [finite $peak] [format "pm %.2f deg, peak %.3f dB" $pm $peak]

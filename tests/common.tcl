@@ -39,6 +39,18 @@ proc row_limit {row key} {
     error "row $row has no $key in $path"
 }
 
+# Header of a stub bench at tt, 0.5 V and 27 C. Stub CCIIs use no device
+# model, so the kit library is left out and VAG comes from an ideal source;
+# a kit load would cost 4 to 6 s a run.
+proc stub_header {stub {params {}}} {
+    set lines [list ".temp 27" ".param vdd=0.5"]
+    dict for {name value} $params {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines ".include [file join $::cases bias_ideal.spice]" ".include [file normalize $stub]"
+    join $lines \n
+}
+
 proc read_file {path} {
     set handle [open $path r]
     set text [read $handle]

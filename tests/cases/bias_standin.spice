@@ -1,9 +1,9 @@
 * bias_standin schematic
 * ----------------------------------------------------------------------------
-* bias_standin.spice: law replica over an ideal sink, for stub benches
+* bias_standin.spice: law replica over an ideal sink, for kit benches
 * ----------------------------------------------------------------------------
-* The stub CCIIs of the bench tests need a VAG that does not depend on the
-* bias block's sizing: 12 fingers of the dtmos unit over 35.7 nA
+* Bench tests on netlists of kit devices need a VAG that does not depend on
+* the bias block's sizing: 12 fingers of the dtmos unit over 35.7 nA
 * exp(0.01109 (T - 27 C)), the law the CCII is sized for.
 
 .subckt bias VDD VSS VAG
