@@ -34,10 +34,20 @@ set x0 = $&x0v
 set y0 = $&y0v
 
 * error as |dX - dY| / |dY|, worst of each half
+* The kit's hs mode would start every dc point cold. A dummy circuit read
+* under mode a clears it for the two sweeps, as in openx.sp, so each point
+* is seeded by the last; test bench3-9.2 holds the figures to a run without
+* the mode.
+set ngbehavior=a
+circbyline * mode reset
+circbyline rreset reset 0 1
+circbyline .end
+setcirc 2
 dc vy 0 -0.06 -0.01
 let lowv = vecmax(100*abs((v(x) - $x0 - (v(y) - $y0))/(v(y) - $y0 + 1e-30))[1,6])
 set low = $&lowv
 dc vy 0 0.06 0.01
+set ngbehavior=hsa
 let highv = vecmax(100*abs((v(x) - $x0 - (v(y) - $y0))/(v(y) - $y0 + 1e-30))[1,6])
 let worst = max(highv, $low)
 echo "err_pct = $&worst"

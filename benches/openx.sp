@@ -42,8 +42,19 @@ let ramp = 1000*(x_end - y_end)
 echo "ramp_x_mv = $&ramp"
 
 * X forced from 0 to VDD, solutions counted
+* Under the kit's hs mode every dc point starts cold and falls back to gmin
+* stepping, ten times slower. ngspice reads the mode anew with each netlist,
+* so a dummy circuit read under mode a clears it while the bench keeps its
+* hsa parse. No documented switch does this; test bench3-9.1 holds the
+* figures and the curve against a run without the mode.
+set ngbehavior=a
+circbyline * mode reset
+circbyline rreset reset 0 1
+circbyline .end
+setcirc 2
 alter rforce r = 1m
 dc vfx 0 $vmax 2m
+set ngbehavior=hsa
 let cur = i(vfx)
 let points = length(cur)
 let count = 0

@@ -4,8 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc bench {name bench stub {params {}}} {
-    set header [::nq::ngspice::header tt 27 0.5 [list [file join $::cases bias_standin.spice] [file join $::cases $stub]] $params]
-    ::nq::ngspice::run [scratch $name] [file join $::root benches $bench.sp] $header
+    ::nq::ngspice::run [scratch $name] [file join $::root benches $bench.sp] [stub_header [file join $::cases $stub] $params]
 }
 
 proc near {value expected tolerance} {
@@ -268,5 +267,117 @@ test bench3-8.1 {the latching sizing shows more than one open-X solution} -body 
     set count [dict get [::nq::ngspice::figures $run] open_solutions]
     list [expr {$count != 1}] [string match "*.include [file normalize $bias]*" $deck] "open_solutions $count"
 } -match glob -result {1 1 *}
+
+# ----------------------------------------------------------------------------
+# Sweeps under the kit's compatibility mode
+# ----------------------------------------------------------------------------
+# The open-X and follow benches read a dummy circuit to clear hs for their
+# dc sweeps. Run under hsa, as signoff runs them, and with no mode, where a
+# sweep continues from point to point anyway, they must give the same
+# figures on the schematic at tt, and under hsa their sweeps may fall back to
+# gmin stepping no more often than with no mode.
+proc curve_points {path} {
+    set points {}
+    foreach line [split [string trim [read_file $path]] \n] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
+                || ![string is double -strict [lindex $line 1]]} {
+            error "curve $path: line '$line' is not two numbers"
+        }
+        lappend points $line
+    }
+    return $points
+}
+
+# Runs a bench under hsa and with no mode; an added wrdata line after the
+# sweep that pattern names copies its vector out.
+proc mode_runs {name bench sweep vector} {
+    set folder [scratch $name]
+    set header [::nq::ngspice::header tt 27 0.5 [list [file join $::root netlist bias.spice] [file join $::root netlist ccii.spice]]]
+    set runs {}
+    foreach {mode init} {hsa {set ngbehavior=hsa} none {}} {
+        set run [file join $folder $mode]
+        ::nq::ngspice::write_deck $run [file join $::root benches $bench.sp] $header
+        set deck [read_file [file join $run deck.sp]]
+        if {[regsub -line "^$sweep.*\$" $deck "&\nwrdata curve.txt $vector" deck] != 1} {
+            error "$bench.sp has no line '$sweep'"
+        }
+        ::nq::write_text [file join $run deck.sp] $deck
+        ::nq::write_text [file join $run .spiceinit] "set num_threads=1\nset ng_nomodcheck\n$init\n"
+        lappend runs $run
+    }
+    ::nq::ngspice::pool $runs 2 $name
+    return $runs
+}
+
+proc same_figures {hsa none names} {
+    set wrong {}
+    set with [::nq::ngspice::figures $hsa]
+    set without [::nq::ngspice::figures $none]
+    foreach name $names {
+        if {[format %.4g [dict get $with $name]] ne [format %.4g [dict get $without $name]]} {
+            lappend wrong "$name [dict get $with $name] against [dict get $without $name]"
+        }
+    }
+    return $wrong
+}
+
+proc same_curves {hsa none least} {
+    set with [curve_points [file join $hsa curve.txt]]
+    set without [curve_points [file join $none curve.txt]]
+    if {[llength $with] != [llength $without] || [llength $with] < $least} {
+        return [list "curve of [llength $with] points against [llength $without]"]
+    }
+    foreach a $with b $without {
+        lassign $a x_with y_with
+        lassign $b x_without y_without
+        if {abs($x_with - $x_without) > 1e-9 || abs($y_with - $y_without) > 1e-3 * abs($y_without) + 1e-12} {
+            return [list "curve at $x_with: $y_with against $x_without, $y_without"]
+        }
+    }
+    return {}
+}
+
+# Gmin steppings in the sweeps, which end at the first so many data row
+# counts after the mode reset
+proc sweep_steppings {run sweeps} {
+    set log [read_file [file join $run run.log]]
+    set reset [string first "Compatibility modes selected: a" $log]
+    if {$reset < 0} {
+        error "run $run: no mode reset in its log"
+    }
+    set end $reset
+    for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
+        set end [string first "No. of Data Rows" $log [expr {$end + 1}]]
+        if {$end < 0} {
+            error "run $run: fewer than $sweeps analyses after the mode reset"
+        }
+    }
+    regexp -all {Starting dynamic gmin stepping} [string range $log $reset $end]
+}
+
+# Under hsa the sweeps may step gmin no more often than with no mode
+proc mode_reset_seen {hsa none sweeps} {
+    if {![string match "*Compatibility modes selected: hs a*" [read_file [file join $hsa run.log]]]} {
+        return [list "hsa run: not run under hs a"]
+    }
+    set with [sweep_steppings $hsa $sweeps]
+    set without [sweep_steppings $none $sweeps]
+    if {$with > $without} {
+        return [list "hsa run: $with gmin steppings in the sweeps against $without with no mode"]
+    }
+    return {}
+}
+
+test bench3-9.1 {open-X figures and sweep under hsa equal those with no mode} -body {
+    lassign [mode_runs bench3-9.1 openx {dc vfx } i(vfx)] hsa none
+    concat [same_figures $hsa $none {x_open_mv ramp_x_mv open_solutions}] \
+        [same_curves $hsa $none 200] [mode_reset_seen $hsa $none 1]
+} -result {}
+
+test bench3-9.2 {follow figures and sweep under hsa equal those with no mode} -body {
+    lassign [mode_runs bench3-9.2 follow {dc vy 0 0.06 } v(x)] hsa none
+    concat [same_figures $hsa $none {err_pct err_low_pct err_high_pct iq_ua rx_kohm rx_ratio_kohm gain_open}] \
+        [same_curves $hsa $none 7] [mode_reset_seen $hsa $none 2]
+} -result {}
 
 cleanupTests
