@@ -86,17 +86,17 @@ The values below were read from the committed tables by lookup at 10 nA/um, tt, 
 4 Cost
 ======
 
-Model loading dominates a run, so one ngspice process sweeps every device, body connection, L and VDS of one corner and temperature. The table step measures one bare model load first, alone, and prints its CPU time against that floor. The ``make tables`` run that wrote the committed tables printed the line below, on a machine of 8 cores with 8 workers.
+Model loading dominates a run, so one ngspice process loads the library section of one process corner and sweeps every device, body connection, L and VDS at -40, 27 and 85 C in turn, with ``set temp`` before each sweep. The table step measures one bare model load first, alone, and prints its CPU time against that floor. The run below, with ``NQ_WORKERS=2`` and pinned to two cores by ``taskset -c 4,5``, wrote tables equal to the committed ones in every character, all 15 of them and the passive table.
 
 .. code-block:: text
 
-   tables: 15 processes, CPU 66.2 s, floor 15 x 3.6 s = 54.7 s (ratio 1.21), wall 9.4 s on 8 workers
+   tables: 5 processes, CPU 21.7 s, floor 5 x 3.6 s = 17.9 s (ratio 1.21), wall 13.0 s on 2 workers
 
-The sweeps therefore cost about as much again as a fifth of the model loads. A second run, with ``NQ_WORKERS=2`` and pinned to two cores by ``taskset -c 0,1``, printed the line below. Its bare load read 6.5 s against 3.6 s above, so the ratio varies by about a third from run to run on a shared machine.
+The same step with one process for each corner and temperature, at commit 6b27a55 on the same two cores, printed the line below. Five model loads in place of fifteen cut the wall time from 36.1 s to 13.0 s.
 
 .. code-block:: text
 
-   tables: 15 processes, CPU 89.8 s, floor 15 x 6.5 s = 97.3 s (ratio 0.92), wall 46.3 s on 2 workers
+   tables: 15 processes, CPU 68.2 s, floor 15 x 5.1 s = 77.0 s (ratio 0.89), wall 36.1 s on 2 workers
 
 5 Passive units
 ===============

@@ -45,20 +45,26 @@ proc ::nq::gmid::points {} {
 # ----------------------------------------------------------------------------
 # Sweep deck
 # ----------------------------------------------------------------------------
-# One deck a corner and temperature, so the model library loads once
-proc ::nq::gmid::deck {corner temp} {
+# One deck a process corner, so the model library loads once for its three
+# temperatures. A curve file is named by its device index and temperature.
+proc ::nq::gmid::curve_file {index temp} {
+    set label [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
+    return curve${index}_$label.txt
+}
+
+proc ::nq::gmid::deck {corner} {
     variable vds
     variable lengths
     variable bodies
+    variable temps
     variable vgs_min
     variable vgs_max
     variable vgs_step
     variable width
     variable models
 
-    set lines [list "* gm/ID sweep, $corner, $temp C"]
+    set lines [list "* gm/ID sweep, $corner, [join $temps {, }] C"]
     lappend lines [::nq::ngspice::library_line $corner]
-    lappend lines ".temp $temp"
     lappend lines "Vgs   gn   0    0"
     lappend lines "Egp   gp   0    gn   0   -1"
     set saves {}
@@ -92,12 +98,15 @@ proc ::nq::gmid::deck {corner temp} {
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
     lappend lines "option numdgt=7"
-    lappend lines "dc Vgs $vgs_min $vgs_max $vgs_step"
-    foreach entry $prints {
-        lassign $entry device body l v index m
-        # Channel current only: at the top of a DTMOS sweep the drain-body
-        # junction conducts, and the drain terminal current turns over.
-        lappend lines "wrdata curve$index.txt $m\[id\] $m\[gm\] $m\[gmbs\] $m\[gds\] $m\[cgg\] $m\[cdd\] $m\[capbd\]"
+    foreach temp $temps {
+        lappend lines "set temp = $temp"
+        lappend lines "dc Vgs $vgs_min $vgs_max $vgs_step"
+        foreach entry $prints {
+            lassign $entry device body l v index m
+            # Channel current only: at the top of a DTMOS sweep the drain-body
+            # junction conducts, and the drain terminal current turns over.
+            lappend lines "wrdata [curve_file $index $temp] $m\[id\] $m\[gm\] $m\[gmbs\] $m\[gds\] $m\[cgg\] $m\[cdd\] $m\[capbd\]"
+        }
     }
     lappend lines "echo sweep_done = 1"
     lappend lines ".endc"
@@ -159,7 +168,8 @@ proc ::nq::gmid::write_table {folder corner temp prints path} {
         lassign $entry device body l v index m
         # Junction leakage can reverse the drain current at the bottom of
         # a cold sweep, so a curve starts above its last non-positive point.
-        set rows [read_curve [file join $folder curve$index.txt]]
+        set curve [file join $folder [curve_file $index $temp]]
+        set rows [read_curve $curve]
         set first 0
         for {set position 0} {$position < [llength $rows]} {incr position} {
             if {[lindex $rows $position 1] <= 0} {
@@ -167,7 +177,7 @@ proc ::nq::gmid::write_table {folder corner temp prints path} {
             }
         }
         if {[llength $rows] - $first < 20} {
-            error "sweep output [file join $folder curve$index.txt]: fewer than 20 points with a positive drain current"
+            error "sweep output $curve: fewer than 20 points with a positive drain current"
         }
         foreach row [lrange $rows $first end] {
             lassign $row vgs id gm gmbs gds cgg cdd capbd
@@ -186,21 +196,19 @@ proc ::nq::gmid::write_table {folder corner temp prints path} {
 # ----------------------------------------------------------------------------
 # Table step
 # ----------------------------------------------------------------------------
-# Table step, one ngspice process a corner and temperature
+# Table step, one ngspice process a process corner
 proc ::nq::gmid::build {runs out workers} {
     variable corners
     variable temps
     set folders {}
     set plan [dict create]
     foreach corner $corners {
-        foreach temp $temps {
-            set folder [file join $runs tables [file rootname [table_name $corner $temp]]]
-            file delete -force $folder
-            lassign [deck $corner $temp] text prints
-            ::nq::write_text [file join $folder deck.sp] "$text\n"
-            lappend folders $folder
-            dict set plan $folder [list $corner $temp $prints]
-        }
+        set folder [file join $runs tables $corner]
+        file delete -force $folder
+        lassign [deck $corner] text prints
+        ::nq::write_text [file join $folder deck.sp] "$text\n"
+        lappend folders $folder
+        dict set plan $folder [list $corner $prints]
     }
 
     # Model load floor
@@ -217,10 +225,12 @@ proc ::nq::gmid::build {runs out workers} {
     file mkdir [file join $out tables]
     set written {}
     dict for {folder entry} $plan {
-        lassign $entry corner temp prints
-        set path [file join $out tables [table_name $corner $temp]]
-        write_table $folder $corner $temp $prints $path
-        lappend written $path
+        lassign $entry corner prints
+        foreach temp $temps {
+            set path [file join $out tables [table_name $corner $temp]]
+            write_table $folder $corner $temp $prints $path
+            lappend written $path
+        }
     }
 
     set total 0.0
