@@ -103,6 +103,13 @@ proc ::nq::require_tools {user tools} {
 # Lines of a reStructuredText list table with one header row
 proc ::nq::rst_table {heads rows} {
     set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    set number 0
+    foreach row $rows {
+        incr number
+        if {[llength $row] != [llength $heads]} {
+            error "table row $number has [llength $row] cells, the header [llength $heads]"
+        }
+    }
     foreach row [linsert $rows 0 $heads] {
         lappend lines "   * - [lindex $row 0]"
         foreach value [lrange $row 1 end] {

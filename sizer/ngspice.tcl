@@ -189,6 +189,15 @@ proc ::nq::ngspice::start {folder} {
     incr running
 }
 
+# User and system seconds that bash's time left as the last line of a file
+proc ::nq::ngspice::cpu_seconds {path} {
+    set text [string trim [::nq::read_text $path "CPU time"]]
+    if {![regexp {(?:^|\n)([0-9]+\.[0-9]+) ([0-9]+\.[0-9]+)$} $text -> user system]} {
+        error "CPU time $path: last line '[lindex [split $text \n] end]' is not two times"
+    }
+    expr {$user + $system}
+}
+
 proc ::nq::ngspice::finish {channel folder} {
     variable running
     variable results
@@ -208,15 +217,9 @@ proc ::nq::ngspice::finish {channel folder} {
     } elseif {$failed} {
         lappend errors "ngspice run in $folder: $message"
     }
-    set seconds 0.0
-    set cpu [file join $folder cpu.txt]
-    if {[file readable $cpu]} {
-        set handle [open $cpu r]
-        set text [string trim [read $handle]]
-        close $handle
-        if {[regexp {([0-9.]+)\s+([0-9.]+)$} $text -> user system]} {
-            set seconds [expr {$user + $system}]
-        }
+    if {[catch {cpu_seconds [file join $folder cpu.txt]} seconds]} {
+        lappend errors $seconds
+        set seconds ""
     }
     dict set results $folder $seconds
     puts "$label: $done of $planned runs done"

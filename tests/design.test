@@ -100,4 +100,31 @@ test design-2.14 {entry with a key and no value} -body {
     loads odd_entry.tcl
 } -returnCodes error -match glob -result {design */odd_entry.tcl: device MN of pair is not a list of keys and values}
 
+# ----------------------------------------------------------------------------
+# Record tables
+# ----------------------------------------------------------------------------
+test design-3.1 {list table: header row first, then the rows in order} -body {
+    join [::nq::rst_table {corner {Idd uA}} {{tt 1.271} {cold_lo 0.501}}] \n
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Idd uA
+   * - tt
+     - 1.271
+   * - cold_lo
+     - 0.501}
+
+test design-3.2 {a table with no rows is its header alone} -body {
+    llength [::nq::rst_table {a b} {}]
+} -result 5
+
+test design-3.3 {a row short of the header is refused} -body {
+    ::nq::rst_table {corner {Idd uA}} {{tt 1.271} {cold_lo}}
+} -returnCodes error -result {table row 2 has 1 cells, the header 2}
+
+test design-3.4 {a row past the header is refused} -body {
+    ::nq::rst_table {corner {Idd uA}} {{tt 1.271 9}}
+} -returnCodes error -result {table row 1 has 3 cells, the header 2}
+
 cleanupTests

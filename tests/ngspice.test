@@ -74,6 +74,25 @@ test ngspice-2.3 {a worker count of zero is refused} -body {
     ::nq::ngspice::pool [pool_folders ngspice-2.3 {deck_ok.sp}] 0 test
 } -returnCodes error -result {worker count '0' is not a whole number of 1 or more}
 
+# A real run spends user and system time, so a reader that drops it reads 0
+test ngspice-2.6 {a real run reports a positive CPU time} -body {
+    set folders [pool_folders ngspice-2.6 {deck_busy.sp}]
+    set seconds [dict get [::nq::ngspice::pool $folders 1 test] [lindex $folders 0]]
+    list [string is double -strict $seconds] [expr {$seconds > 0.01}] "$seconds s"
+} -match glob -result {1 1 *}
+
+test ngspice-2.7 {CPU time is the sum of the last line's two times} -body {
+    format %.3f [::nq::ngspice::cpu_seconds [file join $::cases cpu_ok.txt]]
+} -result 0.459
+
+test ngspice-2.8 {a CPU time file with one time is refused} -body {
+    ::nq::ngspice::cpu_seconds [file join $::cases cpu_garbled.txt]
+} -returnCodes error -match glob -result {CPU time */cpu_garbled.txt: last line '0.137' is not two times}
+
+test ngspice-2.9 {a missing CPU time file is refused} -body {
+    ::nq::ngspice::cpu_seconds [file join $::cases no_such_cpu.txt]
+} -returnCodes error -match glob -result {CPU time */no_such_cpu.txt: file not found}
+
 test ngspice-2.4 {a missing sweep output is an error naming the file} -body {
     ::nq::gmid::read_curve [file join [scratch ngspice-2.4] curve0.txt]
 } -returnCodes error -match glob -result {sweep output */ngspice-2.4/curve0.txt: file not found}
