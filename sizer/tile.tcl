@@ -146,7 +146,7 @@ proc ::nq::tile::leaf {path} {
     dict set result box [lmap value $box {expr {$value * $unit}}]
 
     # Gate and body extents
-    foreach {kind layers} {gate {pmoslvt nmoslvt pfetlvt nfetlvt} body {xhighpoly uhrpoly xres mimcap capm}} {
+    foreach {kind layers} {gate {pmoslvt nmoslvt pfetlvt nfetlvt} body {xpolyres uhrpoly xres mimcap capm}} {
         foreach rect $rects {
             lassign $rect layer x1 y1 x2 y2
             if {$layer in $layers} {

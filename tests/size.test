@@ -132,12 +132,32 @@ proc fixed_benches {name ramp} {
     return $fake
 }
 
+# Runs a script with PDK_ROOT on a stand-in kit whose library has an empty
+# tt section. The fixed decks use no model, and the kit's own library takes
+# about 4 s a deck to load.
+proc with_stand_in_kit {folder script} {
+    set kit [file join $folder kit]
+    set library [string map [list {$PDK_ROOT} $kit] $::nq::ngspice::library]
+    file mkdir [file dirname $library]
+    ::nq::write_text $library "* stand-in kit library\n.lib tt\n.endl tt\n"
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) $kit
+    try {
+        uplevel 1 $script
+    } finally {
+        unset ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+}
+
 proc fixed_run {name ramp} {
     set fake [fixed_benches $name $ramp]
     set design $::targets
     dict set design target ccii iterations 1
     dict set design target ccii loop_corners {tt {tt 0.5 27}}
-    ::nq::ccii::run $design $::tables $fake [file join $fake out] 2 test [default_bias]
+    with_stand_in_kit $fake {
+        ::nq::ccii::run $design $::tables $fake [file join $fake out] 2 test [default_bias]
+    }
     return
 }
 
@@ -230,5 +250,151 @@ test size-6.3 {M6 is the fewest fingers that meet the sink condition} -body {
     set need [expr {1.95 / ($gm_id * exp(1.0) * 100e3)}]
     list [expr {double($n(M6)) / $n(M3) * $i3 >= $need}] [expr {double($n(M6) - 1) / $n(M3) * $i3 < $need}]
 } -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Node capacitances of the loop model
+# ----------------------------------------------------------------------------
+proc device_width {design device} {
+    set entry [dict get $design cell ccii device $device]
+    expr {[dict get $entry fingers] * [dict get $design unit [dict get $entry unit] w]}
+}
+
+# Hand sums by node from netlist/ccii.spice, each device at its own width.
+# M2 takes the unit point of M1, M4 that of M3, M7 that of M5 and M8 that
+# of M6. The drains of M9 (on B) and M10 (on A) are left out, as in the
+# loop model.
+test size-7.1 {node capacitances of the loop model against hand sums at tt} -body {
+    set loop [::nq::ccii::small_signal $sized $tables tt 27]
+    foreach device {M1 M2 M3 M4 M5 M6 M7 M8} point {p1 p1 p3 p3 p5 p6 p5 p6} {
+        set width [device_width $sized $device]
+        set cgg($device) [expr {[dict get $loop points $point cgg_w] * $width}]
+        set cdd($device) [expr {[dict get $loop points $point cdd_w] * $width}]
+    }
+    set hand [dict create \
+        cap_a [expr {$cdd(M2) + $cdd(M4) + $cgg(M5) + $cgg(M7)}] \
+        cap_b [expr {$cdd(M1) + $cdd(M3) + $cgg(M3) + $cgg(M4) + $cgg(M6) + $cgg(M8)}] \
+        cap_x [expr {$cgg(M1) + $cdd(M5) + $cdd(M6)}] \
+        cap_y [expr {$cgg(M2)}] \
+        cap_z [expr {$cdd(M7) + $cdd(M8)}]]
+    set wrong {}
+    dict for {name value} $hand {
+        set model [dict get $loop $name]
+        if {$value <= 0 || abs($model - $value) > 1e-9 * $value} {
+            lappend wrong "$name model $model F, hand $value F"
+        }
+    }
+    set wrong
+} -result {}
+
+# M9 and M10 come from the unit of M1 at its density, so their drains on B
+# and A take M1's unit point.
+test size-7.2 {node capacitances of A and B hold the keep-alive drains} -body {
+    set loop [::nq::ccii::small_signal $sized $tables tt 27]
+    foreach device {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10} point {p1 p1 p3 p3 p5 p6 p5 p6 p1 p1} {
+        set width [device_width $sized $device]
+        set cgg($device) [expr {[dict get $loop points $point cgg_w] * $width}]
+        set cdd($device) [expr {[dict get $loop points $point cdd_w] * $width}]
+    }
+    set hand [dict create \
+        cap_a [expr {$cdd(M2) + $cdd(M4) + $cdd(M10) + $cgg(M5) + $cgg(M7)}] \
+        cap_b [expr {$cdd(M1) + $cdd(M3) + $cdd(M9) + $cgg(M3) + $cgg(M4) + $cgg(M6) + $cgg(M8)}]]
+    set wrong {}
+    dict for {name value} $hand {
+        set model [dict get $loop $name]
+        if {abs($model - $value) > 1e-9 * $value} {
+            lappend wrong "$name model $model F, hand $value F"
+        }
+    }
+    set wrong
+} -result {}
+
+# ----------------------------------------------------------------------------
+# Second iteration of the sizing loop
+# ----------------------------------------------------------------------------
+# Bench copies with the given fixed follow and step decks, openx at 19 mV
+proc adjusted_benches {name follow step} {
+    set fake [fixed_benches $name 19]
+    file copy -force [file join $::cases figures_$follow.sp] [file join $fake benches follow.sp]
+    file copy -force [file join $::cases figures_$step.sp] [file join $fake benches step.sp]
+    return $fake
+}
+
+# Fingers of every device and the CC units, after one and after two
+# iterations on the same fixed figures
+proc adjusted_runs {name follow step} {
+    set fake [adjusted_benches $name $follow $step]
+    set design $::targets
+    dict set design target ccii loop_corners {tt {tt 0.5 27}}
+    set result {}
+    with_stand_in_kit $fake {
+        foreach iterations {1 2} {
+            dict set design target ccii iterations $iterations
+            set out [file join $fake out$iterations]
+            set design_out [::nq::ccii::run $design $::tables $fake $out 2 test [default_bias]]
+            set counts [dict create]
+            dict for {device entry} [dict get $design_out cell ccii device] {
+                dict set counts $device [dict get $entry fingers]
+            }
+            dict set counts CC [dict get $design_out cell ccii passive CC units]
+            lappend result $counts
+        }
+    }
+    return $result
+}
+
+# Names whose count differs between two runs
+proc changed {one two} {
+    set result {}
+    dict for {name count} $one {
+        if {[dict get $two $name] != $count} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# 1 when the count after is within tolerance of ratio times the count before
+proc scaled {one two name ratio tolerance} {
+    expr {abs([dict get $two $name] - $ratio * [dict get $one $name]) <= $tolerance}
+}
+
+# Rounding to whole fingers. M5 takes round(x) fingers for a width of x
+# unit widths, so round(1.3 x) lies within 0.5 + 1.3 * 0.5 = 1.15 of
+# 1.3 round(x). M6 takes ceil(y), so ceil(1.3 y) lies within 1.3 of
+# 1.3 ceil(y), and ceil(y / 1.3) within 1 of ceil(y) / 1.3. M5 carries the
+# M6 current, so when M6 goes from n to m fingers, M5 scales by r = m / n
+# to within 0.5 + 0.5 r. The 16 CC units become ceil(16 * 1.5) = 24.
+test size-8.1 {a high-side follow miss grows M5 and M7 by 1.3 and leaves M6 and M8} -body {
+    lassign [adjusted_runs size-8.1 follow_high step] one two
+    list [changed $one $two] [scaled $one $two M5 1.3 1.15] [scaled $one $two M7 1.3 1.15] \
+        "M5 [dict get $one M5] to [dict get $two M5]"
+} -match glob -result {{M5 M7} 1 1 *} \
+  -output "*size: iteration 1 misses follow at tt\n*size: iteration 2 tt *"
+
+test size-8.2 {a low-side follow miss grows M6 and M8 by 1.3} -body {
+    lassign [adjusted_runs size-8.2 follow_low step] one two
+    set ratio [expr {double([dict get $two M6]) / [dict get $one M6]}]
+    list [changed $one $two] [scaled $one $two M6 1.3 1.3] [scaled $one $two M8 1.3 1.3] \
+        [scaled $one $two M5 $ratio [expr {0.5 + 0.5 * $ratio}]] [expr {[dict get $two M7] == [dict get $two M5]}] \
+        "M6 [dict get $one M6] to [dict get $two M6], M5 [dict get $one M5] to [dict get $two M5]"
+} -match glob -result {{M5 M6 M7 M8} 1 1 1 1 *} \
+  -output "*size: iteration 1 misses follow at tt\n*size: iteration 2 tt *"
+
+# The miss is on the high side, so a sink cut tells the Rx rule from the
+# side rule, which would grow M5 and M7 alone.
+test size-8.3 {a follow miss with a negative Rx cuts M6 and M8 by 1.3} -body {
+    lassign [adjusted_runs size-8.3 follow_negative step] one two
+    set ratio [expr {double([dict get $two M6]) / [dict get $one M6]}]
+    list [changed $one $two] [scaled $one $two M6 [expr {1 / 1.3}] 1.0] [scaled $one $two M8 [expr {1 / 1.3}] 1.0] \
+        [scaled $one $two M5 $ratio [expr {0.5 + 0.5 * $ratio}]] [expr {[dict get $two M7] == [dict get $two M5]}] \
+        "M6 [dict get $one M6] to [dict get $two M6], M5 [dict get $one M5] to [dict get $two M5]"
+} -match glob -result {{M5 M6 M7 M8} 1 1 1 1 *} \
+  -output "*size: iteration 1 misses follow at tt\n*size: iteration 2 tt *"
+
+test size-8.4 {a ring miss takes the CC units from 16 to 24 and leaves the devices} -body {
+    lassign [adjusted_runs size-8.4 follow step_ring] one two
+    list [changed $one $two] [dict get $one CC] [dict get $two CC]
+} -match glob -result {CC 16 24} \
+  -output "*size: iteration 1 misses ring at tt\n*size: iteration 2 tt *"
 
 cleanupTests

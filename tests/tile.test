@@ -24,6 +24,65 @@ proc with_default_units {name} {
     ::nq::design::load $path
 }
 
+# Frame and resistor bodies of a leaf .mag, in um. Every alias that
+# sky130A.tech gives the precision resistors and their contact is accepted.
+proc resistor_leaf {path} {
+    if {![file readable $path]} {
+        error "$path: file not found"
+    }
+    set lines [split [read_file $path] \n]
+    if {[lindex $lines 0] ne "magic"} {
+        error "$path: not a Magic layout"
+    }
+    set unit 0.01
+    set tech ""
+    set layer ""
+    set frame ""
+    set rects {}
+    set bodies {}
+    foreach line $lines {
+        if {[regexp {^tech\s+(\S+)} $line -> tech]} {
+        } elseif {[regexp {^magscale\s+(\d+)\s+(\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> x1 y1 x2 y2]} {
+            if {$layer eq "checkpaint"} {
+                continue
+            }
+            lappend rects [list $x1 $y1 $x2 $y2]
+            if {$layer in {xpolyres xpres xres uhrpoly ppolyres ppres xhrpoly xpolycontact xpolyc xpc}} {
+                lappend bodies [list $x1 $y1 $x2 $y2]
+            }
+        } elseif {[regexp {^string FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> x1 y1 x2 y2]} {
+            set frame [list $x1 $y1 $x2 $y2]
+        }
+    }
+    if {$tech ne "sky130A"} {
+        error "$path: drawn for tech '$tech', not sky130A"
+    }
+    if {[llength $bodies] == 0} {
+        error "$path: no resistor body"
+    }
+    if {$frame eq ""} {
+        set frame [::nq::tile::extent $rects]
+    }
+    dict create \
+        box    [lmap value $frame {expr {$value * $unit}}] \
+        bodies [lmap body $bodies {lmap value $body {expr {$value * $unit}}}]
+}
+
+# Lower left corners of a chain's units, in chain order
+proc chain {plan part} {
+    set corners {}
+    foreach instance [dict get $plan instances] {
+        lassign $instance leafname iname x y
+        if {[regexp "^${part}_(\\d+)\$" $iname -> index]} {
+            lappend corners [list $index $x $y]
+        }
+    }
+    lmap corner [lsort -integer -index 0 $corners] {lrange $corner 1 2}
+}
+
 # Placed boxes of one leaf cell in a plan
 proc placed {plan leafname} {
     lassign [dict get [::nq::tile::leaf [file join $::root cells $leafname.mag]] box] x1 y1 x2 y2
@@ -226,6 +285,70 @@ test tile-4.4 {rail-body nfet whose source is not VSS} -body {
     dict set refused cell bias device MR s NR
     ::nq::tile::plan $refused bias [file join $::root cells]
 } -returnCodes error -result {cell bias: device MR has s = NR, but leaf nfet_unit of unit nfet ties its substrate tap to S, so s must be VSS}
+
+# ----------------------------------------------------------------------------
+# Resistor chain
+# ----------------------------------------------------------------------------
+# res_unit is 440 units wide at magscale 1 2 (5 nm), so 2.2 um, and its
+# xpolyres body and xpolycontact heads span x = 151 to 289 (0.755 to 1.445
+# um). A 1.5 um gap gives a pitch of 2.2 + 1.5 = 3.7 um and leaves 0.755 +
+# 1.5 + 0.755 = 3.01 um between neighbour bodies.
+#
+# sky130A.tech holds these bodies to "spacing xhrpoly,uhrpoly,xpc
+# xhrpoly,uhrpoly,xpc 210" (poly.2, distance between precision resistors),
+# 0.21 um at the DRC scalefactor of 10. The URPM implant has no spacing rule
+# in Magic because the GDS writer grows it around uhrpoly and xpc and merges
+# gaps under 0.84 um.
+set res_gap     1.5
+set res_spacing 0.21
+
+test tile-5.1 {units of the RC chain sit one res_unit width plus 1.5 um apart on one row} -body {
+    set plan [::nq::tile::plan $design ccii [file join $::root cells]]
+    set leaf [resistor_leaf [file join $::root cells res_unit.mag]]
+    lassign [dict get $leaf box] lx1 ly1 lx2 ly2
+    set pitch [expr {$lx2 - $lx1 + $res_gap}]
+    set corners [chain $plan RC]
+    set wrong {}
+    foreach left [lrange $corners 0 end-1] right [lrange $corners 1 end] {
+        lassign $left x1 y1
+        lassign $right x2 y2
+        if {abs($x2 - $x1 - $pitch) > 1e-6 || abs($y2 - $y1) > 1e-6} {
+            lappend wrong "$left to $right"
+        }
+    }
+    list [format %.3f $pitch] [expr {[llength $corners] > 1}] $wrong
+} -result {3.700 1 {}}
+
+test tile-5.2 {the 1.5 um gap keeps neighbour resistor bodies the poly.2 spacing apart} -body {
+    set plan [::nq::tile::plan $design ccii [file join $::root cells]]
+    set leaf [resistor_leaf [file join $::root cells res_unit.mag]]
+    lassign [dict get $leaf box] lx1 ly1 lx2 ly2
+    set corners [chain $plan RC]
+    set bodies [dict get $leaf bodies]
+    set bx1 [tcl::mathfunc::min {*}[lmap body $bodies {lindex $body 0}]]
+    set bx2 [tcl::mathfunc::max {*}[lmap body $bodies {lindex $body 2}]]
+    set drawn [expr {($bx1 - $lx1) + $res_gap + ($lx2 - $bx2)}]
+
+    # Placed bodies of every neighbour pair
+    set closest Inf
+    foreach left [lrange $corners 0 end-1] right [lrange $corners 1 end] {
+        set edge [expr {[lindex $right 0] - [lindex $left 0] - ($bx2 - $bx1)}]
+        set closest [expr {min($closest, $edge)}]
+    }
+    list [format %.3f $drawn] [expr {$drawn >= $res_spacing - 1e-6}] [expr {$closest >= $res_spacing - 1e-6}]
+} -result {3.010 1 1}
+
+test tile-5.3 {missing leaf for the chain check} -body {
+    resistor_leaf [file join $::cases no_such_leaf.mag]
+} -returnCodes error -match glob -result {*no_such_leaf.mag: file not found}
+
+test tile-5.4 {garbled leaf for the chain check} -body {
+    resistor_leaf [file join $::cases garbled.mag]
+} -returnCodes error -match glob -result {*garbled.mag: not a Magic layout}
+
+test tile-5.5 {leaf with no resistor body} -body {
+    resistor_leaf [file join $::cases nfet_rail.mag]
+} -returnCodes error -match glob -result {*nfet_rail.mag: no resistor body}
 
 # ----------------------------------------------------------------------------
 # Refusals

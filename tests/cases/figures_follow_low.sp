@@ -1,0 +1,19 @@
+* figures_follow_low: fixed follow figures, X misses Y on the low side
+* ----------------------------------------------------------------------------
+* figures_follow_low.sp: follow row missed low, Rx positive
+* ----------------------------------------------------------------------------
+Vin   in   0    1
+R1    in   0    1k
+.control
+set num_threads=1
+op
+echo "err_pct = 15"
+echo "err_low_pct = 15"
+echo "err_high_pct = 4"
+echo "vag_mv = 300"
+echo "iq_ua = 1"
+echo "rx_kohm = 5"
+echo "rx_ratio_kohm = 5"
+echo "gain_open = 1"
+.endc
+.end
