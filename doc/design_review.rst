@@ -55,7 +55,7 @@ The plan was reviewed once before design work began. Eight faults were found. Ea
      - The sizer loop runs to its cap while a row is out of reach.
      - medium
      - Iteration cap of 2, out-of-reach rows left out of the exit test, table sweeps batched.
-     - Table sweeps are batched, one ngspice process for each of the 15 corners and temperatures; the table step prints its CPU time against one bare model load. The sizing loop stops after two iterations (test size-3.3 refuses three) and leaves corners listed as out of reach out of its exit test (test size-5.2). The fault of an undersized M6 patches the written sizing result, and its build remakes only the netlist and layout. CI time is printed by ``.ci/run``.
+     - Table sweeps are batched, one ngspice process for each of the five process corners, which sweeps the three temperatures in turn; the table step prints its CPU time against one bare model load. The sizing loop stops after two iterations (test size-3.3 refuses three) and leaves corners listed as out of reach out of its exit test (test size-5.2). The fault of an undersized M6 patches the written sizing result, and its build remakes only the netlist and layout. CI time is printed by ``.ci/run``.
 
 2 Cases of the second review
 ============================
@@ -148,3 +148,43 @@ Two choices of this design depart from the plan, and the reasons are given below
      - With the 12 times law no compensation gave margin at both ends. The law still opens the VAG window at both ends at 0.4 V.
 
 Not covered by any run of this design: the junction leakage of the deep n-wells and isolated p-wells (not in the models nor in the extracted netlist), and mismatch beyond the offset row, in the bias block as in the CCII.
+
+4 Findings of the fourth review
+===============================
+
+After the bias block and the biquad's sizing landed, the plan was changed in its sections on the bias block, the budgets, the layout and the sign-off, and reviewed once more with the built project to read. The cases were worked by ngspice on the schematic netlists of commit 6b27a55. Five faults were found. Each row below names the failing case, the fix and the test or run that covers it. A fix that is not built yet stands open in ``signoff/pending`` under the key that the row gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - A VDD ramp puts the biquad into its latch near VSS at every corner tried, and the keep-alive current into B holds it there. In mode ii with every input at VAG and VDD ramped from 0 in 100 us, at 3 ms: tt VO1 0.04 mV, VO2 0.22 mV, VAG 309 mV; cold_lo VO2 1.3 mV (also with a 1 ms ramp); hot_lo VO2 1.3 mV; hot_hi VO2 3.4 mV. X and Y sit near VSS, A is high and M8 sinks VAG/R2 through VO2.
+     - high
+     - A power-on release from the bias block holds VO2 (Y) at VAG, or A low, until the reference runs, and then lets go without loading a filter node. The latch signatures keep the VO guard, because A sits 63 to 107 mV below VDD in this state.
+     - Not built yet. The ``startup`` bench in all six modes at every corner, with 0.1 and 1 ms ramps (row startup_settle), is open as ``nervequad:spec:startup_settle``, and the release as ``open:power_on_release``. The band-pass benches of the size step steer round the latch and do not cover it.
+   * - R15
+     - At 0.4 V and -40 C the bias block has no room for cascodes or long-L, body-at-VSS mirrors, and an nfet flipped voltage follower cannot be biased. In the built block at cold_lo VAGR sits at 124 mV and VAG at 123 mV against 160 mV for a cascode, and MA has 37 mV, MB 53 mV. With the IBN-gated nfets at W 8, L 4 and body at VSS, MB keeps 4.5 mV and the replica current changes +55 % over the supply.
+     - high
+     - Every branch is budgeted at cold_lo: single saturated long-L devices on VAG and VAGR with their drain sensitivity carried in the 10 % budget, forward-body-biased low-density mirror diodes, and a regulated two-device reference stack. The size step prints VDS/UT of every device of the block at cold_lo.
+     - Row bias_change after extraction at every corner, missed today (+47.4 % at cold_lo, ``nervequad:spec:bias_change``). The own row bias_current_change is not measured yet (``open:bias_current_change``), nor is the headroom print (``open:bias_headroom``). The redesign of the block comes with them.
+   * - R16
+     - The well rules of the plan contradicted one another, so the well check would flag good layouts. M3, M4, M6 and M8 share body net B (168 fingers), IBN holds five devices in the bias block, and every DTMOS column ends in a dummy_p with all its terminals on the device's gate inside the device's well.
+     - medium
+     - One rule: a DTMOS n-well holds the fingers of one device, and dummies with every terminal on that device's gate may share it; a deep n-well holds the bodies of one net.
+     - Not built yet (``own:well_check``). Its tests are a shared deep n-well on one body net, which passes, two body nets and M5 merged with M7, which fail, and a dummy in a device's well, which passes. The planted fault of merged M5 and M7 wells stands in ``open:faults``.
+   * - R17
+     - The CI budget cannot hold the biquad's benches. At commit 24dbdc9 on two cores, make took 7:40, the own tests 8:36 and sign-off 40:29, of which about 18 min went to the nine runs of ``benches/openx.sp``. The biquad's benches add about 17 min.
+     - medium
+     - The open-X bench clears the kit's hs compatibility mode for its dc sweep, the table step loads the models once for each process corner, the six start-up modes share one deck per corner, and ``.ci/run`` prints the time of each stage and of each sign-off bench.
+     - ``.ci/run`` prints the stage times and the bench times from ``report.json``, and the README's CI table gives them for a clean-clone run. Test bench3-9.1 holds the open-X figures and sweep under hsa to a run with no mode. Test gmid-7.1 still rebuilds all 15 tables, now in five processes. The start-up deck comes with ``nervequad:spec:startup_settle``.
+   * - R18
+     - The area table was stale, and a bias box of 20,000 um2 cannot hold its own passives at 60 % fill. The first block's 49 res_unit and 12 mim_unit take 10,336 um2 of leaf area, which needs 17,227 um2 of box at 60 % fill.
+     - medium
+     - The area table is printed from the tiler's own figures, the bias block gets 30,000 um2 with fewer resistor units, and the tiler marks keep-out areas under the filter's capacitors (capm.8 and capm.11 keep via2 and other metal3 of the blocks off the plates).
+     - Row area is open as ``nervequad:spec:area`` and the bias block's area as ``open:bias_area``. The packed floorplan with its fill and aspect targets, its fill test and the keep-out areas stand in ``open:floorplan``.
