@@ -119,7 +119,7 @@ The follow row at cold_lo had been recorded as out of reach under R3. A sizing o
      - One compensation cannot cover a 12 times current spread: slow at cold_lo, oscillating at hot_hi.
      - high
      - The cold end of the law rises, so the spread from -40 to 85 C is 4 times, and the compensation is 2 res_unit and 16 mim_unit. hot_hi is one of the sizer's corners.
-     - ``quiet`` bench with the biquad X load at every corner and at tt, ss and ff at 0.6 V (rows x_loop_quiet, x_loop_quiet_high), ``step`` bench (x_loop_settles, x_step_error), ``loop`` bench for bandwidth and margin (x_loop_bandwidth at cold_lo, stretch row loop_margin). The cold_lo bandwidth of 100 kHz is not met; its analysis and attempts are in "nervequad sizer: X loop bandwidth".
+     - ``quiet`` bench with the biquad X load at every corner and at tt, ss and ff at 0.6 V (rows x_loop_quiet, x_loop_quiet_high), ``step`` bench (x_loop_settles, x_step_error), ``loop`` bench for bandwidth and margin (x_loop_bandwidth and the stretch row loop_margin at every corner). The bandwidth of 100 kHz is not met at cold_lo, cold_hi, ss and rc_high; its analysis and attempts are in "nervequad sizer: X loop bandwidth".
    * - R12
      - The Z output conductance is not small against G of the biquad's resistors.
      - high

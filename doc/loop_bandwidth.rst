@@ -5,7 +5,7 @@ nervequad sizer: X loop bandwidth
 1 Design point
 ==============
 
-The X loop runs from X through M1 to B, through the mirror M3 and M4 to the high-gain node A, and back to X through M5. Its compensation is a MiM capacitor CC from X to CM in series with an xhigh_po resistor RC from CM to A. The loop is loaded by the biquad's R1 and C1 in series (280 kohm and 56 pF), which leave X without a DC load. The row x_loop_bandwidth asks for a closed-loop bandwidth of at least 100 kHz, ten times f0, at cold_lo (0.4 V, -40 C), where the bias law gives the least current.
+The X loop runs from X through M1 to B, through the mirror M3 and M4 to the high-gain node A, and back to X through M5. Its compensation is a MiM capacitor CC from X to CM in series with an xhigh_po resistor RC from CM to A. The loop is loaded by the biquad's R1 and C1 in series (280 kohm and 56 pF), which leave X without a DC load. The row x_loop_bandwidth asks for a closed-loop bandwidth of at least 100 kHz, ten times f0, at every corner. It is least at cold_lo (0.4 V, -40 C), where the bias law gives the least current, and this record works at that corner.
 
 The design carries 2 res_unit (233 kohm at the kit's nominal 2000 ohm/sq) and 16 mim_unit (13.0 pF). ``signoff run signoff/nervequad.toml`` on the extracted layout reads 35.4 kHz at cold_lo, and the loop bench on the schematic reads 37.9 kHz. The row is unmet and stands in ``signoff/pending`` with that figure.
 
