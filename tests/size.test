@@ -103,19 +103,6 @@ test size-3.3 {two iterations pass, three are refused before any run} -body {
     ::nq::ccii::run $design $tables $::root [scratch size-3.3] 1 test [default_bias]
 } -returnCodes error -result {size: iterations = '3' is outside 1 to 2}
 
-test size-3.5 {a loop bench with no figure stops the sizing loop, naming its run} -body {
-    set fake [scratch size-3.5]
-    file mkdir [file join $fake benches]
-    foreach bench {follow openx step xload} {
-        file copy [file join $::root benches $bench.sp] [file join $fake benches]
-    }
-    file copy [file join $::cases deck_silent.sp] [file join $fake benches loop.sp]
-    set design $targets
-    dict set design target ccii iterations 1
-    dict set design target ccii loop_corners {tt {tt 0.5 27}}
-    ::nq::ccii::run $design $tables $fake [file join $fake out] 2 test [default_bias]
-} -returnCodes error -match glob -result {ngspice run in */iteration1/loop_tt: no figures printed}
-
 # ----------------------------------------------------------------------------
 # Open row of the sizing loop
 # ----------------------------------------------------------------------------
@@ -160,6 +147,19 @@ proc fixed_run {name ramp} {
     }
     return
 }
+
+# The other benches print fixed figures, so the loop reaches the silent
+# loop bench on its own.
+test size-3.5 {a loop bench with no figure stops the sizing loop, naming its run} -body {
+    set fake [fixed_benches size-3.5 19]
+    file copy -force [file join $::cases deck_silent.sp] [file join $fake benches loop.sp]
+    set design $targets
+    dict set design target ccii iterations 1
+    dict set design target ccii loop_corners {tt {tt 0.5 27}}
+    with_stand_in_kit $fake {
+        ::nq::ccii::run $design $tables $fake [file join $fake out] 2 test [default_bias]
+    }
+} -returnCodes error -match glob -result {ngspice run in */iteration1/loop_tt: no figures printed}
 
 test size-3.6 {a ramp 19 mV off is no miss of the open row} -body {
     fixed_run size-3.6 19
