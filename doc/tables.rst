@@ -86,13 +86,13 @@ The values below were read from the committed tables by lookup at 10 nA/um, tt, 
 4 Cost
 ======
 
-Model loading dominates a run, so one ngspice process loads the library section of one process corner and sweeps every device, body connection, L and VDS at -40, 27 and 85 C in turn, with ``set temp`` before each sweep. The table step measures one bare model load first, alone, and prints its CPU time against that floor. The run below, with ``NQ_WORKERS=2`` and pinned to two cores by ``taskset -c 4,5``, wrote tables equal to the committed ones in every character, all 15 of them and the passive table.
+One ngspice process loads the library section of one process corner and sweeps every device, body connection, L and VDS at -40, 27 and 85 C in turn, with ``set temp`` before each sweep. The section is written into the deck as its own cards (``.param`` and ``.include`` lines with whole paths), because a ``.lib`` card makes ngspice open the files of every section of the combined library. The table step measures one bare load first, alone, with one pfet and one nfet, and prints its CPU time against that floor. The run below, with ``NQ_WORKERS=2`` and pinned to two cores by ``taskset -c 4,5``, wrote tables equal to the committed ones in every character, all 15 of them and the passive table.
 
 .. code-block:: text
 
-   tables: 5 processes, CPU 21.7 s, floor 5 x 3.6 s = 17.9 s (ratio 1.21), wall 13.0 s on 2 workers
+   tables: 5 processes, CPU 5.5 s, floor 5 x 0.3 s = 1.5 s (ratio 3.70), wall 3.3 s on 2 workers
 
-The same step with one process for each corner and temperature, at commit 6b27a55 on the same two cores, printed the line below. Five model loads in place of fifteen cut the wall time from 36.1 s to 13.0 s.
+The same step at commit 6b27a55, with a ``.lib`` card and one process for each corner and temperature, printed the line below on the same two cores. Its floor deck held no device, so it measured the library's parse alone.
 
 .. code-block:: text
 

@@ -64,7 +64,7 @@ proc ::nq::gmid::deck {corner} {
     variable models
 
     set lines [list "* gm/ID sweep, $corner, [join $temps {, }] C"]
-    lappend lines [::nq::ngspice::library_line $corner]
+    lappend lines [::nq::ngspice::library_lines $corner]
     lappend lines "Vgs   gn   0    0"
     lappend lines "Egp   gp   0    gn   0   -1"
     set saves {}
@@ -200,6 +200,8 @@ proc ::nq::gmid::write_table {folder corner temp prints path} {
 proc ::nq::gmid::build {runs out workers} {
     variable corners
     variable temps
+    variable models
+    variable width
     set folders {}
     set plan [dict create]
     foreach corner $corners {
@@ -211,10 +213,16 @@ proc ::nq::gmid::build {runs out workers} {
         dict set plan $folder [list $corner $prints]
     }
 
-    # Model load floor
+    # Model load floor, one device of each model, because ngspice loads a
+    # model only where an instance uses it
     set floor [file join $runs tables load_only]
     file delete -force $floor
-    ::nq::write_text [file join $floor deck.sp] "* model load alone\n[::nq::ngspice::library_line tt]\nVload a 0 1\nRload a 0 1k\n.control\nset num_threads=1\nop\necho load_done = 1\n.endc\n.end\n"
+    set lines [list "* model load alone" [::nq::ngspice::library_lines tt] "Vload a 0 0.2"]
+    foreach device {pfet nfet} {
+        lappend lines "X$device a a 0 0 [dict get $models $device] W=$width L=1"
+    }
+    lappend lines .control "set num_threads=1" op "echo load_done = 1" .endc .end
+    ::nq::write_text [file join $floor deck.sp] "[join $lines \n]\n"
 
     # The floor runs alone first, so the machine's other load is not in it
     set load [dict get [::nq::ngspice::pool [list $floor] 1 "tables, model load"] $floor]

@@ -16,7 +16,7 @@ namespace eval ::nq::ngspice {
 # ----------------------------------------------------------------------------
 # Process corner, temperature and supply for a bench written with {vdd}.
 proc ::nq::ngspice::header {process temp vdd includes {params {}}} {
-    set lines [list [library_line $process] ".temp $temp" ".param vdd=$vdd"]
+    set lines [list [library_lines $process] ".temp $temp" ".param vdd=$vdd"]
     dict for {name value} $params {
         lappend lines ".param $name=$value"
     }
@@ -26,16 +26,55 @@ proc ::nq::ngspice::header {process temp vdd includes {params {}}} {
     join $lines \n
 }
 
-proc ::nq::ngspice::library_line {process} {
+proc ::nq::ngspice::library_path {} {
     variable library
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set lib [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $library]
-    if {![file readable $lib]} {
-        error "kit library $lib not found"
+    set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $library]
+    if {![file readable $path]} {
+        error "kit library $path not found"
     }
-    return ".lib $lib $process"
+    return $path
+}
+
+# The cards of one section of the combined library, written out. A .lib
+# card makes ngspice open the files of every section, each model file 19
+# times, so a run loaded in 14 s against 5 s for the same cards alone.
+proc ::nq::ngspice::library_lines {process} {
+    join [section_cards [library_path] $process] \n
+}
+
+# Cards of a library section with whole include paths, nested sections
+# written out
+proc ::nq::ngspice::section_cards {library section} {
+    set inside 0
+    set found 0
+    set cards {}
+    foreach line [split [::nq::read_text $library "kit library"] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name] && $name eq $section} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.endl\M} $line]} {
+            break
+        }
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+(\S+)} $line -> path]} {
+            lappend cards ".include [file normalize [file join [file dirname $library] [string trim $path {"'}]]]"
+        } elseif {[regexp -nocase {^\s*\.lib\s+(\S+)\s+(\S+)} $line -> path name]} {
+            lappend cards {*}[section_cards [file join [file dirname $library] [string trim $path {"'}]] $name]
+        } elseif {[regexp {^\s*\.} $line]} {
+            lappend cards [string trim $line]
+        }
+    }
+    if {!$found} {
+        error "kit library $library: no section $section"
+    }
+    return $cards
 }
 
 # ----------------------------------------------------------------------------

@@ -27,25 +27,11 @@ proc ::nq::passive::label {temp} {
 # ----------------------------------------------------------------------------
 # Files that a section of the combined library reads, nested includes too
 proc ::nq::passive::section_files {library section} {
-    set text [::nq::read_text $library "kit library"]
-    set inside 0
-    set found 0
     set files {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name] && $name eq $section} {
-            set inside 1
-            set found 1
-            continue
+    foreach card [::nq::ngspice::section_cards $library $section] {
+        if {[regexp {^\.include (.+)$} $card -> path]} {
+            lappend files {*}[included $path]
         }
-        if {$inside && [regexp -nocase {^\s*\.endl\M} $line]} {
-            break
-        }
-        if {$inside && [regexp -nocase {^\s*\.inc(?:lude)?\s+(\S+)} $line -> path]} {
-            lappend files {*}[included [file join [file dirname $library] [string trim $path {"'}]]]
-        }
-    }
-    if {!$found} {
-        error "kit library $library: no section $section"
     }
     return $files
 }
@@ -171,7 +157,7 @@ proc ::nq::passive::deck {design section kit} {
     lassign $kit owner body tc1 tc2 tnom
 
     set lines [list "* passive units, section $section"]
-    lappend lines [::nq::ngspice::library_line $section]
+    lappend lines [::nq::ngspice::library_lines $section]
     foreach {name value} [list tc1 $tc1 tc2 $tc2 tnom $tnom] {
         if {[string index $value 0] ne "\{"} {
             set value "{$value}"
@@ -220,7 +206,7 @@ proc ::nq::passive::build {runs out workers design} {
     variable probe_v
     variable frequency
     variable columns
-    set library [lindex [::nq::ngspice::library_line tt] 1]
+    set library [::nq::ngspice::library_path]
     set res [dict get $design unit res]
     set mim [dict get $design unit mim]
 

@@ -152,4 +152,32 @@ test ngspice-3.7 {a missing include fails the run of a bench as well} -body {
     ::nq::ngspice::run [scratch ngspice-3.7] [file join $::cases deck_missing_include.sp] "* header"
 } -returnCodes error -match glob -result {bench include */no_such_part.sp: file not found}
 
+# ----------------------------------------------------------------------------
+# Kit library sections
+# ----------------------------------------------------------------------------
+test ngspice-4.1 {the tt section is written out as its cards, with whole include paths} -body {
+    set cards [::nq::ngspice::section_cards [::nq::ngspice::library_path] tt]
+    set includes [lsearch -all -inline -glob $cards {.include *}]
+    set params [lsearch -all -inline -glob $cards {.param *}]
+    set unread [lmap card $includes {
+        set path [lindex $card 1]
+        if {[file pathtype $path] eq "absolute" && [file readable $path]} continue
+        set path
+    }]
+    list [llength $params] [llength $includes] [llength [lsearch -all -glob $cards {.lib*}]] \
+        [string match */continuous/parameters_fet_tt.spice [lindex $includes 0]] $unread
+} -result {5 13 0 1 {}}
+
+test ngspice-4.2 {a nested section is written out in its place} -body {
+    ::nq::ngspice::section_cards [file join $::cases lib_nested.spice] outer
+} -result [list .param\ depth=1 .param\ inner_value=2 ".include [file join $::cases deck_part.spice]"]
+
+test ngspice-4.3 {a section the library lacks is named} -body {
+    ::nq::ngspice::section_cards [file join $::cases lib_nested.spice] nokit
+} -returnCodes error -match glob -result {kit library */lib_nested.spice: no section nokit}
+
+test ngspice-4.4 {a missing library is named} -body {
+    ::nq::ngspice::section_cards [file join $::cases no_such_library.spice] tt
+} -returnCodes error -match glob -result {kit library */no_such_library.spice: file not found}
+
 cleanupTests

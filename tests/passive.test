@@ -43,7 +43,7 @@ test passive-1.1 {committed table equals a freshly built one} -body {
 
 test passive-1.2 {the deck instances the units as the schematic cells do} -body {
     set design [::nq::design::load [file join $::root design default.tcl] 0]
-    set library [lindex [::nq::ngspice::library_line tt] 1]
+    set library [::nq::ngspice::library_path]
     set kit [::nq::passive::dropped_coefficients $library tt [dict get $design unit res model]]
     set deck [::nq::passive::deck $design tt $kit]
     lmap cell {res_unit mim_unit} {
@@ -99,7 +99,7 @@ test passive-2.4 {the body coefficients of each section are read from the kit} -
 # The corner-dependent passive files are the parameters_res_* and
 # parameters_cap_* sets and the rescap corner files res_*.
 test passive-2.5 {the ss and ff sections read the passive files of tt, hh does not} -body {
-    set library [lindex [::nq::ngspice::library_line tt] 1]
+    set library [::nq::ngspice::library_path]
     set files [dict create]
     foreach section {tt ss ff hh} {
         dict set files $section [lmap path [::nq::passive::section_files $library $section] {
@@ -112,7 +112,7 @@ test passive-2.5 {the ss and ff sections read the passive files of tt, hh does n
 } -result {4 1 1 0}
 
 test passive-2.6 {a section the kit library lacks is named} -body {
-    set library [lindex [::nq::ngspice::library_line tt] 1]
+    set library [::nq::ngspice::library_path]
     ::nq::passive::section_files $library nokit
 } -returnCodes error -match glob -result {kit library */sky130.lib.spice: no section nokit}
 
