@@ -40,8 +40,7 @@ proc row_limit {row key} {
 }
 
 # Header of a stub bench at tt, 0.5 V and 27 C. Stub CCIIs use no device
-# model, so the kit library is left out and VAG comes from an ideal source;
-# a kit load would cost 4 to 6 s a run.
+# model, so the kit library is left out and VAG comes from an ideal source.
 proc stub_header {stub {params {}}} {
     set lines [list ".temp 27" ".param vdd=0.5"]
     dict for {name value} $params {

@@ -119,32 +119,12 @@ proc fixed_benches {name ramp} {
     return $fake
 }
 
-# Runs a script with PDK_ROOT on a stand-in kit whose library has an empty
-# tt section. The fixed decks use no model, and the kit's own library takes
-# about 4 s a deck to load.
-proc with_stand_in_kit {folder script} {
-    set kit [file join $folder kit]
-    set library [string map [list {$PDK_ROOT} $kit] $::nq::ngspice::library]
-    file mkdir [file dirname $library]
-    ::nq::write_text $library "* stand-in kit library\n.lib tt\n.endl tt\n"
-    set saved [array get ::env PDK_ROOT]
-    set ::env(PDK_ROOT) $kit
-    try {
-        uplevel 1 $script
-    } finally {
-        unset ::env(PDK_ROOT)
-        array set ::env $saved
-    }
-}
-
 proc fixed_run {name ramp} {
     set fake [fixed_benches $name $ramp]
     set design $::targets
     dict set design target ccii iterations 1
     dict set design target ccii loop_corners {tt {tt 0.5 27}}
-    with_stand_in_kit $fake {
-        ::nq::ccii::run $design $::tables $fake [file join $fake out] 2 test [default_bias]
-    }
+    ::nq::ccii::run $design $::tables $fake [file join $fake out] 2 test [default_bias]
     return
 }
 
@@ -156,9 +136,7 @@ test size-3.5 {a loop bench with no figure stops the sizing loop, naming its run
     set design $targets
     dict set design target ccii iterations 1
     dict set design target ccii loop_corners {tt {tt 0.5 27}}
-    with_stand_in_kit $fake {
-        ::nq::ccii::run $design $tables $fake [file join $fake out] 2 test [default_bias]
-    }
+    ::nq::ccii::run $design $tables $fake [file join $fake out] 2 test [default_bias]
 } -returnCodes error -match glob -result {ngspice run in */iteration1/loop_tt: no figures printed}
 
 test size-3.6 {a ramp 19 mV off is no miss of the open row} -body {
@@ -326,18 +304,16 @@ proc adjusted_runs {name follow step} {
     set design $::targets
     dict set design target ccii loop_corners {tt {tt 0.5 27}}
     set result {}
-    with_stand_in_kit $fake {
-        foreach iterations {1 2} {
-            dict set design target ccii iterations $iterations
-            set out [file join $fake out$iterations]
-            set design_out [::nq::ccii::run $design $::tables $fake $out 2 test [default_bias]]
-            set counts [dict create]
-            dict for {device entry} [dict get $design_out cell ccii device] {
-                dict set counts $device [dict get $entry fingers]
-            }
-            dict set counts CC [dict get $design_out cell ccii passive CC units]
-            lappend result $counts
+    foreach iterations {1 2} {
+        dict set design target ccii iterations $iterations
+        set out [file join $fake out$iterations]
+        set design_out [::nq::ccii::run $design $::tables $fake $out 2 test [default_bias]]
+        set counts [dict create]
+        dict for {device entry} [dict get $design_out cell ccii device] {
+            dict set counts $device [dict get $entry fingers]
         }
+        dict set counts CC [dict get $design_out cell ccii passive CC units]
+        lappend result $counts
     }
     return $result
 }
