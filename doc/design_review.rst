@@ -152,7 +152,7 @@ Not covered by any run of this design: the junction leakage of the deep n-wells 
 4 Findings of the fourth review
 ===============================
 
-After the bias block and the biquad's sizing landed, the plan was changed in its sections on the bias block, the budgets, the layout and the sign-off, and reviewed once more with the built project to read. The cases were worked by ngspice on the schematic netlists of commit 6b27a55. Five faults were found. Each row below names the failing case, the fix and the test or run that covers it. A fix that is not built yet stands open in ``signoff/pending`` under the key that the row gives.
+After the bias block and the biquad's sizing landed, the plan was changed in its sections on the bias block, the budgets, the layout and the sign-off. A further review of the changed plan, with the built project to read, found five faults. Its cases were worked by ngspice on the schematic netlists of commit 6b27a55. Each row below names the failing case, the fix and the test or run that covers it. A fix that is not built yet stands open in ``signoff/pending`` under the key that the row gives.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +181,8 @@ After the bias block and the biquad's sizing landed, the plan was changed in its
    * - R17
      - The CI budget cannot hold the biquad's benches. At commit 24dbdc9 on two cores, make took 7:40, the own tests 8:36 and sign-off 40:29, of which about 18 min went to the nine runs of ``benches/openx.sp``. The biquad's benches add about 17 min.
      - medium
-     - The open-X bench clears the kit's hs compatibility mode for its dc sweep, the table step loads the models once for each process corner, the six start-up modes share one deck per corner, and ``.ci/run`` prints the time of each stage and of each sign-off bench.
-     - ``.ci/run`` prints the stage times and the bench times from ``report.json``, and the README's CI table gives them for a clean-clone run. Test bench3-9.1 holds the open-X figures and sweep under hsa to a run with no mode. Test gmid-7.1 still rebuilds all 15 tables, now in five processes. The start-up deck comes with ``nervequad:spec:startup_settle``.
+     - The open-X and follow benches clear the kit's hs compatibility mode for their dc sweeps, the sizer's decks carry the kit section's own cards in place of a ``.lib`` card, which made ngspice open every section's files, the table step loads the models once for each process corner, the own tests run their files on both cores and run stub benches without the kit, the six start-up modes share one deck per corner, and ``.ci/run`` prints the time of each stage and of each sign-off bench.
+     - ``.ci/run`` prints the stage times, the time of each sign-off check from ``report.json`` and the runs of each bench from its run folders, and the README's CI tables give them for a clean-clone run. Tests bench3-9.1 and bench3-9.2 hold the open-X and follow figures and sweeps under hsa to runs with no mode. Test gmid-7.1 still rebuilds all 15 tables, now in five processes. The start-up deck comes with ``nervequad:spec:startup_settle``.
    * - R18
      - The area table was stale, and a bias box of 20,000 um2 cannot hold its own passives at 60 % fill. The first block's 49 res_unit and 12 mim_unit take 10,336 um2 of leaf area, which needs 17,227 um2 of box at 60 % fill.
      - medium

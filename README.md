@@ -34,7 +34,7 @@ The steps of the command line are listed below. `tclsh sizer/nq.tcl help` prints
 | Layout | `tclsh sizer/nq.tcl layout` | `build/mag/*.mag`, `build/gds/*.gds` | built for the CCII and the bias block; the biquad layout is not built yet |
 | Views | `tclsh sizer/nq.tcl views` | symbols, LEF, Verilog-A, datasheet | not built yet |
 
-`size` takes `-design FILE` (default `design/default.tcl`, the targets). `netlist` and `layout` take `-design FILE` (default `build/size/ccii.tcl`, the sizing result; `build/size/bias.tcl` and `build/size/biquad.tcl` for the other blocks). Every step takes `-out FOLDER` (default the repository root). A step checks that its tools are on the PATH before it starts. The table and size steps run one ngspice process for each corner and bench, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. Each step writes its files under a temporary name and renames them, and its ngspice runs end with it, so a step that is stopped leaves the earlier outputs as they were. `make` reads the committed tables and never sweeps.
+`size` takes `-design FILE` (default `design/default.tcl`, the targets). `netlist` and `layout` take `-design FILE` (default `build/size/ccii.tcl`, the sizing result; `build/size/bias.tcl` and `build/size/biquad.tcl` for the other blocks). Every step takes `-out FOLDER` (default the repository root). A step checks that its tools are on the PATH before it starts. The table step runs one ngspice process for each process corner, which sweeps the three temperatures in turn, and the size step one for each corner and bench, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. The own tests run their files in child processes on as many workers. Each step writes its files under a temporary name and renames them, and its ngspice runs end with it, so a step that is stopped leaves the earlier outputs as they were. `make` reads the committed tables and never sweeps.
 
 Seven studies run outside the flow and outside `make`. They write their records only into `doc/` and keep their runs under `build/runs/`.
 
