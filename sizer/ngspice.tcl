@@ -69,6 +69,8 @@ proc ::nq::ngspice::section_cards {library section} {
             lappend cards {*}[section_cards [file join [file dirname $library] [string trim $path {"'}]] $name]
         } elseif {[regexp {^\s*\.} $line]} {
             lappend cards [string trim $line]
+        } elseif {[string trim $line] ne "" && ![regexp {^\s*\*} $line]} {
+            error "kit library $library, section $section: line '[string trim $line]' is not a card that is read"
         }
     }
     if {!$found} {

@@ -180,4 +180,8 @@ test ngspice-4.4 {a missing library is named} -body {
     ::nq::ngspice::section_cards [file join $::cases no_such_library.spice] tt
 } -returnCodes error -match glob -result {kit library */no_such_library.spice: file not found}
 
+test ngspice-4.5 {a line of a section that is no card is refused} -body {
+    ::nq::ngspice::section_cards [file join $::cases lib_garbled.spice] tt
+} -returnCodes error -match glob -result {kit library */lib_garbled.spice, section tt: line '+ process_mc_factor=1' is not a card that is read}
+
 cleanupTests
