@@ -28,11 +28,16 @@ proc ::nq::gmid::inverse_ut {temp} {
 # ----------------------------------------------------------------------------
 # File names
 # ----------------------------------------------------------------------------
+proc ::nq::gmid::temp_label {temp} {
+    expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}
+}
+
 proc ::nq::gmid::table_name {corner temp} {
-    if {$temp < 0} {
-        return ${corner}_m[expr {-$temp}].tsv
-    }
-    return ${corner}_$temp.tsv
+    return ${corner}_[temp_label $temp].tsv
+}
+
+proc ::nq::gmid::curve_file {index temp} {
+    return curve${index}_[temp_label $temp].txt
 }
 
 proc ::nq::gmid::points {} {
@@ -46,12 +51,7 @@ proc ::nq::gmid::points {} {
 # Sweep deck
 # ----------------------------------------------------------------------------
 # One deck a process corner, so the model library loads once for its three
-# temperatures. A curve file is named by its device index and temperature.
-proc ::nq::gmid::curve_file {index temp} {
-    set label [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
-    return curve${index}_$label.txt
-}
-
+# temperatures
 proc ::nq::gmid::deck {corner} {
     variable vds
     variable lengths

@@ -145,13 +145,13 @@ proc ::nq::tile::leaf {path} {
     set result [dict create]
     dict set result box [lmap value $box {expr {$value * $unit}}]
 
-    # Gate and body extents
-    foreach {kind layers} {gate {pmoslvt nmoslvt pfetlvt nfetlvt} body {xpolyres uhrpoly xres mimcap capm}} {
-        foreach rect $rects {
-            lassign $rect layer x1 y1 x2 y2
-            if {$layer in $layers} {
-                dict lappend result $kind [list $layer [expr {($x2 - $x1) * $unit}] [expr {($y2 - $y1) * $unit}]]
-            }
+    # Gate sizes and passive body boxes
+    foreach rect $rects {
+        lassign $rect layer x1 y1 x2 y2
+        if {$layer in {pmoslvt nmoslvt pfetlvt nfetlvt}} {
+            dict lappend result gate [list $layer [expr {($x2 - $x1) * $unit}] [expr {($y2 - $y1) * $unit}]]
+        } elseif {$layer in {xpolyres xpolycontact uhrpoly xres mimcap capm}} {
+            dict lappend result body [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]]
         }
     }
 

@@ -7,10 +7,8 @@ proc bench {name bench stub {params {}}} {
     ::nq::ngspice::run [scratch $name] [file join $::root benches $bench.sp] [stub_header $stub $params]
 }
 
-# A bench on a netlist of kit devices, with the law replica for VAG
 proc kit_bench {name bench netlist {params {}}} {
-    set header [::nq::ngspice::header tt 27 0.5 [list [file join $::cases bias_standin.spice] $netlist] $params]
-    ::nq::ngspice::run [scratch $name] [file join $::root benches $bench.sp] $header
+    ::nq::ngspice::run [scratch $name] [file join $::root benches $bench.sp] [kit_header $netlist $params]
 }
 
 proc near {value expected tolerance} {

@@ -288,8 +288,8 @@ proc curve_points {path} {
     return $points
 }
 
-# Runs a bench under hsa and with no mode; an added wrdata line after the
-# sweep that pattern names copies its vector out.
+# Runs a bench under hsa and with no mode. A wrdata line added after the
+# sweep line that starts with sweep copies the vector out.
 proc mode_runs {name bench sweep vector} {
     set folder [scratch $name]
     set header [::nq::ngspice::header tt 27 0.5 [list [file join $::root netlist bias.spice] [file join $::root netlist ccii.spice]]]

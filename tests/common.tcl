@@ -50,6 +50,12 @@ proc stub_header {stub {params {}}} {
     join $lines \n
 }
 
+# Header of a bench on a netlist of kit devices at tt, 0.5 V and 27 C, with
+# the law replica for VAG
+proc kit_header {netlist {params {}}} {
+    ::nq::ngspice::header tt 27 0.5 [list [file join $::cases bias_standin.spice] $netlist] $params
+}
+
 proc read_file {path} {
     set handle [open $path r]
     set text [read $handle]

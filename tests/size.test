@@ -237,23 +237,21 @@ proc device_width {design device} {
     expr {[dict get $entry fingers] * [dict get $design unit [dict get $entry unit] w]}
 }
 
-# Hand sums by node from netlist/ccii.spice, each device at its own width.
-# M2 takes the unit point of M1, M4 that of M3, M7 that of M5 and M8 that
-# of M6. The drains of M9 (on B) and M10 (on A) are left out, as in the
-# loop model.
-test size-7.1 {node capacitances of the loop model against hand sums at tt} -body {
-    set loop [::nq::ccii::small_signal $sized $tables tt 27]
-    foreach device {M1 M2 M3 M4 M5 M6 M7 M8} point {p1 p1 p3 p3 p5 p6 p5 p6} {
-        set width [device_width $sized $device]
-        set cgg($device) [expr {[dict get $loop points $point cgg_w] * $width}]
-        set cdd($device) [expr {[dict get $loop points $point cdd_w] * $width}]
+# Gate and drain capacitance of each device at its own width. M2 takes the
+# unit point of M1, M4 that of M3, M7 that of M5 and M8 that of M6. M9 and
+# M10 come from the unit of M1 at its density, so they take M1's point too.
+proc device_caps {loop design} {
+    set caps [dict create]
+    foreach device {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10} point {p1 p1 p3 p3 p5 p6 p5 p6 p1 p1} {
+        set width [device_width $design $device]
+        dict set caps $device cgg [expr {[dict get $loop points $point cgg_w] * $width}]
+        dict set caps $device cdd [expr {[dict get $loop points $point cdd_w] * $width}]
     }
-    set hand [dict create \
-        cap_a [expr {$cdd(M2) + $cdd(M4) + $cgg(M5) + $cgg(M7)}] \
-        cap_b [expr {$cdd(M1) + $cdd(M3) + $cgg(M3) + $cgg(M4) + $cgg(M6) + $cgg(M8)}] \
-        cap_x [expr {$cgg(M1) + $cdd(M5) + $cdd(M6)}] \
-        cap_y [expr {$cgg(M2)}] \
-        cap_z [expr {$cdd(M7) + $cdd(M8)}]]
+    return $caps
+}
+
+# Node sums of the loop model that differ from the hand sums
+proc against_hand {loop hand} {
     set wrong {}
     dict for {name value} $hand {
         set model [dict get $loop $name]
@@ -261,29 +259,30 @@ test size-7.1 {node capacitances of the loop model against hand sums at tt} -bod
             lappend wrong "$name model $model F, hand $value F"
         }
     }
-    set wrong
+    return $wrong
+}
+
+# Hand sums by node from netlist/ccii.spice. The drains of M9 (on B) and
+# M10 (on A) are left out here, as in the loop model.
+test size-7.1 {node capacitances of the loop model against hand sums at tt} -body {
+    set loop [::nq::ccii::small_signal $sized $tables tt 27]
+    set caps [device_caps $loop $sized]
+    dict with caps {}
+    against_hand $loop [dict create \
+        cap_a [expr {[dict get $M2 cdd] + [dict get $M4 cdd] + [dict get $M5 cgg] + [dict get $M7 cgg]}] \
+        cap_b [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M3 cgg] + [dict get $M4 cgg] + [dict get $M6 cgg] + [dict get $M8 cgg]}] \
+        cap_x [expr {[dict get $M1 cgg] + [dict get $M5 cdd] + [dict get $M6 cdd]}] \
+        cap_y [dict get $M2 cgg] \
+        cap_z [expr {[dict get $M7 cdd] + [dict get $M8 cdd]}]]
 } -result {}
 
-# M9 and M10 come from the unit of M1 at its density, so their drains on B
-# and A take M1's unit point.
 test size-7.2 {node capacitances of A and B hold the keep-alive drains} -body {
     set loop [::nq::ccii::small_signal $sized $tables tt 27]
-    foreach device {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10} point {p1 p1 p3 p3 p5 p6 p5 p6 p1 p1} {
-        set width [device_width $sized $device]
-        set cgg($device) [expr {[dict get $loop points $point cgg_w] * $width}]
-        set cdd($device) [expr {[dict get $loop points $point cdd_w] * $width}]
-    }
-    set hand [dict create \
-        cap_a [expr {$cdd(M2) + $cdd(M4) + $cdd(M10) + $cgg(M5) + $cgg(M7)}] \
-        cap_b [expr {$cdd(M1) + $cdd(M3) + $cdd(M9) + $cgg(M3) + $cgg(M4) + $cgg(M6) + $cgg(M8)}]]
-    set wrong {}
-    dict for {name value} $hand {
-        set model [dict get $loop $name]
-        if {abs($model - $value) > 1e-9 * $value} {
-            lappend wrong "$name model $model F, hand $value F"
-        }
-    }
-    set wrong
+    set caps [device_caps $loop $sized]
+    dict with caps {}
+    against_hand $loop [dict create \
+        cap_a [expr {[dict get $M2 cdd] + [dict get $M4 cdd] + [dict get $M10 cdd] + [dict get $M5 cgg] + [dict get $M7 cgg]}] \
+        cap_b [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M9 cdd] + [dict get $M3 cgg] + [dict get $M4 cgg] + [dict get $M6 cgg] + [dict get $M8 cgg]}]]
 } -result {}
 
 # ----------------------------------------------------------------------------

@@ -24,53 +24,6 @@ proc with_default_units {name} {
     ::nq::design::load $path
 }
 
-# Frame and resistor bodies of a leaf .mag, in um. Every alias that
-# sky130A.tech gives the precision resistors and their contact is accepted.
-proc resistor_leaf {path} {
-    if {![file readable $path]} {
-        error "$path: file not found"
-    }
-    set lines [split [read_file $path] \n]
-    if {[lindex $lines 0] ne "magic"} {
-        error "$path: not a Magic layout"
-    }
-    set unit 0.01
-    set tech ""
-    set layer ""
-    set frame ""
-    set rects {}
-    set bodies {}
-    foreach line $lines {
-        if {[regexp {^tech\s+(\S+)} $line -> tech]} {
-        } elseif {[regexp {^magscale\s+(\d+)\s+(\d+)} $line -> numerator denominator]} {
-            set unit [expr {0.01 * $numerator / $denominator}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
-        } elseif {[regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> x1 y1 x2 y2]} {
-            if {$layer eq "checkpaint"} {
-                continue
-            }
-            lappend rects [list $x1 $y1 $x2 $y2]
-            if {$layer in {xpolyres xpres xres uhrpoly ppolyres ppres xhrpoly xpolycontact xpolyc xpc}} {
-                lappend bodies [list $x1 $y1 $x2 $y2]
-            }
-        } elseif {[regexp {^string FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> x1 y1 x2 y2]} {
-            set frame [list $x1 $y1 $x2 $y2]
-        }
-    }
-    if {$tech ne "sky130A"} {
-        error "$path: drawn for tech '$tech', not sky130A"
-    }
-    if {[llength $bodies] == 0} {
-        error "$path: no resistor body"
-    }
-    if {$frame eq ""} {
-        set frame [::nq::tile::extent $rects]
-    }
-    dict create \
-        box    [lmap value $frame {expr {$value * $unit}}] \
-        bodies [lmap body $bodies {lmap value $body {expr {$value * $unit}}}]
-}
-
 # Lower left corners of a chain's units, in chain order
 proc chain {plan part} {
     set corners {}
@@ -304,7 +257,7 @@ set res_spacing 0.21
 
 test tile-5.1 {units of the RC chain sit one res_unit width plus 1.5 um apart on one row} -body {
     set plan [::nq::tile::plan $design ccii [file join $::root cells]]
-    set leaf [resistor_leaf [file join $::root cells res_unit.mag]]
+    set leaf [::nq::tile::leaf [file join $::root cells res_unit.mag]]
     lassign [dict get $leaf box] lx1 ly1 lx2 ly2
     set pitch [expr {$lx2 - $lx1 + $res_gap}]
     set corners [chain $plan RC]
@@ -321,12 +274,12 @@ test tile-5.1 {units of the RC chain sit one res_unit width plus 1.5 um apart on
 
 test tile-5.2 {the 1.5 um gap keeps neighbour resistor bodies the poly.2 spacing apart} -body {
     set plan [::nq::tile::plan $design ccii [file join $::root cells]]
-    set leaf [resistor_leaf [file join $::root cells res_unit.mag]]
+    set leaf [::nq::tile::leaf [file join $::root cells res_unit.mag]]
     lassign [dict get $leaf box] lx1 ly1 lx2 ly2
     set corners [chain $plan RC]
-    set bodies [dict get $leaf bodies]
-    set bx1 [tcl::mathfunc::min {*}[lmap body $bodies {lindex $body 0}]]
-    set bx2 [tcl::mathfunc::max {*}[lmap body $bodies {lindex $body 2}]]
+    set bodies [dict get $leaf body]
+    set bx1 [tcl::mathfunc::min {*}[lmap body $bodies {lindex $body 1}]]
+    set bx2 [tcl::mathfunc::max {*}[lmap body $bodies {lindex $body 3}]]
     set drawn [expr {($bx1 - $lx1) + $res_gap + ($lx2 - $bx2)}]
 
     # Placed bodies of every neighbour pair
@@ -337,18 +290,6 @@ test tile-5.2 {the 1.5 um gap keeps neighbour resistor bodies the poly.2 spacing
     }
     list [format %.3f $drawn] [expr {$drawn >= $res_spacing - 1e-6}] [expr {$closest >= $res_spacing - 1e-6}]
 } -result {3.010 1 1}
-
-test tile-5.3 {missing leaf for the chain check} -body {
-    resistor_leaf [file join $::cases no_such_leaf.mag]
-} -returnCodes error -match glob -result {*no_such_leaf.mag: file not found}
-
-test tile-5.4 {garbled leaf for the chain check} -body {
-    resistor_leaf [file join $::cases garbled.mag]
-} -returnCodes error -match glob -result {*garbled.mag: not a Magic layout}
-
-test tile-5.5 {leaf with no resistor body} -body {
-    resistor_leaf [file join $::cases nfet_rail.mag]
-} -returnCodes error -match glob -result {*nfet_rail.mag: no resistor body}
 
 # ----------------------------------------------------------------------------
 # Refusals
