@@ -9,12 +9,12 @@
 
 * supply and bias
 Vdd   vdd  0    {vdd}
-Xbias vdd  0    vag  bias
+Xbias vdd  0    vag  hold bias
 Eref  ref  0    vag  0    1
 
 * device under test, V1 and V2 at VAG
 V3    v3   ref  0    ac 1
-Xdut  vdd  0    vag  ref  ref  v3   vo1  vo2  x    ap   biquad
+Xdut  vdd  0    vag  ref  ref  v3   vo1  vo2  x    ap   hold biquad
 
 * hold for the first operating point, released for the second
 .param rhold=1 a_set=0 b_set=0 cm_set=0 vo_set=0 vag_set=0

@@ -6,7 +6,7 @@
 * the corner's own supply, with its sign. VAG carries no load.
 
 Vdd   vdd  0    {vdd}
-Xbias vdd  0    vag  bias
+Xbias vdd  0    vag  vag  bias
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 * replica group REP as the netlist step writes it.
 
 Vdd   vdd  0    {vdd}
-Xbias vdd  0    vag  bias
+Xbias vdd  0    vag  vag  bias
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@
 * end value against the running point, and the worse of the two loads.
 
 Vdd   vdd  0    dc {vdd} pwl(0 0 100u {vdd})
-Xbias vdd  0    vag  bias
+Xbias vdd  0    vag  vag  bias
 Cext  vag  0    2p
 Rload vag  ret  1e12
 Vret  ret  0    0

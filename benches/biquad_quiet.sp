@@ -7,12 +7,12 @@
 
 * supply and bias
 Vdd   vdd  0    {vdd}
-Xbias vdd  0    vag  bias
+Xbias vdd  0    vag  hold bias
 Eref  ref  0    vag  0    1
 
 * device under test, kick on V3 at 20 us
 V3    v3   ref  pwl(0 0 20u 0 20.1u 1m 21u 1m 21.1u 0)
-Xdut  vdd  0    vag  ref  ref  v3   vo1  vo2  x    ap   biquad
+Xdut  vdd  0    vag  ref  ref  v3   vo1  vo2  x    ap   hold biquad
 
 * hold for the first operating point, released for the second
 .param rhold=1 a_set=0 b_set=0 cm_set=0 vo_set=0 vag_set=0

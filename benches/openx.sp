@@ -11,7 +11,7 @@
 
 * supply ramp and bias
 Vdd   vdd  0    dc {vdd} pwl(0 0 50u {vdd})
-Xbias vdd  0    vag  bias
+Xbias vdd  0    vag  vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test, biquad X load

@@ -11,7 +11,7 @@
 * at 45 degrees of margin, 9 % at 60. The figure is the worst of the four.
 
 Vdd   vdd  0    {vdd}
-Xbias vdd  0    vag  bias
+Xbias vdd  0    vag  vag  bias
 Cext  vag  0    2p
 Rload vag  ret  1e12
 Vret  ret  0    0

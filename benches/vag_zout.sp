@@ -6,7 +6,7 @@
 * largest VAG load of the biquad's modes. 1 A of AC current goes into VAG.
 
 Vdd   vdd  0    {vdd}
-Xbias vdd  0    vag  bias
+Xbias vdd  0    vag  vag  bias
 Cext  vag  0    70p
 Rload vag  ret  250k
 Vret  ret  0    0

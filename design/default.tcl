@@ -83,6 +83,7 @@ dict set design target biquad {
     quiet_corners      {hot_hi {tt 0.6 85} ff_hi {ff 0.6 27}}
     quiet_limit        1
     predict_tolerance  10
+    hold_units         4
 }
 
 
@@ -111,7 +112,7 @@ dict set design target bias {
     startup_corner  {ss 0.4 -40}
     hot_corner      {tt 0.6 85}
     hot_total       4.2
-    hand_ground     {VDD VSS IBN P2 NR Y SX}
+    hand_ground     {VDD VSS IBN P2 NR Y SX POR PS1 PS2 PS3 PS4 PS5 HOLD}
     hand_tolerance  20
     startup_limit   5
     zout_fraction   0.02
@@ -139,6 +140,13 @@ dict set design target bias {
         MOUT   {unit dtmos_l1  fingers 36   d VAG   g N     s VDD}
         MSINK  {unit nfet_dt   fingers 144  d VAG   g DA    s VSS}
         MLEAK  {unit nfet_dt   fingers 48   d LK    g DB    s VSS}
+        MH     {unit nfet_dt   fingers 4    d HOLD  g POR   s VAG}
+        MP1    {unit nfet_dt   fingers 1    d POR   g IBN   s PS1}
+        MP2    {unit nfet_dt   fingers 1    d PS1   g IBN   s PS2}
+        MP3    {unit nfet_dt   fingers 1    d PS2   g IBN   s PS3}
+        MP4    {unit nfet_dt   fingers 1    d PS3   g IBN   s PS4}
+        MP5    {unit nfet_dt   fingers 1    d PS4   g IBN   s PS5}
+        MP6    {unit nfet_dt   fingers 1    d PS5   g IBN   s VSS}
     }
     passive {
         R      {unit res  a VDD  b NR}
@@ -147,5 +155,13 @@ dict set design target bias {
         CC     {unit mim  units 1   a CM   b VAG}
         RL     {unit res  units 1   a LK   b VSS}
         CVAG   {unit mim  units 10  a VAG  b VSS}
+        CP     {unit mim  a POR  b VDD}
     }
+    release         CP
+    release_units   {14 16 18 20}
+    hold_corner     {tt 0.4 85}
+    release_corner  {tt 0.4 -40}
+    release_ramp    1e-3
+    hold_min        0.8e-3
+    release_max     6.5e-3
 }

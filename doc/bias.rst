@@ -18,12 +18,16 @@ The ports are listed below.
      - supply, 0.4 to 0.6 V; VSS is the substrate
    * - VAG
      - analog ground, buffered copy of VAGR; 10 mim_unit (about 8 pF) to VSS inside the block
+   * - HOLD
+     - power-on hold of the CCII's Y input, pinned to VAG after a supply ramp and open once the block runs; tied to VAG where no filter hangs on it
 
 The reference is the circuit of "nervequad sizer: bias reference runs", section 1. The replica REP, 12 fingers of the dtmos unit of M1 and M2, is the diode of a PTAT loop. MA, 36 dtmos fingers at a lower density, sits on R (32 res_unit in series from VDD), so the difference of the two VSG appears across R. The loop current flows through the cascode MB into the nfet diode MD, whose gate IBN drives the replica's sink (MS and MR under the cascode MC). MR has its body on VSS and MS its body at its gate, so the sink ratio rises with temperature and the replica current rises faster than PTAT. MU pulls VAGR low while the MiM unit CU holds its gate SX high after a supply ramp; MK discharges SX once IBN carries current, so MU is off in the running state.
 
 The buffer takes its tail current from IBN. MI copies MD into the diode MBIAS, and MTAIL copies MBIAS into the DTMOS pair MIA (gate VAGR) and MIB (gate VAG). The nfet diodes MLA and MLB load the pair. MCA and the pfet mirror MPD, MPN bring the A current to the high-gain node N, and MCB the B current, so N rises as VAG rises above VAGR. N drives the output pfet MOUT. The output sink MSINK copies MLA, 18 times, so the sink also rises with VAG, and the output pushes and pulls from one quiescent current. RZ (16 res_unit) in series with CC (1 mim_unit) from N to VAG is the Miller compensation with its zero.
 
 MSINK has its bodies at DA, and their junctions draw current from DA that grows with temperature. MLEAK, 48 fingers with gate and body at DB, draws two thirds as much from DB. Its drains sit on the net LK of their own, because Magic extracts a finger whose drain and source share one net without its source junction: with 72 fingers and drains on VSS, the sign-off run of commit 2ff563a put VAG 17 mV below VAGR at cold_lo on the extracted block, against 1 mV on the schematic, and the follow row of the CCII missed there. More MLEAK fingers slow DB and the VAG loop rings more (section 7).
+
+The block also holds the filter's power-on release (design review, finding R14). The MiM array CP from POR to VDD carries POR up with a supply ramp, and the stack MP1 to MP6, one nfet_dt finger each with its gate on IBN, discharges it once the reference runs. While POR stands above VAG, MH (4 nfet_dt fingers, gate and p-well on POR) joins HOLD to VAG, so the CCII's Y input in the biquad sits at VAG and X follows it while VO2 settles on its own. Once POR falls below VAG, MH has no gate drive and HOLD is open. The stack makes the discharge slow enough to outlast a 1 ms ramp at 85 C. In the running state POR sits at VSS and the release draws no current. The timing, the sizing and the filter's start-up are in "nervequad sizer: biquad power-up".
 
 The CCII's keep-alive devices M9 and M10 have gate and well at VAG, so the current they feed into A and B is set by the reference through VAG. The block has no separate keep-alive output.
 
@@ -175,8 +179,22 @@ Each finger is a repeat of the leaf unit named, and the fingers of a group share
      - DB
      - VSS
      - junction load of DB
+   * - MH
+     - nfet_dt
+     - 4
+     - HOLD
+     - POR
+     - VAG
+     - power-on hold of the filter's Y
+   * - MP1 to MP6
+     - nfet_dt
+     - 1 each
+     - POR, PS1 to PS5
+     - IBN
+     - PS1 to PS5, VSS
+     - slow discharge of POR, in series
 
-The passive parts are R (32 res_unit, VDD to NR), CU (1 mim_unit, SX to VDD), RZ (16 res_unit, N to CM), CC (1 mim_unit, CM to VAG) and CVAG (10 mim_unit, VAG to VSS).
+The passive parts are R (32 res_unit, VDD to NR), CU (1 mim_unit, SX to VDD), RZ (16 res_unit, N to CM), CC (1 mim_unit, CM to VAG), CVAG (10 mim_unit, VAG to VSS) and CP (18 mim_unit, POR to VDD, chosen by the size step).
 
 3 Sizing
 ========
@@ -411,7 +429,7 @@ Against the former stand-in (80.3 % and 18.5 %), the bias block gives 85.7 % at 
 10 Layout
 =========
 
-The layout step tiles the block from the leaf cells in columns of one group each, with R, RZ and RL as res_unit strings and CU, CC and CVAG as mim_unit arrays. Every DTMOS finger has its own n-well tied to its gate, and every nfet_dt finger its own p-well in a deep n-well tied to VDD. The block occupies 188,220 um2 in a bounding box of about 498 by 378 um, against the 20,000 um2 that the biquad's area estimate keeps for it. DRC, LVS and extraction of the block pass in the sign-off of the commit that carries this record.
+The layout step tiles the block from the leaf cells in columns of one group each, with R, RZ and RL as res_unit strings and CU, CC, CVAG and CP as mim_unit arrays. Every DTMOS finger has its own n-well tied to its gate, and every nfet_dt finger its own p-well in a deep n-well tied to VDD. Before the release, the block occupied 188,220 um2 in a bounding box of about 498 by 378 um. With MH, the MP stack and the 18 units of CP it occupies 272,230 um2 (``signoff run --only drc,lvs,pex`` on the working tree of this change), because the tiler still places every group in one row of columns. The biquad's area estimate keeps 20,000 um2 for it. DRC, LVS and extraction of the block pass in the sign-off of the commit that carries this record.
 
 11 Open points
 ==============

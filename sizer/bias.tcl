@@ -4,7 +4,7 @@
 namespace eval ::nq::bias {
     variable benches [file join [file dirname [file dirname [file normalize [info script]]]] benches]
     variable lock    [file join [file dirname [file dirname [file normalize [info script]]]] signoff nervequad.limits.toml]
-    variable ports   {VDD VSS VAG}
+    variable ports   {VDD VSS VAG HOLD}
     variable checks  {bias vag_zout}
 }
 
@@ -21,9 +21,10 @@ proc ::nq::bias::target {design key} {
 # ----------------------------------------------------------------------------
 # The replica sets VAG for the CCII's input pair, so it must be the
 # group of the law that the CCII was sized for.
-proc ::nq::bias::cell {design units} {
+proc ::nq::bias::cell {design units {hold {}}} {
     set replica  [target $design replica]
     set resistor [target $design resistor]
+    set release  [target $design release]
     set devices  [target $design device]
     set passives [target $design passive]
     if {[catch {dict size $devices}] || [catch {dict size $passives}]} {
@@ -34,6 +35,9 @@ proc ::nq::bias::cell {design units} {
     }
     if {![dict exists $passives $resistor]} {
         fail "resistor group $resistor is not a passive"
+    }
+    if {![dict exists $passives $release]} {
+        fail "release capacitor $release is not a passive"
     }
     set law [dict get $design law]
     set entry [dict get $devices $replica]
@@ -56,8 +60,17 @@ proc ::nq::bias::cell {design units} {
             }
         }
     }
+    # The release only delays the hold, so the law runs take the first
+    # candidate.
+    if {$hold eq ""} {
+        set hold [lindex [target $design release_units] 0]
+    }
+    if {![::nq::design::positive_integer $hold]} {
+        fail "release units '$hold' is not a whole number of 1 or more"
+    }
     set cell [dict create ports $::nq::bias::ports device $devices passive $passives]
     dict set cell passive $resistor units $units
+    dict set cell passive $release units $hold
     dict for {part entry} [dict get $cell passive] {
         if {![dict exists $entry units]} {
             fail "passive $part has no units"
@@ -172,6 +185,95 @@ proc ::nq::bias::hot_runs {design tables root folder workers source} {
         }
     }
     return $result
+}
+
+# Release runs of every candidate: the slow ramp at the hold corner, and
+# both ramps at the release corner, where the later release counts
+proc ::nq::bias::release_runs {design units root folder workers source} {
+    set slow [number $design release_ramp]
+    set decks {}
+    set plan {}
+    foreach candidate [target $design release_units] {
+        set sized [cell $design $units $candidate]
+        foreach {kind key ramp} [list hold hold_corner $slow release release_corner $slow \
+                fast release_corner [expr {$slow / 10.0}]] {
+            lassign [target $design $key] process vdd temp
+            set run [file join $folder release_${kind}_$candidate]
+            file mkdir $run
+            set netlist [::nq::write_text [file join $run bias.spice] \
+                [::nq::netlist::cell $sized bias $source]]
+            ::nq::ngspice::write_deck $run [file join $root benches bias_release.sp] \
+                [::nq::ngspice::header $process $temp $vdd [list $netlist] [dict create tramp $ramp]]
+            lappend decks $run
+            lappend plan $candidate $kind $run
+        }
+    }
+    ::nq::ngspice::pool $decks $workers "bias release"
+    set result [dict create]
+    foreach {candidate kind run} $plan {
+        set figures [::nq::ngspice::figures $run]
+        set name [expr {$kind eq "hold" ? "hold_ms" : "release_ms"}]
+        if {![dict exists $figures $name]} {
+            fail "release run $kind of $candidate units printed no $name"
+        }
+        dict set result $candidate $kind [dict get $figures $name]
+    }
+    dict for {candidate entry} $result {
+        set slow_release [dict get $entry release]
+        set fast_release [dict get $entry fast]
+        if {$slow_release >= 0 && ($fast_release < 0 || $fast_release > $slow_release)} {
+            dict set result $candidate release $fast_release
+        }
+        dict unset result $candidate fast
+    }
+    return $result
+}
+
+# The fewest units whose hold at the hold corner lasts hold_min after VAG
+# is up and whose hold at the release corner lets go within release_max of
+# the end of the ramp. A release of -1 never let go within its run.
+proc ::nq::bias::choose_release {runs hold_min release_max} {
+    if {[catch {dict size $runs}] || [dict size $runs] == 0} {
+        fail "no release candidates to choose from"
+    }
+    foreach {name value} [list hold_min $hold_min release_max $release_max] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            fail "$name '$value' is not a positive time"
+        }
+    }
+    set best ""
+    set reasons {}
+    dict for {units entry} $runs {
+        if {![::nq::design::positive_integer $units]} {
+            fail "release candidate '$units' is not a whole number of units"
+        }
+        # string is double takes nan and inf, which expr refuses
+        foreach kind {hold release} {
+            set value ""
+            if {[dict exists $entry $kind]} {
+                set value [dict get $entry $kind]
+            }
+            if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+                fail "release candidate $units: $kind '$value' is not a number"
+            }
+        }
+        set hold [expr {[dict get $entry hold] * 1e-3}]
+        set release [expr {[dict get $entry release] * 1e-3}]
+        if {$release < 0} {
+            lappend reasons [format "%d units never let go" $units]
+        } elseif {$hold < $hold_min} {
+            lappend reasons [format "%d units hold %.2f ms" $units [expr {$hold * 1e3}]]
+        } elseif {$release > $release_max} {
+            lappend reasons [format "%d units let go after %.2f ms" $units [expr {$release * 1e3}]]
+        } elseif {$best eq "" || $units < $best} {
+            set best $units
+        }
+    }
+    if {$best eq ""} {
+        fail [format "no release capacitor holds %.2f ms and lets go within %.2f ms: %s" \
+            [expr {$hold_min * 1e3}] [expr {$release_max * 1e3}] [join $reasons ", "]]
+    }
+    return $best
 }
 
 # Total at the hot corner, CCII and bias. The CCII's branches copy the
@@ -320,9 +422,12 @@ proc ::nq::bias::size {ccii tables root out workers source} {
     lassign [target $ccii choice_corner] process vdd temp
     set need [::nq::ccii::law $ccii $temp]
     set units [choose [dict get $currents sim] $need]
-    set sized [cell $ccii $units]
+    set runs [release_runs $ccii $units $root $folder $workers $source]
+    set hold [choose_release $runs [number $ccii hold_min] [number $ccii release_max]]
+    set sized [cell $ccii $units $hold]
     dict set sized choice [dict create need $need units $units \
         currents [dict get $currents sim] silicon [dict get $currents tc]]
+    dict set sized release [dict create units $hold runs $runs]
 
     set measured [corner_runs $sized $root $folder $workers $source]
     set z [hand_zout $sized [dict get $measured hand] $tables]
@@ -342,6 +447,12 @@ proc ::nq::bias::report {design} {
         puts [format "size: bias %3d res_unit %8.2f nA simulated %8.2f nA with tc%s" $units \
             [expr {$current * 1e9}] [expr {[dict get $choice silicon $units] * 1e9}] \
             [expr {$units == [dict get $choice units] ? ", chosen" : ""}]]
+    }
+    set release [dict get $design release]
+    dict for {units entry} [dict get $release runs] {
+        puts [format "size: release %3d mim_unit, hold %6.2f ms at the hold corner, lets go %6.2f ms after the ramp at the release corner%s" \
+            $units [dict get $entry hold] [dict get $entry release] \
+            [expr {$units == [dict get $release units] ? ", chosen" : ""}]]
     }
     puts [format "size: %-8s %9s %9s %9s %10s %10s %9s" corner "Idd uA" "VAG mV" "change %" "start Idd %" "start VAG %" "Zout kohm"]
     dict for {corner figures} [dict get $design measured bias] {
@@ -384,6 +495,7 @@ proc ::nq::bias::write_result {design path source} {
     lappend lines [list dict set design law [dict get $design law]]
     lappend lines [list dict set design target bias [dict get $design target bias]]
     lappend lines [list dict set design choice [dict get $design choice]]
+    lappend lines [list dict set design release [dict get $design release]]
     lappend lines [list dict set design hot [dict get $design hot]]
     lappend lines [list dict set design hand [dict get $design hand]]
     if {[dict exists $design budget]} {
@@ -427,7 +539,7 @@ proc ::nq::bias::hand_devices {design} {
 # Operating-point deck for one finger of each group, written here
 proc ::nq::bias::hand_deck {design} {
     set lines [list "* vag_hand: one finger of each buffer group, heavy load of vag_zout.sp" \
-        "Vdd   vdd  0    {vdd}" "Xbias vdd  0    vag  bias" "Rload vag  ret  250k" "Vret  ret  0    0" \
+        "Vdd   vdd  0    {vdd}" "Xbias vdd  0    vag  vag  bias" "Rload vag  ret  250k" "Vret  ret  0    0" \
         ".control" "set num_threads=1" "op" "let vret = v(vag) + 0.05" "alter vret dc = \$&vret"]
     set probes {}
     foreach device [hand_devices $design] {

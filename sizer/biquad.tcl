@@ -392,7 +392,9 @@ proc ::nq::biquad::choose {rows} {
 # Sizing
 # ----------------------------------------------------------------------------
 # The biquad cell from the chosen row; the CCII is an instance of the
-# CCII result, with Y and Z both on VO2.
+# CCII result, with Z on VO2 and Y behind RY. RY lets the bias block's
+# power-on hold pin Y at VAG while VO2 is free, and the pin HOLD carries Y
+# to the bias block until the bias cell is placed inside the biquad.
 proc ::nq::biquad::size {ccii targets tables passives cells lock} {
     set design [dict create]
     foreach unit {res mim} {
@@ -412,17 +414,28 @@ proc ::nq::biquad::size {ccii targets tables passives cells lock} {
     set r [dict get $chosen r_units]
     set c [dict get $chosen c_units]
 
-    dict set design cell biquad ports {VDD VSS VAG V1 V2 V3 VO1 VO2 X AP}
-    dict set design cell biquad instance XCCII {cell ccii nets {VDD VSS X VO2 VO2 VAG}}
+    set hold [hold_units $design]
+    dict set design cell biquad ports {VDD VSS VAG V1 V2 V3 VO1 VO2 X AP HOLD}
+    dict set design cell biquad instance XCCII {cell ccii nets {VDD VSS X HOLD VO2 VAG}}
     dict set design cell biquad passive R1A [list unit res units $r a X   b VO1]
     dict set design cell biquad passive R1B [list unit res units $r a VO1 b AP]
     dict set design cell biquad passive R2  [list unit res units $r a VO2 b V2]
     dict set design cell biquad passive C1  [list unit mim units $c a VO1 b V1]
     dict set design cell biquad passive C2  [list unit mim units $c a VO2 b V3]
+    dict set design cell biquad passive RY  [list unit res units $hold a VO2 b HOLD]
     dict set design predict biquad [dict get $chosen predict]
     dict set design trade [lmap row $rows {dict remove $row predict}]
     dict set design corners $corners
     return $design
+}
+
+# Units of RY between VO2 and the CCII's Y
+proc ::nq::biquad::hold_units {design} {
+    set hold [target $design hold_units]
+    if {![::nq::design::positive_integer $hold]} {
+        fail "hold_units '$hold' is not a whole number of 1 or more"
+    }
+    return $hold
 }
 
 proc ::nq::biquad::write_result {design path source} {

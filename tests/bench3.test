@@ -243,7 +243,7 @@ proc law_bias {design} {
     set law   [dict get $design law]
     set unit  [dict get $law unit]
     set entry [dict get $design unit $unit]
-    set lines [list ".subckt bias VDD VSS VAG"]
+    set lines [list ".subckt bias VDD VSS VAG HOLD"]
     for {set finger 0} {$finger < [dict get $law fingers]} {incr finger} {
         lappend lines [format "XR%d VAG VAG VDD VAG %s W=%s L=%s" $finger \
             [dict get $entry model] [dict get $entry w] [dict get $entry l]]

@@ -22,7 +22,7 @@ proc changed_target {design kind group entry} {
 # A bias bench on a behavioural block, no kit models
 proc fake_run {name bench vdd block} {
     set folder [scratch $name]
-    set header [join [list ".param vdd=$vdd" ".subckt bias VDD VSS VAG" {*}$block ".ends bias"] \n]
+    set header [join [list ".param vdd=$vdd" ".subckt bias VDD VSS VAG HOLD" {*}$block ".ends bias"] \n]
     ::nq::ngspice::run $folder [file join $::root benches $bench.sp] $header
 }
 
@@ -64,7 +64,7 @@ test bias-2.1 {the default targets give a checked cell with the chosen resistor}
     set design [::nq::bias::cell [law_design] 26]
     list [dict get $design cell bias ports] [dict get $design cell bias passive R units] \
         [dict get $design cell bias device REP fingers]
-} -result {{VDD VSS VAG} 26 12}
+} -result {{VDD VSS VAG HOLD} 26 12}
 
 test bias-2.2 {a replica other than the CCII's law fails} -body {
     set design [law_design]
@@ -367,3 +367,66 @@ test bias-5.12 {VAG ring, pushed step worst} -body {
     list [format "hand %.1f %.1f" $bare $damped] [ring_near [dict get $figures ring_heavy_drawn_pct] $damped] \
         [ring_near [dict get $figures ring_heavy_pushed_pct] $bare] [ring_near [dict get $figures ring_pct] $bare]
 } -result {{hand 17.2 4.2} 1 1 1}
+
+# ----------------------------------------------------------------------------
+# Power-on release
+# ----------------------------------------------------------------------------
+test bias-8.1 {the fewest units that hold long enough and let go in time} -body {
+    ::nq::bias::choose_release {20 {hold 1.02 release 6.52} 16 {hold 0.81 release 5.18} 18 {hold 0.86 release 5.85}} 0.8e-3 6e-3
+} -result 16
+
+test bias-8.2 {the same choice with the candidates in the other order} -body {
+    ::nq::bias::choose_release {18 {hold 0.86 release 5.85} 16 {hold 0.81 release 5.18} 20 {hold 1.02 release 6.52}} 0.8e-3 6e-3
+} -result 16
+
+test bias-8.3 {a hold just short of the least is refused} -body {
+    ::nq::bias::choose_release {16 {hold 0.799 release 5.18} 18 {hold 0.86 release 5.85}} 0.8e-3 6e-3
+} -result 18
+
+test bias-8.4 {a release just past the latest is refused} -body {
+    ::nq::bias::choose_release {18 {hold 0.86 release 6.001}} 0.8e-3 6e-3
+} -returnCodes error -result {size: bias: no release capacitor holds 0.80 ms and lets go within 6.00 ms: 18 units let go after 6.00 ms}
+
+test bias-8.5 {a hold that never lets go is refused} -body {
+    ::nq::bias::choose_release {24 {hold -1 release -1}} 0.8e-3 6e-3
+} -returnCodes error -result {size: bias: no release capacitor holds 0.80 ms and lets go within 6.00 ms: 24 units never let go}
+
+test bias-8.6 {a garbled hold fails} -body {
+    ::nq::bias::choose_release {16 {hold nan release 5.18}} 0.8e-3 6e-3
+} -returnCodes error -result {size: bias: release candidate 16: hold 'nan' is not a number}
+
+test bias-8.7 {a missing release fails} -body {
+    ::nq::bias::choose_release {16 {hold 0.9}} 0.8e-3 6e-3
+} -returnCodes error -result {size: bias: release candidate 16: release '' is not a number}
+
+test bias-8.8 {no candidates and a garbled limit fail} -body {
+    list [catch {::nq::bias::choose_release {} 0.8e-3 6e-3} one] $one \
+        [catch {::nq::bias::choose_release {16 {hold 0.9 release 5}} none 6e-3} two] $two
+} -result {1 {size: bias: no release candidates to choose from} 1 {size: bias: hold_min 'none' is not a positive time}}
+
+test bias-8.9 {the cell takes the chosen release units, and refuses a count of 0} -body {
+    set design [law_design]
+    set sized [::nq::bias::cell $design 26 18]
+    list [dict get $sized cell bias passive CP units] [dict get $sized cell bias passive R units] \
+        [catch {::nq::bias::cell $design 26 0} message] $message
+} -result {18 26 1 {size: bias: release units '0' is not a whole number of 1 or more}}
+
+# VAG reaches 95 % of 0.3 V at 0.95 ms and POR falls through 0.3 V at
+# 2.25 ms, so the hold lasts 1.30 ms and lets go 1.25 ms after the ramp.
+proc release_run {name por} {
+    set folder [scratch $name]
+    set block [list "Vvag VAG VSS pwl(0 0 1m 0.3)" "Vpor POR VSS $por"]
+    set header [join [list ".param vdd=0.4" ".param tramp=1m" ".subckt bias VDD VSS VAG HOLD" {*}$block ".ends bias"] \n]
+    ::nq::ngspice::run $folder [file join $::root benches bias_release.sp] $header
+}
+
+test bias-8.10 {release deck against the hand times of a known POR} -body {
+    set figures [release_run bias-8.10 "pwl(0 0 1m 0.4 2m 0.4 3m 0)"]
+    list [expr {abs([dict get $figures hold_ms] - 1.30) < 0.01}] \
+        [expr {abs([dict get $figures release_ms] - 1.25) < 0.01}]
+} -result {1 1}
+
+test bias-8.11 {a POR that stays above VAG prints no release} -body {
+    set figures [release_run bias-8.11 "dc 0.4"]
+    list [dict get $figures hold_ms] [dict get $figures release_ms]
+} -result {-1 -1}

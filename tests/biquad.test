@@ -250,15 +250,48 @@ test biquad-5.3 {band-pass f0 just past the tolerance, both signs} -body {
 # ----------------------------------------------------------------------------
 # Netlist and area
 # ----------------------------------------------------------------------------
-test biquad-6.1 {biquad netlist holds the CCII and every unit} -body {
+test biquad-6.1 {biquad netlist holds the CCII and every unit, Y behind RY} -body {
     set text [read_file [file join $::root netlist biquad.spice]]
     set design [::nq::design::load [file join $::root build size biquad.tcl]]
     set r [dict get $design cell biquad passive R2 units]
     set c [dict get $design cell biquad passive C1 units]
-    list [regexp -line {^XCCII X VO2 VO2 VAG ccii$} [string map {"VDD VSS " ""} $text]] \
+    set hold [dict get $design cell biquad passive RY units]
+    list [regexp -line {^XCCII X HOLD VO2 VAG ccii$} [string map {"VDD VSS " ""} $text]] \
          [regexp -all -line {^XR1A_\d+ } $text] [regexp -all -line {^XR2_\d+ } $text] \
-         [expr {[regexp -all -line {^XC[12]_\d+ } $text] == 2 * $c}] [expr {$r > 0}]
-} -match glob -result {1 * * 1 1}
+         [expr {[regexp -all -line {^XC[12]_\d+ } $text] == 2 * $c}] [expr {$r > 0}] \
+         [expr {[regexp -all -line {^XRY_\d+ } $text] == $hold}] \
+         [regexp -line {^XRY_0 VO2 } $text] [regexp -line {^XRY_\d+ \S+ HOLD } $text]
+} -match glob -result {1 * * 1 1 1 1 1}
+
+test biquad-6.4 {RY units: a count of 0 and a garbled count fail} -body {
+    set result {}
+    foreach value {0 four} {
+        lappend result [catch {::nq::biquad::hold_units [dict create target [dict create biquad [dict create hold_units $value]]]} message] $message
+    }
+    lappend result [::nq::biquad::hold_units [dict create target [dict create biquad [dict create hold_units 4]]]]
+} -result {1 {size: hold_units '0' is not a whole number of 1 or more} 1 {size: hold_units 'four' is not a whole number of 1 or more} 4}
+
+# Start-up bench on sources. VO1 sits 3 mV above VAG with a 2 mV sine, so
+# it settles to 5 mV by its largest deviation; VO2 sits 1 mV below. POR
+# falls through VAG at 2.25 ms, 2.15 ms after the fast ramp and 1.25 ms
+# after the slow one.
+test biquad-7.1 {startup bench against the hand figures of a known filter} -body {
+    set folder [scratch biquad-7.1]
+    set header [join [list ".param vdd=0.5" \
+        ".subckt bias VDD VSS VAG HOLD" "Vvag VAG VSS 0.3" "Vpor POR VSS pwl(0 0.4 2m 0.4 3m 0)" "Rhold HOLD VSS 1g" ".ends bias" \
+        ".subckt biquad VDD VSS VAG V1 V2 V3 VO1 VO2 X AP HOLD" \
+        "B1 VO1 VSS V=v(VAG)+0.003+0.002*sin(2*3.14159265359*1e4*time)" "B2 VO2 VSS V=v(VAG)-0.001" \
+        "Rx X VSS 1g" "R1 V1 VSS 1g" "R2 V2 VSS 1g" "R3 V3 VSS 1g" ".ends biquad"] \n]
+    set figures [::nq::ngspice::run $folder [file join $::root benches startup.sp] $header]
+    set result [list [expr {abs([dict get $figures settle_mv] - 5.0) < 0.15}] \
+        [expr {abs([dict get $figures release_ms] - 2.15) < 0.01}]]
+    foreach mode {i ii iii iv v vi} {
+        lappend result [expr {abs([dict get $figures vo2_${mode}_1m_end_mv] + 1.0) < 0.01}] \
+            [expr {abs([dict get $figures vo1_${mode}_100u_end_mv] - 3.0) < 0.15}] \
+            [expr {abs([dict get $figures release_${mode}_1m_ms] - 1.25) < 0.01}]
+    }
+    lsort -unique $result
+} -result 1
 
 test biquad-6.2 {an instance without nets is refused} -body {
     set folder [scratch biquad-6.2]

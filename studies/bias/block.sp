@@ -6,7 +6,7 @@
 * of a group are identical and the subckt has no probes.
 
 Vdd   vdd  0    {vdd}
-Xbias vdd  0    vag  bias
+Xbias vdd  0    vag  vag  bias
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@
 
 * supply and bias
 Vdd   vdd  0    {vdd}
-Xbias vdd  0    vag  bias
+Xbias vdd  0    vag  vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test, the biquad's R1 and C1 on X

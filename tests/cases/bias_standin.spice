@@ -6,7 +6,7 @@
 * the bias block's sizing: 12 fingers of the dtmos unit over 35.7 nA
 * exp(0.01109 (T - 27 C)), the law the CCII is sized for.
 
-.subckt bias VDD VSS VAG
+.subckt bias VDD VSS VAG HOLD
 XR0 VAG VAG VDD VAG sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
 XR1 VAG VAG VDD VAG sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9
 XR2 VAG VAG VDD VAG sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9

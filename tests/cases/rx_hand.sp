@@ -7,7 +7,7 @@
 
 * supply and bias
 Vdd   vdd  0    {vdd}
-Xbias vdd  0    vag  bias
+Xbias vdd  0    vag  vag  bias
 Eref  ref  0    vag  0    1
 
 * device under test
