@@ -19,15 +19,28 @@
 * the final deviation. settle_mv is the worst output, mode and ramp, and
 * release_ms the latest release. A POR that stays above VAG prints a
 * release of -1.
+*
+* A last run in mode vi, the one that drives V1 and V3, takes the fast
+* ramp, lets the filter settle, drives both inputs to VDD from 7.1 to
+* 7.6 ms and to VSS from 8.1 to 8.6 ms, and gives recovery_mv, the settle
+* figure of the 2 ms from 9.6 ms.
+
+* Under the kit's compatibility mode a few runs left VO1 alone at volts
+* to kV beyond the rails, at a corner and mode that moved with the netlist
+* and the integration rule: VO1 hangs on C1 and the xhigh_po bodies of R1,
+* whose value is an expression of their voltage. A run whose VO1 or VO2
+* strays more than twice VDD from VSS is run again with a 1 us step, and
+* retries counts those runs. A second stray run keeps its figures.
+.option method=gear
 
 .param tramp=100u
 .param on=1 off=1e6
-.param drive1=0 drive2=0 drive3=1 apx=0
+.param drive1=0 drive2=0 drive3=1 apx=0 kick=0
 
 * supply and bias
 Vdd   vdd  0    dc 0 pwl(0 0 {tramp} {vdd})
 Xbias vdd  0    vag  hold bias
-Eref  ref  0    vag  0    1
+Bref  ref  0    v = {kick} > 0.5 && time > 7.1m && time < 7.6m ? v(vdd) : {kick} > 0.5 && time > 8.1m && time < 8.6m ? 0 : v(vag)
 
 * inputs, to the follower when driven, else to VAG
 R1ref v1   ref  {drive1 > 0.5 ? on : off}
@@ -46,6 +59,7 @@ set num_threads=1
 save v(vo1) v(vo2) v(vag) v(xbias.por)
 let worst = 0
 let latest = 0
+let retries = 0
 
 * driven inputs and AP strap of modes i to vi
 compose drive1v values 1 0 0 1 1 1
@@ -74,6 +88,11 @@ foreach ramp 100u 1m
     alterparam apx = $&setting
     reset
     tran 2u $&tend 0 5u uic
+    let vtop = 2*vecmax(v(vdd))
+    if (vecmax(abs(v(vo1))) > vtop) or (vecmax(abs(v(vo2))) > vtop)
+      tran 1u $&tend 0 1u uic
+      let retries = retries + 1
+    end
 
     let mode_worst = 0
     foreach out vo1 vo2
@@ -108,11 +127,43 @@ foreach ramp 100u 1m
     if (release < 0) or ((latest >= 0) and (release > latest))
       let latest = release
     end
-    destroy tran1
     let k = k + 1
   end
 end
 echo "settle_mv = $&worst"
 echo "release_ms = $&latest"
+
+* recovery from the rails, mode vi
+alterparam tramp = 100u
+alterparam drive1 = 1
+alterparam drive2 = 0
+alterparam drive3 = 1
+alterparam apx = 0
+alterparam kick = 1
+reset
+tran 2u 11.6m 0 5u uic
+let vtop = 2*vecmax(v(vdd))
+if (vecmax(abs(v(vo1))) > vtop) or (vecmax(abs(v(vo2))) > vtop)
+  tran 1u 11.6m 0 1u uic
+  let retries = retries + 1
+end
+let recovery = 0
+foreach out vo1 vo2
+  let dev = v($out) - v(vag)
+  meas tran high max dev from=9.6m to=11.6m
+  meas tran low min dev from=9.6m to=11.6m
+  let settle = 1000*(high - low)
+  if 1000*abs(high) > settle
+    let settle = 1000*abs(high)
+  end
+  if 1000*abs(low) > settle
+    let settle = 1000*abs(low)
+  end
+  if settle > recovery
+    let recovery = settle
+  end
+end
+echo "recovery_mv = $&recovery"
+echo "retries = $&retries"
 .endc
 .end

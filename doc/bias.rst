@@ -27,7 +27,7 @@ The buffer takes its tail current from IBN. MI copies MD into the diode MBIAS, a
 
 MSINK has its bodies at DA, and their junctions draw current from DA that grows with temperature. MLEAK, 48 fingers with gate and body at DB, draws two thirds as much from DB. Its drains sit on the net LK of their own, because Magic extracts a finger whose drain and source share one net without its source junction: with 72 fingers and drains on VSS, the sign-off run of commit 2ff563a put VAG 17 mV below VAGR at cold_lo on the extracted block, against 1 mV on the schematic, and the follow row of the CCII missed there. More MLEAK fingers slow DB and the VAG loop rings more (section 7).
 
-The block also holds the filter's power-on release (design review, finding R14). The MiM array CP from POR to VDD carries POR up with a supply ramp, and the stack MP1 to MP6, one nfet_dt finger each with its gate on IBN, discharges it once the reference runs. While POR stands above VAG, MH (4 nfet_dt fingers, gate and p-well on POR) joins HOLD to VAG, so the CCII's Y input in the biquad sits at VAG and X follows it while VO2 settles on its own. Once POR falls below VAG, MH has no gate drive and HOLD is open. The stack makes the discharge slow enough to outlast a 1 ms ramp at 85 C. In the running state POR sits at VSS and the release draws no current. The timing, the sizing and the filter's start-up are in "nervequad sizer: biquad power-up".
+The block also holds the filter's power-on release (design review, finding R14). The MiM array CP from POR to VDD carries POR up with a supply ramp, and the stack MP1 to MP6, one nfet_dt finger each with its gate on IBN, discharges it once the reference runs. While POR stands above VAG, MH (4 nfet_dt fingers, gate and p-well on POR) joins HOLD to VAG, so the CCII's Y input in the biquad sits at VAG and X follows it while VO2 settles on its own. Once POR falls below VAG, MH has no gate drive and HOLD is open. The stack makes the discharge slow enough to outlast a 1 ms ramp at 85 C. In the running state POR sits at VSS and the release draws no current. At 85 C the stack's p-wells on IBN draw junction current from the reference, which lowers the block's current at hot_hi by 10 % ("nervequad sizer: biquad power-up", section 7). The timing, the sizing and the filter's start-up are in "nervequad sizer: biquad power-up".
 
 The CCII's keep-alive devices M9 and M10 have gate and well at VAG, so the current they feed into A and B is set by the reference through VAG. The block has no separate keep-alive output.
 

@@ -5,7 +5,7 @@ nervequad sizer: biquad sizing record
 1 Design
 ========
 
-The filter is the single-CCII+ universal biquad of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section IV). The CCII's Y and Z share node VO2, R1 runs from X to VO1, C1 from V1 to VO1, R2 from VO2 to V2 and C2 from VO2 to V3. R1 is drawn as two branches of R2's value: R1A from X to VO1 and R1B from VO1 to the pin AP, which is strapped to X for the all-pass mode. ``tclsh sizer/nq.tcl size`` sizes the CCII first and then R and C of the filter, and writes ``build/size/biquad.tcl``. ``tclsh sizer/nq.tcl netlist -design build/size/biquad.tcl`` writes ``netlist/biquad.spice``. The layout of the biquad is not built yet.
+The filter is the single-CCII+ universal biquad of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section IV). The CCII's Z sits on node VO2 and its Y on VO2 through RY, 4 res_unit that carry no DC current, so that the bias block's power-on hold can pin Y to VAG after a supply ramp ("nervequad sizer: biquad power-up"). R1 runs from X to VO1, C1 from V1 to VO1, R2 from VO2 to V2 and C2 from VO2 to V3. R1 is drawn as two branches of R2's value: R1A from X to VO1 and R1B from VO1 to the pin AP, which is strapped to X for the all-pass mode. ``tclsh sizer/nq.tcl size`` sizes the CCII first and then R and C of the filter, and writes ``build/size/biquad.tcl``. ``tclsh sizer/nq.tcl netlist -design build/size/biquad.tcl`` writes ``netlist/biquad.spice``. The layout of the biquad is not built yet.
 
 The pins are listed below.
 
@@ -26,6 +26,8 @@ The pins are listed below.
      - CCII X terminal, for the all-pass strap and for test
    * - AP
      - end of R1B, tied to X for mode v
+   * - HOLD
+     - the CCII's Y behind RY, to the bias block's pin of the same name until the bias cell is placed inside the biquad
 
 R1A, R1B and R2 are each a series chain of res_unit and C1 and C2 are each a parallel array of mim_unit. Every unit is its own kit instance in the netlist.
 

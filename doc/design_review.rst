@@ -167,7 +167,7 @@ After the bias block and the biquad's sizing landed, the plan was changed in its
      - A VDD ramp puts the biquad into its latch near VSS at every corner tried, and the keep-alive current into B holds it there. In mode ii with every input at VAG and VDD ramped from 0 in 100 us, at 3 ms: tt VO1 0.04 mV, VO2 0.22 mV, VAG 309 mV; cold_lo VO2 1.3 mV (also with a 1 ms ramp); hot_lo VO2 1.3 mV; hot_hi VO2 3.4 mV. X and Y sit near VSS, A is high and M8 sinks VAG/R2 through VO2.
      - high
      - A power-on release from the bias block holds VO2 (Y) at VAG, or A low, until the reference runs, and then lets go without loading a filter node. The latch signatures keep the VO guard, because A sits 63 to 107 mV below VDD in this state.
-     - Built as a hold rather than a release of VO2: RY parts the CCII's Y from VO2, and MH in the bias block pins Y to VAG until a coupled POR, discharged by a stack on IBN, falls below VAG ("nervequad sizer: biquad power-up"). The ``startup`` bench runs all six modes at every corner with 0.1 and 1 ms ramps on the schematic (rows startup_settle and startup_release) until the biquad is laid out. Mode v at -40 C and the final deviation at ff still miss (``nervequad:spec:startup_settle``). The latch remains a DC solution ("nervequad sizer: DC solutions of the biquad, mode ii"), and the recovery from the rails is not run (``open:startup_recovery``).
+     - Built as a hold rather than a release of VO2: RY parts the CCII's Y from VO2, and MH in the bias block pins Y to VAG until a coupled POR, discharged by a stack on IBN, falls below VAG ("nervequad sizer: biquad power-up"). The ``startup`` bench runs all six modes at every corner with 0.1 and 1 ms ramps on the schematic (rows startup_settle and startup_release) until the biquad is laid out. Mode v at -40 C and the final deviation at ff still miss (``nervequad:spec:startup_settle``). The latch remains a DC solution ("nervequad sizer: DC solutions of the biquad, mode ii"), and after the inputs are held at the rails the filter stays in it (row startup_recovery, ``nervequad:spec:startup_recovery/schematic``).
    * - R15
      - At 0.4 V and -40 C the bias block has no room for cascodes or long-L, body-at-VSS mirrors, and an nfet flipped voltage follower cannot be biased. In the built block at cold_lo VAGR sits at 124 mV and VAG at 123 mV against 160 mV for a cascode, and MA has 37 mV, MB 53 mV. With the IBN-gated nfets at W 8, L 4 and body at VSS, MB keeps 4.5 mV and the replica current changes +55 % over the supply.
      - high

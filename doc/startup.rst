@@ -82,13 +82,62 @@ The rows are listed below.
    * - startup_release
      - startup.release_ms, latest release after the end of the ramp
      - 0 to 6.5 ms
+   * - startup_recovery
+     - startup.recovery_mv, mode vi after V1 and V3 were held at VDD from 7.1 to 7.6 ms and at VSS from 8.1 to 8.6 ms, settle figure of the 2 ms from 9.6 ms
+     - at most 10 mV
 
-Until the biquad is laid out, both rows run on the schematic netlists. Test biquad-7.1 holds the bench's figures to a filter of sources with a known offset, sine and POR, so a swapped output, sign or edge shows.
+Until the biquad is laid out, the rows run on the schematic netlists. Test biquad-7.1 holds the bench's figures to a filter of sources with a known offset, sine and POR, so a swapped output, sign or edge shows.
 
 4 Figures
 =========
 
-SETTLE_TABLE
+The figures below were printed by ``signoff sim signoff/nervequad.toml startup --schematic`` on the tree of commit 934e2fd, worst of both ramps. The release is counted from the end of the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settle, modes i to iv and vi (mV)
+     - Settle, mode v (mV)
+     - Release (ms)
+   * - tt
+     - 4.06
+     - 4.1
+     - 1.75 to 2.21
+   * - cold_lo
+     - 7.78
+     - 122.7
+     - 5.84 to 6.03
+   * - cold_hi
+     - 1.73
+     - 47.4
+     - 5.10 to 5.51
+   * - hot_lo
+     - 1.56
+     - 1.6
+     - 0.01 to 1.32
+   * - hot_hi
+     - 9.15
+     - 9.1
+     - 0.32 to 1.27
+   * - ss
+     - 0.12
+     - 0.1
+     - 2.80 to 3.20
+   * - ff
+     - 10.22
+     - 10.2
+     - 0.86 to 1.36
+   * - rc_high
+     - 4.46
+     - 4.5
+     - 2.34 to 2.81
+   * - rc_low
+     - 3.59
+     - 3.6
+     - 1.24 to 1.69
+
+In every mode but v the filter reaches its operating point at every corner. The settle figure is then the final deviation of VO1, which is the CCII's X - Y offset plus VO2's own deviation. It misses at ff by 0.22 mV. Mode v settles at the warm corners and fails at -40 C (section 7). At tt the same figure from a second deck, the probe of section 5 with the release inside the CCII and every input tied to VAG, run without the kit's compatibility mode, was 4.05 mV from VO1, against 4.06 mV here, with VO2 0.88 mV in both.
 
 5 Attempts
 ==========
@@ -140,9 +189,11 @@ The points below stand in ``signoff/pending``.
      - with AP on X the two R1 branches load X in parallel, and at -40 C the X loop (37.8 kHz and 38.7 degrees after extraction at cold_lo with the normal load) rings into a limit cycle or the latch; the ideal 1 kohm pin of section 5 fails there alike, so the release is not its cause
    * - Final deviation at ff
      - VO1 ends 10.2 mV above VAG in every mode, the CCII's X - Y offset at ff plus VO2's 3.2 mV; the ideal pin gives the same
-   * - Recovery from the rails
-     - not run; the latch remains a DC solution, so an input driven to VSS can leave the filter there
+   * - Recovery from the rails (startup_recovery)
+     - 308.9 mV at tt on the schematic (``signoff sim signoff/nervequad.toml startup --schematic --corner tt``): after the inputs were held at the rails the filter sits in its latch, because the latch remains a DC solution and the hold acts only after a supply ramp
    * - Supply current and VAG after the ramp
      - not measured against the running point yet
+   * - Reference current at 85 C
+     - the stack's gates and p-wells sit on IBN, and at 85 C their junctions to the stack's nodes at VSS draw part of the reference current; on the schematic at hot_hi the block's supply current falls from 1.320 to 1.186 uA, IBN from 150.2 to 146.2 mV and VAG rises from 491.6 to 495.4 mV (operating points with the stack's gates on IBN and on VSS), and the CCII's X loop bandwidth there falls from 211 to 133 kHz (``signoff sim ... loop --corner hot_hi --schematic`` at 7158ea9 and on this change), still over its 100 kHz; a stack biased from a diode of its own would cost a few nA in the running state
    * - Layout
      - RY is a part of the biquad, which is not laid out; MH, CP and the stack are in the bias block's layout

@@ -1,6 +1,6 @@
-=================================================
+====================================================
 nervequad sizer: DC solutions of the biquad, mode ii
-=================================================
+====================================================
 
 The table below was written by ``tclsh studies/startup/solutions.tcl 7158ea9`` on the schematic netlists. VO2 is forced from 0 to VDD in 2 mV steps with V1 and V2 tied to VAG and V3 on a follower of VAG, and each sign change of the forcing current is one DC solution of the free filter. The corners are those of the lock with typical passives.
 
@@ -12,7 +12,7 @@ The table below was written by ``tclsh studies/startup/solutions.tcl 7158ea9`` o
      - VDD (V)
      - Temp (C)
      - Solutions at 7158ea9
-     - Solutions at 7158ea9 and the working tree
+     - Solutions of the working tree on 934e2fd
    * - tt
      - tt
      - 0.5

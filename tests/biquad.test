@@ -272,9 +272,9 @@ test biquad-6.4 {RY units: a count of 0 and a garbled count fail} -body {
 } -result {1 {size: hold_units '0' is not a whole number of 1 or more} 1 {size: hold_units 'four' is not a whole number of 1 or more} 4}
 
 # Start-up bench on sources. VO1 sits 3 mV above VAG with a 2 mV sine, so
-# it settles to 5 mV by its largest deviation; VO2 sits 1 mV below. POR
-# falls through VAG at 2.25 ms, 2.15 ms after the fast ramp and 1.25 ms
-# after the slow one.
+# it settles to 5 mV by its largest deviation, also after the rail run;
+# VO2 sits 1 mV below. POR falls through VAG at 2.25 ms, 2.15 ms after the
+# fast ramp and 1.25 ms after the slow one.
 test biquad-7.1 {startup bench against the hand figures of a known filter} -body {
     set folder [scratch biquad-7.1]
     set header [join [list ".param vdd=0.5" \
@@ -284,7 +284,8 @@ test biquad-7.1 {startup bench against the hand figures of a known filter} -body
         "Rx X VSS 1g" "R1 V1 VSS 1g" "R2 V2 VSS 1g" "R3 V3 VSS 1g" ".ends biquad"] \n]
     set figures [::nq::ngspice::run $folder [file join $::root benches startup.sp] $header]
     set result [list [expr {abs([dict get $figures settle_mv] - 5.0) < 0.15}] \
-        [expr {abs([dict get $figures release_ms] - 2.15) < 0.01}]]
+        [expr {abs([dict get $figures release_ms] - 2.15) < 0.01}] \
+        [expr {abs([dict get $figures recovery_mv] - 5.0) < 0.15}]]
     foreach mode {i ii iii iv v vi} {
         lappend result [expr {abs([dict get $figures vo2_${mode}_1m_end_mv] + 1.0) < 0.01}] \
             [expr {abs([dict get $figures vo1_${mode}_100u_end_mv] - 3.0) < 0.15}] \
@@ -292,6 +293,20 @@ test biquad-7.1 {startup bench against the hand figures of a known filter} -body
     }
     lsort -unique $result
 } -result 1
+
+# A filter whose VO1 stands 1.5 V above VAG strays past twice VDD in every
+# run, so each run is taken again and keeps its figure.
+test biquad-7.2 {startup bench runs a stray run again, counts it and keeps the figure} -body {
+    set folder [scratch biquad-7.2]
+    set header [join [list ".param vdd=0.5" \
+        ".subckt bias VDD VSS VAG HOLD" "Vvag VAG VSS 0.3" "Vpor POR VSS pwl(0 0.4 2m 0.4 3m 0)" "Rhold HOLD VSS 1g" ".ends bias" \
+        ".subckt biquad VDD VSS VAG V1 V2 V3 VO1 VO2 X AP HOLD" \
+        "B1 VO1 VSS V=v(VAG)+1.5" "B2 VO2 VSS V=v(VAG)" \
+        "Rx X VSS 1g" "R1 V1 VSS 1g" "R2 V2 VSS 1g" "R3 V3 VSS 1g" ".ends biquad"] \n]
+    set figures [::nq::ngspice::run $folder [file join $::root benches startup.sp] $header]
+    list [dict get $figures retries] [expr {abs([dict get $figures settle_mv] - 1500.0) < 1.0}] \
+        [expr {abs([dict get $figures recovery_mv] - 1500.0) < 1.0}]
+} -result {13 1 1}
 
 test biquad-6.2 {an instance without nets is refused} -body {
     set folder [scratch biquad-6.2]
