@@ -104,6 +104,13 @@ dict set design target biquad {
 # with drain and source on one net without its source junction. RL holds
 # LK at VSS; left floating, it stalls the operating point at ss and -40 C.
 # More MLEAK fingers slow DB and the VAG loop rings more.
+#
+# The power-on release pins the CCII's Y in the biquad to VAG through MH
+# while POR stands above VAG. CP carries POR up with a supply ramp and the
+# stack MP1 to MP6 on IBN drains it once the reference runs, so that the
+# hold outlasts a 1 ms ramp at 85 C. The size step takes the fewest CP
+# units that hold hold_min after VAG is up at the hold corner and let go
+# within release_max of the ramp's end at the release corner.
 dict set design target bias {
     replica         REP
     resistor        R

@@ -216,7 +216,7 @@ The prediction depends on VDD only through the CCII's currents, which the bias l
 6 Schematic runs
 ================
 
-The size step runs the band-pass bench (mode ii, V3 driven, VO1 out) on the schematic with the VAG stand-in at tt, cold_lo and hot_hi, and the quiet bench (a 1 mV, 1 us kick on V3, deviation of VO1 and VO2 from 1 to 3 ms) at hot_hi and at ff with 0.6 V. Solved from scratch, ngspice's operating point lands in the latch near VSS (design review, R2), with VO1 and VO2 at about 0 V. Both benches therefore solve it once with VO2 held at VAG through 1 ohm and again from that solution as nodesets with the hold raised to 1e15 ohm, and refuse any point with A within 50 mV of VDD, B below 50 mV, or VO1 or VO2 more than 40 mV from VAG. The size step stops on such a point (test biquad-5.1). The results of the size run of the commit that carries this record are listed below.
+The size step runs the band-pass bench (mode ii, V3 driven, VO1 out) on the schematic with VAG from the bias block and Y behind RY at tt, cold_lo and hot_hi, and the quiet bench (a 1 mV, 1 us kick on V3, deviation of VO1 and VO2 from 1 to 3 ms) at hot_hi and at ff with 0.6 V. Solved from scratch, ngspice's operating point lands in the latch near VSS (design review, R2), with VO1 and VO2 at about 0 V. Both benches therefore solve it once with VO2 held at VAG through 1 ohm and again from that solution as nodesets with the hold raised to 1e15 ohm, and refuse any point with A within 50 mV of VDD, B below 50 mV, or VO1 or VO2 more than 40 mV from VAG. The size step stops on such a point (test biquad-5.1). The results of the size run of the commit that carries this record are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -228,31 +228,31 @@ The size step runs the band-pass bench (mode ii, V3 driven, VO1 out) on the sche
      - Predicted Q
      - Quiet deviation (mV)
    * - tt
-     - 11.059
-     - 10.027 (+10.3 %)
-     - 1.124
-     - 1.154 (-2.6 %)
+     - 10.752
+     - 10.027 (+7.2 %)
+     - 1.122
+     - 1.154 (-2.8 %)
      - not run
    * - cold_lo
-     - 11.063
-     - 10.196 (+8.5 %)
-     - 1.586
-     - 1.394 (+13.7 %)
+     - 10.911
+     - 10.196 (+7.0 %)
+     - 1.510
+     - 1.394 (+8.3 %)
      - not run
    * - hot_hi
-     - 10.132
-     - 9.805 (+3.3 %)
-     - 1.233
-     - 1.130 (+9.2 %)
-     - 0.0002
+     - 10.080
+     - 9.805 (+2.8 %)
+     - 1.355
+     - 1.130 (+19.9 %)
+     - 0.0004
    * - ff, 0.6 V
      - not run
      - 
      - 
      - 
-     - 0.0004
+     - 0.0009
 
-The filter is quiet at hot_hi and at ff with 0.6 V, far inside the 1 mV limit, so the oscillation of finding R11 does not occur with this compensation and load. The prediction is within 10 % except f0 at tt (+10.3 %) and Q at cold_lo (+13.7 %). Both errors have the sign of a loop that peaks more than the model's, as the CCII's own margin does (58.2 deg predicted against 52.1 deg from the loop bench at tt). The simulated f0 at tt is therefore 11.06 kHz rather than 10 kHz.
+The filter is quiet at hot_hi and at ff with 0.6 V, far inside the 1 mV limit, so the oscillation of finding R11 does not occur with this compensation and load. The prediction is within 10 % except Q at hot_hi (+19.9 %), where the loop peaks more than the model's. The simulated f0 at tt is 10.75 kHz rather than 10 kHz.
 
 7 Open points
 =============
