@@ -308,6 +308,32 @@ test biquad-7.2 {startup bench runs a stray run again, counts it and keeps the f
         [expr {abs([dict get $figures recovery_mv] - 1500.0) < 1.0}]
 } -result {13 1 1}
 
+# Start-up bench picks, each worst in either place. VO1 stands 2 mV above
+# VAG plus 3 mV in the runs named by a wiring parameter; POR falls 2.25 ms
+# plus twice the ramp after the start, so the slow ramp lets go later.
+proc startup_picks {name extra} {
+    set folder [scratch $name]
+    set header [join [list ".param vdd=0.5" \
+        ".subckt bias VDD VSS VAG HOLD" "Vvag VAG VSS 0.3" "Vpor POR VSS pwl(0 0.4 \{2m+2*tramp\} 0.4 \{3m+2*tramp\} 0)" \
+        "Rhold HOLD VSS 1g" ".ends bias" \
+        ".subckt biquad VDD VSS VAG V1 V2 V3 VO1 VO2 X AP HOLD" \
+        "B1 VO1 VSS V=v(VAG)+0.002+0.003*$extra" "B2 VO2 VSS V=v(VAG)" \
+        "Rx X VSS 1g" "R1 V1 VSS 1g" "R2 V2 VSS 1g" "R3 V3 VSS 1g" ".ends biquad"] \n]
+    ::nq::ngspice::run $folder [file join $::root benches startup.sp] $header
+}
+
+test biquad-7.3 {startup bench: the worst settle first, in mode i, and the latest release in the slow ramp} -body {
+    set figures [startup_picks biquad-7.3 "\{drive1\}"]
+    list [format %.2f [dict get $figures settle_i_1m_mv]] [format %.2f [dict get $figures settle_ii_1m_mv]] \
+        [format %.2f [dict get $figures settle_mv]] [format %.2f [dict get $figures release_ms]]
+} -result {5.00 2.00 5.00 3.25}
+
+test biquad-7.4 {startup bench: the worst settle late, in mode v only} -body {
+    set figures [startup_picks biquad-7.4 "\{apx\}"]
+    list [format %.2f [dict get $figures settle_iv_100u_mv]] [format %.2f [dict get $figures settle_v_100u_mv]] \
+        [format %.2f [dict get $figures settle_mv]]
+} -result {2.00 5.00 5.00}
+
 test biquad-6.2 {an instance without nets is refused} -body {
     set folder [scratch biquad-6.2]
     set path [file join $folder design.tcl]

@@ -21,7 +21,7 @@ The cost of CI is given in the table below, from the `.ci/run` of commit 3977c39
 |---|---|---|
 | Install | nothing missing on this machine | 0 min 1 s |
 | `make` | 42 ngspice runs of the bias sizing (12 runs of the resistor candidates, 12 runs of the release candidates, 2 hot runs, 14 runs of the supply and impedance benches at seven corners, the hand-check deck and the cold start-up), 16 of the CCII sizing loop (four benches at four corners), 5 schematic runs of the biquad, one Magic run | 4 min 46 s |
-| `tclsh tests/all.tcl` | 386 tests and two listed misses, in child processes on both workers, a rebuild of the 15 gm/ID tables in five processes and of the passive table among them | 1 min 21 s |
+| `tclsh tests/all.tcl` | 386 tests and two listed misses (388 since biquad-7.3 and 7.4), in child processes on both workers, a rebuild of the 15 gm/ID tables in five processes and of the passive table among them | 1 min 21 s |
 | `signoff run signoff/nervequad.toml` | 124 bench runs, DRC, LVS and extraction of 14 cells, 5 planted faults; `report.json` gives 1877 s to the spec rows, 26, 10 and 9 s to DRC, LVS and extraction and 117 s to the faults, partly at once | 33 min 15 s |
 | `.ci/run` on a clean clone | all of the above | 39 min 23 s |
 
