@@ -188,3 +188,19 @@ After the bias block and the biquad's sizing landed, the plan was changed in its
      - medium
      - The area table is printed from the tiler's own figures, the bias block gets 30,000 um2 with fewer resistor units, and the tiler marks keep-out areas under the filter's capacitors (capm.8 and capm.11 keep via2 and other metal3 of the blocks off the plates).
      - Row area is open as ``nervequad:spec:area`` and the bias block's area as ``open:bias_area``. The packed floorplan with its fill and aspect targets, its fill test and the keep-out areas stand in ``open:floorplan``.
+
+5 Faults found after sign-off
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - Failing case
+     - Severity
+     - State
+   * - R19
+     - At ff and 85 C, at either supply, the filter has no running state: VAG sits 62 mV under VDD and the Z copy error from the X - Y offset outgrows R2.
+     - high
+     - Open; rows f0_bp_ff_hot and startup_settle_ff_hot.

@@ -1,0 +1,163 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# balance.tcl: running state of the biquad at fast and hot, sizing levers
+# ----------------------------------------------------------------------------
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+foreach part {design lock netlist tile ngspice gmid ccii passive biquad bias} {
+    source [file join $root sizer $part.tcl]
+}
+
+# ----------------------------------------------------------------------------
+# Variants
+# ----------------------------------------------------------------------------
+# Name, VAG source (bias, or an ideal source this many mV under VDD) and the
+# CCII groups redrawn as {group fingers ?W L?}
+set variants {
+    built      bias {}
+    vag_80     80   {}
+    vag_100    100  {}
+    m5_15      bias {{M5 15} {M7 15}}
+    m5_10      bias {{M5 10} {M7 10}}
+    m5_8       bias {{M5 8} {M7 8}}
+    m34_l2     bias {{M3 21 8 2} {M4 21 8 2}}
+    m34_l2_m5  bias {{M3 30 8 2} {M4 30 8 2} {M5 15} {M7 15}}
+}
+set corners {
+    ff_hot_lo  {ff 0.4 85}
+    ff_hot_hi  {ff 0.6 85}
+    tt         {tt 0.5 27}
+    cold_lo    {tt 0.4 -40}
+    hot_hi     {tt 0.6 85}
+}
+
+# Device lines of one group, redrawn with a count and optionally W and L
+proc redraw {text group count {w ""} {l ""}} {
+    set lines [split $text \n]
+    set first -1
+    set last -1
+    set index 0
+    foreach line $lines {
+        if {[regexp "^X${group}_\\d+ " $line]} {
+            if {$first < 0} {
+                set first $index
+            }
+            set last $index
+        }
+        incr index
+    }
+    if {$first < 0} {
+        error "ccii netlist has no group $group"
+    }
+    set proto [lindex $lines $first]
+    if {$w ne ""} {
+        set half [expr {$w / 2.0}]
+        set perimeter [expr {2 * $w + 1}]
+        regsub {W=\S+} $proto "W=$w" proto
+        regsub {L=\S+} $proto "L=$l" proto
+        regsub {AD=\S+ AS=\S+ PD=\S+ PS=\S+} $proto "AD=$half AS=$half PD=$perimeter PS=$perimeter" proto
+    }
+    set drawn {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend drawn [regsub "^X${group}_\\d+" $proto "X${group}_$k"]
+    }
+    join [concat [lrange $lines 0 [expr {$first - 1}]] $drawn [lrange $lines [expr {$last + 1}] end]] \n
+}
+
+proc netlists {root folder edits} {
+    file mkdir $folder
+    set paths {}
+    foreach cell {bias ccii biquad} {
+        set text [::nq::read_text [file join $root netlist $cell.spice] "$cell netlist"]
+        if {$cell eq "ccii"} {
+            foreach edit $edits {
+                set text [redraw $text {*}$edit]
+            }
+        }
+        set path [file join $folder $cell.spice]
+        ::nq::write_text $path $text
+        lappend paths $path
+    }
+    return $paths
+}
+
+# An ideal VAG stands in for the bias block at fast and hot only
+proc corners_of {vag} {
+    global corners
+    if {$vag eq "bias"} {
+        return $corners
+    }
+    dict filter $corners key ff_*
+}
+
+proc supply_lines {vag} {
+    set lines [list "Vdd vdd 0 {vdd}"]
+    if {$vag eq "bias"} {
+        lappend lines "Xbias vdd 0 vag hold bias"
+    } else {
+        lappend lines "Vag vag 0 {vdd-[expr {$vag / 1000.0}]}"
+    }
+    lappend lines "Xdut vdd 0 vag vag vag ref vo1 vo2 x ap hold biquad"
+    join $lines \n
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+proc main {argv} {
+    global root variants
+    if {[llength $argv] != 0} {
+        puts stderr "usage: tclsh studies/running/balance.tcl"
+        exit 2
+    }
+    ::nq::require_tools "balance study" {ngspice bash setpriv}
+    set runs [file join $root build runs balance_study]
+    file delete -force $runs
+    set deck [::nq::read_text [file join $root studies running balance.sp] "study deck"]
+    set decks {}
+    foreach {name vag edits} $variants {
+        set paths [netlists $root [file join $runs $name netlists] $edits]
+        set text [string map [list ".control" "[supply_lines $vag]\n\n.control"] $deck]
+        dict for {corner setting} [corners_of $vag] {
+            lassign $setting process vdd temp
+            set folder [file join $runs $name $corner]
+            ::nq::ngspice::place_deck $folder $text [::nq::ngspice::header $process $temp $vdd $paths]
+            lappend decks $folder
+        }
+    }
+    ::nq::ngspice::pool $decks [::nq::workers] "balance study"
+
+    set heads [list Variant Corner {Imbalance (nA)} {X - VO2 (mV)} {Supply (uA)} {Solutions} {Nearest (mV)}]
+    set rows {}
+    foreach {name vag edits} $variants {
+        dict for {corner setting} [corners_of $vag] {
+            set figures [::nq::ngspice::figures [file join $runs $name $corner]]
+            foreach key {imbalance_na offset_mv idd_ua solutions nearest_mv} {
+                if {![dict exists $figures $key]} {
+                    error "$name $corner printed no $key"
+                }
+            }
+            set nearest [dict get $figures nearest_mv]
+            set row [list $name $corner \
+                [format %.1f [dict get $figures imbalance_na]] \
+                [format %+.1f [dict get $figures offset_mv]] \
+                [format %.2f [dict get $figures idd_ua]] \
+                [format %.0f [dict get $figures solutions]] \
+                [expr {[dict get $figures solutions] == 0 ? "none" : [format %+.0f $nearest]}]]
+            lappend rows $row
+            puts "balance: [join $row {  }]"
+        }
+    }
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    set title "nervequad sizer: biquad balance at fast and hot"
+    set bar [string repeat = [string length $title]]
+    set lines [list $bar $title $bar "" \
+        "The table below was written by \`\`tclsh studies/running/balance.tcl\`\` on the schematic netlists of $commit, with the CCII groups of each variant redrawn. Mode ii: V1 and V2 on the VAG net, V3 on a follower of VAG. VO2 is forced to VAG + 0 to 40 mV either way in 2 mV steps. The imbalance is the current that the free filter drives out of VO2 at VO2 = VAG, X - VO2 and the current from VDD are read there (the filter and the bias block, or the filter alone where an ideal source gives VAG), and each sign change of the current in the window is one DC solution; the nearest is given in mV from VAG. ff_hot_lo and ff_hot_hi are ff at 85 C with 0.4 and 0.6 V." ""]
+    lappend lines {*}[::nq::rst_table $heads $rows]
+    ::nq::write_text [file join $root doc running_balance_runs.rst] "[join $lines \n]\n"
+    puts "balance: wrote [file join $root doc running_balance_runs.rst]"
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "balance: $message"
+    exit 1
+}

@@ -55,7 +55,7 @@ The steps of the command line are listed below. `tclsh sizer/nq.tcl help` prints
 
 `size` takes `-design FILE` (default `design/default.tcl`, the targets). `netlist` and `layout` take `-design FILE` (default `build/size/ccii.tcl`, the sizing result; `build/size/bias.tcl` and `build/size/biquad.tcl` for the other blocks). Every step takes `-out FOLDER` (default the repository root). A step checks that its tools are on the PATH before it starts. The table step runs one ngspice process for each process corner, which sweeps the three temperatures in turn, and the size step one for each corner and bench, as many at once as `NQ_WORKERS` gives, or else as many as the machine has cores. The own tests run their files in child processes on as many workers. Each step writes its files under a temporary name and renames them, and its ngspice runs end with it, so a step that is stopped leaves the earlier outputs as they were. `make` reads the committed tables and never sweeps.
 
-Eight studies run outside the flow and outside `make`. They write their records only into `doc/` and keep their runs under `build/runs/`.
+Nine studies run outside the flow and outside `make`. They write their records only into `doc/` and keep their runs under `build/runs/`.
 
 | Study | Command | Record |
 |---|---|---|
@@ -66,6 +66,7 @@ Eight studies run outside the flow and outside `make`. They write their records 
 | Feasibility | `tclsh studies/feasibility/feasibility.tcl ?DESIGN?` | `doc/feasibility.rst`, the lowest supply at which the follow row holds at each process corner and temperature of the lock and at the skew corners of the tables |
 | Bias block | `tclsh studies/bias/block.tcl ?RECORD?` | `doc/bias_block_runs.rst`, the law of the signed-off bias block at five process corners, three temperatures and three supplies, the two crossings among them, its supply change, VAG impedance and ring at the lock's corners with typical passives, and study variants against the supply change and the ring (115 ngspice runs, 8 min on three workers at commit ebd8ebf) |
 | Biquad DC solutions | `tclsh studies/startup/solutions.tcl ?COMMIT?` | `doc/startup_solutions_runs.rst`, the DC solutions of the biquad in mode ii at the lock's corners with typical passives, counted by forcing VO2, for the working tree and an earlier commit |
+| Biquad balance at fast and hot | `tclsh studies/running/balance.tcl` | `doc/running_balance_runs.rst`, the current that the free filter returns at VO2 = VAG in mode ii, X - VO2, the supply current and the DC solutions within 40 mV of VAG, for the built CCII and for redrawn M3 to M7 and a lower VAG, at ff and 85 C and three corners of the lock (34 ngspice runs, 55 s on eight workers) |
 | VAG buffer | `tclsh studies/bias/buffer.tcl` | `doc/vag_buffer_runs.rst`, output impedance, offset, current, loop margin, kick and start-up of the VAG buffer in `studies/bias/buffer.sp` at the corners and three crossings, with a hand calculation of the impedance at tt |
 
 ## 2 Tools
