@@ -9,7 +9,7 @@ SIZER   := $(wildcard sizer/*.tcl)
 CELLS   := $(wildcard cells/*.mag)
 TABLES  := $(wildcard tables/*.tsv)
 BENCHES := benches/follow.sp benches/openx.sp benches/step.sp benches/loop.sp benches/xload.sp \
-           benches/bandpass.sp benches/biquad_quiet.sp benches/bias_law.sp benches/bias.sp \
+           benches/bandpass.sp benches/bandpass_run.sp benches/biquad_quiet.sp benches/bias_law.sp benches/bias.sp \
            benches/bias_startup.sp benches/vag_zout.sp benches/bias_release.sp
 SIZE    := build/size/ccii.tcl build/size/biquad.tcl build/size/bias.tcl
 
