@@ -228,14 +228,14 @@ The size step keeps the device groups of the design file and chooses the number 
 
 With the kit's coefficients the chosen resistor gives 14.82 nA at the cold corner, 13 % under the law. The signed-off figures are those of the simulation, and the silicon estimate is quoted for the designer.
 
-The supply current at the hot corner (tt, 0.6 V, 85 C) is held to 4.2 uA. The size step gave 2.898 uA as simulated (CCII 1.578 uA, bias 1.320 uA) and 3.308 uA with the kit's tc (CCII 1.797 uA, bias 1.510 uA). The CCII's branches copy the replica, so its current with tc is scaled by the ratio of the replica currents with and without tc.
+The supply current at the hot corner (tt, 0.6 V, 85 C) is held to 4.2 uA. Before the power-on release the size step gave 2.898 uA as simulated (CCII 1.578 uA, bias 1.320 uA) and 3.308 uA with the kit's tc (CCII 1.797 uA, bias 1.510 uA). The release's stack draws reference current at 85 C, and with it the block draws 1.186 uA at hot_hi on the schematic ("nervequad sizer: biquad power-up", section 7); the size step's figures with the release are not quoted here. The CCII's branches copy the replica, so its current with tc is scaled by the ratio of the replica currents with and without tc.
 
 The VAG impedance at 10 kHz is held by hand at tt. The nodal equations of the buffer are solved at 10 kHz from the operating point of one finger of each group (gm, gmbs, gds and the gate, body and junction capacitances), with the reference's nets as AC ground and the heavy load of the impedance bench. The size step gave 3.486 kohm by hand against 3.681 kohm from benches/vag_zout.sp, 5.3 % apart, within the 20 % of the design file. Test bias-7.7 repeats the comparison at tt.
 
 4 Law
 =====
 
-The replica current of the block at 0.5 V is listed below for each process corner at -40, 27 and 85 C, from section 1 of "nervequad sizer: bias block runs" (``tclsh studies/bias/block.tcl``), which also holds 0.4 and 0.6 V. The law of the former stand-in is 16.98, 35.70 and 68.0 nA at these temperatures, a rise of 4.0 times.
+The replica current of the block at 0.5 V is listed below for each process corner at -40, 27 and 85 C, from section 1 of "nervequad sizer: bias block runs" (``tclsh studies/bias/block.tcl``), which also holds 0.4 and 0.6 V. The runs were made before the power-on release; its stack draws part of the reference current at 85 C, so the 85 C column stands above the block as built. The law of the former stand-in is 16.98, 35.70 and 68.0 nA at these temperatures, a rise of 4.0 times.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +283,7 @@ The replica alone rises 8.8 % from 0.4 to 0.6 V at tt and -40 C, and 18.6 % at s
 6 Sign-off figures
 ==================
 
-``signoff run signoff/nervequad.toml`` on the layout of the commit that carries this record gave the figures below, on the extracted netlist of the block. The supply current and VAG are the running point of benches/bias.sp with VAG unloaded. The ring is the worst of four steps of benches/vag_step.sp (section 7), and the start-up figures are the worse of the two loads of benches/bias_startup.sp (section 8).
+``signoff run signoff/nervequad.toml`` on the layout of the commit that carries this record gave the figures below, on the extracted netlist of the block. The supply current and VAG are the running point of benches/bias.sp with VAG unloaded. The ring is the worst of four steps of benches/vag_step.sp (section 7), and the start-up figures are the worse of the two loads of benches/bias_startup.sp (section 8). The table was taken before the power-on release; with it the block draws 1.186 uA at hot_hi on the schematic ("nervequad sizer: biquad power-up", section 7), and the current figures of ``signoff/pending`` are those of the block as built.
 
 .. list-table::
    :header-rows: 1
@@ -424,7 +424,7 @@ The crossings outside the specification's corners were run with the bias block b
      - 535.5
      - 2.706
 
-Against the former stand-in (80.3 % and 18.5 %), the bias block gives 85.7 % at ss, 0.4 V, -40 C and 12.7 % at ff, 0.4 V, 85 C, both still over the 10 % of the follow row. At ss and -40 C the replica carries 13.89 nA against 17.37 nA at tt, and VAG stands at 66 mV, so M1 is left no headroom.
+Against the former stand-in (80.3 % and 18.5 %), the bias block gives 85.7 % at ss, 0.4 V, -40 C and 12.7 % at ff, 0.4 V, 85 C, both still over the 10 % of the follow row. At ss and -40 C the replica carries 13.89 nA against 17.37 nA at tt, and VAG stands at 66 mV, so M1 is left no headroom. The filter itself does not work at ss, 0.4 V, -40 C: wired as the start-up bench has it, it ends in its latch near VSS once the hold lets go, and with its inputs on a 10 kohm source a 2 mV input at 10 kHz throws it there. At ff and 85 C it has no running state at either supply ("nervequad sizer: running state at fast and hot").
 
 10 Layout
 =========
@@ -452,4 +452,4 @@ The points below stand in ``signoff/pending``.
    * - Area (open:bias_area)
      - 188,220 um2 against 20,000 um2 (section 10)
    * - Crossings (open:crossings)
-     - the follow row misses at ss, 0.4 V, -40 C and at ff, 0.4 V, 85 C with the bias block (section 9)
+     - the follow row misses at ss, 0.4 V, -40 C and at ff, 0.4 V, 85 C with the bias block; the filter latches at ss, 0.4 V, -40 C and has no running state at ff and 85 C (section 9)

@@ -5,7 +5,7 @@ nervequad sizer: biquad sizing record
 1 Design
 ========
 
-The filter is the single-CCII+ universal biquad of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section IV). The CCII's Z sits on node VO2 and its Y on VO2 through RY, 4 res_unit that carry no DC current, so that the bias block's power-on hold can pin Y to VAG after a supply ramp ("nervequad sizer: biquad power-up"). R1 runs from X to VO1, C1 from V1 to VO1, R2 from VO2 to V2 and C2 from VO2 to V3. R1 is drawn as two branches of R2's value: R1A from X to VO1 and R1B from VO1 to the pin AP, which is strapped to X for the all-pass mode. ``tclsh sizer/nq.tcl size`` sizes the CCII first and then R and C of the filter, and writes ``build/size/biquad.tcl``. ``tclsh sizer/nq.tcl netlist -design build/size/biquad.tcl`` writes ``netlist/biquad.spice``. The layout of the biquad is not built yet.
+The filter is the single-CCII+ universal biquad of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section IV). The CCII's Z sits on node VO2 and its Y on VO2 through RY, 4 res_unit that carry no DC current, so that the bias block's power-on hold can pin Y to VAG after a supply ramp ("nervequad sizer: biquad power-up"). R1 runs from X to VO1, C1 from V1 to VO1, R2 from VO2 to V2 and C2 from VO2 to V3. R1 is drawn as two branches of R2's value: R1A from X to VO1 and R1B from VO1 to the pin AP, which is strapped to X for mode v, the mode wired as the paper's all-pass. ``tclsh sizer/nq.tcl size`` sizes the CCII first and then R and C of the filter, and writes ``build/size/biquad.tcl``. ``tclsh sizer/nq.tcl netlist -design build/size/biquad.tcl`` writes ``netlist/biquad.spice``. The layout of the biquad is not built yet.
 
 The pins are listed below.
 
@@ -23,11 +23,15 @@ The pins are listed below.
    * - VO1, VO2
      - high-impedance outputs; MiM top plates face them
    * - X
-     - CCII X terminal, for the all-pass strap and for test
+     - CCII X terminal, for the strap of mode v and for test
    * - AP
      - end of R1B, tied to X for mode v
    * - HOLD
      - the CCII's Y behind RY, to the bias block's pin of the same name until the bias cell is placed inside the biquad
+
+The filter is characterised for small inputs only. A 10 kHz input of 20 mV drives it into a limit cycle at 27 and 85 C and into its latch at -40 C, and one of 10 mV into its latch at 0.4 V and -40 C; no input level is specified or signed off.
+
+Mode v is wired as the paper's all-pass. With the extracted CCII on the schematic filter VO1 shows a resonant peak above f0 in that mode, so it is no all-pass as built, and the notch of mode iv misses its 30 dB at tt and hot_hi (``open:modes_bench``, ``open:notch_bench``).
 
 R1A, R1B and R2 are each a series chain of res_unit and C1 and C2 are each a parallel array of mim_unit. Every unit is its own kit instance in the netlist.
 
@@ -128,7 +132,7 @@ Each whole number of res_unit from 2 to 6 is tried with the C that puts the pred
      - 130,689
      - f0 window, offset
 
-Four units (R = 506.7 kohm) and 41 units (C = 33.29 pF) are chosen. Fewer resistor units break the 150,000 um2 limit, because C grows as R falls, and more break the offset target of 30 mV, three quarters of the 40 mV latch guard of the band-pass bench. Every row misses the f0 window at rc_low. The passive corners alone spread RC by 1.73 times (ll against hh) and the predicted f0 by 1.77 times, more than the window's 1.667, so no choice of R and C meets f0_bp at both rc corners untrimmed. The f0 trim by switched C units is the lever. R is five times the follow row's 100 kohm, so X drives it with margin.
+Four units (R = 506.7 kohm) and 41 units (C = 33.29 pF) are chosen. Fewer resistor units break the 150,000 um2 limit, because C grows as R falls, and more break the offset target of 30 mV, three quarters of the 40 mV latch guard of the band-pass bench. Every row misses the f0 window at rc_low. The predictions of section 5 do not hold at cold_hi either: the sign-off band-pass bench gives 11.94 kHz there against 10.20 kHz predicted, within the window but 4.5 % under its top, and 12.42 kHz at ss with 0.6 V and -40 C, 0.6 % under it (section 7). The passive corners alone spread RC by 1.73 times (ll against hh) and the predicted f0 by 1.77 times, more than the window's 1.667, so no choice of R and C meets f0_bp at both rc corners untrimmed. The f0 trim by switched C units is the lever. R is five times the follow row's 100 kohm, so X drives it with margin.
 
 5 Predictions
 =============
@@ -211,7 +215,7 @@ The predicted f0 and Q at every corner of the specification are listed below, fr
      - 13.735
      - 0.889
 
-The prediction depends on VDD only through the CCII's currents, which the bias law sets by temperature, so the low and high supply corners share a line.
+The model sees VDD only through the bias law, so it gives cold_hi the line of cold_lo and hot_lo that of hot_hi. That line does not hold at cold_hi, nor does its silicon estimate: the band-pass bench gives 11.94 kHz there against 10.87 kHz at cold_lo (section 7).
 
 6 Schematic runs
 ================
@@ -257,4 +261,4 @@ The filter is quiet at hot_hi and at ff with 0.6 V, far inside the 1 mV limit, s
 7 Open points
 =============
 
-The f0 window is missed at rc_low in every sizing (13.54 kHz predicted), and the silicon estimate adds 13.60 kHz there. The prediction misses of section 6 come from the X loop model. The area estimate of 141,826 um2 leaves 8,174 um2 under the limit, and the CCII alone takes 68,599 um2 against 35,000 um2 in the plan's budget. The biquad layout, its sign-off benches (band-pass, notch, modes, supply, startup) and the bias cell are not built. All of these stand in ``signoff/pending``.
+The f0 window is missed at rc_low in every sizing (13.54 kHz predicted), and the silicon estimate adds 13.60 kHz there. ``signoff sim signoff/nervequad.toml bandpass`` on commit a475d8d, with the CCII and the bias block extracted and R and C from the schematic, gave 14.61 kHz at rc_low, 11.94 kHz at cold_hi and 10.87 kHz at cold_lo, and 12.42 kHz at ss with 0.6 V and -40 C (``--corner ss --at temp=-40 --at vdd=0.6``); cold_hi and that crossing stand closest to the window's top after rc_low, and the cold_hi prediction of section 5 does not hold. In the same run every one of the 20 mismatch samples at tt ended in a latched state, so the bench printed no f0 for them. The filter does not work at ff and 85 C at either supply ("nervequad sizer: running state at fast and hot"), and with V1 and V2 on the VAG net its band-pass at ss, 0.4 V and 85 C peaks at 50.69 kHz (row f0_bp_vag_ss_hot). The prediction misses of section 6 come from the X loop model. The area estimate of 141,826 um2 leaves 8,174 um2 under the limit, and the CCII alone takes 68,599 um2 against 35,000 um2 in the plan's budget. The biquad layout, its sign-off benches (band-pass, notch, modes, supply, startup) and the bias cell are not built. All of these stand in ``signoff/pending``.

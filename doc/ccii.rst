@@ -123,7 +123,7 @@ The predicted mismatch sigma of the M5/M7 copy is 2.9 % and of M6/M8 1.6 % at tt
 4 Results after extraction
 ==========================
 
-``signoff run signoff/nervequad.toml`` on the layout of the commit that carries this record gave the figures below, on the extracted netlists of the CCII and of the bias block, which gives every bench its VAG. The follow bench gives Rx twice, once from a current injected into X at the loaded operating point and once from the loaded and open gains, and the two agree within 25 % at every corner. The bandwidth and margin are those of the loop bench, the overshoot (in % of the 5 mV step) and step error those of the step bench, and the ramp that of the open-X bench.
+``signoff run signoff/nervequad.toml`` on the layout of the commit that carries this record gave the figures below, on the extracted netlists of the CCII and of the bias block, which gives every bench its VAG. The follow error is that of the follow bench: the largest |dVx - dVy| / |dVy| at Vy of +-20, +-40 and +-60 mV, with dVx and dVy counted from the point Vy = 0, so the offset, which has its own row, is left out. The follow bench gives Rx twice, once from a current injected into X at the loaded operating point and once from the loaded and open gains, and the two agree within 25 % at every corner. The bandwidth and margin are those of the loop bench, the overshoot (in % of the 5 mV step) and step error those of the step bench, and the ramp that of the open-X bench.
 
 .. list-table::
    :header-rows: 1

@@ -35,6 +35,8 @@ The filter leaves this state through a power-on hold in the bias block. In the b
 
 MH has its p-well on POR. A pass device with its body on VSS would need its source on VSS in the nfet unit, and the pfet units tie their wells to their gates. In the running state POR sits at VSS, MH's p-well and gate are at VSS and its junctions are reverse biased by VAG, and no current flows in CP or the stack. RY adds a pole with the input capacitance of M2 far above 10 kHz, and the size step's band-pass runs include it.
 
+The filter starts from supply ramps of 0.1 to 1 ms, those of the start-up bench. A 10 us ramp at ff and a 10 ms ramp at tt, hot_lo and ff leave it in a latch; the sign-off runs no other ramp. The hold acts only after a ramp from 0 V: a dip of the supply to 0.25 V at tt, or a drop to near 0 V for 0.2 ms at 0.4 V and 85 C, leaves the filter latched.
+
 2 Release timing
 ================
 
