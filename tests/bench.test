@@ -43,6 +43,37 @@ test bench-1.2 {follow picks the worse side, high side worse} -body {
 } -result {1 1 1}
 
 # ----------------------------------------------------------------------------
+# Follow row in time, worst level both orders
+# ----------------------------------------------------------------------------
+# follow_hold.sp holds Vy at -60, -45 and +60 mV. With the knee stub the
+# errors are those of bench-1.1, and the worst level must come out on
+# either side of VAG.
+test bench-1.3 {follow_hold picks the worst level, low side worse} -body {
+    set figures [bench bench-1.3 follow_hold [file join $::cases ccii_knee.spice] {an 1.05 ap 1.02}]
+    list [near [dict get $figures err_pct] 4.99895 0.01] [near [dict get $figures err_n60_pct] 4.99895 0.01] \
+         [near [dict get $figures err_n45_pct] 4.99895 0.01] [near [dict get $figures err_p60_pct] 1.99898 0.01]
+} -result {1 1 1 1}
+
+test bench-1.4 {follow_hold picks the worst level, high side worse} -body {
+    set figures [bench bench-1.4 follow_hold [file join $::cases ccii_knee.spice] {an 1.02 ap 1.05}]
+    list [near [dict get $figures err_pct] 4.99895 0.01] [near [dict get $figures err_n60_pct] 1.99898 0.01] \
+         [near [dict get $figures err_p60_pct] 4.99895 0.01]
+} -result {1 1 1}
+
+# X = Y + A sin(2 pi 20 kHz t). The offset taken at 19 us is A sin(2.388)
+# = 0.6845 A, so the error over the window peaks at 1.6845 A / |Vy|, most
+# at -45 mV: 3.743 % for A = 1 mV, and the swing is 2 A.
+test bench-1.5 {follow_hold reads a lasting oscillation against the hand figure} -body {
+    set figures [bench bench-1.5 follow_hold [file join $::cases ccii_oscillating.spice] {amplitude 1m}]
+    list [near [dict get $figures err_pct] 3.743 0.02] [near [dict get $figures err_n45_pct] 3.743 0.02] \
+         [near [dict get $figures swing_n45_mv] 2.0 0.01]
+} -result {1 1 1}
+
+test bench-1.6 {follow_hold fails on a stub without the ccii subcircuit} -body {
+    bench bench-1.6 follow_hold [file join $::cases bias_ideal.spice]
+} -returnCodes error -match glob -result *
+
+# ----------------------------------------------------------------------------
 # Step figures against closed forms
 # ----------------------------------------------------------------------------
 test bench-2.1 {overshoot of a damping of 0.5 is 16.30 %} -body {
