@@ -4,11 +4,12 @@
 * ----------------------------------------------------------------------------
 * The circuit of follow.sp in time: the load and the Y source return to an
 * ideal buffer of VAG. From the operating point at Vy = 0, Vy moves to its
-* value between 20 and 120 us and is held. X is read from 200 to 400 us,
+* value between 20 and 120 us and is held. X is read from 200 to 320 us,
 * so a loop that rings or oscillates with M6 carrying the load current
 * shows in the error. The offset X - Y at Vy = 0, taken at 19 us, is
-* removed, as in the follow bench. A step of at most 0.2 us holds at least
-* ten points a period of the 0.5 MHz oscillation seen at hot_hi.
+* removed, as in the follow bench. A step of at most 0.25 us holds eight
+* points a period of the 0.49 MHz oscillation seen at hot_hi, and the window
+* two periods of the 17 kHz one seen at cold_lo.
 
 * supply and bias
 Vdd   vdd  0    {vdd}
@@ -29,13 +30,13 @@ let index = 0
 foreach level -60m -45m 60m
   alterparam vy_end = $level
   reset
-  tran 0.2u 400u 0 0.2u
+  tran 0.25u 320u 0 0.25u
   let dxy = v(x) - v(y)
   meas tran dxy0 find dxy at=19u
   let error = abs(dxy - dxy0) / abs($level) * 100
-  meas tran err_max max error from=200u to=400u
-  meas tran x_low min v(x) from=200u to=400u
-  meas tran x_high max v(x) from=200u to=400u
+  meas tran err_max max error from=200u to=320u
+  meas tran x_low min v(x) from=200u to=320u
+  meas tran x_high max v(x) from=200u to=320u
   let swing = 1000 * (x_high - x_low)
   if index eq 0
     echo "err_n60_pct = $&err_max"

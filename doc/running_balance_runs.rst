@@ -2,7 +2,7 @@
 nervequad sizer: biquad balance at fast and hot
 ===============================================
 
-The table below was written by ``tclsh studies/running/balance.tcl`` on the schematic netlists of 216dc7c, with the CCII groups of each variant redrawn. Mode ii: V1 and V2 on the VAG net, V3 on a follower of VAG. VO2 is forced to VAG + 0 to 40 mV either way in 2 mV steps. The imbalance is the current that the free filter drives out of VO2 at VO2 = VAG, X - VO2 and the current from VDD are read there (the filter and the bias block, or the filter alone where an ideal source gives VAG), and each sign change of the current in the window is one DC solution; the nearest is given in mV from VAG. ff_hot_lo and ff_hot_hi are ff at 85 C with 0.4 and 0.6 V.
+The table below was written by ``tclsh studies/running/balance.tcl`` on the schematic netlists of e64920b, with the CCII groups of each variant redrawn. Mode ii: V1 and V2 on the VAG net, V3 on a follower of VAG. VO2 is forced to VAG + 0 to 40 mV either way in 2 mV steps. The imbalance is the current that the free filter drives out of VO2 at VO2 = VAG, X - VO2 and the current from VDD are read there (the filter and the bias block, or the filter alone where an ideal source gives VAG), and each sign change of the current in the window is one DC solution; the nearest is given in mV from VAG. ff_hot_lo and ff_hot_hi are ff at 85 C with 0.4 and 0.6 V.
 
 .. list-table::
    :header-rows: 1

@@ -119,6 +119,14 @@ proc ::nq::rst_table {heads rows} {
     return $lines
 }
 
+# A study's record: title, one paragraph and its table
+proc ::nq::write_record {path title text heads rows} {
+    set bar [string repeat = [string length $title]]
+    set lines [list $bar $title $bar "" $text ""]
+    lappend lines {*}[rst_table $heads $rows]
+    ::nq::write_text $path "[join $lines \n]\n"
+}
+
 # ----------------------------------------------------------------------------
 # Kit limits
 # ----------------------------------------------------------------------------

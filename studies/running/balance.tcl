@@ -148,13 +148,11 @@ proc main {argv} {
         }
     }
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-    set title "nervequad sizer: biquad balance at fast and hot"
-    set bar [string repeat = [string length $title]]
-    set lines [list $bar $title $bar "" \
-        "The table below was written by \`\`tclsh studies/running/balance.tcl\`\` on the schematic netlists of $commit, with the CCII groups of each variant redrawn. Mode ii: V1 and V2 on the VAG net, V3 on a follower of VAG. VO2 is forced to VAG + 0 to 40 mV either way in 2 mV steps. The imbalance is the current that the free filter drives out of VO2 at VO2 = VAG, X - VO2 and the current from VDD are read there (the filter and the bias block, or the filter alone where an ideal source gives VAG), and each sign change of the current in the window is one DC solution; the nearest is given in mV from VAG. ff_hot_lo and ff_hot_hi are ff at 85 C with 0.4 and 0.6 V." ""]
-    lappend lines {*}[::nq::rst_table $heads $rows]
-    ::nq::write_text [file join $root doc running_balance_runs.rst] "[join $lines \n]\n"
-    puts "balance: wrote [file join $root doc running_balance_runs.rst]"
+    set record [file join $root doc running_balance_runs.rst]
+    ::nq::write_record $record "nervequad sizer: biquad balance at fast and hot" \
+        "The table below was written by \`\`tclsh studies/running/balance.tcl\`\` on the schematic netlists of $commit, with the CCII groups of each variant redrawn. Mode ii: V1 and V2 on the VAG net, V3 on a follower of VAG. VO2 is forced to VAG + 0 to 40 mV either way in 2 mV steps. The imbalance is the current that the free filter drives out of VO2 at VO2 = VAG, X - VO2 and the current from VDD are read there (the filter and the bias block, or the filter alone where an ideal source gives VAG), and each sign change of the current in the window is one DC solution; the nearest is given in mV from VAG. ff_hot_lo and ff_hot_hi are ff at 85 C with 0.4 and 0.6 V." \
+        $heads $rows
+    puts "balance: wrote $record"
 }
 
 if {[catch {main $argv} message]} {

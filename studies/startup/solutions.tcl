@@ -92,13 +92,11 @@ proc main {argv} {
         puts "solutions: [join $row {  }]"
     }
 
-    set title "nervequad sizer: DC solutions of the biquad, mode ii"
-    set bar [string repeat = [string length $title]]
-    set lines [list $bar $title $bar "" \
-        "The table below was written by \`\`tclsh studies/startup/solutions.tcl $before\`\` on the schematic netlists. VO2 is forced from 0 to VDD in 2 mV steps with V1 and V2 tied to VAG and V3 on a follower of VAG, and each sign change of the forcing current is one DC solution of the free filter. The corners are those of the lock with typical passives." ""]
-    lappend lines {*}[::nq::rst_table $heads $rows]
-    ::nq::write_text [file join $root doc startup_solutions_runs.rst] "[join $lines \n]\n"
-    puts "solutions: wrote [file join $root doc startup_solutions_runs.rst]"
+    set record [file join $root doc startup_solutions_runs.rst]
+    ::nq::write_record $record "nervequad sizer: DC solutions of the biquad, mode ii" \
+        "The table below was written by \`\`tclsh studies/startup/solutions.tcl $before\`\` on the schematic netlists. VO2 is forced from 0 to VDD in 2 mV steps with V1 and V2 tied to VAG and V3 on a follower of VAG, and each sign change of the forcing current is one DC solution of the free filter. The corners are those of the lock with typical passives." \
+        $heads $rows
+    puts "solutions: wrote $record"
 }
 
 if {[catch {main $argv} message]} {
