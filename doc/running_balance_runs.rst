@@ -2,7 +2,7 @@
 nervequad sizer: biquad balance at fast and hot
 ===============================================
 
-The table below was written by ``tclsh studies/running/balance.tcl`` on the schematic netlists of e64920b, with the CCII groups of each variant redrawn. Mode ii: V1 and V2 on the VAG net, V3 on a follower of VAG. VO2 is forced to VAG + 0 to 40 mV either way in 2 mV steps. The imbalance is the current that the free filter drives out of VO2 at VO2 = VAG, X - VO2 and the current from VDD are read there (the filter and the bias block, or the filter alone where an ideal source gives VAG), and each sign change of the current in the window is one DC solution; the nearest is given in mV from VAG. ff_hot_lo and ff_hot_hi are ff at 85 C with 0.4 and 0.6 V.
+The table below was written by ``tclsh studies/running/balance.tcl`` on the schematic netlists of 7bebcaf, with the CCII groups of each variant redrawn. Mode ii: V1 and V2 on the VAG net, V3 on a follower of VAG. VO2 is forced to VAG + 0 to 40 mV either way in 2 mV steps. The imbalance is the current that the free filter drives out of VO2 at VO2 = VAG, X - VO2 and the current from VDD are read there (the filter and the bias block, or the filter alone where an ideal source gives VAG), and each sign change of the current in the window is one DC solution; the nearest is given in mV from VAG, with VO1 (X) there. In the variants eq_m1, eq_m4 and eq_both an ideal copy holds the drain of M1 at A, or of M4 at B, and passes its current on, which removes the drain-voltage difference of that pair; in bare_n every nfet finger of the CCII is drawn without its source and drain junctions. ff_hot_lo and ff_hot_hi are ff at 85 C with 0.4 and 0.6 V; hot_lo and hot_hi are tt at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -14,12 +14,14 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - Supply (uA)
      - Solutions
      - Nearest (mV)
+     - VO1 there (mV)
    * - built
      - ff_hot_lo
      - 52.2
      - +7.6
      - 3.93
      - 0
+     - none
      - none
    * - built
      - ff_hot_hi
@@ -28,6 +30,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 4.30
      - 0
      - none
+     - none
    * - built
      - tt
      - 1.7
@@ -35,6 +38,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.36
      - 1
      - 1
+     - 4.3
    * - built
      - cold_lo
      - -2.1
@@ -42,6 +46,15 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 0.99
      - 1
      - -1
+     - -7.6
+   * - built
+     - hot_lo
+     - -1.1
+     - -0.9
+     - 2.28
+     - 1
+     - -1
+     - -1.9
    * - built
      - hot_hi
      - 7.0
@@ -49,12 +62,14 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.52
      - 1
      - 3
+     - 8.4
    * - vag_80
      - ff_hot_lo
      - 31.7
      - +4.9
      - 3.51
      - 0
+     - none
      - none
    * - vag_80
      - ff_hot_hi
@@ -63,6 +78,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 3.54
      - 0
      - none
+     - none
    * - vag_100
      - ff_hot_lo
      - 14.8
@@ -70,12 +86,14 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 5.79
      - 1
      - 13
+     - 16.9
    * - vag_100
      - ff_hot_hi
      - 64.2
      - +8.8
      - 5.79
      - 0
+     - none
      - none
    * - m5_15
      - ff_hot_lo
@@ -84,12 +102,14 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 4.11
      - 0
      - none
+     - none
    * - m5_15
      - ff_hot_hi
      - 75.2
      - +9.3
      - 4.46
      - 0
+     - none
      - none
    * - m5_15
      - tt
@@ -98,6 +118,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.38
      - 1
      - 1
+     - 3.3
    * - m5_15
      - cold_lo
      - -2.5
@@ -105,6 +126,15 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 1.00
      - 1
      - -1
+     - -8.7
+   * - m5_15
+     - hot_lo
+     - -4.1
+     - -3.0
+     - 2.34
+     - 1
+     - -3
+     - -6.1
    * - m5_15
      - hot_hi
      - 4.5
@@ -112,6 +142,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.58
      - 1
      - 3
+     - 6.4
    * - m5_10
      - ff_hot_lo
      - 10.9
@@ -119,12 +150,14 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 4.18
      - 1
      - 9
+     - 11.3
    * - m5_10
      - ff_hot_hi
      - 64.3
      - +7.7
      - 4.53
      - 0
+     - none
      - none
    * - m5_10
      - tt
@@ -133,6 +166,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.40
      - 1
      - 1
+     - 2.7
    * - m5_10
      - cold_lo
      - -2.8
@@ -140,6 +174,15 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 1.01
      - 1
      - -1
+     - -9.5
+   * - m5_10
+     - hot_lo
+     - -5.8
+     - -4.0
+     - 2.37
+     - 1
+     - -3
+     - -7.2
    * - m5_10
      - hot_hi
      - 3.2
@@ -147,6 +190,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.60
      - 1
      - 1
+     - 3.3
    * - m5_8
      - ff_hot_lo
      - 5.0
@@ -154,12 +198,14 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 4.22
      - 1
      - 3
+     - 4.0
    * - m5_8
      - ff_hot_hi
      - -334033.0
      - -473.8
      - 511.42
      - 0
+     - none
      - none
    * - m5_8
      - tt
@@ -168,6 +214,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 142.38
      - 0
      - none
+     - none
    * - m5_8
      - cold_lo
      - -1017.2
@@ -175,12 +222,22 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 4.59
      - 0
      - none
+     - none
+   * - m5_8
+     - hot_lo
+     - -6.6
+     - -4.6
+     - 2.39
+     - 1
+     - -3
+     - -7.7
    * - m5_8
      - hot_hi
      - -190436.0
      - -429.1
      - 420.82
      - 0
+     - none
      - none
    * - m34_l2
      - ff_hot_lo
@@ -189,12 +246,14 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 5.22
      - 1
      - -5
+     - -5.9
    * - m34_l2
      - ff_hot_hi
      - 47.5
      - +3.9
      - 5.70
      - 0
+     - none
      - none
    * - m34_l2
      - tt
@@ -203,6 +262,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.50
      - 1
      - 1
+     - 3.1
    * - m34_l2
      - cold_lo
      - -1.0
@@ -210,6 +270,15 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 0.87
      - 1
      - -1
+     - -5.4
+   * - m34_l2
+     - hot_lo
+     - -15.3
+     - -7.5
+     - 2.89
+     - 1
+     - -9
+     - -16.7
    * - m34_l2
      - hot_hi
      - -6.3
@@ -217,6 +286,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 3.20
      - 1
      - -3
+     - -5.9
    * - m34_l2_m5
      - ff_hot_lo
      - -4.1
@@ -224,12 +294,14 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 4.48
      - 1
      - -3
+     - -3.6
    * - m34_l2_m5
      - ff_hot_hi
      - 38.0
      - +4.1
      - 4.91
      - 0
+     - none
      - none
    * - m34_l2_m5
      - tt
@@ -238,6 +310,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.24
      - 1
      - 1
+     - 3.0
    * - m34_l2_m5
      - cold_lo
      - -0.7
@@ -245,6 +318,15 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 0.80
      - 1
      - -1
+     - -5.4
+   * - m34_l2_m5
+     - hot_lo
+     - -9.3
+     - -6.1
+     - 2.48
+     - 1
+     - -5
+     - -11.2
    * - m34_l2_m5
      - hot_hi
      - -2.4
@@ -252,3 +334,292 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.76
      - 1
      - -1
+     - -2.5
+   * - eq_m1
+     - ff_hot_lo
+     - 2.4
+     - +0.4
+     - 3.85
+     - 1
+     - 1
+     - 1.6
+   * - eq_m1
+     - ff_hot_hi
+     - 29.2
+     - +4.6
+     - 4.19
+     - 0
+     - none
+     - none
+   * - eq_m1
+     - tt
+     - 1.0
+     - +1.9
+     - 2.36
+     - 1
+     - 1
+     - 3.0
+   * - eq_m1
+     - cold_lo
+     - -1.3
+     - -4.0
+     - 0.99
+     - 1
+     - -1
+     - -5.0
+   * - eq_m1
+     - hot_lo
+     - -5.8
+     - -4.4
+     - 2.28
+     - 1
+     - -3
+     - -7.5
+   * - eq_m1
+     - hot_hi
+     - -0.6
+     - -0.5
+     - 2.51
+     - 1
+     - -1
+     - -1.5
+   * - eq_m4
+     - ff_hot_lo
+     - 18.2
+     - +2.6
+     - 4.11
+     - 1
+     - 19
+     - 23.2
+   * - eq_m4
+     - ff_hot_hi
+     - 33.5
+     - +4.3
+     - 4.63
+     - 0
+     - none
+     - none
+   * - eq_m4
+     - tt
+     - 0.6
+     - +1.1
+     - 2.41
+     - 1
+     - 1
+     - 2.1
+   * - eq_m4
+     - cold_lo
+     - -0.8
+     - -2.7
+     - 0.94
+     - 1
+     - -1
+     - -3.7
+   * - eq_m4
+     - hot_lo
+     - -6.3
+     - -4.5
+     - 2.38
+     - 1
+     - -3
+     - -7.6
+   * - eq_m4
+     - hot_hi
+     - -3.8
+     - -2.5
+     - 2.73
+     - 1
+     - -3
+     - -5.6
+   * - eq_both
+     - ff_hot_lo
+     - -26.1
+     - -4.3
+     - 4.04
+     - 1
+     - -13
+     - -17.4
+   * - eq_both
+     - ff_hot_hi
+     - -27.2
+     - -4.1
+     - 4.55
+     - 1
+     - -13
+     - -17.3
+   * - eq_both
+     - tt
+     - -0.1
+     - -0.1
+     - 2.41
+     - 1
+     - -1
+     - -1.1
+   * - eq_both
+     - cold_lo
+     - -0.1
+     - -0.3
+     - 0.94
+     - 1
+     - -1
+     - -1.3
+   * - eq_both
+     - hot_lo
+     - -10.8
+     - -7.9
+     - 2.37
+     - 1
+     - -5
+     - -12.8
+   * - eq_both
+     - hot_hi
+     - -11.2
+     - -7.7
+     - 2.72
+     - 1
+     - -5
+     - -12.6
+   * - bare_n
+     - ff_hot_lo
+     - 93.8
+     - +12.2
+     - 3.96
+     - 0
+     - none
+     - none
+   * - bare_n
+     - ff_hot_hi
+     - 159.4
+     - +18.0
+     - 4.36
+     - 0
+     - none
+     - none
+   * - bare_n
+     - tt
+     - 1.7
+     - +3.1
+     - 2.36
+     - 1
+     - 1
+     - 4.3
+   * - bare_n
+     - cold_lo
+     - -8.1
+     - -24.1
+     - 1.02
+     - 1
+     - -5
+     - -29.3
+   * - bare_n
+     - hot_lo
+     - 10.5
+     - +7.2
+     - 2.27
+     - 1
+     - 5
+     - 13.0
+   * - bare_n
+     - hot_hi
+     - 20.3
+     - +13.2
+     - 2.51
+     - 1
+     - 11
+     - 25.9
+   * - n_l2_m5
+     - ff_hot_lo
+     - -10.1
+     - -1.6
+     - 4.07
+     - 1
+     - -7
+     - -9.0
+   * - n_l2_m5
+     - ff_hot_hi
+     - 21.8
+     - +3.2
+     - 4.42
+     - 1
+     - 17
+     - 21.1
+   * - n_l2_m5
+     - tt
+     - 0.7
+     - +1.4
+     - 2.38
+     - 1
+     - 1
+     - 2.5
+   * - n_l2_m5
+     - cold_lo
+     - -1.4
+     - -5.5
+     - 0.99
+     - 1
+     - -1
+     - -6.5
+   * - n_l2_m5
+     - hot_lo
+     - -10.2
+     - -8.4
+     - 2.35
+     - 1
+     - -5
+     - -13.5
+   * - n_l2_m5
+     - hot_hi
+     - -4.7
+     - -3.7
+     - 2.59
+     - 1
+     - -3
+     - -6.7
+   * - p_l4_n_l2
+     - ff_hot_lo
+     - -15.9
+     - -2.9
+     - 3.85
+     - 1
+     - -9
+     - -12.2
+   * - p_l4_n_l2
+     - ff_hot_hi
+     - 5.4
+     - +0.9
+     - 4.18
+     - 1
+     - 3
+     - 4.1
+   * - p_l4_n_l2
+     - tt
+     - 0.5
+     - +1.2
+     - 2.25
+     - 1
+     - 1
+     - 2.3
+   * - p_l4_n_l2
+     - cold_lo
+     - -0.9
+     - -4.1
+     - 0.92
+     - 1
+     - -1
+     - -5.1
+   * - p_l4_n_l2
+     - hot_lo
+     - -10.2
+     - -9.2
+     - 2.23
+     - 1
+     - -5
+     - -14.2
+   * - p_l4_n_l2
+     - hot_hi
+     - -6.3
+     - -5.5
+     - 2.46
+     - 1
+     - -3
+     - -8.5

@@ -5,7 +5,8 @@
 * V1 and V2 sit on the VAG net and V3 on a follower of VAG. VO2 is forced
 * through Rforce to VAG + Voff, Voff from -40 to +40 mV in 2 mV steps. The
 * current that holds VO2 at VAG is the filter's imbalance there; each sign
-* change of it within the window is one DC solution near VAG. The study
+* change of it within the window is one DC solution near VAG, and VO1
+* (X, since R1 carries no DC) is read at the nearest one. The study
 * writes the supply and instance lines, because the variants take VAG from
 * the bias block or from an ideal source.
 
@@ -26,6 +27,7 @@ let supply = -i(vdd)[mid] * 1e6
 let vagv = v(vag)[mid]
 let count = 0
 let nearest = 99
+let vo1 = 99
 let k = 1
 while k < points
   let before = cur[k-1]
@@ -35,6 +37,7 @@ while k < points
     let at = 2 * k - 41
     if abs(at) lt abs(nearest)
       let nearest = at
+      let vo1 = at + (v(x)[k] - v(vo2)[k]) * 1000
     end
   end
   let k = k + 1
@@ -45,5 +48,6 @@ echo "idd_ua = $&supply"
 echo "vag = $&vagv"
 echo "solutions = $&count"
 echo "nearest_mv = $&nearest"
+echo "vo1_mv = $&vo1"
 .endc
 .end

@@ -11,7 +11,10 @@ foreach part {design lock netlist tile ngspice gmid ccii passive biquad bias} {
 # Variants
 # ----------------------------------------------------------------------------
 # Name, VAG source (bias, or an ideal source this many mV under VDD) and the
-# CCII groups redrawn as {group fingers ?W L?}
+# CCII edits: {group fingers ?W L?} redraws a group, {equalize M1} holds
+# M1's drain at A and {equalize M4} M4's drain at B through an ideal copy
+# and 1 kohm (under 1 mV at these currents), each passing its current on to
+# its own node. {bare} drops the junctions (AD, AS, PD, PS) of every nfet.
 set variants {
     built      bias {}
     vag_80     80   {}
@@ -21,12 +24,19 @@ set variants {
     m5_8       bias {{M5 8} {M7 8}}
     m34_l2     bias {{M3 21 8 2} {M4 21 8 2}}
     m34_l2_m5  bias {{M3 30 8 2} {M4 30 8 2} {M5 15} {M7 15}}
+    eq_m1      bias {{equalize M1}}
+    eq_m4      bias {{equalize M4}}
+    eq_both    bias {{equalize M1} {equalize M4}}
+    bare_n     bias {{bare}}
+    n_l2_m5    bias {{M3 21 8 2} {M4 21 8 2} {M6 63 8 2} {M8 63 8 2} {M5 15} {M7 15}}
+    p_l4_n_l2  bias {{M1 72 4 4} {M2 72 4 4} {M3 21 8 2} {M4 21 8 2} {M6 63 8 2} {M8 63 8 2} {M5 15} {M7 15}}
 }
 set corners {
     ff_hot_lo  {ff 0.4 85}
     ff_hot_hi  {ff 0.6 85}
     tt         {tt 0.5 27}
     cold_lo    {tt 0.4 -40}
+    hot_lo     {tt 0.4 85}
     hot_hi     {tt 0.6 85}
 }
 
@@ -63,6 +73,52 @@ proc redraw {text group count {w ""} {l ""}} {
     join [concat [lrange $lines 0 [expr {$first - 1}]] $drawn [lrange $lines [expr {$last + 1}] end]] \n
 }
 
+# Drain of one group held at another node's voltage, current passed on
+proc equalize {text group} {
+    switch -- $group {
+        M1 {lassign {B A B1} drain held moved}
+        M4 {lassign {A B A4} drain held moved}
+        default {error "equalize takes M1 or M4, not $group"}
+    }
+    set count 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp "^X${group}_\\d+ $drain " $line]} {
+            regsub " $drain " $line " $moved " line
+            incr count
+        }
+        if {$line eq ".ends ccii"} {
+            lappend lines "E$moved ${moved}r 0 $held 0 1" \
+                "R$moved ${moved}r ${moved}e 1k" \
+                "V$moved $moved ${moved}e 0" \
+                "F$moved 0 $drain V$moved 1"
+        }
+        lappend lines $line
+    }
+    if {$count == 0} {
+        error "ccii netlist has no group $group on $drain"
+    }
+    # The first operating point needs more plain iterations than gmin steps
+    join [concat [list ".option itl1=5000"] $lines] \n
+}
+
+# Every nfet finger without its source and drain junctions
+proc bare {text} {
+    set lines {}
+    set count 0
+    foreach line [split $text \n] {
+        if {[string match "X* *nfet_01v8_lvt *" $line]} {
+            regsub {AD=\S+ AS=\S+ PD=\S+ PS=\S+} $line "AD=0 AS=0 PD=0 PS=0" line
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$count == 0} {
+        error "ccii netlist has no nfet finger"
+    }
+    join $lines \n
+}
+
 proc netlists {root folder edits} {
     file mkdir $folder
     set paths {}
@@ -70,7 +126,13 @@ proc netlists {root folder edits} {
         set text [::nq::read_text [file join $root netlist $cell.spice] "$cell netlist"]
         if {$cell eq "ccii"} {
             foreach edit $edits {
-                set text [redraw $text {*}$edit]
+                if {[lindex $edit 0] eq "equalize"} {
+                    set text [equalize $text [lindex $edit 1]]
+                } elseif {$edit eq "bare"} {
+                    set text [bare $text]
+                } else {
+                    set text [redraw $text {*}$edit]
+                }
             }
         }
         set path [file join $folder $cell.spice]
@@ -126,12 +188,12 @@ proc main {argv} {
     }
     ::nq::ngspice::pool $decks [::nq::workers] "balance study"
 
-    set heads [list Variant Corner {Imbalance (nA)} {X - VO2 (mV)} {Supply (uA)} {Solutions} {Nearest (mV)}]
+    set heads [list Variant Corner {Imbalance (nA)} {X - VO2 (mV)} {Supply (uA)} {Solutions} {Nearest (mV)} {VO1 there (mV)}]
     set rows {}
     foreach {name vag edits} $variants {
         dict for {corner setting} [corners_of $vag] {
             set figures [::nq::ngspice::figures [file join $runs $name $corner]]
-            foreach key {imbalance_na offset_mv idd_ua solutions nearest_mv} {
+            foreach key {imbalance_na offset_mv idd_ua solutions nearest_mv vo1_mv} {
                 if {![dict exists $figures $key]} {
                     error "$name $corner printed no $key"
                 }
@@ -142,7 +204,8 @@ proc main {argv} {
                 [format %+.1f [dict get $figures offset_mv]] \
                 [format %.2f [dict get $figures idd_ua]] \
                 [format %.0f [dict get $figures solutions]] \
-                [expr {[dict get $figures solutions] == 0 ? "none" : [format %+.0f $nearest]}]]
+                [expr {[dict get $figures solutions] == 0 ? "none" : [format %+.0f $nearest]}] \
+                [expr {[dict get $figures solutions] == 0 ? "none" : [format %+.1f [dict get $figures vo1_mv]]}]]
             lappend rows $row
             puts "balance: [join $row {  }]"
         }
@@ -150,12 +213,14 @@ proc main {argv} {
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
     set record [file join $root doc running_balance_runs.rst]
     ::nq::write_record $record "nervequad sizer: biquad balance at fast and hot" \
-        "The table below was written by \`\`tclsh studies/running/balance.tcl\`\` on the schematic netlists of $commit, with the CCII groups of each variant redrawn. Mode ii: V1 and V2 on the VAG net, V3 on a follower of VAG. VO2 is forced to VAG + 0 to 40 mV either way in 2 mV steps. The imbalance is the current that the free filter drives out of VO2 at VO2 = VAG, X - VO2 and the current from VDD are read there (the filter and the bias block, or the filter alone where an ideal source gives VAG), and each sign change of the current in the window is one DC solution; the nearest is given in mV from VAG. ff_hot_lo and ff_hot_hi are ff at 85 C with 0.4 and 0.6 V." \
+        "The table below was written by \`\`tclsh studies/running/balance.tcl\`\` on the schematic netlists of $commit, with the CCII groups of each variant redrawn. Mode ii: V1 and V2 on the VAG net, V3 on a follower of VAG. VO2 is forced to VAG + 0 to 40 mV either way in 2 mV steps. The imbalance is the current that the free filter drives out of VO2 at VO2 = VAG, X - VO2 and the current from VDD are read there (the filter and the bias block, or the filter alone where an ideal source gives VAG), and each sign change of the current in the window is one DC solution; the nearest is given in mV from VAG, with VO1 (X) there. In the variants eq_m1, eq_m4 and eq_both an ideal copy holds the drain of M1 at A, or of M4 at B, and passes its current on, which removes the drain-voltage difference of that pair; in bare_n every nfet finger of the CCII is drawn without its source and drain junctions. ff_hot_lo and ff_hot_hi are ff at 85 C with 0.4 and 0.6 V; hot_lo and hot_hi are tt at 85 C." \
         $heads $rows
     puts "balance: wrote $record"
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr "balance: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "balance: $message"
+        exit 1
+    }
 }
