@@ -105,6 +105,9 @@ dict set design target biquad {
 # LK at VSS; left floating, it stalls the operating point at ss and -40 C.
 # More MLEAK fingers slow DB and the VAG loop rings more.
 #
+# RV puts a zero of its own into the VAG loop's output pole on CVAG, which
+# keeps the loop's margin with the filter on VAG at ss, 0.4 V and 85 C.
+#
 # The power-on release pins the CCII's Y in the biquad to VAG through MH
 # while POR stands above VAG. CP carries POR up with a supply ramp and the
 # stack MP1 to MP6 on IBN drains it once the reference runs, so that the
@@ -161,7 +164,8 @@ dict set design target bias {
         RZ     {unit res  units 16  a N    b CM}
         CC     {unit mim  units 1   a CM   b VAG}
         RL     {unit res  units 1   a LK   b VSS}
-        CVAG   {unit mim  units 10  a VAG  b VSS}
+        RV     {unit res  units 4   a VAG  b VC}
+        CVAG   {unit mim  units 10  a VC   b VSS}
         CP     {unit mim  a POR  b VDD}
     }
     release         CP

@@ -17,7 +17,7 @@ The ports are listed below.
    * - VDD, VSS
      - supply, 0.4 to 0.6 V; VSS is the substrate
    * - VAG
-     - analog ground, buffered copy of VAGR; 10 mim_unit (about 8 pF) to VSS inside the block
+     - analog ground, buffered copy of VAGR; 10 mim_unit (about 8 pF) to VSS through 4 res_unit inside the block
    * - HOLD
      - power-on hold of the CCII's Y input, pinned to VAG after a supply ramp and open once the block runs; tied to VAG where no filter hangs on it
 
@@ -194,7 +194,7 @@ Each finger is a repeat of the leaf unit named, and the fingers of a group share
      - PS1 to PS5, VSS
      - slow discharge of POR, in series
 
-The passive parts are R (32 res_unit, VDD to NR), CU (1 mim_unit, SX to VDD), RZ (16 res_unit, N to CM), CC (1 mim_unit, CM to VAG), CVAG (10 mim_unit, VAG to VSS) and CP (18 mim_unit, POR to VDD, chosen by the size step).
+The passive parts are R (32 res_unit, VDD to NR), CU (1 mim_unit, SX to VDD), RZ (16 res_unit, N to CM), CC (1 mim_unit, CM to VAG), RV (4 res_unit, VAG to VC), CVAG (10 mim_unit, VC to VSS) and CP (18 mim_unit, POR to VDD, chosen by the size step).
 
 3 Sizing
 ========
@@ -230,7 +230,7 @@ With the kit's coefficients the chosen resistor gives 14.82 nA at the cold corne
 
 The supply current at the hot corner (tt, 0.6 V, 85 C) is held to 4.2 uA. Before the power-on release the size step gave 2.898 uA as simulated (CCII 1.578 uA, bias 1.320 uA) and 3.308 uA with the kit's tc (CCII 1.797 uA, bias 1.510 uA). The release's stack draws reference current at 85 C, and with it the block draws 1.186 uA at hot_hi on the schematic ("nervequad sizer: biquad power-up", section 7); the size step's figures with the release are not quoted here. The CCII's branches copy the replica, so its current with tc is scaled by the ratio of the replica currents with and without tc.
 
-The VAG impedance at 10 kHz is held by hand at tt. The nodal equations of the buffer are solved at 10 kHz from the operating point of one finger of each group (gm, gmbs, gds and the gate, body and junction capacitances), with the reference's nets as AC ground and the heavy load of the impedance bench. The size step gave 3.486 kohm by hand against 3.681 kohm from benches/vag_zout.sp, 5.3 % apart, within the 20 % of the design file. Test bias-7.7 repeats the comparison at tt.
+The VAG impedance at 10 kHz is held by hand at tt. The nodal equations of the buffer are solved at 10 kHz from the operating point of one finger of each group (gm, gmbs, gds and the gate, body and junction capacitances), with the reference's nets as AC ground and the heavy load of the impedance bench. The size step gave 3.527 kohm by hand against 3.724 kohm from benches/vag_zout.sp, 5.3 % apart, within the 20 % of the design file. Test bias-7.7 repeats the comparison at tt.
 
 4 Law
 =====
@@ -283,7 +283,7 @@ The replica alone rises 8.8 % from 0.4 to 0.6 V at tt and -40 C, and 18.6 % at s
 6 Sign-off figures
 ==================
 
-``signoff run signoff/nervequad.toml`` on the layout of the commit that carries this record gave the figures below, on the extracted netlist of the block. The supply current and VAG are the running point of benches/bias.sp with VAG unloaded. The ring is the worst of four steps of benches/vag_step.sp (section 7), and the start-up figures are the worse of the two loads of benches/bias_startup.sp (section 8). The table was taken before the power-on release; with it the block draws 1.186 uA at hot_hi on the schematic ("nervequad sizer: biquad power-up", section 7), and the current figures of ``signoff/pending`` are those of the block as built.
+``signoff sim signoff/nervequad.toml vag_zout vag_step bandpass_vag bias bias_startup`` on the layout of the commit that carries this record gave the figures below, on the extracted netlist of the block. The supply current and VAG are the running point of benches/bias.sp with VAG unloaded. The ring is the worst of four steps of benches/vag_step.sp (section 7), and the start-up figures are the worse of the two loads of benches/bias_startup.sp (section 8). The table holds the power-on release and RV.
 
 .. list-table::
    :header-rows: 1
@@ -297,93 +297,95 @@ The replica alone rises 8.8 % from 0.4 to 0.6 V at tt and -40 C, and 18.6 % at s
      - Start-up, Idd (%)
      - Start-up, VAG (%)
    * - tt
-     - 1.271
-     - 309.4
+     - 1.262
+     - 309.7
      - -12.9
-     - 4.58
-     - 30.5
-     - -0.002
-     - +0.001
+     - 4.72
+     - 26.5
+     - +0.438
+     - -0.034
    * - cold_lo
      - 0.501
      - 122.7
      - +47.4
-     - 33.61
-     - 14.8
-     - +0.044
-     - +0.009
+     - 34.15
+     - 12.3
+     - +0.188
+     - +0.013
    * - cold_hi
-     - 0.739
+     - 0.738
      - 320.7
      - -32.1
-     - 9.79
-     - 30.0
-     - -0.010
-     - +0.002
+     - 9.98
+     - 25.5
+     - +0.136
+     - +0.003
    * - hot_lo
-     - 1.092
-     - 292.9
-     - +20.9
-     - 10.63
-     - 18.5
-     - -0.001
-     - -0.000
+     - 0.983
+     - 296.7
+     - +20.6
+     - 13.13
+     - 14.6
+     - +3.487
+     - -0.384
    * - hot_hi
-     - 1.320
-     - 491.7
-     - -17.3
-     - 6.33
-     - 25.7
-     - +0.001
-     - +0.000
+     - 1.185
+     - 495.5
+     - -17.1
+     - 7.83
+     - 21.2
+     - +3.603
+     - -0.237
    * - ss
-     - 1.022
-     - 251.2
-     - -15.6
-     - 7.08
-     - 30.5
-     - -0.003
-     - +0.001
+     - 1.009
+     - 251.7
+     - -15.5
+     - 7.39
+     - 26.1
+     - +0.728
+     - -0.076
    * - ff
-     - 1.576
-     - 367.3
+     - 1.570
+     - 367.5
      - -11.4
-     - 3.31
-     - 29.1
-     - -0.000
-     - +0.000
+     - 3.38
+     - 26.0
+     - +0.265
+     - -0.016
    * - rc_high
-     - 1.115
-     - 313.9
+     - 1.107
+     - 314.1
      - -12.6
-     - 6.13
-     - 25.7
-     - -0.002
-     - +0.001
+     - 6.31
+     - 21.6
+     - +0.451
+     - -0.035
    * - rc_low
-     - 1.479
-     - 304.2
+     - 1.469
+     - 304.4
      - -13.2
-     - 3.34
-     - 35.6
-     - -0.000
-     - -0.000
+     - 3.44
+     - 31.7
+     - +0.421
+     - -0.034
 
-The supply change misses at every corner (section 5). The VAG impedance misses at cold_lo and hot_lo, and the ring at every corner but cold_lo and hot_lo. DRC, LVS and extraction of the block pass (section 10).
+The supply change misses at every corner (section 5). The VAG impedance misses at cold_lo and hot_lo, and the ring at tt, cold_hi, ss, ff and rc_low. DRC, LVS and extraction of the block pass (section 10).
 
 7 VAG impedance and stability
 =============================
 
-The impedance row holds |Z| of VAG at 10 kHz under the heavy load (70 pF and 250 kohm to 50 mV above the running VAG, the largest VAG load of the biquad's modes) to 2 % of R, 10.13 kohm for 4 res_unit. The load draws about 200 nA out of VAG, which MOUT must carry on top of MSINK's current, so at -40 C and 0.4 V MOUT runs on what is left of MSINK's current, and its gm sets 33.6 kohm after extraction. At tt the hand calculation of section 3 agrees with the schematic within 5.3 %.
+The impedance row holds the magnitude of the impedance of VAG at 10 kHz under the heavy load (70 pF and 250 kohm to 50 mV above the running VAG, the largest VAG load of the biquad's modes) to 2 % of R, 10.13 kohm for 4 res_unit. The load draws about 200 nA out of VAG, which MOUT must carry on top of MSINK's current, so at -40 C and 0.4 V MOUT runs on what is left of MSINK's current, and its gm sets 33.6 kohm after extraction. At tt the hand calculation of section 3 agrees with the schematic within 5.3 %.
 
-The ring row shows the stability of the loop with the VAG MiM alone (2 pF outside) and with the heavy load. A 50 nA step is drawn from VAG and then pushed into it. VAG first swings out on its capacitance and returns to a settled deviation, and a loop short of phase margin swings back past it. The ring is that swing back in % of the first swing beyond the settled value, the decay of the loop's pole pair: 23 % at 45 degrees of margin (damping 0.42), 9 % at 60 degrees. Tests bias-5.8 and bias-5.9 hold the bench to the decay of series and parallel RLC blocks of known damping within 2 % and 0.3 points, with each load the worse one in turn. After extraction the heavy load rings 14.8 to 35.6 %, so the margin is about 34 to 53 degrees and no corner oscillates. The schematic rings 13 to 25 % (section 2 of the runs record), so the wiring capacitance of the extracted block adds 5 to 8 points at tt, cold_hi and ss.
+The ring row shows the stability of the loop with the VAG MiM alone (2 pF outside) and with the heavy load. A 50 nA step is drawn from VAG and then pushed into it. VAG first swings out on its capacitance and returns to a settled deviation, and a loop short of phase margin swings back past it. The ring is that swing back in % of the first swing beyond the settled value, the decay of the loop's pole pair: 23 % at 45 degrees of margin (damping 0.42), 9 % at 60 degrees. Tests bias-5.8 and bias-5.9 hold the bench to the decay of series and parallel RLC blocks of known damping within 2 % and 0.3 points, with each load the worse one in turn. After extraction the heavy load rings 12.3 to 31.7 % (section 6), so the margin is about 37 to 55 degrees and no corner oscillates.
+
+RV, 4 res_unit (507 kohm) in series with CVAG, puts a zero at about 39 kHz into the loop's output pole on CVAG. The filter hangs on VAG through C1 and R2 and through the source of its input, and without RV the extracted buffer's resonance showed in the band-pass at ss, 0.4 V and 85 C: f0 50.69 kHz, Q 3.60, against 9.62 kHz with the block on its schematic (design review, finding R21). With RV the row f0_bp_vag_ss_hot reads 9.34 kHz with Q 1.17, the ring falls by 2.6 to 4.7 points at every corner, and the impedance at 10 kHz moves by at most 0.04 kohm (cold_hi 9.98 kohm against 9.94), against the CI run of 7bebcaf. Probe runs of the extracted block with its netlist edited, not kept, gave f0 and Q within 0.01 kHz and 0.03 of these for 2 to 6 res_unit, and Q 1.83 for one.
 
 A second CC unit moves the dominant pole down. On the schematic it brings the ring under 11 % at every corner and raises the impedance to 34.4 kohm at cold_lo, 10.60 kohm at cold_hi and 11.39 kohm at hot_lo (section 3 of the runs record), so it trades one row for the other and is not built. The pole at DA and DB, loaded by the gates and bodies of 144 MSINK and 48 MLEAK fingers, is the second pole of the loop, and a sink copied from a smaller node is the lever left for both rows.
 
 8 Start-up
 ==========
 
-benches/bias_startup.sp ramps VDD from 0 to the corner's supply in 100 us and holds it to 3 ms, once with 2 pF on VAG and once with the heavy load, and compares the supply current and VAG at 3 ms with the running point of each. After extraction both stay within 0.06 % of the running point at every corner (section 6), against 5 % of the rows bias_startup_idd and bias_startup_vag. At ss, 0.4 V and -40 C, the slowest start of the reference (row bias_startup_cold), the current ends 0.052 % under its running point with 2 pF and 0.030 % over it with the heavy load, and VAG within 0.03 %. MU draws current from VAGR only while SX is high, and in the running state MK holds SX at VSS, so the start-up device adds no current to the reference once it runs.
+benches/bias_startup.sp ramps VDD from 0 to the corner's supply in 100 us and holds it to 3 ms, once with 2 pF on VAG and once with the heavy load, and compares the supply current and VAG at 3 ms with the running point of each. After extraction the current ends within 3.61 % and VAG within 0.39 % of the running point at every corner, worst at 85 C (section 6), against 5 % of the rows bias_startup_idd and bias_startup_vag. At ss, 0.4 V and -40 C, the slowest start of the reference (row bias_startup_cold), the current ends 0.119 % over its running point with 2 pF and 0.377 % over it with the heavy load, and VAG within 0.04 %. MU draws current from VAGR only while SX is high, and in the running state MK holds SX at VSS, so the start-up device adds no current to the reference once it runs.
 
 9 CCII with the bias block
 ==========================
@@ -429,7 +431,7 @@ Against the former stand-in (80.3 % and 18.5 %), the bias block gives 85.7 % at 
 10 Layout
 =========
 
-The layout step tiles the block from the leaf cells in columns of one group each, with R, RZ and RL as res_unit strings and CU, CC, CVAG and CP as mim_unit arrays. Every DTMOS finger has its own n-well tied to its gate, and every nfet_dt finger its own p-well in a deep n-well tied to VDD. Before the release, the block occupied 188,220 um2 in a bounding box of about 498 by 378 um. With MH, the MP stack and the 18 units of CP it occupies 272,230 um2 (``signoff run --only drc,lvs,pex`` on the working tree of this change), because the tiler still places every group in one row of columns. The biquad's area estimate keeps 20,000 um2 for it. DRC, LVS and extraction of the block pass in the sign-off of the commit that carries this record.
+The layout step tiles the block from the leaf cells in columns of one group each, with R, RZ, RL and RV as res_unit strings and CU, CC, CVAG and CP as mim_unit arrays. Every DTMOS finger has its own n-well tied to its gate, and every nfet_dt finger its own p-well in a deep n-well tied to VDD. Before the release, the block occupied 188,220 um2 in a bounding box of about 498 by 378 um. With MH, the MP stack, the 18 units of CP and RV it occupies 280,160 um2 (``signoff run --only drc,lvs,pex`` on the working tree of this change), because the tiler still places every group in one row of columns. The biquad's area estimate keeps 20,000 um2 for it. DRC, LVS and extraction of the block pass in the sign-off of the commit that carries this record.
 
 11 Open points
 ==============

@@ -204,3 +204,11 @@ After the bias block and the biquad's sizing landed, the plan was changed in its
      - At ff and 85 C, at either supply, the filter has no running state: VAG sits 62 mV under VDD and the Z copy error from the X - Y offset outgrows R2.
      - high
      - Open; rows f0_bp_ff_hot and startup_settle_ff_hot.
+   * - R20
+     - With Vy held at -60 mV (-45 mV at cold_lo) and 100 kohm on X, the CCII's X oscillates: the fast path through B and M6 is positive feedback with gain over unity once M6 sinks the load.
+     - high
+     - Open; row follow_hold ("nervequad sizer: X loop with the follow load held").
+   * - R21
+     - At ss, 0.4 V and 85 C the band-pass peaked near 50 kHz: the filter on VAG took the VAG buffer's resonance, whose margin the extracted block's parasitics had eaten.
+     - high
+     - Mended by RV, 4 res_unit in series with CVAG; rows f0_bp_vag and f0_bp_vag_ss_hot.

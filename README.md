@@ -1,6 +1,6 @@
 # nervequad sizer
 
-The nervequad sizer sizes and lays out an ultra-low-voltage universal biquad for audio-band sensor filtering in SKY130. It is a Tcl program driven by ngspice control scripts. The blocks are an eight-transistor DTMOS current conveyor (CCII+), the single-CCII+ universal biquad of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section IV) with a 10 kHz band-pass centre, and its bias block. They run from a supply of 0.4 to 0.6 V with every transistor in weak inversion. The filter starts from supply ramps of 0.1 to 1 ms, those of its start-up bench; a 10 us ramp at ff and a 10 ms ramp at tt, hot_lo and ff leave it in a latch ("nervequad sizer: biquad power-up", section 1), and at ff and 85 C it has no running state at either supply ("nervequad sizer: running state at fast and hot").
+The nervequad sizer sizes and lays out an ultra-low-voltage universal biquad for audio-band sensor filtering in SKY130. It is a Tcl program driven by ngspice control scripts. The blocks are an eight-transistor DTMOS current conveyor (CCII+), the single-CCII+ universal biquad of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section IV) with a 10 kHz band-pass centre, and its bias block. They run from a supply of 0.4 to 0.6 V with every transistor in weak inversion. The filter starts from supply ramps of 0.1 to 1 ms, those of its start-up bench; a 10 us ramp at ff and a 10 ms ramp at tt, hot_lo and ff leave it in a latch ("nervequad sizer: biquad power-up", section 1), and at ff and 85 C it has no running state at either supply ("nervequad sizer: running state at fast and hot"). With Y held at -60 mV (-45 mV at cold_lo) and the follow row's 100 kohm on X, the CCII's X oscillates ("nervequad sizer: X loop with the follow load held").
 
 Layouts are tiled in Magic 8.3 from hand-drawn leaf cells in `cells/`. The sizing result is the only input of the netlist and layout steps.
 
@@ -21,7 +21,7 @@ The cost of CI is given in the table below, from the `.ci/run` of commit 3977c39
 |---|---|---|
 | Install | nothing missing on this machine | 0 min 1 s |
 | `make` | 42 ngspice runs of the bias sizing (12 runs of the resistor candidates, 12 runs of the release candidates, 2 hot runs, 14 runs of the supply and impedance benches at seven corners, the hand-check deck and the cold start-up), 16 of the CCII sizing loop (four benches at four corners), 5 schematic runs of the biquad, one Magic run | 4 min 46 s |
-| `tclsh tests/all.tcl` | 386 tests and two listed misses (388 since biquad-7.3 and 7.4), in child processes on both workers, a rebuild of the 15 gm/ID tables in five processes and of the passive table among them | 1 min 21 s |
+| `tclsh tests/all.tcl` | 399 tests and two listed misses, in child processes on both workers, a rebuild of the 15 gm/ID tables in five processes and of the passive table among them | 1 min 21 s |
 | `signoff run signoff/nervequad.toml` | 124 bench runs, DRC, LVS and extraction of 14 cells, 5 planted faults; `report.json` gives 1877 s to the spec rows, 26, 10 and 9 s to DRC, LVS and extraction and 117 s to the faults, partly at once | 33 min 15 s |
 | `.ci/run` on a clean clone | all of the above | 39 min 23 s |
 
@@ -66,7 +66,7 @@ Nine studies run outside the flow and outside `make`. They write their records o
 | Feasibility | `tclsh studies/feasibility/feasibility.tcl ?DESIGN?` | `doc/feasibility.rst`, the lowest supply at which the follow row holds at each process corner and temperature of the lock and at the skew corners of the tables |
 | Bias block | `tclsh studies/bias/block.tcl ?RECORD?` | `doc/bias_block_runs.rst`, the law of the signed-off bias block at five process corners, three temperatures and three supplies, the two crossings among them, its supply change, VAG impedance and ring at the lock's corners with typical passives, and study variants against the supply change and the ring (115 ngspice runs, 8 min on three workers at commit ebd8ebf) |
 | Biquad DC solutions | `tclsh studies/startup/solutions.tcl ?COMMIT?` | `doc/startup_solutions_runs.rst`, the DC solutions of the biquad in mode ii at the lock's corners with typical passives, counted by forcing VO2, for the working tree and an earlier commit |
-| Biquad balance at fast and hot | `tclsh studies/running/balance.tcl` | `doc/running_balance_runs.rst`, the current that the free filter returns at VO2 = VAG in mode ii, X - VO2, the supply current and the DC solutions within 40 mV of VAG, for the built CCII and for redrawn M3 to M7 and a lower VAG, at ff and 85 C and three corners of the lock (34 ngspice runs, 55 s on eight workers) |
+| Biquad balance at fast and hot | `tclsh studies/running/balance.tcl` | `doc/running_balance_runs.rst`, the current that the free filter returns at VO2 = VAG in mode ii, X - VO2, the supply current and the DC solutions within 40 mV of VAG, for the built CCII, for redrawn M1 to M8 and a lower VAG, and with the drain-voltage difference of M1 or M4 or the nfet junctions taken out, at ff and 85 C and three corners of the lock (34 ngspice runs, 55 s on eight workers) |
 | VAG buffer | `tclsh studies/bias/buffer.tcl` | `doc/vag_buffer_runs.rst`, output impedance, offset, current, loop margin, kick and start-up of the VAG buffer in `studies/bias/buffer.sp` at the corners and three crossings, with a hand calculation of the impedance at tt |
 
 ## 2 Tools
