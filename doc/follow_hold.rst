@@ -28,7 +28,7 @@ X is driven back to itself along two paths that share M1 and B:
      - positive
      - fast: B is a diode node
 
-Near DC the A path wins by the gain at A. The B path's gain is (I1 / I3) gm6 R at X, and when M6 sinks the load current IL = -Vy / 100 kohm its gm6 is at least IL / (n UT), so the B path alone has a gain of at least (I1 / I3) (-Vy) / (n UT), about 2 at Vy = -60 mV, whatever the load. Above the frequency where the compensated A path falls under it, the feedback at X is positive. At 27 and 85 C that gives the oscillation of a few hundred kHz; at cold_lo, where A slews slowly through CC, it gives a slow cycle at Vy = -45 mV in which X falls away as soon as the A path lets go. At Vy = -60 mV at cold_lo, X sits 63 mV above VSS and M6 leaves saturation, which takes away part of the B path's gain. Near Vy = 0 and at +60 mV, where M5 carries the load, the B path stays under the A path and X holds.
+Near DC the A path wins by the gain at A. The B path's gain is (I1 / I3) gm6 R at X, and when M6 sinks the load current IL = -Vy / 100 kohm its gm6 is at least IL / (n UT), so the B path alone has a gain of at least (I1 / I3) (-Vy) / (n UT), about 2 at Vy = -60 mV, whatever the load. Above the frequency where the compensated A path falls under it, the feedback at X is positive. At 27 and 85 C that gives the oscillation of a few hundred kHz; at cold_lo, where A slews slowly through CC, it gives a slow cycle at Vy = -45 mV in which X falls away as soon as the A path lets go. At Vy = -60 mV at cold_lo, where X holds, it sits 63 mV (about 3 UT) above VSS; whether M6's short VDS there takes gain from the B path was not run apart. Near Vy = 0 and at +60 mV, where M5 carries the load, the B path stays under the A path and X holds.
 
 The B path is also what sinks the load: X falls, M1 draws more, B rises and M6 carries the load current, with the A path trimming the error. A mend must take the B path under unity above the A path's crossover at every corner without slowing the A path, which sets the rows x_loop_bandwidth, loop_margin and x_loop_overshoot, and without taking away the sink.
 
