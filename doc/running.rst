@@ -54,7 +54,27 @@ The offset has three parts, which the study's variants take apart (figures at ff
 
 With both drain parts removed (eq_both) the offset is -4.1 mV at ff, 0.6 V, 85 C and -7.7 to -7.9 mV at tt and 85 C, and the filter then settles 5 to 13 mV below VAG with VO1 12.6 to 17.4 mV below it, over the 10 mV of the start-up row. The built sizing meets that row at hot_lo (VO1 -1.9 mV) only because the positive drain parts cancel the junction part at 0.4 V. The drain parts change with VDD, the junction part with temperature and process (at 85 C it is -8.1 mV at hot_lo against -4.7 mV at ff, 0.6 V), so no one sizing holds the sum within a few mV at 0.4 and 0.6 V, tt and ff, at 85 C.
 
-More VSD for M5 and M7 would make the Z copy less sensitive, but costs supply current: M1 and M2 take their current from VSG = VDD - VAG, and 20 mV more VSG raised the filter's own current from 3.54 to 5.79 uA in attempt 1; the filter and the bias block draw 4.30 uA at ff, 0.6 V, 85 C of the 5 uA limit. A lower VAG at ff and 85 C alone is not enough either (attempt 1).
+More VSD for M5 and M7 at ff and 85 C means a lower VAG there. At a fixed current a lower VAG costs supply current: M1 and M2 take their current from VSG = VDD - VAG, and 20 mV more VSG raised the filter's own current from 3.54 to 5.79 uA in attempt 1; the filter and the bias block draw 4.30 uA at ff, 0.6 V, 85 C of the 5 uA limit. At a fixed current VAG moves down only with the current density of the replica REP, which sets it, and of M1 and M2, which copy it (attempts 6 and 7). The density moves VDD - VAG by about the same at both ends of the range, where the rows bound it from both sides at 0.4 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Bound
+     - Built
+     - REP, M1, M2 at three times the density
+   * - cold_lo (tt, 0.4 V, -40 C)
+     - VAG high enough that X at Vy = -60 mV leaves M6 its VDS: VDD - VAG no more than about 280 mV (follow_err 7.9 % at 277 mV, 31.6 % at 330 mV)
+     - 277.3 mV
+     - 315.9 mV (a third of the fingers), 329.5 mV (L 6)
+   * - ff, 0.4 and 0.6 V, 85 C
+     - VSD of M5 and M7 for the Z copy: both rows met at 110 mV with the offset of attempt 4 (attempt 7), no running state at 62 mV
+     - 62.3 mV
+     - 102.4 mV (a third of the fingers), 110.4 mV (L 6)
+
+The replica's VSG spans 215 mV from cold_lo to ff and 85 C, and the rows leave a window of about 170 mV. A density step moves both ends alike (+38.6 and +40.1 mV for a third of the fingers, +52.2 and +48.1 mV at L 6), so it slides the window but does not narrow it. Narrowing it takes a steeper law, and the replica's VSG moves by about 36 mV for a factor e of current at either end (the study's third of the fingers: 38.6 and 40.1 mV for a factor of 3). Some 40 mV more at ff and 85 C thus needs three times the current there, against 4.30 of 5 uA; some 40 mV less at cold_lo needs a third of the current there, where x_loop_bandwidth is already under its limit (37.8 kHz) and M6's quiescent current is sized for the follow load. The figures of the window are from the balance study and the follow runs of attempts 6 and 7.
+
+The second bound is the offset at hot_lo. With the drain parts cut by the nfets at L 2 (attempts 4, 5 and 7) the junction part is left alone at 85 C, and VO1 settles 12.9 to 14.2 mV below VAG at hot_lo whatever VDD - VAG is (103 mV in attempt 4, 158 mV in attempt 7), because VO1 carries the offset itself as well as VO2's deviation.
 
 3 Attempts
 ==========
@@ -100,10 +120,60 @@ Each attempt moves one lever by a large step, on the schematic netlists, with th
      - a solution 9 mV below VAG, VO1 -12.2 mV
      - a solution 3 mV above VAG, VO1 +4.1 mV
      - hot_lo VO1 -14.2 mV and hot_hi -8.5 mV; twice the input pair's area
+   * - 6
+     - REP and MA of the bias block and M1, M2, M9 and M10 at three times the current density, so that VAG moves down with every current ratio kept
+     - a third of the fingers (in_w3); L 2 to 6 (in_l6)
+     - in_w3: no solution (28.4 nA); in_l6: f0 7.74 kHz with Q 3.44, VO1 +20.5 mV
+     - in_w3: no solution (42.2 nA); in_l6: latched (a solution 17 mV above VAG, VO1 +36.0 mV)
+     - VAG at cold_lo 84.1 mV (in_w3) and 70.5 mV (in_l6) against 122.7 mV; follow_err at cold_lo 31.6 % (in_l6, at most 10, 7.93 % as built)
+   * - 7
+     - as 6 at L 6, with the edits of 4
+     - L 6 and the edits of 4 (in_l6_n_l2)
+     - f0 10.07 kHz, Q 1.14; start-up 5.24 mV (both rows met)
+     - f0 10.27 kHz, Q 1.16; start-up 1.45 mV (both rows met)
+     - cold_lo: VAG 70.5 mV, follow_err 16.0 %, the band-pass latched; hot_lo start-up 13.42 mV (met as built); Q 0.86 to 1.01 at the eight other corners of the lock against 1.10 to 1.51 as built
 
-Steps 1 to 3 leave the 0.6 V case without a solution. Steps 4 and 5 give both cases a solution within the 40 mV of the band-pass bench, and step 5 brings the 0.6 V case within 10 mV, but both move hot_lo, where the start-up row holds as built, past its 10 mV. The rows stay unmet with the figures of section 1.
+Steps 1 to 3 leave the 0.6 V case without a solution. Steps 4 and 5 give both cases a solution within the 40 mV of the band-pass bench, and step 5 brings the 0.6 V case within 10 mV, but both move hot_lo, where the start-up row holds as built, past its 10 mV. Step 6 is the premise check of section 2: VAG moves down at every corner alike, and the cold corner loses the follow row before ff and 85 C gains a running state at 0.6 V. Step 7 meets both rows at ff and 85 C on the schematic, with 110 mV of VDD - VAG and the offset of step 4, and loses cold_lo and hot_lo. The rows stay unmet with the figures of section 1.
+
+The f0, Q and start-up figures of steps 6 and 7 are from ``signoff sim signoff/nervequad.toml follow bandpass --schematic`` and ``signoff sim signoff/nervequad.toml startup --schematic --corner ff --at temp=85 --at vdd=0.4,0.6`` (and ``--corner hot_lo``) on a working tree of 542d1dd with netlist/bias.spice and netlist/ccii.spice edited as in the study's variants; the solutions, VO1 and VAG are the study's. The study's VO1 at the solution of step 7 at ff, 0.4 V, 85 C, -5.8 mV, and the start-up bench's final VO1 there, -5.24 mV, are two simulations of the same point, as are the study's VAG at cold_lo as built, 122.7 mV, and the follow bench's, 122.72 mV.
 
 4 Open points
 =============
 
-The mend needs an X - Y offset within a few mV at 85 C at 0.4 and 0.6 V and at tt and ff, which the three parts of section 2 do not give with any sizing run, or more VSD for M5 and M7 at ff and 85 C within the 5 uA limit. Neither is found. The crossings of the filter at ff and 85 C are these two rows; the other crossings were run on the CCII alone ("nervequad sizer: bias block datasheet", section 9).
+A mend needs, at 0.4 V, about 110 mV of VDD - VAG at ff and 85 C with VAG no lower than about 120 mV at cold_lo, that is a replica VSG that spans no more than about 170 mV from tt, -40 C to ff, 85 C at the currents the rows need, where the DTMOS replica of M1 spans 215 mV (section 2); and an X - Y offset within a few mV at hot_lo once the drain parts are cut (attempts 4, 5 and 7). Neither is found with the devices and the current of the plan, and the rows stay unmet with the figures of section 1. The filter's crossings are in section 5.
+
+5 Crossings on the filter
+=========================
+
+The crossings of the specification's box, run on the filter as built with ``signoff sim signoff/nervequad.toml bandpass startup --schematic --corner ss --at temp=-40 --at vdd=0.4,0.6`` on 542d1dd; the fast and hot pair is section 1. The start-up figures are the worst of the six modes and two ramps; the limits are those of the lock's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f0 (kHz), Q
+     - Start-up settle (mV)
+     - Release (ms)
+     - Recovery (mV)
+   * - ss, 0.4 V, -40 C
+     - 7.89, 3.08
+     - 66.3 (at most 10)
+     - 8.55 (at most 6.5)
+     - 63.8 (at most 10)
+   * - ss, 0.6 V, -40 C
+     - 12.47, 1.44
+     - 142.2
+     - 8.81
+     - 261.8
+   * - ff, 0.4 V, 85 C
+     - latched
+     - 336.6
+     - not read
+     - not read
+   * - ff, 0.6 V, 85 C
+     - latched
+     - 61.5
+     - not read
+     - not read
+
+The sf, 0.4 V, -40 C and fs, 0.4 V, 85 C crossings were not run on the filter: the corners of ``signoff sim`` are those of the lock, which hold no sf or fs, and the corner study runs the CCII's benches only. On the CCII alone they miss the follow row ("nervequad sizer: bias block datasheet", section 9).

@@ -2,13 +2,14 @@
 nervequad sizer: biquad balance at fast and hot
 ===============================================
 
-The table below was written by ``tclsh studies/running/balance.tcl`` on the schematic netlists of 7bebcaf, with the CCII groups of each variant redrawn. Mode ii: V1 and V2 on the VAG net, V3 on a follower of VAG. VO2 is forced to VAG + 0 to 40 mV either way in 2 mV steps. The imbalance is the current that the free filter drives out of VO2 at VO2 = VAG, X - VO2 and the current from VDD are read there (the filter and the bias block, or the filter alone where an ideal source gives VAG), and each sign change of the current in the window is one DC solution; the nearest is given in mV from VAG, with VO1 (X) there. In the variants eq_m1, eq_m4 and eq_both an ideal copy holds the drain of M1 at A, or of M4 at B, and passes its current on, which removes the drain-voltage difference of that pair; in bare_n every nfet finger of the CCII is drawn without its source and drain junctions. ff_hot_lo and ff_hot_hi are ff at 85 C with 0.4 and 0.6 V; hot_lo and hot_hi are tt at 85 C.
+The table below was written by ``tclsh studies/running/balance.tcl`` on the schematic netlists of 542d1dd, with the CCII and bias groups of each variant redrawn. Mode ii: V1 and V2 on the VAG net, V3 on a follower of VAG. VO2 is forced to VAG + 0 to 40 mV either way in 2 mV steps. The imbalance is the current that the free filter drives out of VO2 at VO2 = VAG, X - VO2 and the current from VDD are read there (the filter and the bias block, or the filter alone where an ideal source gives VAG), and each sign change of the current in the window is one DC solution; the nearest is given in mV from VAG, with VO1 (X) there. In the variants eq_m1, eq_m4 and eq_both an ideal copy holds the drain of M1 at A, or of M4 at B, and passes its current on, which removes the drain-voltage difference of that pair; in bare_n every nfet finger of the CCII is drawn without its source and drain junctions. In in_w3 and in_l6 the bias block's REP and MA and the CCII's M1, M2, M9 and M10 run at about three times the current density (in_w3 with a third of the fingers, M9 and M10 at one each; in_l6 at L 6 um), so that VAG moves down while the currents keep their ratios; in_l6_n_l2 adds the edits of n_l2_m5. The in_l6 variants give the first operating point 5000 plain iterations, without which gmin stepping fails at cold_lo. ff_hot_lo and ff_hot_hi are ff at 85 C with 0.4 and 0.6 V; hot_lo and hot_hi are tt at 85 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Variant
      - Corner
+     - VDD - VAG (mV)
      - Imbalance (nA)
      - X - VO2 (mV)
      - Supply (uA)
@@ -17,6 +18,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - VO1 there (mV)
    * - built
      - ff_hot_lo
+     - 62.3
      - 52.2
      - +7.6
      - 3.93
@@ -25,6 +27,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - built
      - ff_hot_hi
+     - 62.4
      - 104.1
      - +13.3
      - 4.30
@@ -33,6 +36,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - built
      - tt
+     - 190.3
      - 1.7
      - +3.1
      - 2.36
@@ -41,6 +45,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 4.3
    * - built
      - cold_lo
+     - 277.3
      - -2.1
      - -6.6
      - 0.99
@@ -49,6 +54,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -7.6
    * - built
      - hot_lo
+     - 103.3
      - -1.1
      - -0.9
      - 2.28
@@ -57,6 +63,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -1.9
    * - built
      - hot_hi
+     - 104.6
      - 7.0
      - +5.0
      - 2.52
@@ -65,6 +72,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 8.4
    * - vag_80
      - ff_hot_lo
+     - 80.0
      - 31.7
      - +4.9
      - 3.51
@@ -73,6 +81,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - vag_80
      - ff_hot_hi
+     - 80.0
      - 79.0
      - +11.1
      - 3.54
@@ -81,6 +90,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - vag_100
      - ff_hot_lo
+     - 100.0
      - 14.8
      - +2.1
      - 5.79
@@ -89,6 +99,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 16.9
    * - vag_100
      - ff_hot_hi
+     - 100.0
      - 64.2
      - +8.8
      - 5.79
@@ -97,6 +108,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - m5_15
      - ff_hot_lo
+     - 62.3
      - 23.1
      - +3.2
      - 4.11
@@ -105,6 +117,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - m5_15
      - ff_hot_hi
+     - 62.4
      - 75.2
      - +9.3
      - 4.46
@@ -113,6 +126,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - m5_15
      - tt
+     - 190.3
      - 1.2
      - +2.2
      - 2.38
@@ -121,6 +135,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 3.3
    * - m5_15
      - cold_lo
+     - 277.3
      - -2.5
      - -7.7
      - 1.00
@@ -129,6 +144,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -8.7
    * - m5_15
      - hot_lo
+     - 103.3
      - -4.1
      - -3.0
      - 2.34
@@ -137,6 +153,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -6.1
    * - m5_15
      - hot_hi
+     - 104.6
      - 4.5
      - +3.1
      - 2.58
@@ -145,6 +162,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 6.4
    * - m5_10
      - ff_hot_lo
+     - 62.3
      - 10.9
      - +1.5
      - 4.18
@@ -153,6 +171,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 11.3
    * - m5_10
      - ff_hot_hi
+     - 62.4
      - 64.3
      - +7.7
      - 4.53
@@ -161,6 +180,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - m5_10
      - tt
+     - 190.3
      - 0.9
      - +1.6
      - 2.40
@@ -169,6 +189,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.7
    * - m5_10
      - cold_lo
+     - 277.3
      - -2.8
      - -8.5
      - 1.01
@@ -177,6 +198,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -9.5
    * - m5_10
      - hot_lo
+     - 103.3
      - -5.8
      - -4.0
      - 2.37
@@ -185,6 +207,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -7.2
    * - m5_10
      - hot_hi
+     - 104.6
      - 3.2
      - +2.1
      - 2.60
@@ -193,6 +216,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 3.3
    * - m5_8
      - ff_hot_lo
+     - 62.3
      - 5.0
      - +0.7
      - 4.22
@@ -201,6 +225,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 4.0
    * - m5_8
      - ff_hot_hi
+     - 62.4
      - -334033.0
      - -473.8
      - 511.42
@@ -209,6 +234,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - m5_8
      - tt
+     - 190.3
      - -41603.8
      - -276.1
      - 142.38
@@ -217,6 +243,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - m5_8
      - cold_lo
+     - 277.3
      - -1017.2
      - -101.0
      - 4.59
@@ -225,6 +252,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - m5_8
      - hot_lo
+     - 103.3
      - -6.6
      - -4.6
      - 2.39
@@ -233,6 +261,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -7.7
    * - m5_8
      - hot_hi
+     - 104.6
      - -190436.0
      - -429.1
      - 420.82
@@ -241,6 +270,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - m34_l2
      - ff_hot_lo
+     - 62.3
      - -6.8
      - -0.6
      - 5.22
@@ -249,6 +279,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -5.9
    * - m34_l2
      - ff_hot_hi
+     - 62.4
      - 47.5
      - +3.9
      - 5.70
@@ -257,6 +288,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - m34_l2
      - tt
+     - 190.3
      - 1.3
      - +2.0
      - 2.50
@@ -265,6 +297,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 3.1
    * - m34_l2
      - cold_lo
+     - 277.3
      - -1.0
      - -4.4
      - 0.87
@@ -273,6 +306,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -5.4
    * - m34_l2
      - hot_lo
+     - 103.3
      - -15.3
      - -7.5
      - 2.89
@@ -281,14 +315,16 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -16.7
    * - m34_l2
      - hot_hi
+     - 104.6
      - -6.3
      - -2.9
-     - 3.20
+     - 3.21
      - 1
      - -3
      - -5.9
    * - m34_l2_m5
      - ff_hot_lo
+     - 62.3
      - -4.1
      - -0.5
      - 4.48
@@ -297,6 +333,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -3.6
    * - m34_l2_m5
      - ff_hot_hi
+     - 62.4
      - 38.0
      - +4.1
      - 4.91
@@ -305,6 +342,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - m34_l2_m5
      - tt
+     - 190.3
      - 0.9
      - +1.9
      - 2.24
@@ -313,6 +351,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 3.0
    * - m34_l2_m5
      - cold_lo
+     - 277.3
      - -0.7
      - -4.4
      - 0.80
@@ -321,6 +360,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -5.4
    * - m34_l2_m5
      - hot_lo
+     - 103.3
      - -9.3
      - -6.1
      - 2.48
@@ -329,6 +369,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -11.2
    * - m34_l2_m5
      - hot_hi
+     - 104.6
      - -2.4
      - -1.5
      - 2.76
@@ -337,6 +378,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -2.5
    * - eq_m1
      - ff_hot_lo
+     - 62.3
      - 2.4
      - +0.4
      - 3.85
@@ -345,6 +387,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 1.6
    * - eq_m1
      - ff_hot_hi
+     - 62.4
      - 29.2
      - +4.6
      - 4.19
@@ -353,6 +396,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - eq_m1
      - tt
+     - 190.3
      - 1.0
      - +1.9
      - 2.36
@@ -361,6 +405,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 3.0
    * - eq_m1
      - cold_lo
+     - 277.3
      - -1.3
      - -4.0
      - 0.99
@@ -369,6 +414,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -5.0
    * - eq_m1
      - hot_lo
+     - 103.3
      - -5.8
      - -4.4
      - 2.28
@@ -377,6 +423,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -7.5
    * - eq_m1
      - hot_hi
+     - 104.6
      - -0.6
      - -0.5
      - 2.51
@@ -385,6 +432,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -1.5
    * - eq_m4
      - ff_hot_lo
+     - 62.3
      - 18.2
      - +2.6
      - 4.11
@@ -393,6 +441,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 23.2
    * - eq_m4
      - ff_hot_hi
+     - 62.4
      - 33.5
      - +4.3
      - 4.63
@@ -401,6 +450,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - eq_m4
      - tt
+     - 190.3
      - 0.6
      - +1.1
      - 2.41
@@ -409,6 +459,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.1
    * - eq_m4
      - cold_lo
+     - 277.3
      - -0.8
      - -2.7
      - 0.94
@@ -417,6 +468,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -3.7
    * - eq_m4
      - hot_lo
+     - 103.3
      - -6.3
      - -4.5
      - 2.38
@@ -425,6 +477,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -7.6
    * - eq_m4
      - hot_hi
+     - 104.6
      - -3.8
      - -2.5
      - 2.73
@@ -433,6 +486,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -5.6
    * - eq_both
      - ff_hot_lo
+     - 62.3
      - -26.1
      - -4.3
      - 4.04
@@ -441,6 +495,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -17.4
    * - eq_both
      - ff_hot_hi
+     - 62.4
      - -27.2
      - -4.1
      - 4.55
@@ -449,6 +504,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -17.3
    * - eq_both
      - tt
+     - 190.3
      - -0.1
      - -0.1
      - 2.41
@@ -457,6 +513,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -1.1
    * - eq_both
      - cold_lo
+     - 277.3
      - -0.1
      - -0.3
      - 0.94
@@ -465,6 +522,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -1.3
    * - eq_both
      - hot_lo
+     - 103.3
      - -10.8
      - -7.9
      - 2.37
@@ -473,6 +531,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -12.8
    * - eq_both
      - hot_hi
+     - 104.6
      - -11.2
      - -7.7
      - 2.72
@@ -481,6 +540,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -12.6
    * - bare_n
      - ff_hot_lo
+     - 62.3
      - 93.8
      - +12.2
      - 3.96
@@ -489,6 +549,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - bare_n
      - ff_hot_hi
+     - 62.4
      - 159.4
      - +18.0
      - 4.36
@@ -497,6 +558,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - none
    * - bare_n
      - tt
+     - 190.3
      - 1.7
      - +3.1
      - 2.36
@@ -505,6 +567,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 4.3
    * - bare_n
      - cold_lo
+     - 277.3
      - -8.1
      - -24.1
      - 1.02
@@ -513,6 +576,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -29.3
    * - bare_n
      - hot_lo
+     - 103.3
      - 10.5
      - +7.2
      - 2.27
@@ -521,6 +585,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 13.0
    * - bare_n
      - hot_hi
+     - 104.6
      - 20.3
      - +13.2
      - 2.51
@@ -529,6 +594,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 25.9
    * - n_l2_m5
      - ff_hot_lo
+     - 62.3
      - -10.1
      - -1.6
      - 4.07
@@ -537,6 +603,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -9.0
    * - n_l2_m5
      - ff_hot_hi
+     - 62.4
      - 21.8
      - +3.2
      - 4.42
@@ -545,6 +612,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 21.1
    * - n_l2_m5
      - tt
+     - 190.3
      - 0.7
      - +1.4
      - 2.38
@@ -553,6 +621,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.5
    * - n_l2_m5
      - cold_lo
+     - 277.3
      - -1.4
      - -5.5
      - 0.99
@@ -561,6 +630,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -6.5
    * - n_l2_m5
      - hot_lo
+     - 103.3
      - -10.2
      - -8.4
      - 2.35
@@ -569,6 +639,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -13.5
    * - n_l2_m5
      - hot_hi
+     - 104.6
      - -4.7
      - -3.7
      - 2.59
@@ -577,6 +648,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -6.7
    * - p_l4_n_l2
      - ff_hot_lo
+     - 62.3
      - -15.9
      - -2.9
      - 3.85
@@ -585,6 +657,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -12.2
    * - p_l4_n_l2
      - ff_hot_hi
+     - 62.4
      - 5.4
      - +0.9
      - 4.18
@@ -593,6 +666,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 4.1
    * - p_l4_n_l2
      - tt
+     - 190.3
      - 0.5
      - +1.2
      - 2.25
@@ -601,6 +675,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - 2.3
    * - p_l4_n_l2
      - cold_lo
+     - 277.3
      - -0.9
      - -4.1
      - 0.92
@@ -609,6 +684,7 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -5.1
    * - p_l4_n_l2
      - hot_lo
+     - 103.3
      - -10.2
      - -9.2
      - 2.23
@@ -617,9 +693,172 @@ The table below was written by ``tclsh studies/running/balance.tcl`` on the sche
      - -14.2
    * - p_l4_n_l2
      - hot_hi
+     - 104.6
      - -6.3
      - -5.5
      - 2.46
      - 1
      - -3
      - -8.5
+   * - in_w3
+     - ff_hot_lo
+     - 102.4
+     - 28.4
+     - +14.1
+     - 3.42
+     - 0
+     - none
+     - none
+   * - in_w3
+     - ff_hot_hi
+     - 102.8
+     - 42.2
+     - +19.7
+     - 3.78
+     - 0
+     - none
+     - none
+   * - in_w3
+     - tt
+     - 234.0
+     - 1.7
+     - +3.1
+     - 2.63
+     - 1
+     - 1
+     - 4.2
+   * - in_w3
+     - cold_lo
+     - 315.9
+     - -3.5
+     - -7.3
+     - 1.13
+     - 1
+     - -1
+     - -8.3
+   * - in_w3
+     - hot_lo
+     - 148.7
+     - -0.3
+     - -0.4
+     - 2.34
+     - 1
+     - -1
+     - -1.4
+   * - in_w3
+     - hot_hi
+     - 150.0
+     - 4.2
+     - +5.6
+     - 2.60
+     - 1
+     - 3
+     - 9.0
+   * - in_l6
+     - ff_hot_lo
+     - 110.4
+     - 14.7
+     - +8.3
+     - 3.52
+     - 1
+     - 9
+     - 20.5
+   * - in_l6
+     - ff_hot_hi
+     - 110.7
+     - 23.3
+     - +12.9
+     - 3.87
+     - 1
+     - 17
+     - 36.0
+   * - in_l6
+     - tt
+     - 245.8
+     - 1.3
+     - +2.2
+     - 2.77
+     - 1
+     - 1
+     - 3.3
+   * - in_l6
+     - cold_lo
+     - 329.5
+     - -3.8
+     - -5.8
+     - 1.22
+     - 2
+     - -3
+     - -9.0
+   * - in_l6
+     - hot_lo
+     - 158.0
+     - -2.1
+     - -2.8
+     - 2.42
+     - 1
+     - -1
+     - -3.8
+   * - in_l6
+     - hot_hi
+     - 159.3
+     - 1.4
+     - +1.9
+     - 2.69
+     - 1
+     - 1
+     - 3.0
+   * - in_l6_n_l2
+     - ff_hot_lo
+     - 110.4
+     - -4.4
+     - -2.7
+     - 3.72
+     - 1
+     - -3
+     - -5.8
+   * - in_l6_n_l2
+     - ff_hot_hi
+     - 110.7
+     - 1.3
+     - +0.7
+     - 4.06
+     - 1
+     - 1
+     - 1.9
+   * - in_l6_n_l2
+     - tt
+     - 245.8
+     - 0.4
+     - +0.8
+     - 2.79
+     - 1
+     - 1
+     - 1.9
+   * - in_l6_n_l2
+     - cold_lo
+     - 329.5
+     - -2.3
+     - -4.6
+     - 1.24
+     - 1
+     - -1
+     - -5.6
+   * - in_l6_n_l2
+     - hot_lo
+     - 158.0
+     - -6.5
+     - -10.0
+     - 2.49
+     - 1
+     - -3
+     - -12.9
+   * - in_l6_n_l2
+     - hot_hi
+     - 159.3
+     - -4.3
+     - -6.5
+     - 2.75
+     - 1
+     - -3
+     - -9.5

@@ -63,4 +63,39 @@ test running-2.2 {a netlist without an nfet is an error} -body {
     bare ".subckt ccii VDD VSS X Y Z VAG\nXM1_0 B X VDD X sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=2 AS=2 PD=9 PS=9\n.ends ccii"
 } -returnCodes error -result {ccii netlist has no nfet finger}
 
+# ----------------------------------------------------------------------------
+# Redrawn groups and the cell of an edit
+# ----------------------------------------------------------------------------
+proc bias_netlist {} {
+    read_file [file join $::cases balance_bias.spice]
+}
+
+test running-3.1 {a bias edit redraws REP at L 6, the CCII stays} -body {
+    set edits {{bias REP 3 4 6} {M1 1}}
+    set bias [edit_cell [bias_netlist] bias $edits]
+    set ccii [edit_cell [case_netlist] ccii $edits]
+    list [lines_matching $bias {^XREP_}] [llength [lines_matching $bias {^XMA_0 .* L=2 }]] \
+        [llength [lines_matching $ccii {^XM1_}]] [llength [lines_matching $ccii {^XM4_}]]
+} -result {{{XREP_0 VAGR VAGR VDD VAGR sky130_fd_pr__pfet_01v8_lvt W=4 L=6 AD=2.0 AS=2.0 PD=9 PS=9} {XREP_1 VAGR VAGR VDD VAGR sky130_fd_pr__pfet_01v8_lvt W=4 L=6 AD=2.0 AS=2.0 PD=9 PS=9} {XREP_2 VAGR VAGR VDD VAGR sky130_fd_pr__pfet_01v8_lvt W=4 L=6 AD=2.0 AS=2.0 PD=9 PS=9}} 1 1 2}
+
+test running-3.2 {a CCII edit leaves the bias netlist as read} -body {
+    expr {[edit_cell [bias_netlist] bias {{M1 1} {equalize M4} {bare}}] eq [bias_netlist]}
+} -result 1
+
+test running-3.3 {a bias edit of a group the block lacks is an error} -body {
+    edit_cell [bias_netlist] bias {{bias MX 2}}
+} -returnCodes error -result {netlist has no group MX}
+
+test running-3.4 {a CCII group is not looked for in the bias netlist} -body {
+    edit_cell [bias_netlist] bias {{REP 2}}
+} -result [bias_netlist]
+
+test running-3.5 {iterations lead the CCII netlist} -body {
+    lindex [split [edit_cell [case_netlist] ccii {{iterations 5000}}] \n] 0
+} -result {.option itl1=5000}
+
+test running-3.6 {iterations that are no whole number are an error} -body {
+    edit_cell [case_netlist] ccii {{iterations 5k}}
+} -returnCodes error -result {iterations takes a whole number, not '5k'}
+
 cleanupTests

@@ -66,7 +66,7 @@ Nine studies run outside the flow and outside `make`. They write their records o
 | Feasibility | `tclsh studies/feasibility/feasibility.tcl ?DESIGN?` | `doc/feasibility.rst`, the lowest supply at which the follow row holds at each process corner and temperature of the lock and at the skew corners of the tables |
 | Bias block | `tclsh studies/bias/block.tcl ?RECORD?` | `doc/bias_block_runs.rst`, the law of the signed-off bias block at five process corners, three temperatures and three supplies, the two crossings among them, its supply change, VAG impedance and ring at the lock's corners with typical passives, and study variants against the supply change and the ring (115 ngspice runs, 8 min on three workers at commit ebd8ebf) |
 | Biquad DC solutions | `tclsh studies/startup/solutions.tcl ?COMMIT?` | `doc/startup_solutions_runs.rst`, the DC solutions of the biquad in mode ii at the lock's corners with typical passives, counted by forcing VO2, for the working tree and an earlier commit |
-| Biquad balance at fast and hot | `tclsh studies/running/balance.tcl` | `doc/running_balance_runs.rst`, the current that the free filter returns at VO2 = VAG in mode ii, X - VO2, the supply current and the DC solutions within 40 mV of VAG, for the built CCII, for redrawn M1 to M8 and a lower VAG, and with the drain-voltage difference of M1 or M4 or the nfet junctions taken out, at ff and 85 C and three corners of the lock (34 ngspice runs, 55 s on eight workers) |
+| Biquad balance at fast and hot | `tclsh studies/running/balance.tcl` | `doc/running_balance_runs.rst`, the current that the free filter returns at VO2 = VAG in mode ii, X - VO2, the supply current and the DC solutions within 40 mV of VAG, and VDD - VAG, for the built CCII, for redrawn M1 to M10, a lower VAG and a replica and input pair at three times the current density, and with the drain-voltage difference of M1 or M4 or the nfet junctions taken out, at ff and 85 C, tt, cold_lo, hot_lo and hot_hi (94 ngspice runs, 4 min on six workers) |
 | VAG buffer | `tclsh studies/bias/buffer.tcl` | `doc/vag_buffer_runs.rst`, output impedance, offset, current, loop margin, kick and start-up of the VAG buffer in `studies/bias/buffer.sp` at the corners and three crossings, with a hand calculation of the impedance at tt |
 
 ## 2 Tools
