@@ -73,7 +73,113 @@ Each attempt moves one lever by a large step. The figures are from ``signoff sim
 
 Attempt 1 quiets the eight corners of the fast oscillation, and attempt 2 the cold cycle as well, but a capacitor on B slows the A path as much as the B path, and both lose the loop rows where they hold now. Attempt 3 slows M6 and M8 alone, which keeps the A path's margin, but M6 then no longer adds to the loop's gain near crossover, and the bandwidth falls at every corner. Probe decks of the follow_hold circuit on the schematic, not kept, moved two more levers: M9 and M10 at 16 fingers each (I3 / I1 from 1.11 to 1.44) hold all nine corners with 5 pF on B, but raise the filter's current at ff, 0.6 V, 85 C from 4.30 to 5.15 uA and the filter's X - Y offset at cold_lo from -6.6 to -9.2 mV; with M6 and M8 at 48 fingers beside them, to keep the output current, cold_lo loses the load (65.1 %). No mend is built, and the row stays in ``signoff/pending``.
 
+Attempts 4 and 5 follow attempt 3 with the compensation cut to win the bandwidth back. M6 and M8 have their gates on a node BF behind R_BF res_unit from B, with C_BF mim_unit from BF to VSS; RC stays at 2 res_unit and CC is cut from 16 mim_unit. In attempt 4 M6 and M8 keep their unit, gate and body on BF. In attempt 5 they are plain nfets with the body on VSS (the nfet unit), 63 fingers each in 5a, 126 in 5b and 5c and 189 in 5d, so that no body junction current flows through R_BF. The figures are from ``signoff sim signoff/nervequad.toml follow_hold loop --schematic`` (attempt 5 with follow besides) on working trees of 542d1dd with netlist/ccii.spice edited, VAG from the bias block on its schematic. x_loop_bandwidth is listed where it falls under 100 kHz at one of the five corners where the row holds as built (tt, rc_low, hot_lo, hot_hi, ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - R_BF (res_unit)
+     - C_BF (mim_unit)
+     - CC (mim_unit)
+     - follow_hold over 10 % (%)
+     - x_loop_bandwidth under 100 kHz (kHz)
+     - loop_margin (deg)
+   * - 4a
+     - 4
+     - 12
+     - 8
+     - none
+     - tt 75, hot_lo 64, hot_hi 66, ff 81
+     - 29.6 to 48.5, under 45 at seven
+   * - 4b
+     - 4
+     - 24
+     - 6
+     - cold_hi 24.6
+     - tt 93, hot_lo 77, hot_hi 81
+     - 30.0 to 47.8, under 45 at seven
+   * - 4c
+     - 4
+     - 24
+     - 4
+     - cold_lo 10.7, cold_hi 24.0
+     - none
+     - 30.4 to 47.8, under 45 at seven
+   * - 4d
+     - 4
+     - 36
+     - 6
+     - cold_lo 24.9, cold_hi 51.5, rc_high 19.4
+     - tt 92, hot_lo 76, hot_hi 79, ff 99
+     - 30.5 to 47.9, under 45 at seven
+   * - 4e
+     - 4
+     - 36
+     - 4
+     - cold_lo 24.4, cold_hi 60.0, rc_high 12.2
+     - none
+     - 31.0 to 48.0, under 45 at seven
+   * - 4f
+     - 2
+     - 36
+     - 6
+     - cold_lo 20.2, cold_hi 44.7, rc_high 12.6
+     - hot_lo 89, hot_hi 93
+     - 21.0 to 38.0, under 45 at all nine
+   * - 4g
+     - 3
+     - 24
+     - 5
+     - cold_lo 10.2, cold_hi 22.7, ss 100.0
+     - hot_lo 99
+     - 26.2 to 43.8, under 45 at all nine
+   * - 4h
+     - 8
+     - 24
+     - 8
+     - cold_lo 42.4, cold_hi 26.5, hot_lo 10.3, rc_high 15.8
+     - tt 62, rc_low 84, hot_lo 49, hot_hi 51, ff 66
+     - 38.8 to 55.5, under 45 at cold_lo and cold_hi
+   * - 4i
+     - 16
+     - 12
+     - 3
+     - cold_lo 41.8, cold_hi 11.1, hot_lo 40.0, hot_hi 23.8
+     - none
+     - 47.4 to 65.5
+   * - 5a
+     - 16
+     - 12
+     - 3
+     - over 10 at all but hot_hi; cold_lo 99.7
+     - hot_lo 98
+     - 37.2 to 65.2, under 45 at cold_lo and cold_hi
+   * - 5b
+     - 16
+     - 12
+     - 3
+     - cold_lo 98.8, cold_hi 87.4, ss 46.3
+     - none
+     - 42.1 to 59.0, under 45 at cold_lo and cold_hi
+   * - 5c
+     - 16
+     - 12
+     - 8
+     - cold_lo 98.8, cold_hi 87.5, ss 46.9
+     - tt 54, rc_low 74, hot_lo 50, hot_hi 52, ff 56
+     - 35.0 to 57.2, under 45 at cold_lo and cold_hi
+   * - 5d
+     - 16
+     - 12
+     - 3
+     - cold_lo 96.8, cold_hi 82.6
+     - none
+     - 44.3 to 57.9, under 45 at cold_hi
+
+With CC at 8 mim_unit the filtered loop holds the load at every corner (4a) but is slower than built at four of the five corners where the bandwidth row holds. Cutting CC to 3 to 6 mim_unit wins the bandwidth back, and then the A path alone rings with +60 mV at cold_hi, where M5 sources the load, and the cold_lo cycle returns. A slow filter (R_BF of 8 and 16 res_unit) keeps the margin over 45 deg at the hot and typical corners, but the body junctions of the 126 nfet_dt fingers of M6 and M8 draw their current through R_BF at 85 C, 1.46 mV across each res_unit at hot_lo in 4i, so M6's gate sits some 23 mV under B and the sink is lost (hot_lo 40.0 %). Plain nfets on BF carry no junction current through R_BF and keep the bandwidth and the margin (5b, 5d), but without the forward body bias M6 cannot sink the load at -40 C: the follow bench gives 98.8 % at cold_lo with 126 fingers, against 7.9 % as built. No mend is built.
+
 4 Open points
 =============
 
-A mend needs the B path's gain, (I1 / I3) gm6 R, under unity where the A path has fallen off, at the corners where M6 sinks the follow load, with the A path as fast as built. A smaller I1 / I3 costs current in M9 and M10, moves the offset and, with M6 and M8 cut back to hold the current, loses the sink at cold_lo; a slower M6 costs bandwidth. None of the levers of the eight transistors and their compensation tried here holds the loop rows.
+A mend needs the B path's gain, (I1 / I3) gm6 R, under unity where the A path has fallen off, at the corners where M6 sinks the follow load, with the A path as fast as built. A smaller I1 / I3 costs current in M9 and M10, moves the offset and, with M6 and M8 cut back to hold the current, loses the sink at cold_lo; a slower M6 costs bandwidth, because the built loop's bandwidth at Vy = 0 rides on the B path, and a smaller CC to win it back lets the A path ring at cold_hi; a filter slow enough for the margin puts the nfet_dt junction current of M6 and M8 across R_BF at 85 C; plain nfets lose the sink at -40 C. None of the levers of the eight transistors and their compensation tried here holds the loop rows.
