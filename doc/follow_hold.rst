@@ -179,7 +179,9 @@ Attempts 4 and 5 follow attempt 3 with the compensation cut to win the bandwidth
 
 With CC at 8 mim_unit the filtered loop holds the load at every corner (4a) but is slower than built at four of the five corners where the bandwidth row holds. Cutting CC to 3 to 6 mim_unit wins the bandwidth back, and then the A path alone rings with +60 mV at cold_hi, where M5 sources the load, and the cold_lo cycle returns. A slow filter (R_BF of 8 and 16 res_unit) keeps the margin over 45 deg at the hot and typical corners, but the body junctions of the 126 nfet_dt fingers of M6 and M8 draw their current through R_BF at 85 C, 1.46 mV across each res_unit at hot_lo in 4i, so M6's gate sits some 23 mV under B and the sink is lost (hot_lo 40.0 %). Plain nfets on BF carry no junction current through R_BF and keep the bandwidth and the margin (5b, 5d), but without the forward body bias M6 cannot sink the load at -40 C: the follow bench gives 98.8 % at cold_lo with 126 fingers, against 7.9 % as built. No mend is built.
 
+Attempt 6 took the B path's gain down at large currents instead: a source resistor under M6 and one under M8 (res_unit, one or two in parallel), so that the gain (I1 / I3) gm6 R falls towards (I1 / I3) R / Rs once M6 carries the load, with M6 and M8 at 63 to 126 fingers (``signoff sim signoff/nervequad.toml follow_hold loop follow --schematic`` on working trees of 542d1dd). The margin rises to 48.0 to 61.8 deg, but M6 no longer sinks the load: follow_hold is over 10 % at five to nine corners (72.1 to 90.0 % at cold_lo, 10.6 to 49.8 % at hot_lo), and x_loop_bandwidth falls to 25 to 92 kHz.
+
 4 Open points
 =============
 
-A mend needs the B path's gain, (I1 / I3) gm6 R, under unity where the A path has fallen off, at the corners where M6 sinks the follow load, with the A path as fast as built. A smaller I1 / I3 costs current in M9 and M10, moves the offset and, with M6 and M8 cut back to hold the current, loses the sink at cold_lo; a slower M6 costs bandwidth, because the built loop's bandwidth at Vy = 0 rides on the B path, and a smaller CC to win it back lets the A path ring at cold_hi; a filter slow enough for the margin puts the nfet_dt junction current of M6 and M8 across R_BF at 85 C; plain nfets lose the sink at -40 C. None of the levers of the eight transistors and their compensation tried here holds the loop rows.
+A mend needs the B path's gain, (I1 / I3) gm6 R, under unity where the A path has fallen off, at the corners where M6 sinks the follow load, with the A path as fast as built. A smaller I1 / I3 costs current in M9 and M10, moves the offset and, with M6 and M8 cut back to hold the current, loses the sink at cold_lo; a slower M6 costs bandwidth, because the built loop's bandwidth at Vy = 0 rides on the B path, and a smaller CC to win it back lets the A path ring at cold_hi; a filter slow enough for the margin puts the nfet_dt junction current of M6 and M8 across R_BF at 85 C; plain nfets lose the sink at -40 C; a source resistor under M6 loses the sink everywhere. None of the levers of the eight transistors and their compensation tried here holds the loop rows.
