@@ -181,7 +181,132 @@ With CC at 8 mim_unit the filtered loop holds the load at every corner (4a) but 
 
 Attempt 6 took the B path's gain down at large currents instead: a source resistor under M6 and one under M8 (res_unit, one or two in parallel), so that the gain (I1 / I3) gm6 R falls towards (I1 / I3) R / Rs once M6 carries the load, with M6 and M8 at 63 to 126 fingers (``signoff sim signoff/nervequad.toml follow_hold loop follow --schematic`` on working trees of 542d1dd). The margin rises to 48.0 to 61.8 deg, but M6 no longer sinks the load: follow_hold is over 10 % at five to nine corners (72.1 to 90.0 % at cold_lo, 10.6 to 49.8 % at hot_lo), and x_loop_bandwidth falls to 25 to 92 kHz.
 
+Attempt 7 moves the Miller resistor RC with the filter of attempt 4: M6 and M8 (nfet_dt) on BF, R_BF of 4 to 6 res_unit, C_BF of 12 or 16 mim_unit, RC of 3 to 8 res_unit and CC of 4 or 5 mim_unit, with ``signoff sim signoff/nervequad.toml follow_hold loop --schematic`` (7e to 7k with step besides) on working trees of 542d1dd. As built on the same runs: x_loop_bandwidth 40 to 216 kHz, loop_margin 43.7 to 58.9 deg (54.3 at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - R_BF
+     - C_BF
+     - RC
+     - CC
+     - follow_hold over 10 % (%)
+     - x_loop_bandwidth under 100 kHz where it holds as built (kHz)
+     - loop_margin (deg)
+   * - 7a
+     - 4
+     - 12
+     - 3
+     - 5
+     - none
+     - hot_lo 94, hot_hi 100
+     - 31.1 to 49.3, under 45 at seven
+   * - 7b
+     - 4
+     - 12
+     - 4
+     - 5
+     - none
+     - hot_lo 99
+     - 32.6 to 50.8, under 45 at six
+   * - 7c
+     - 4
+     - 12
+     - 6
+     - 4
+     - none
+     - none (tt 989, the response stays within 3 dB to near 1 MHz)
+     - 34.2 to 52.0, under 45 at tt, rc_high, rc_low, ss, cold_lo, cold_hi
+   * - 7d
+     - 6
+     - 12
+     - 4
+     - 5
+     - none
+     - hot_lo 80, hot_hi 86
+     - 37.1 to 54.9, under 45 at cold_lo, cold_hi, ss
+   * - 7e
+     - 4
+     - 12
+     - 6
+     - 5
+     - none
+     - none
+     - 35.3 to 53.1, under 45 at six
+   * - 7f
+     - 4
+     - 16
+     - 5
+     - 4
+     - none
+     - none
+     - 32.9 to 50.6, under 45 at six
+   * - 7g
+     - 4
+     - 12
+     - 8
+     - 4
+     - none
+     - none
+     - 36.1 to 53.5, under 45 at six
+   * - 7h
+     - 6
+     - 12
+     - 4
+     - 4
+     - none
+     - none (hot_lo 100, hot_hi 108)
+     - 36.9 to 54.5, under 45 at cold_lo, cold_hi, ss; tt 46.2
+   * - 7i
+     - 6
+     - 12
+     - 5
+     - 4
+     - none
+     - none
+     - 37.7 to 55.3, under 45 at cold_lo, cold_hi, ss; tt 46.9
+   * - 7j
+     - 6
+     - 16
+     - 4
+     - 4
+     - cold_hi 11.7
+     - hot_lo 98
+     - 37.1 to 54.5, under 45 at cold_lo, cold_hi, ss
+   * - 7k
+     - 5
+     - 12
+     - 4
+     - 4
+     - none
+     - none
+     - 34.7 to 52.5, under 45 at six
+
+A larger RC lets CC fall to 4 mim_unit without the ring at cold_hi, and every variant but 7j holds the follow load at all nine corners on the schematic. 7h and 7i also keep the bandwidth at the five corners where it holds as built and the margin over 45 deg at tt, hot_lo, hot_hi, ff, rc_high and rc_low, but with little to spare: 46.2 and 46.9 deg at tt against 54.3 as built, and 100 kHz at hot_lo in 7h, where extraction took 3 to 7 deg and some 7 kHz off the built design. 7h was sized, netlisted and laid out on a working tree (``make``, then ``signoff run signoff/nervequad.toml --only drc,lvs,pex``: DRC, LVS and extraction pass): the CCII grows to 79,758 um2 from 68,599, so the size step's biquad choice moves from R of 4 res_unit to 6, whose VO2 offset (43.3 mV at 3 sigma) is over the 30 mV that the band-pass bench's latch guard allows. No mend is built from attempt 7. ``signoff sim signoff/nervequad.toml loop follow_hold step`` on the extracted cells of that working tree gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 7h after extraction
+     - Built after extraction (``signoff/pending``)
+   * - follow_hold
+     - 10.2 % at cold_hi (+60 mV), 2.3 to 8.2 % at the other eight
+     - over 10 % at eight corners, 8.39 % at cold_hi
+   * - x_loop_bandwidth
+     - 56 kHz at cold_lo, 66 at cold_hi; 102 to 723 kHz at the other seven
+     - 37.8 to 95.5 kHz at four corners; 117 to 189 at tt, rc_low, hot_lo, hot_hi, ff
+   * - loop_margin (stretch)
+     - 44.9 deg at tt, 44.5 at rc_low, 42.6 at ss, 36.3 at cold_lo, 34.7 at cold_hi; 45.1 to 52.9 at rc_high, ff, hot_lo, hot_hi
+     - met at tt, hot_lo, hot_hi, ff, rc_high (47.0 to 53.4)
+   * - x_loop_overshoot (stretch)
+     - 29.5 % at tt; 49 % at cold_lo, 54 % at cold_hi, 34 % at ss
+     - 39.8 % at cold_hi, 37.4 % at cold_lo, 12.9 to 28.3 % elsewhere
+
+7h gains the follow load at eight corners and the bandwidth at ss and rc_high, and loses the margin at tt, misses follow_hold by 0.2 points at cold_hi and moves the biquad's R choice; it keeps neither every row where it holds as built nor the offset limit of the sizing.
+
 4 Open points
 =============
 
-A mend needs the B path's gain, (I1 / I3) gm6 R, under unity where the A path has fallen off, at the corners where M6 sinks the follow load, with the A path as fast as built. A smaller I1 / I3 costs current in M9 and M10, moves the offset and, with M6 and M8 cut back to hold the current, loses the sink at cold_lo; a slower M6 costs bandwidth, because the built loop's bandwidth at Vy = 0 rides on the B path, and a smaller CC to win it back lets the A path ring at cold_hi; a filter slow enough for the margin puts the nfet_dt junction current of M6 and M8 across R_BF at 85 C; plain nfets lose the sink at -40 C; a source resistor under M6 loses the sink everywhere. None of the levers of the eight transistors and their compensation tried here holds the loop rows.
+A mend needs the B path's gain, (I1 / I3) gm6 R, under unity where the A path has fallen off, at the corners where M6 sinks the follow load, with the A path as fast as built. A smaller I1 / I3 costs current in M9 and M10, moves the offset and, with M6 and M8 cut back to hold the current, loses the sink at cold_lo; a slower M6 costs bandwidth, because the built loop's bandwidth at Vy = 0 rides on the B path, and a smaller CC to win it back lets the A path ring at cold_hi; a filter slow enough for the margin puts the nfet_dt junction current of M6 and M8 across R_BF at 85 C; plain nfets lose the sink at -40 C; a source resistor under M6 loses the sink everywhere. A larger RC with the filter (attempt 7) comes within 0.2 points of follow_hold at cold_hi and 0.1 deg of the margin at tt after extraction, and moves the biquad's R choice through the CCII's area. None of the levers of the eight transistors and their compensation tried here holds the loop rows.
