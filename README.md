@@ -15,7 +15,7 @@ The two commands below run from the repository root.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until `signoff/pending` is empty the verdict is `SIGNOFF OPEN`, and every failing item of such a run stands in that list, which CI prints. The readable result table of the last run is `build/signoff/nervequad/spec/table.md`, with its figures in `values.csv` beside it and the whole verdict in `build/signoff/nervequad/report.json`.
 
-The cost of CI is given in the table below, from the `.ci/run` of commit 542d1dd on a clean clone with an empty HOME and two cores given to the run (`taskset -c 2,3`, so every step takes two workers). Every ngspice run uses one thread. `.ci/run` prints the same lines at its end. The run is over the 60 min of the plan (`open:ci_time` in `signoff/pending`). The same decks took about half the worker time in the run of commit 3977c39 (a start-up run 3.4 against 5.6 worker min), and the same quiet run at tt took 70 to 96 s in four runs of one day on this machine, so a figure of the table can move by a third or more from run to run; the cause is not found.
+The cost of CI is given in the table below, from the `.ci/run` of commit 542d1dd on a clean clone with an empty HOME and two cores given to the run (`taskset -c 2,3`, so every step takes two workers). Every ngspice run uses one thread. `.ci/run` prints the same lines at its end. The run is over the 60 min of the plan (`open:ci_time` in `signoff/pending`). A start-up run took 3.4 worker min in the CI run of commit 3977c39, with a smaller bias block, against 5.6 here, and the quiet run at tt took 70 to 96 s in four CI runs of one day (commits 3d9c78e to 542d1dd) on this machine, so a figure of the table can move by a third or more from run to run; the cause is not found.
 
 | Stage | Runs | Time |
 |---|---|---|
