@@ -98,4 +98,8 @@ test running-3.6 {iterations that are no whole number are an error} -body {
     edit_cell [case_netlist] ccii {{iterations 5k}}
 } -returnCodes error -result {iterations takes a whole number, not '5k'}
 
+test running-3.7 {no iterations at all is an error} -body {
+    edit_cell [case_netlist] ccii {{iterations 0}}
+} -returnCodes error -result {iterations takes a whole number, not '0'}
+
 cleanupTests

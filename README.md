@@ -15,34 +15,34 @@ The two commands below run from the repository root.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until `signoff/pending` is empty the verdict is `SIGNOFF OPEN`, and every failing item of such a run stands in that list, which CI prints. The readable result table of the last run is `build/signoff/nervequad/spec/table.md`, with its figures in `values.csv` beside it and the whole verdict in `build/signoff/nervequad/report.json`.
 
-The cost of CI is given in the table below, from the `.ci/run` of commit 542d1dd on a clean clone with an empty HOME and two cores given to the run (`taskset -c 2,3`, so every step takes two workers). Every ngspice run uses one thread. `.ci/run` prints the same lines at its end. The run is over the 60 min of the plan (`open:ci_time` in `signoff/pending`). A start-up run took 3.4 worker min in the CI run of commit 3977c39, with a smaller bias block, against 5.6 here, and the quiet run at tt took 70 to 96 s in four CI runs of one day (commits 3d9c78e to 542d1dd) on this machine, so a figure of the table can move by a third or more from run to run; the cause is not found.
+The cost of CI is given in the table below, from the `.ci/run` of commit ebf3ad5 on a clean clone with an empty HOME and two cores given to the run (`taskset -c 2,3`, so every step takes two workers). Every ngspice run uses one thread. `.ci/run` prints the same lines at its end. The run is over the 60 min of the plan (`open:ci_time` in `signoff/pending`). A start-up run took 3.4 worker min in the CI run of commit 3977c39, with a smaller bias block, against 4.8 here, and the quiet run at tt took 70 to 96 s in four CI runs of one day (commits 3d9c78e to 542d1dd) on this machine, so a figure of the table can move by a third or more from run to run; the cause is not found.
 
 | Stage | Runs | Time |
 |---|---|---|
 | Install | nothing missing on this machine | 0 min 1 s |
-| `make` | 42 ngspice runs of the bias sizing (12 runs of the resistor candidates, 12 runs of the release candidates, 2 hot runs, 14 runs of the supply and impedance benches at seven corners, the hand-check deck and the cold start-up), 16 of the CCII sizing loop (four benches at four corners), 5 schematic runs of the biquad, one Magic run | 6 min 32 s |
-| `tclsh tests/all.tcl` | 399 tests and two listed misses, in child processes on both workers, a rebuild of the 15 gm/ID tables in five processes and of the passive table among them | 1 min 39 s |
-| `signoff run signoff/nervequad.toml` | 176 bench runs, DRC, LVS and extraction of 14 cells, 5 planted faults; `report.json` gives 4053 s to the spec rows, 33, 12 and 11 s to DRC, LVS and extraction and 157 s to the faults, partly at once | 70 min 11 s |
-| `.ci/run` on a clean clone | all of the above | 78 min 24 s |
+| `make` | 42 ngspice runs of the bias sizing (12 runs of the resistor candidates, 12 runs of the release candidates, 2 hot runs, 14 runs of the supply and impedance benches at seven corners, the hand-check deck and the cold start-up), 16 of the CCII sizing loop (four benches at four corners), 5 schematic runs of the biquad, one Magic run | 5 min 2 s |
+| `tclsh tests/all.tcl` | 405 tests and two listed misses, in child processes on both workers, a rebuild of the 15 gm/ID tables in five processes and of the passive table among them | 1 min 41 s |
+| `signoff run signoff/nervequad.toml` | 176 bench runs, DRC, LVS and extraction of 14 cells, 5 planted faults; `report.json` gives 3431 s to the spec rows, 29, 11 and 10 s to DRC, LVS and extraction and 161 s to the faults, partly at once | 59 min 53 s |
+| `.ci/run` on a clean clone | all of the above | 66 min 37 s |
 
 The bench runs of that sign-off are listed below, with the time that one worker spent on each bench. Two run at once.
 
 | Bench | Runs | Worker time |
 |---|---|---|
-| startup | 11 (nine corners, and ff at 85 C with 0.4 and 0.6 V), each of twelve transients and a recovery run | 61.8 min |
-| quiet | 12 (nine corners, and tt, ss and ff at 0.6 V) | 16.6 min |
-| follow_hold | 9, each of three transients | 12.3 min |
-| vag_step | 9 | 10.2 min |
-| step | 9 | 9.8 min |
-| openx | 9 | 7.3 min |
-| follow | 9 | 3.6 min |
-| bandpass | 31 (nine corners, ff at 85 C with 0.4 and 0.6 V, 20 mismatch samples at tt) | 3.4 min |
-| bias | 9 | 2.2 min |
-| bias_startup | 10 (nine corners, and ss at 0.4 V and -40 C) | 2.0 min |
-| offset | 30 mismatch samples at tt | 2.0 min |
-| loop | 9 | 1.5 min |
-| bandpass_vag | 10 (nine corners, and ss at 0.4 V and 85 C) | 1.2 min |
-| vag_zout | 9 | 0.4 min |
+| startup | 11 (nine corners, and ff at 85 C with 0.4 and 0.6 V), each of twelve transients and a recovery run | 53.2 min |
+| quiet | 12 (nine corners, and tt, ss and ff at 0.6 V) | 12.9 min |
+| follow_hold | 9, each of three transients | 9.9 min |
+| step | 9 | 9.1 min |
+| vag_step | 9 | 8.8 min |
+| openx | 9 | 6.6 min |
+| follow | 9 | 2.5 min |
+| bandpass | 31 (nine corners, ff at 85 C with 0.4 and 0.6 V, 20 mismatch samples at tt) | 3.1 min |
+| bias | 9 | 1.3 min |
+| bias_startup | 10 (nine corners, and ss at 0.4 V and -40 C) | 1.8 min |
+| offset | 30 mismatch samples at tt | 1.8 min |
+| loop | 9 | 1.3 min |
+| bandpass_vag | 10 (nine corners, and ss at 0.4 V and 85 C) | 1.1 min |
+| vag_zout | 9 | 0.3 min |
 
 The largest cost is the start-up bench: thirteen transients of 7.6 to 11.6 ms a corner on the schematic, each with a step of at most 5 us, because the power-on hold lets go up to 6.5 ms after the ramp ("nervequad sizer: biquad power-up"). The transients of the quiet, vag_step and step benches follow, about 5,000, 3,500 and 4,000 time points on the extracted cells. The fault of an undersized M6 runs the follow bench at every corner again. `signoff` runs ngspice under the kit's hsa compatibility mode, in which ngspice 42 and later solve every point of a `dc` sweep from a cold start. The openx and follow benches clear the mode for their sweeps (the comment in `benches/openx.sp`), which took the nine openx runs from 42.8 worker minutes at commit 6b27a55 to 4.5, and tests bench3-9.1 and bench3-9.2 hold their figures and sweeps to runs with no mode. The sweep of VDD in `benches/bias.sp` has 21 points on the bias block alone, and a whole run of that bench took 6 s at tt on the schematic under the mode, so it is left as it is. The size step, the table step and the studies run ngspice without a mode.
 
