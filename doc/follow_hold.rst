@@ -35,7 +35,7 @@ The B path is also what sinks the load: X falls, M1 draws more, B rises and M6 c
 3 Attempts
 ==========
 
-Each attempt moves one lever by a large step. The figures are from ``signoff sim signoff/nervequad.toml follow_hold loop step --schematic`` (attempts 2 and 3 with follow, openx, quiet and offset besides) on a working tree of e7d0b1c with netlist/ccii.spice edited as listed, VAG from the bias block on its schematic. The built design on the same runs (``signoff sim ... follow_hold loop step --schematic`` on e7d0b1c) is in the first row.
+In this section "built" and "as built" name the design before attempt 8: RC of 2 res_unit, CC of 16 mim_unit, and M6 and M8 with their gates on B. Each attempt moves one lever by a large step. The figures are from ``signoff sim signoff/nervequad.toml follow_hold loop step --schematic`` (attempts 2 and 3 with follow, openx, quiet and offset besides) on a working tree of e7d0b1c with netlist/ccii.spice edited as listed, VAG from the bias block on its schematic. The built design on the same runs (``signoff sim ... follow_hold loop step --schematic`` on e7d0b1c) is in the first row.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ Each attempt moves one lever by a large step. The figures are from ``signoff sim
      - 22.4 to 59.0 kHz at all nine
      - 13.2 to 45.1 %, over 30 at two corners
 
-Attempt 1 quiets the eight corners of the fast oscillation, and attempt 2 the cold cycle as well, but a capacitor on B slows the A path as much as the B path, and both lose the loop rows where they hold now. Attempt 3 slows M6 and M8 alone, which keeps the A path's margin, but M6 then no longer adds to the loop's gain near crossover, and the bandwidth falls at every corner. Probe decks of the follow_hold circuit on the schematic, not kept, moved two more levers: M9 and M10 at 16 fingers each (I3 / I1 from 1.11 to 1.44) hold all nine corners with 5 pF on B, but raise the filter's current at ff, 0.6 V, 85 C from 4.30 to 5.15 uA and the filter's X - Y offset at cold_lo from -6.6 to -9.2 mV; with M6 and M8 at 48 fingers beside them, to keep the output current, cold_lo loses the load (65.1 %). No mend is built, and the row stays in ``signoff/pending``.
+Attempt 1 quiets the eight corners of the fast oscillation, and attempt 2 the cold cycle as well, but a capacitor on B slows the A path as much as the B path, and both lose the loop rows where they hold now. Attempt 3 slows M6 and M8 alone, which keeps the A path's margin, but M6 then no longer adds to the loop's gain near crossover, and the bandwidth falls at every corner. Probe decks of the follow_hold circuit on the schematic, not kept, moved two more levers: M9 and M10 at 16 fingers each (I3 / I1 from 1.11 to 1.44) hold all nine corners with 5 pF on B, but raise the filter's current at ff, 0.6 V, 85 C from 4.30 to 5.15 uA and the filter's X - Y offset at cold_lo from -6.6 to -9.2 mV; with M6 and M8 at 48 fingers beside them, to keep the output current, cold_lo loses the load (65.1 %). None of attempts 1 to 3 was taken into the design.
 
 Attempts 4 and 5 follow attempt 3 with the compensation cut to win the bandwidth back. M6 and M8 have their gates on a node BF behind R_BF res_unit from B, with C_BF mim_unit from BF to VSS; RC stays at 2 res_unit and CC is cut from 16 mim_unit. In attempt 4 M6 and M8 keep their unit, gate and body on BF. In attempt 5 they are plain nfets with the body on VSS (the nfet unit), 63 fingers each in 5a, 126 in 5b and 5c and 189 in 5d, so that no body junction current flows through R_BF. The figures are from ``signoff sim signoff/nervequad.toml follow_hold loop --schematic`` (attempt 5 with follow besides) on working trees of 542d1dd with netlist/ccii.spice edited, VAG from the bias block on its schematic. x_loop_bandwidth is listed where it falls under 100 kHz at one of the five corners where the row holds as built (tt, rc_low, hot_lo, hot_hi, ff).
 
@@ -177,11 +177,13 @@ Attempts 4 and 5 follow attempt 3 with the compensation cut to win the bandwidth
      - none
      - 44.3 to 57.9, under 45 at cold_hi
 
-With CC at 8 mim_unit the filtered loop holds the load at every corner (4a) but is slower than built at four of the five corners where the bandwidth row holds. Cutting CC to 3 to 6 mim_unit wins the bandwidth back, and then the A path alone rings with +60 mV at cold_hi, where M5 sources the load, and the cold_lo cycle returns. A slow filter (R_BF of 8 and 16 res_unit) keeps the margin over 45 deg at the hot and typical corners, but the body junctions of the 126 nfet_dt fingers of M6 and M8 draw their current through R_BF at 85 C, 1.46 mV across each res_unit at hot_lo in 4i, so M6's gate sits some 23 mV under B and the sink is lost (hot_lo 40.0 %). Plain nfets on BF carry no junction current through R_BF and keep the bandwidth and the margin (5b, 5d), but without the forward body bias M6 cannot sink the load at -40 C: the follow bench gives 98.8 % at cold_lo with 126 fingers, against 7.9 % as built. No mend is built.
+Row 4i differs in its runs: its follow_hold figures come from ``signoff sim signoff/nervequad.toml follow follow_hold openx step quiet offset --schematic``, stopped once the follow_hold runs had finished, and its loop figures from a separate ``signoff sim signoff/nervequad.toml loop step --schematic``.
+
+With CC at 8 mim_unit the filtered loop holds the load at every corner (4a) but is slower than built at four of the five corners where the bandwidth row holds. Cutting CC to 3 to 6 mim_unit wins the bandwidth back, and then the A path alone rings with +60 mV at cold_hi, where M5 sources the load, and the cold_lo cycle returns. A slow filter (R_BF of 8 and 16 res_unit) keeps the margin over 45 deg at the hot and typical corners, but the body junctions of the 126 nfet_dt fingers of M6 and M8 draw their current through R_BF at 85 C, 1.46 mV across each res_unit at hot_lo in 4i, so M6's gate sits some 23 mV under B and the sink is lost (hot_lo 40.0 %). Plain nfets on BF carry no junction current through R_BF and keep the bandwidth and the margin (5b, 5d), but without the forward body bias M6 cannot sink the load at -40 C: the follow bench gives 98.8 % at cold_lo with 126 fingers, against 7.9 % as built. Neither attempt was taken into the design.
 
 Attempt 6 took the B path's gain down at large currents instead: a source resistor under M6 and one under M8 (res_unit, one or two in parallel), so that the gain (I1 / I3) gm6 R falls towards (I1 / I3) R / Rs once M6 carries the load, with M6 and M8 at 63 to 126 fingers (``signoff sim signoff/nervequad.toml follow_hold loop follow --schematic`` on working trees of 542d1dd). The margin rises to 48.0 to 61.8 deg, but M6 no longer sinks the load: follow_hold is over 10 % at five to nine corners (72.1 to 90.0 % at cold_lo, 10.6 to 49.8 % at hot_lo), and x_loop_bandwidth falls to 25 to 92 kHz.
 
-Attempt 7 moves the Miller resistor RC with the filter of attempt 4: M6 and M8 (nfet_dt) on BF, R_BF of 4 to 6 res_unit, C_BF of 12 or 16 mim_unit, RC of 3 to 8 res_unit and CC of 4 or 5 mim_unit, with ``signoff sim signoff/nervequad.toml follow_hold loop --schematic`` (7e to 7k with step besides) on working trees of 542d1dd. As built on the same runs: x_loop_bandwidth 40 to 216 kHz, loop_margin 43.7 to 58.9 deg (54.3 at tt).
+Attempt 7 moves the Miller resistor RC with the filter of attempt 4: M6 and M8 (nfet_dt) on BF, R_BF of 4 to 6 res_unit, C_BF of 12 or 16 mim_unit, RC of 3 to 8 res_unit and CC of 4 or 5 mim_unit, with ``signoff sim signoff/nervequad.toml follow_hold loop --schematic`` (7e to 7k with step besides) on working trees of 542d1dd. As built, from ``signoff sim signoff/nervequad.toml loop step --schematic`` on 542d1dd: x_loop_bandwidth 40 to 216 kHz, loop_margin 43.7 to 58.9 deg (54.3 at tt).
 
 .. list-table::
    :header-rows: 1
@@ -283,14 +285,14 @@ Attempt 7 moves the Miller resistor RC with the filter of attempt 4: M6 and M8 (
      - none
      - 34.7 to 52.5, under 45 at six
 
-A larger RC lets CC fall to 4 mim_unit without the ring at cold_hi, and every variant but 7j holds the follow load at all nine corners on the schematic. 7h and 7i also keep the bandwidth at the five corners where it holds as built and the margin over 45 deg at tt, hot_lo, hot_hi, ff, rc_high and rc_low, but with little to spare: 46.2 and 46.9 deg at tt against 54.3 as built, and 100 kHz at hot_lo in 7h, where extraction took 3 to 7 deg and some 7 kHz off the built design. 7h was sized, netlisted and laid out on a working tree (``make``, then ``signoff run signoff/nervequad.toml --only drc,lvs,pex``: DRC, LVS and extraction pass): the CCII grows to 79,758 um2 from 68,599, so the size step's biquad choice moves from R of 4 res_unit to 6, whose VO2 offset (43.3 mV at 3 sigma) is over the 30 mV that the band-pass bench's latch guard allows. No mend is built from attempt 7. ``signoff sim signoff/nervequad.toml loop follow_hold step`` on the extracted cells of that working tree gave:
+A larger RC lets CC fall to 4 mim_unit without the ring at cold_hi, and every variant but 7j holds the follow load at all nine corners on the schematic. 7h and 7i also keep the bandwidth at the five corners where it holds as built and the margin over 45 deg at tt, hot_lo, hot_hi, ff, rc_high and rc_low, but with little to spare: 46.2 and 46.9 deg at tt against 54.3 as built, and 100 kHz at hot_lo in 7h, where extraction took 3 to 7 deg and some 7 kHz off the built design. 7h was sized, netlisted and laid out on a working tree (``make``, then ``signoff run signoff/nervequad.toml --only drc,lvs,pex``: DRC, LVS and extraction pass): the CCII grows to 79,758 um2 from 68,599, so the size step's biquad choice moves from R of 4 res_unit to 6, whose VO2 offset (43.3 mV at 3 sigma) is over the 30 mV that the band-pass bench's latch guard allows. Attempt 7 was not taken into the design as it stood. ``signoff sim signoff/nervequad.toml loop follow_hold step`` on the extracted cells of that working tree gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - 7h after extraction
-     - Built after extraction (``signoff/pending``)
+     - Built after extraction (``signoff/pending`` before attempt 8)
    * - follow_hold
      - 10.2 % at cold_hi (+60 mV), 2.3 to 8.2 % at the other eight
      - over 10 % at eight corners, 8.39 % at cold_hi
@@ -306,7 +308,52 @@ A larger RC lets CC fall to 4 mim_unit without the ring at cold_hi, and every va
 
 7h gains the follow load at eight corners and the bandwidth at ss and rc_high, and loses the margin at tt, misses follow_hold by 0.2 points at cold_hi and moves the biquad's R choice; it keeps neither every row where it holds as built nor the offset limit of the sizing.
 
+Attempt 8 takes 7i (R_BF 6, C_BF 12, RC 5, CC 4) through the sizer, the tiler and the whole sign-off, on a working tree of 6ed3d75. The sizer's targets gain filter_res_units and filter_cap_units, M6 and M8 take gate and body from BF behind RF, with CF from BF to VSS, and the sizer's loop model and the biquad's prediction solve BF as a node of their own. To keep the biquad's R at 4 res_unit, the tiler hangs every capacitor array from one top edge, each right of the one before, with six units a row instead of five: the CCII takes 70,758 um2 (68,599 as built, 79,758 for 7h with the tiling as built) and the bias block 213,600 um2 (280,160), and the size step's estimate for R of 4 res_unit is 148,500 um2. That choice carries 46 mim_unit of C against 41 as built, because the mended CCII's Vx/Vy rises 1.1 dB at 10 kHz (loop bench on the schematic at tt) and the prediction takes it in. ``signoff run signoff/nervequad.toml`` on that tree passed DRC, LVS, extraction and the planted faults and gave the figures below; the design as built is the clean-clone CI run of 6ed3d75. The filter's start-up and band-pass runs use the biquad's schematic with the CCII and bias block extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempt 8 after extraction
+     - As built after extraction
+   * - follow_hold
+     - 10.02 % at cold_hi (Vy at +60 mV, X rings 6.5 mV peak to peak); 3.1 to 8.1 % at the other eight
+     - 8.39 % at cold_hi; 134 to 530 % at the other eight
+   * - x_loop_bandwidth
+     - 56.7 kHz at cold_lo, 67.7 at cold_hi; 114.7 to 781 kHz at the other seven
+     - 37.8, 42.4, 87.1 (ss) and 95.5 kHz (rc_high); 116.6 to 189 kHz at the other five
+   * - loop_margin (stretch)
+     - 45.2 to 53.7 deg at tt, rc_high, rc_low, ff, hot_lo, hot_hi (45.6 at tt); 43.4 at ss, 37.2 at cold_lo, 35.6 at cold_hi
+     - 47.0 to 53.4 deg at tt, rc_high, ff, hot_lo, hot_hi; 41.6 at rc_low, 42.8 at ss, 38.7 at cold_lo, 36.5 at cold_hi
+   * - x_loop_overshoot (stretch)
+     - 32.1 % at ss, 46.9 at cold_lo, 50.9 at cold_hi; 12.5 to 28.4 % elsewhere
+     - 28.3 % at ss, 37.4 at cold_lo, 39.8 at cold_hi; 12.9 to 28.0 % elsewhere
+   * - startup_settle (schematic filter)
+     - 12.40 mV at hot_hi, 132.4 at ff (1 ms ramp, the latch), 144.7 at cold_lo, 316.5 at cold_hi; 0.17 to 4.5 mV at the other five
+     - 9.14 mV at hot_hi, 10.22 at ff, 122.8 at cold_lo, 42.3 at cold_hi; 0.12 to 4.5 mV at the other five
+   * - startup_recovery (schematic filter)
+     - 12.42 mV at hot_hi, 7.90 at cold_lo, 3.36 at hot_lo; 131.9 to 276.7 mV at the other six
+     - 9.16 mV at hot_hi; 121.6 to 366.4 mV at the other eight
+   * - f0_bp (schematic filter)
+     - 7.76 (rc_high) to 13.52 kHz (rc_low)
+     - 8.14 (rc_high) to 14.61 kHz (rc_low)
+   * - X - Y at Vy = 0 (follow_hold bench)
+     - 7.13 mV at hot_hi, 1.90 at hot_lo
+     - 4.69 mV at hot_hi, -0.82 at hot_lo
+
+Attempt 8 holds the follow load at eight corners and misses it by 0.02 points at cold_hi, where M5 sources the load and the A path rings. It gains x_loop_bandwidth at ss and rc_high, loop_margin at rc_low and startup_recovery at cold_lo and hot_lo, and loses startup_settle and startup_recovery at hot_hi, x_loop_overshoot at ss, and the 1 ms ramp at ff, which now ends in the latch. At 85 C the body junctions of M6 and M8 draw their current through RF, so BF sits under B and M6 sinks less at a given B: X - Y at Vy = 0 rises by 2.4 mV at hot_hi and 2.7 mV at hot_lo, and VO1's final deviation at hot_hi by 3.3 mV (9.08 to 12.37 mV with the 0.1 ms ramp), past the 10 mV of startup_settle. A smaller RF takes that offset down with the margin (attempt 7). Attempt 8 was not taken into the design.
+
+Three probes on the schematic followed, each on a working tree of 6ed3d75 with netlist/ccii.spice edited from 7i, the first with ``signoff sim signoff/nervequad.toml loop step follow_hold follow --schematic`` and the second with ``... follow_hold follow openx loop offset --schematic``, both stopped once the figures below had been written.
+
+- Attempt 9 leaves the bodies of M6 and M8 on B and puts only their gates on BF, so that no body current crosses RF. With RF 6, CF 12, RC 5 and CC 4 (9a), follow_hold is over 10 % at seven corners (84.5 % at hot_lo to 240.8 % at rc_low) and met only at cold_lo (7.9 %) and cold_hi (5.4 %), and loop_margin falls to 30.5 to 43.5 deg. With RF 10, CF 12, RC 4 and CC 3 (9b) it is over 10 % at six of the eight corners run (38.9 % at hot_lo to 185.9 % at ff), while x_loop_bandwidth reaches 117.6 kHz at cold_lo and 144.5 at cold_hi. X still oscillates with the gate filtered, so the path through M6's body on B is enough to hold the B path over unity; the follow row's DC figures are 3.8 to 7.9 %, as built, since no current crosses RF.
+- Attempt 10 trims the offset of 7i at Vy = 0 with more fingers in M10, which feeds A, than in M9 (4): with 6 and 7 fingers X - Y at Vy = 0 at tt falls to 1.10 and 0.16 mV (3.04 mV with 4), but follow_err rises to 7.9 to 19.4 % and 13.1 to 24.3 % against 3.8 to 7.9 %, because the unequal keep-alive currents make the offset follow the current of M1 and M2 as Vy moves.
+- Attempt 11 takes the offset at 85 C back with a weaker output source instead: M5 and M7 at 23 and 25 fingers (29 as built) under 7i. ``signoff sim signoff/nervequad.toml startup --corner hot_hi --schematic``, stopped after the runs at hot_hi, gives VO1's final deviation with the 0.1 ms ramp of 10.94 and 11.43 mV, against 12.39 mV for 7i in a run of the same kind (9.08 mV as built, after extraction): six fingers less take 1.45 mV off, so the 10 mV of startup_settle would need M5 and M7 at about 20 fingers, which was not run.
+
+The closed-loop response of 7i on the schematic explains the loop rows of the family. Vx/Vy rises to +1.9 dB near 18 kHz at tt, where M6 leaves the loop behind the filter's corner of about 19 kHz (RF 760 kohm, CF and the gates of M6 and M8 11.2 pF, the sizer's typical values), and then lies on a shelf, 1.45 to 2.38 dB down from 100 to 320 kHz at tt and 2.84 to 3.88 dB down from 100 to 560 kHz at hot_lo, because above the corner RF loads B: 1.32 uS against gm3 of 3.96 uS at 27 C and 6.32 uS at 85 C (the sizer's small-signal values). The loop bench reads the margin from the first peak and the bandwidth where the shelf first crosses -3 dB, so x_loop_bandwidth at hot_lo reads 106 kHz on the schematic and jumps to near 1 MHz at corners where the shelf stays above -3 dB.
+
 4 Open points
 =============
 
-A mend needs the B path's gain, (I1 / I3) gm6 R, under unity where the A path has fallen off, at the corners where M6 sinks the follow load, with the A path as fast as built. A smaller I1 / I3 costs current in M9 and M10, moves the offset and, with M6 and M8 cut back to hold the current, loses the sink at cold_lo; a slower M6 costs bandwidth, because the built loop's bandwidth at Vy = 0 rides on the B path, and a smaller CC to win it back lets the A path ring at cold_hi; a filter slow enough for the margin puts the nfet_dt junction current of M6 and M8 across R_BF at 85 C; plain nfets lose the sink at -40 C; a source resistor under M6 loses the sink everywhere. A larger RC with the filter (attempt 7) comes within 0.2 points of follow_hold at cold_hi and 0.1 deg of the margin at tt after extraction, and moves the biquad's R choice through the CCII's area. None of the levers of the eight transistors and their compensation tried here holds the loop rows.
+A mend needs the B path's gain, (I1 / I3) gm6 R, under unity where the A path has fallen off, at the corners where M6 sinks the follow load, with the A path as fast as built. A smaller I1 / I3 costs current in M9 and M10, moves the offset and, with M6 and M8 cut back to hold the current, loses the sink at cold_lo; a slower M6 costs bandwidth, because the built loop's bandwidth at Vy = 0 rides on the B path, and a smaller CC to win it back lets the A path ring at cold_hi; a filter slow enough for the margin puts the nfet_dt junction current of M6 and M8 across R_BF at 85 C; plain nfets lose the sink at -40 C; a source resistor under M6 loses the sink everywhere; the gate filtered with the body on B leaves the B path over unity through the body (attempt 9). The filter with a larger RC, taken through the whole sign-off (attempt 8), holds the follow load at eight corners and misses by 0.02 points at cold_hi, and its body current across RF moves X - Y by 2.4 mV at hot_hi, which loses startup_settle and startup_recovery there; trimming that offset with M10 costs the follow row (attempt 10), and a weaker M5 takes it down by 1.45 mV for six fingers (attempt 11). None of the levers of the eight transistors and their compensation tried here holds the loop and start-up rows.
+
+The levers left lie outside this record: a leaf unit for M6 and M8 that draws less body current at 85 C, so that RF drops less, or a change of the eight-transistor circuit that the specification names.
