@@ -308,7 +308,7 @@ A larger RC lets CC fall to 4 mim_unit without the ring at cold_hi, and every va
 
 7h gains the follow load at eight corners and the bandwidth at ss and rc_high, and loses the margin at tt, misses follow_hold by 0.2 points at cold_hi and moves the biquad's R choice; it keeps neither every row where it holds as built nor the offset limit of the sizing.
 
-Attempt 8 takes 7i (R_BF 6, C_BF 12, RC 5, CC 4) through the sizer, the tiler and the whole sign-off, on a working tree of 6ed3d75. The sizer's targets gain filter_res_units and filter_cap_units, M6 and M8 take gate and body from BF behind RF, with CF from BF to VSS, and the sizer's loop model and the biquad's prediction solve BF as a node of their own. To keep the biquad's R at 4 res_unit, the tiler hangs every capacitor array from one top edge, each right of the one before, with six units a row instead of five: the CCII takes 70,758 um2 (68,599 as built, 79,758 for 7h with the tiling as built) and the bias block 213,600 um2 (280,160), and the size step's estimate for R of 4 res_unit is 148,500 um2. That choice carries 46 mim_unit of C against 41 as built, because the mended CCII's Vx/Vy rises 1.1 dB at 10 kHz (loop bench on the schematic at tt) and the prediction takes it in. ``signoff run signoff/nervequad.toml`` on that tree passed DRC, LVS, extraction and the planted faults and gave the figures below; the design as built is the clean-clone CI run of 6ed3d75. The filter's start-up and band-pass runs use the biquad's schematic with the CCII and bias block extracted.
+Attempt 8 takes 7i (R_BF 6, C_BF 12, RC 5, CC 4) through the sizer, the tiler and the whole sign-off, on a working tree of 6ed3d75. The sizer's targets gain filter_res_units and filter_cap_units, M6 and M8 take gate and body from BF behind RF, with CF from BF to VSS, and the sizer's loop model and the biquad's prediction solve BF as a node of their own. To keep the biquad's R at 4 res_unit, the tiler hangs every capacitor array from one top edge, each right of the one before, with six units a row instead of five: the CCII takes 70,758 um2 (68,599 as built, 79,758 for 7h with the tiling as built) and the bias block 213,600 um2 (280,160), and the size step's estimate for R of 4 res_unit is 148,500 um2. That choice carries 46 mim_unit of C against 41 as built, because the size step's f0 prediction with the new loop model is higher at a given C; the response below shows Vx/Vy 1.1 dB up at 10 kHz at tt. ``signoff run signoff/nervequad.toml`` on that tree passed DRC, LVS, extraction and the planted faults and gave the figures below; the design as built is the clean-clone CI run of 6ed3d75. The filter's start-up and band-pass runs use the biquad's schematic with the CCII and bias block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -349,7 +349,7 @@ Three probes on the schematic followed, each on a working tree of 6ed3d75 with n
 - Attempt 10 trims the offset of 7i at Vy = 0 with more fingers in M10, which feeds A, than in M9 (4): with 6 and 7 fingers X - Y at Vy = 0 at tt falls to 1.10 and 0.16 mV (3.04 mV with 4), but follow_err rises to 7.9 to 19.4 % and 13.1 to 24.3 % against 3.8 to 7.9 %, because the unequal keep-alive currents make the offset follow the current of M1 and M2 as Vy moves.
 - Attempt 11 takes the offset at 85 C back with a weaker output source instead: M5 and M7 at 23 and 25 fingers (29 as built) under 7i. ``signoff sim signoff/nervequad.toml startup --corner hot_hi --schematic``, stopped after the runs at hot_hi, gives VO1's final deviation with the 0.1 ms ramp of 10.94 and 11.43 mV, against 12.39 mV for 7i in a run of the same kind (9.08 mV as built, after extraction): six fingers less take 1.45 mV off, so the 10 mV of startup_settle would need M5 and M7 at about 20 fingers, which was not run.
 
-The closed-loop response of 7i on the schematic explains the loop rows of the family. Vx/Vy rises to +1.9 dB near 18 kHz at tt, where M6 leaves the loop behind the filter's corner of about 19 kHz (RF 760 kohm, CF and the gates of M6 and M8 11.2 pF, the sizer's typical values), and then lies on a shelf, 1.45 to 2.38 dB down from 100 to 320 kHz at tt and 2.84 to 3.88 dB down from 100 to 560 kHz at hot_lo, because above the corner RF loads B: 1.32 uS against gm3 of 3.96 uS at 27 C and 6.32 uS at 85 C (the sizer's small-signal values). The loop bench reads the margin from the first peak and the bandwidth where the shelf first crosses -3 dB, so x_loop_bandwidth at hot_lo reads 106 kHz on the schematic and jumps to near 1 MHz at corners where the shelf stays above -3 dB.
+The closed-loop response of 7i on the schematic, read from the loop bench's decks at tt and hot_lo with the magnitude of Vx/Vy printed four times a decade, explains the loop rows of the family. Vx/Vy rises to +1.9 dB near 18 kHz at tt, where M6 leaves the loop behind the filter's corner of about 19 kHz (RF 760 kohm, CF and the gates of M6 and M8 11.2 pF, the sizer's typical values), and then lies on a shelf, 1.45 to 2.38 dB down from 100 to 320 kHz at tt and 2.84 to 3.88 dB down from 100 to 560 kHz at hot_lo, because above the corner RF loads B: 1.32 uS against gm3 of 3.96 uS at 27 C and 6.32 uS at 85 C (the sizer's small-signal values). The loop bench reads the margin from the first peak and the bandwidth where the shelf first crosses -3 dB, so x_loop_bandwidth at hot_lo reads 106 kHz on the schematic and jumps to near 1 MHz at corners where the shelf stays above -3 dB.
 
 4 Open points
 =============
