@@ -11,6 +11,7 @@
 dict set design unit dtmos    {cell dtmos_unit     dummy dummy_p     model sky130_fd_pr__pfet_01v8_lvt  w 4.0  l 2.0  ad 2.0   pd 9.0}
 dict set design unit dtmos_l1 {cell dtmos_l1_unit  dummy dummy_p_l1  model sky130_fd_pr__pfet_01v8_lvt  w 8.0  l 1.0  ad 4.0   pd 17.0}
 dict set design unit nfet_dt  {cell nfet_dnw_unit  dummy dummy_dnw   model sky130_fd_pr__nfet_01v8_lvt  w 8.0  l 0.5  ad 3.68  pd 16.92  body gate}
+dict set design unit nfet_db  {cell nfet_dnw_b_unit  dummy dummy_dnw_b  model sky130_fd_pr__nfet_01v8_lvt  w 8.0  l 0.5  ad 3.68  pd 16.92  body pin}
 dict set design unit nfet     {cell nfet_unit      dummy dummy_n     model sky130_fd_pr__nfet_01v8_lvt  w 8.0  l 0.5  ad 3.68  pd 16.92}
 dict set design unit dtmos_s  {cell dtmos_s_unit   dummy dummy_p_s   model sky130_fd_pr__pfet_01v8_lvt  w 8.0  l 0.35 ad 4.0   pd 17.0}
 dict set design unit mim      {cell mim_unit       model sky130_fd_pr__cap_mim_m3_1   w 20.0  l 20.0}
@@ -19,6 +20,7 @@ dict set design unit res      {cell res_unit       model sky130_fd_pr__res_xhigh
 # ad and pd give each source and drain of a finger as drawn, so that the
 # schematic carries the junctions that the layout has. In a DTMOS finger the
 # source junction is forward biased by VSG and feeds the gate net.
+# The nfet_db unit is nfet_dt with its p-well tap on a pin of its own, B.
 # The nfet unit has its body in the substrate, and its leaf ties the
 # substrate tap to S, so the tiler places it only with its source on VSS.
 # The res_unit body is drawn 40 um long. Magic extracts it 0.08 um into
@@ -34,7 +36,7 @@ dict set design target ccii {
     input_unit       dtmos
     mirror_unit      nfet_dt
     output_unit      dtmos_l1
-    sink_unit        nfet_dt
+    sink_unit        nfet_db
     bias_current     35.7e-9
     bias_tc          0.01109
     cold_vdd         0.4
@@ -47,8 +49,11 @@ dict set design target ccii {
     sink_margin      1.95
     vsg_output       0.183
     swing            0.06
-    rc_units         2
-    cc_units         16
+    rc_units         4
+    cc_units         6
+    filter_res_units 10
+    filter_cap_units 6
+    body_res_units   1
     follow_limit     10
     ring_limit       0.5
     step_limit       0.5
@@ -62,7 +67,11 @@ dict set design target ccii {
 # The input unit sets VAG through the replica, so the replica, M1, M2 and the
 # keep-alive devices M9 and M10 share it. M3, M4, M6 and M8 are nfets with
 # body tied to gate in deep n-wells; at 0.4 V and -40 C only they carry the
-# sink current at a VB that leaves M1 its VSD.
+# sink current at a VB that leaves M1 its VSD. M6 and M8 take their gates
+# from BF, behind RF with CF to VSS, and their bodies from BB, behind RB:
+# with the gates on B the path from X through M1, B and M6 back to X is
+# positive feedback that oscillates once M6 sinks the follow row's load.
+# The body current at 85 C crosses RB alone, so BF carries none.
 
 # ----------------------------------------------------------------------------
 # Biquad targets

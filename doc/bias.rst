@@ -431,7 +431,7 @@ Against the former stand-in (80.3 % and 18.5 %), the bias block gives 85.7 % at 
 10 Layout
 =========
 
-The layout step tiles the block from the leaf cells in columns of one group each, with R, RZ, RL and RV as res_unit strings and CU, CC, CVAG and CP as mim_unit arrays. Every DTMOS finger has its own n-well tied to its gate, and every nfet_dt finger its own p-well in a deep n-well tied to VDD. Before the release, the block occupied 188,220 um2 in a bounding box of about 498 by 378 um. With MH, the MP stack, the 18 units of CP and RV it occupies 280,160 um2 (``signoff run --only drc,lvs,pex`` on the working tree of this change), because the tiler still places every group in one row of columns. The biquad's area estimate keeps 20,000 um2 for it. DRC, LVS and extraction of the block pass in the sign-off of the commit that carries this record.
+The layout step tiles the block from the leaf cells in columns of one group each, with R, RZ, RL and RV as res_unit strings and CU, CC, CVAG and CP as mim_unit arrays. Every DTMOS finger has its own n-well tied to its gate, and every nfet_dt finger its own p-well in a deep n-well tied to VDD. Before the release, the block occupied 188,220 um2 in a bounding box of about 498 by 378 um. With MH, the MP stack, the 18 units of CP and RV it occupied 280,160 um2. Since the tiler hangs the capacitor arrays side by side from one top edge and puts RV under the channel left of the n row, it occupies 220,497 um2 (the tiler's plan of the commit that carries this record), still with every group in one row of columns. The biquad's area estimate keeps 20,000 um2 for it. DRC, LVS and extraction of the block pass in the sign-off of the commit that carries this record.
 
 11 Open points
 ==============
@@ -452,6 +452,6 @@ The points below stand in ``signoff/pending``.
    * - Law (open:bias_law)
      - rise of 3.02 times at tt against the 4 times the CCII was sized on (section 4)
    * - Area (open:bias_area)
-     - 188,220 um2 against 20,000 um2 (section 10)
+     - 220,497 um2 against 20,000 um2 (section 10)
    * - Crossings (open:crossings)
      - the follow row misses at ss, 0.4 V, -40 C and at ff, 0.4 V, 85 C with the bias block; the filter latches at ss, 0.4 V, -40 C and has no running state at ff and 85 C (section 9)

@@ -72,7 +72,7 @@ The closed forms treat gz as a conductance from VO2 to ground. In this connectio
 4 Choice of R and C
 ===================
 
-Each whole number of res_unit from 2 to 6 is tried with the C that puts the predicted f0 at 10 kHz at tt. The table below is the trade of the size run of the commit that carries this record. The area is that of the tiled CCII (68,599 um2, from the tiler's plan), the three R branches and the two C arrays at their leaf areas, and 35,000 um2 kept for the bias cell and the routing. The VO2 offset is the 3 sigma copy error of M5 to M8 times the Z quiescent current times R2 at its worst corner (85 C).
+Each whole number of res_unit from 2 to 6 is tried with the C that puts the predicted f0 at 10 kHz at tt. The table below is the trade of the size run of the commit that carries this record. The area is that of the tiled CCII (67,656 um2, from the tiler's plan), the three R branches and the two C arrays at their leaf areas, and 35,000 um2 kept for the bias cell and the routing. The VO2 offset is the 3 sigma copy error of M5 to M8 times the Z quiescent current times R2 at its worst corner (85 C).
 
 .. list-table::
    :header-rows: 1
@@ -88,51 +88,51 @@ Each whole number of res_unit from 2 to 6 is tried with the C that puts the pred
      - Misses
    * - 2
      - 253.4
-     - 79
-     - 64.15
-     - 7.758
-     - 13.231
+     - 85
+     - 69.02
+     - 7.667
+     - 13.050
      - 14.4
-     - 175,538
+     - 180,013
      - f0 window, area
    * - 3
      - 380.1
-     - 54
-     - 43.85
-     - 7.674
-     - 13.393
+     - 58
+     - 47.10
+     - 7.605
+     - 13.212
      - 21.7
-     - 153,264
+     - 155,934
      - f0 window, area
    * - 4
      - 506.7
-     - 41
-     - 33.29
-     - 7.654
-     - 13.538
+     - 44
+     - 35.73
+     - 7.618
+     - 13.437
      - 28.9
-     - 141,826
+     - 143,593
      - f0 window
    * - 5
      - 633.4
-     - 33
-     - 26.80
-     - 7.671
-     - 13.700
+     - 36
+     - 29.23
+     - 7.523
+     - 13.481
      - 36.1
-     - 134,903
+     - 136,670
      - f0 window, offset
    * - 6
      - 760.1
-     - 28
-     - 22.74
-     - 7.582
-     - 13.643
+     - 31
+     - 25.17
+     - 7.328
+     - 13.353
      - 43.3
-     - 130,689
+     - 132,456
      - f0 window, offset
 
-Four units (R = 506.7 kohm) and 41 units (C = 33.29 pF) are chosen. Fewer resistor units break the 150,000 um2 limit, because C grows as R falls, and more break the offset target of 30 mV, three quarters of the 40 mV latch guard of the band-pass bench. Every row misses the f0 window at rc_low. The predictions of section 5 do not hold at cold_hi either: the sign-off band-pass bench gives 11.94 kHz there against 10.20 kHz predicted, within the window but 4.5 % under its top, and 12.42 kHz at ss with 0.6 V and -40 C, 0.6 % under it (section 7). The passive corners alone spread RC by 1.73 times (ll against hh) and the predicted f0 by 1.77 times, more than the window's 1.667, so no choice of R and C meets f0_bp at both rc corners untrimmed. The f0 trim by switched C units is the lever. R is five times the follow row's 100 kohm, so X drives it with margin.
+Four units (R = 506.7 kohm) and 44 units (C = 35.73 pF) are chosen. Fewer resistor units break the 150,000 um2 limit, because C grows as R falls, and more break the offset target of 30 mV, three quarters of the 40 mV latch guard of the band-pass bench. Every row misses the f0 window at rc_low. The predictions of section 5 do not hold at cold_hi either: the sign-off band-pass bench gives 11.94 kHz there against 10.20 kHz predicted, within the window but 4.5 % under its top, and 12.42 kHz at ss with 0.6 V and -40 C, 0.6 % under it (section 7). The passive corners alone spread RC by 1.73 times (ll against hh) and the predicted f0 by 1.77 times, more than the window's 1.667, so no choice of R and C meets f0_bp at both rc corners untrimmed. The f0 trim by switched C units is the lever. R is five times the follow row's 100 kohm, so X drives it with margin.
 
 5 Predictions
 =============
@@ -153,67 +153,67 @@ The predicted f0 and Q at every corner of the specification are listed below, fr
      - Closed-form Q
    * - tt
      - 506.74
-     - 33.29
-     - 10.027
-     - 1.154
-     - 10.078
-     - 1.154
-     - 10.487
+     - 35.73
+     - 10.085
+     - 1.179
+     - 10.136
+     - 1.182
+     - 9.780
      - 0.877
    * - cold_lo, cold_hi
      - 506.72
-     - 33.29
-     - 10.196
-     - 1.394
-     - 8.744
-     - 1.265
-     - 9.926
-     - 0.920
+     - 35.73
+     - 10.484
+     - 1.649
+     - 9.092
+     - 1.326
+     - 9.256
+     - 0.921
    * - hot_lo, hot_hi
      - 506.69
-     - 33.29
-     - 9.805
-     - 1.130
-     - 11.419
-     - 1.138
-     - 11.346
-     - 0.814
+     - 35.73
+     - 9.601
+     - 1.104
+     - 11.205
+     - 1.150
+     - 10.580
+     - 0.815
    * - ss
      - 506.74
-     - 33.29
-     - 10.050
-     - 1.146
-     - 10.101
-     - 1.147
-     - 10.468
+     - 35.73
+     - 10.114
+     - 1.174
+     - 10.164
+     - 1.177
+     - 9.762
      - 0.878
    * - ff
      - 506.74
-     - 33.29
-     - 10.002
-     - 1.161
-     - 10.052
-     - 1.162
-     - 10.508
-     - 0.875
+     - 35.73
+     - 10.055
+     - 1.183
+     - 10.105
+     - 1.187
+     - 9.798
+     - 0.876
    * - rc_high
      - 582.73
-     - 37.47
-     - 7.654
-     - 1.121
-     - 7.695
-     - 1.122
-     - 8.247
-     - 0.864
+     - 40.22
+     - 7.618
+     - 1.074
+     - 7.661
+     - 1.076
+     - 7.690
+     - 0.865
    * - rc_low
      - 430.75
-     - 29.35
-     - 13.538
-     - 1.226
-     - 13.601
-     - 1.228
-     - 13.735
-     - 0.889
+     - 31.50
+     - 13.437
+     - 1.464
+     - 13.492
+     - 1.470
+     - 12.810
+     - 0.890
 
 The model sees VDD only through the bias law, so it gives cold_hi the line of cold_lo and hot_lo that of hot_hi. That line does not hold at cold_hi, nor does its silicon estimate: the band-pass bench gives 11.94 kHz there against 10.87 kHz at cold_lo (section 7).
 
@@ -232,33 +232,33 @@ The size step runs the band-pass bench (mode ii, V3 driven, VO1 out) on the sche
      - Predicted Q
      - Quiet deviation (mV)
    * - tt
-     - 10.752
-     - 10.027 (+7.2 %)
-     - 1.122
-     - 1.154 (-2.8 %)
+     - 10.495
+     - 10.085 (+4.1 %)
+     - 1.177
+     - 1.179 (-0.2 %)
      - not run
    * - cold_lo
-     - 10.911
-     - 10.196 (+7.0 %)
-     - 1.510
-     - 1.394 (+8.3 %)
+     - 10.559
+     - 10.484 (+0.7 %)
+     - 1.559
+     - 1.649 (-5.5 %)
      - not run
    * - hot_hi
-     - 10.080
-     - 9.805 (+2.8 %)
-     - 1.355
-     - 1.130 (+19.9 %)
-     - 0.0004
+     - 9.732
+     - 9.601 (+1.4 %)
+     - 1.525
+     - 1.104 (+38.2 %)
+     - 0.00005
    * - ff, 0.6 V
      - not run
      - 
      - 
      - 
-     - 0.0009
+     - 0.0007
 
-The filter is quiet at hot_hi and at ff with 0.6 V, far inside the 1 mV limit, so the oscillation of finding R11 does not occur with this compensation and load. The prediction is within 10 % except Q at hot_hi (+19.9 %), where the loop peaks more than the model's. The simulated f0 at tt is 10.75 kHz rather than 10 kHz.
+The filter is quiet at hot_hi and at ff with 0.6 V, far inside the 1 mV limit, so the oscillation of finding R11 does not occur with this compensation and load. The prediction of f0 is within 4.1 % at the three corners and that of Q within 10 % at tt and cold_lo; at hot_hi Q is off by +38.2 %, where the filter peaks more than the model's. The model drives M6 and M8 from BF and leaves out their bodies' path through RB, which still reaches them near f0; no run has told how much of the gap that is. The simulated f0 at tt is 10.50 kHz rather than 10 kHz.
 
 7 Open points
 =============
 
-The f0 window is missed at rc_low in every sizing (13.54 kHz predicted), and the silicon estimate adds 13.60 kHz there. ``signoff sim signoff/nervequad.toml bandpass`` on commit a475d8d, with the CCII and the bias block extracted and R and C from the schematic, gave 14.61 kHz at rc_low, 11.94 kHz at cold_hi and 10.87 kHz at cold_lo, and 12.42 kHz at ss with 0.6 V and -40 C (``--corner ss --at temp=-40 --at vdd=0.6``); cold_hi and that crossing stand closest to the window's top after rc_low, and the cold_hi prediction of section 5 does not hold. In the same run every one of the 20 mismatch samples at tt ended in a latched state, so the bench printed no f0 for them. The filter does not work at ff and 85 C at either supply ("nervequad sizer: running state at fast and hot"), and with V1 and V2 on the VAG net its band-pass at ss, 0.4 V and 85 C peaks at 50.69 kHz (row f0_bp_vag_ss_hot). The prediction misses of section 6 come from the X loop model. The area estimate of 141,826 um2 leaves 8,174 um2 under the limit, and the CCII alone takes 68,599 um2 against 35,000 um2 in the plan's budget. The biquad layout, its sign-off benches (band-pass, notch, modes, supply, startup) and the bias cell are not built. All of these stand in ``signoff/pending``.
+The f0 window is missed at rc_low in every sizing (13.44 kHz predicted), and the silicon estimate adds 13.60 kHz there. ``signoff sim signoff/nervequad.toml bandpass`` on commit a475d8d, with the CCII and the bias block extracted and R and C from the schematic, gave 14.61 kHz at rc_low, 11.94 kHz at cold_hi and 10.87 kHz at cold_lo, and 12.42 kHz at ss with 0.6 V and -40 C (``--corner ss --at temp=-40 --at vdd=0.6``); cold_hi and that crossing stand closest to the window's top after rc_low, and the cold_hi prediction of section 5 does not hold. In the same run every one of the 20 mismatch samples at tt ended in a latched state, so the bench printed no f0 for them. The filter does not work at ff and 85 C at either supply ("nervequad sizer: running state at fast and hot"), and with V1 and V2 on the VAG net its band-pass at ss, 0.4 V and 85 C peaks at 50.69 kHz (row f0_bp_vag_ss_hot). The prediction misses of section 6 come from the X loop model. The area estimate of 141,826 um2 leaves 8,174 um2 under the limit, and the CCII alone takes 68,599 um2 against 35,000 um2 in the plan's budget. The biquad layout, its sign-off benches (band-pass, notch, modes, supply, startup) and the bias cell are not built. All of these stand in ``signoff/pending``.

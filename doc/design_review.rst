@@ -118,8 +118,8 @@ The follow row at cold_lo had been recorded as out of reach under R3. A sizing o
    * - R11
      - One compensation cannot cover a 12 times current spread: slow at cold_lo, oscillating at hot_hi.
      - high
-     - The cold end of the law rises, so the spread from -40 to 85 C is 4 times, and the compensation is 2 res_unit and 16 mim_unit. hot_hi is one of the sizer's corners.
-     - ``quiet`` bench with the biquad X load at every corner and at tt, ss and ff at 0.6 V (rows x_loop_quiet, x_loop_quiet_high), ``step`` bench (x_loop_settles, x_step_error), ``loop`` bench for bandwidth and margin (x_loop_bandwidth and the stretch row loop_margin at every corner). The bandwidth of 100 kHz is not met at cold_lo, cold_hi, ss and rc_high; its analysis and attempts are in "nervequad sizer: X loop bandwidth".
+     - The cold end of the law rises, so the spread from -40 to 85 C is 4 times, and the compensation is RC of 4 res_unit and CC of 6 mim_unit, with the gate filter of M6 and M8 (finding R20). hot_hi is one of the sizer's corners.
+     - ``quiet`` bench with the biquad X load at every corner and at tt, ss and ff at 0.6 V (rows x_loop_quiet, x_loop_quiet_high), ``step`` bench (x_loop_settles, x_step_error), ``loop`` bench for bandwidth and margin (x_loop_bandwidth and the stretch row loop_margin at every corner). The bandwidth of 100 kHz is not met at cold_lo and cold_hi; its analysis and attempts are in "nervequad sizer: X loop bandwidth".
    * - R12
      - The Z output conductance is not small against G of the biquad's resistors.
      - high
@@ -207,7 +207,7 @@ After the bias block and the biquad's sizing landed, the plan was changed in its
    * - R20
      - With Vy held at -60 mV (-45 mV at cold_lo) and 100 kohm on X, the CCII's X oscillates: the fast path through B and M6 is positive feedback with gain over unity once M6 sinks the load.
      - high
-     - Open; row follow_hold ("nervequad sizer: X loop with the follow load held").
+     - Mended: M6 and M8 take their gates from BF behind RF (10 res_unit) with CF (6 mim_unit), their bodies from BB behind RB (1 res_unit); RC 4, CC 6. Row follow_hold met after extraction.
    * - R21
      - At ss, 0.4 V and 85 C the band-pass peaked near 50 kHz: the filter on VAG took the VAG buffer's resonance, whose margin the extracted block's parasitics had eaten.
      - high

@@ -5,7 +5,7 @@ nervequad sizer: X loop with the follow load held
 1 Row
 =====
 
-Row follow_hold runs the follow row's circuit in time (benches/follow_hold.sp): Y held at -60, -45 and +60 mV against VAG, X loaded by 100 kohm, and the worst instantaneous error of X from 200 to 320 us with the offset at Vy = 0 removed, at most 10 %. After extraction, with VAG from the bias block, X oscillates at eight of the nine corners, 135.0 to 525.9 % (``signoff/pending``), and holds only at cold_hi (8.39 %). The row is unmet.
+Row follow_hold runs the follow row's circuit in time (benches/follow_hold.sp): Y held at -60, -45 and +60 mV against VAG, X loaded by 100 kohm, and the worst instantaneous error of X from 200 to 320 us with the offset at Vy = 0 removed, at most 10 %. With M6 and M8 on the gate filter of attempt 12o (section 3) the row is met after extraction at all nine corners, 4.31 to 7.93 % (cold_lo), in the sign-off of the commit that carries this record. Before it, with the gates of M6 and M8 on B, X oscillated at eight of the nine corners, 135.0 to 525.9 %, and held only at cold_hi (8.39 %).
 
 2 Analysis
 ==========
@@ -351,9 +351,265 @@ Three probes on the schematic followed, each on a working tree of 6ed3d75 with n
 
 The closed-loop response of 7i on the schematic, read from the loop bench's decks at tt and hot_lo with the magnitude of Vx/Vy printed four times a decade, explains the loop rows of the family. Vx/Vy rises to +1.9 dB near 18 kHz at tt, where M6 leaves the loop behind the filter's corner of about 19 kHz (RF 760 kohm, CF and the gates of M6 and M8 11.2 pF, the sizer's typical values), and then lies on a shelf, 1.45 to 2.38 dB down from 100 to 320 kHz at tt and 2.84 to 3.88 dB down from 100 to 560 kHz at hot_lo, because above the corner RF loads B: 1.32 uS against gm3 of 3.96 uS at 27 C and 6.32 uS at 85 C (the sizer's small-signal values). The loop bench reads the margin from the first peak and the bandwidth where the shelf first crosses -3 dB, so x_loop_bandwidth at hot_lo reads 106 kHz on the schematic and jumps to near 1 MHz at corners where the shelf stays above -3 dB.
 
+Attempt 12 splits the filter: the gates of M6 and M8 on BF behind RF with CF to VSS, as in attempts 7 and 8, and their bodies on a node BB of their own behind RB res_unit from B, with CB mim_unit from BB to VSS. The gates draw no current, so RF carries none and may be large; the bodies' junction current at 85 C crosses RB alone, and a drop on the body moves M6's current by only the body's share of its transconductance. The figures are from ``signoff sim signoff/nervequad.toml follow_hold loop step --schematic`` (12a to 12h) and ``... loop step --schematic`` (12i to 12k) on working trees of 8136576 with netlist/ccii.spice edited, VAG from the bias block on its schematic; the runs of 12f, 12g, 12i and 12j were stopped once the figures below had been written, and the loop bench printed no figure at rc_low in 12a and 12b. As built, on the same kind of runs (attempt 7): x_loop_bandwidth 40 to 216 kHz, loop_margin 43.7 to 58.9 deg, x_loop_overshoot 5.7 to 28.8 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - RF
+     - CF
+     - RC
+     - CC
+     - RB
+     - CB
+     - follow_hold, worst (%)
+     - x_loop_bandwidth under 100 kHz (kHz)
+     - loop_margin under 45 deg (deg)
+     - x_loop_overshoot over 30 % (%)
+   * - 12a
+     - 6
+     - 12
+     - 5
+     - 4
+     - 2
+     - 0
+     - 7.93 at cold_lo
+     - cold_lo 83
+     - cold_hi 35.8, cold_lo 37.5, ss 42.6
+     - cold_hi 50.6, cold_lo 46.3, ss 34.2
+   * - 12b
+     - 6
+     - 12
+     - 5
+     - 4
+     - 2
+     - 4
+     - 8.70 at cold_lo
+     - cold_hi 97, cold_lo 79
+     - six corners, 30.9 to 44.4
+     - six corners, 31.3 to 65.7
+   * - 12c
+     - 6
+     - 12
+     - 5
+     - 4
+     - 4
+     - 0
+     - 7.93 at cold_lo
+     - cold_hi 94, cold_lo 77
+     - cold_hi 35.3, cold_lo 37.0, ss 41.9, rc_low 43.7, tt 44.8
+     - cold_hi 51.8, cold_lo 47.4, ss 36.1, rc_low 32.2
+   * - 12d
+     - 6
+     - 12
+     - 5
+     - 4
+     - 1
+     - 0
+     - 7.93 at cold_lo
+     - cold_lo 86
+     - cold_hi 36.1, cold_lo 37.7, ss 43.0
+     - cold_hi 49.9, cold_lo 45.7, ss 32.8
+   * - 12e
+     - 10
+     - 12
+     - 5
+     - 4
+     - 1
+     - 0
+     - 7.93 at cold_lo
+     - cold_lo 87
+     - cold_hi 42.0, cold_lo 43.5
+     - cold_hi 36.9, cold_lo 33.9
+   * - 12f
+     - 16
+     - 12
+     - 4
+     - 3
+     - 1
+     - 0
+     - 14.08 at cold_lo (Vy at -60 mV)
+     - none
+     - cold_hi 45.0 (44.98)
+     - not run
+   * - 12g
+     - 6
+     - 12
+     - 6
+     - 4
+     - 1
+     - 0
+     - 7.93 at cold_lo
+     - cold_lo 99
+     - seven corners, 37.2 to 44.0
+     - not run
+   * - 12h
+     - 10
+     - 12
+     - 4
+     - 3
+     - 1
+     - 0
+     - 7.98 at cold_lo
+     - none
+     - cold_hi 40.3, cold_lo 42.1, rc_low 44.8, ss 44.9
+     - cold_hi 44.9, cold_lo 40.2, ss 33.0, rc_low 30.9
+   * - 12i
+     - 10
+     - 12
+     - 5
+     - 3
+     - 1
+     - 0
+     - not run
+     - none
+     - cold_hi 41.3, cold_lo 43.0, rc_low 43.9, ff 44.4
+     - cold_hi 41.2, cold_lo 37.1 (rc_low not run)
+   * - 12j
+     - 12
+     - 12
+     - 5
+     - 4
+     - 1
+     - 0
+     - not run
+     - cold_lo 87
+     - cold_hi 44.0, ff 45.0 (44.96)
+     - cold_hi 32.8, cold_lo 30.0 (rc_low not run)
+   * - 12k
+     - 10
+     - 12
+     - 4
+     - 4
+     - 1
+     - 0
+     - not run
+     - cold_hi 99.7, cold_lo 82
+     - cold_hi 41.0, cold_lo 42.6
+     - cold_hi 40.1, cold_lo 36.6
+
+Every variant whose follow_hold runs were made holds the follow load at all nine corners but 12f, where RF of 16 res_unit is too slow for the sink at cold_lo. X - Y at Vy = 0 at hot_hi on the follow_hold bench is 5.08 mV with RB of 1 res_unit, 5.41 mV with 2 and 5.94 mV with 4, against 4.69 mV as built and 7.13 mV for 7i, the filter of attempt 8 with the bodies on BF. A capacitor on BB (12b) only adds phase lag. With RB at one unit, RF is a free lever. RF of 10 units with RC of 4 and CC of 4 (12k) takes the margin over 47 deg at the seven corners other than cold_lo and cold_hi; RC of 5 costs the margin at ff (12e 45.1, 12i 44.4, 12j 44.96 deg), and CC of 3 the overshoot at ss and rc_low (12h). 12k keeps the margin, the bandwidth and the overshoot at every corner where they hold as built on the schematic.
+
+12k was sized, netlisted and laid out on a working tree (``make``: the biquad's choice stays at R of 4 res_unit, with 43 mim_unit of C), and ``signoff run signoff/nervequad.toml`` on it, stopped once the rows below had been written (DRC, LVS and extraction pass; step, quiet, the VAG benches and the faults had not finished), gave after extraction: follow_hold met at eight corners (4.31 to 8.03 %) and 11.24 % at cold_hi, where X rings with Vy at +60 mV; x_loop_bandwidth 76.9 kHz at cold_lo and 92.6 at cold_hi, 299 to 604 kHz at the other seven; loop_margin 37.8 deg at cold_hi, 39.4 at cold_lo, 44.5 at ss, 45.0 at rc_low and 47.7 to 53.2 at the other five; startup_settle 7.88 mV and startup_recovery 7.78 mV at cold_lo, but at hot_hi 149.6 and 133.2 mV: in mode v with the 1 ms ramp, and in the recovery run, VO1 cycles between about -35 and +104 mV. The other modes at hot_hi settle within 9.76 to 9.81 mV.
+
+Four probes on the schematic followed, each with ``signoff sim signoff/nervequad.toml follow_hold --corner cold_hi --schematic``, ``... startup --corner hot_hi --schematic`` (stopped after the run at hot_hi and the run at 85 C and 0.4 V) and ``... loop --schematic``, on working trees of 8136576 with netlist/ccii.spice edited and the biquad's netlist of 12k.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - RF
+     - CF
+     - follow_hold at cold_hi, Vy at +60 mV (%)
+     - startup at hot_hi, mode v, 1 ms ramp (mV)
+     - startup_recovery at hot_hi (mV)
+     - loop_margin at tt, ss, rc_low, ff, rc_high (deg)
+   * - 12k
+     - 10
+     - 12
+     - 7.39 (ring 4.5 mV)
+     - 149.6
+     - 134.0
+     - 50.0, 47.4, 49.4, 53.2, 50.3
+   * - 12l
+     - 10
+     - 6
+     - 2.46 (ring 1.0 mV)
+     - 9.81
+     - 9.83
+     - 48.9, 45.7, 47.7, 52.6, 49.5
+   * - 12m
+     - 6
+     - 12
+     - 5.49 (ring 3.6 mV)
+     - 152.5
+     - 137.0
+     - 44.8, 41.8, 43.8, 48.4, 45.3
+   * - 12n
+     - 8
+     - 8
+     - 3.17 (ring 1.6 mV)
+     - 9.81
+     - 9.87
+     - 47.2, 44.1, 46.1, 50.9, 47.8
+
+All four have RC of 4, CC of 4 and RB of 1 unit. The schematic shows both faults of 12k after extraction, the ring at cold_hi and the cycle of mode v at hot_hi. A smaller CF quiets the ring, and the cycle comes and goes with the filter (12m, with about the corner of 12n, cycles as well), so it was checked at every step. 12l holds all three and keeps the margin where it holds as built; with ``signoff sim signoff/nervequad.toml follow_hold step --schematic`` it holds the follow load at all nine corners (at most 7.93 %, at cold_lo) and overshoots 12.1 to 27.5 % outside cold_lo and cold_hi (37.5 and 40.8 %). 12l was sized (``make``: R of 4 res_unit, C of 44 mim_unit), laid out and taken through ``signoff run signoff/nervequad.toml`` on a working tree, stopped once the rows below had been written (DRC, LVS and extraction pass; quiet, the VAG benches, bandpass_vag and the faults, and the step and start-up runs at rc_low, had not finished). After extraction: follow_hold met at all nine corners, 4.00 to 7.93 %; x_loop_bandwidth 77.2 kHz at cold_lo and 92.2 at cold_hi, 289 to 586 kHz at the other seven; loop_margin 35.1 deg at cold_hi, 36.8 at cold_lo, 41.9 at ss, 42.8 at rc_low and 45.6 to 51.4 at the other five; x_loop_overshoot 37.5 % at ss, 48.2 at cold_lo, 52.7 at cold_hi and 16.1 to 28.8 % at tt, ff, hot_lo, hot_hi and rc_high; startup_settle 1.73 mV at cold_hi, 7.78 at cold_lo, 9.81 at hot_hi and 132.4 at ff, where the 1 ms ramp ends in the latch; startup_recovery 9.83 mV at hot_hi. Extraction adds some 8 to 10 points of overshoot (20.6 to 28.8 % at tt, 27.5 to 37.5 % at ss), so 12l loses x_loop_overshoot at ss, which holds as built (27.9 %).
+
+Three more CC and RC settings were laid out from the sizing result of 12l with the compensation units edited (``tclsh sizer/nq.tcl netlist`` and ``layout`` on copies of that working tree) and run after extraction with ``signoff sim signoff/nervequad.toml step loop`` and ``... startup --corner hot_hi``, stopped once the figures below had been written (the step runs at ff, rc_high and rc_low had not finished).
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - RC
+     - CC
+     - x_loop_overshoot at ss, tt (%)
+     - loop_margin at tt, ss, rc_low, ff, rc_high (deg)
+     - x_loop_bandwidth at cold_lo, cold_hi (kHz)
+     - startup at hot_hi, mode v, 1 ms ramp (mV)
+   * - 12l
+     - 4
+     - 4
+     - 37.5, 28.8
+     - 45.6, 41.9, 42.8, 50.0, 46.8
+     - 77.2, 92.2
+     - 9.81
+   * - 12o
+     - 4
+     - 6
+     - 27.7, 21.8
+     - 47.9, 44.9, 47.0, 51.4, 48.3
+     - 53.3, 64.1
+     - 9.80
+   * - 12p
+     - 4
+     - 8
+     - 24.4, 19.5
+     - 48.9, 46.2, 48.4, 52.1, 49.1
+     - 40.5, 48.1
+     - not run
+   * - 12q
+     - 3
+     - 6
+     - 33.5, 26.6
+     - 46.1, 42.8, 44.9, 50.0, 46.7
+     - 52.5, 60.8
+     - 9.80
+
+12o brings the overshoot at ss back under 30 % and keeps the cold bandwidth above the 37.8 and 42.4 kHz of the design as built. With six units a row its two arrays side by side take the CCII to 75,101 um2 in the tiler's plan, and the size step's area sum for R of 4 res_unit with 44 mim_unit of C to 151,037 um2, over the 150,000 of the area row; so the tiler keeps five units a row, which puts CC and CF in two rows each and the CCII at 67,656 um2. 12p would need a third row of CC. 12o was taken into the design: ``make`` (R of 4 res_unit and C of 44 mim_unit, the CCII at 67,656 um2 and the bias block at 220,497 um2 in the tiler's plan), then ``signoff run signoff/nervequad.toml`` on the commit that carries this record. The design before attempt 12 is the clean-clone CI run of 22e6f85. Rows of the filter hold the biquad's schematic with the CCII and the bias block extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 12o after extraction
+     - Before attempt 12, after extraction
+   * - follow_hold
+     - 4.31 to 7.93 %, met at all nine
+     - 8.39 % at cold_hi; 134 to 530 % at the other eight
+   * - x_loop_bandwidth
+     - 53.3 kHz at cold_lo, 64.1 at cold_hi; 287 to 595 kHz at the other seven
+     - 37.8, 42.4, 87.1 (ss) and 95.5 kHz (rc_high); 116.6 to 189 kHz at the other five
+   * - loop_margin (stretch)
+     - 47.1 to 52.5 deg at tt, rc_high, rc_low, ff, hot_lo, hot_hi (47.9 at tt); 44.9 at ss, 38.4 at cold_lo, 37.0 at cold_hi
+     - 47.0 to 53.4 deg at tt, rc_high, ff, hot_lo, hot_hi; 41.6 at rc_low, 42.8 at ss, 38.7 at cold_lo, 36.5 at cold_hi
+   * - x_loop_overshoot (stretch)
+     - 41.6 % at cold_lo, 44.4 at cold_hi; 14.0 to 27.7 % elsewhere
+     - 37.4 % at cold_lo, 39.8 at cold_hi; 12.9 to 28.3 % elsewhere
+   * - startup_settle (schematic filter)
+     - 9.81 mV at hot_hi; 100.8 at cold_lo, 104.2 at cold_hi (mode v), 132.4 at ff (1 ms ramp, the latch); 0.13 to 4.46 mV at the other five
+     - 9.14 mV at hot_hi; 122.8 at cold_lo, 42.3 at cold_hi, 10.22 at ff; 0.12 to 4.5 mV at the other five
+   * - startup_recovery (schematic filter)
+     - 9.83 mV at hot_hi; 121.6 to 319.8 mV at the other eight
+     - 9.16 mV at hot_hi; 121.6 to 366.4 mV at the other eight
+   * - X - Y at Vy = 0 (follow_hold bench)
+     - 5.08 mV at hot_hi, -0.42 at hot_lo
+     - 4.69 mV at hot_hi, -0.82 at hot_lo
+
+12o holds the follow load at every corner, gains x_loop_bandwidth at ss and rc_high and loop_margin at rc_low, and keeps every loop and start-up row at each corner where it held. At ff the start-up row, unmet before at 10.22 mV, now ends in the latch with the 1 ms ramp, and at cold_hi mode v settles 104.2 mV off against 42.3 mV; both corners stand unmet in ``signoff/pending`` as before. The margin at hot_hi that startup_settle keeps is 0.19 mV.
+
 4 Open points
 =============
 
-A mend needs the B path's gain, (I1 / I3) gm6 R, under unity where the A path has fallen off, at the corners where M6 sinks the follow load, with the A path as fast as built. A smaller I1 / I3 costs current in M9 and M10, moves the offset and, with M6 and M8 cut back to hold the current, loses the sink at cold_lo; a slower M6 costs bandwidth, because the built loop's bandwidth at Vy = 0 rides on the B path, and a smaller CC to win it back lets the A path ring at cold_hi; a filter slow enough for the margin puts the nfet_dt junction current of M6 and M8 across R_BF at 85 C; plain nfets lose the sink at -40 C; a source resistor under M6 loses the sink everywhere; the gate filtered with the body on B leaves the B path over unity through the body (attempt 9). The filter with a larger RC, taken through the whole sign-off (attempt 8), holds the follow load at eight corners and misses by 0.02 points at cold_hi, and its body current across RF moves X - Y by 2.4 mV at hot_hi, which loses startup_settle and startup_recovery there; trimming that offset with M10 costs the follow row (attempt 10), and a weaker M5 takes it down by 1.45 mV for six fingers (attempt 11). None of the levers of the eight transistors and their compensation tried here holds the loop and start-up rows.
-
-The levers left lie outside this record: a leaf unit for M6 and M8 that draws less body current at 85 C, so that RF drops less, or a change of the eight-transistor circuit that the specification names.
+The row is met. The X loop stays slow and underdamped at -40 C: x_loop_bandwidth 53.3 and 64.1 kHz at cold_lo and cold_hi (at least 100), and the stretch rows loop_margin and x_loop_overshoot miss there (``signoff/pending``). More CC damps the cold corners further and costs bandwidth there (12p); RF and CF move the cycle of mode v at hot_hi (12k, 12m), which no small-signal figure shows, so every change of them needs the start-up bench at hot_hi. The loop model of the sizer drives M6 from BF and leaves out RB and the bodies' node.

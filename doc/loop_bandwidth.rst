@@ -7,7 +7,7 @@ nervequad sizer: X loop bandwidth
 
 The X loop runs from X through M1 to B, through the mirror M3 and M4 to the high-gain node A, and back to X through M5. Its compensation is a MiM capacitor CC from X to CM in series with an xhigh_po resistor RC from CM to A. The loop is loaded by the biquad's R1 and C1 in series (280 kohm and 56 pF), which leave X without a DC load. The row x_loop_bandwidth asks for a closed-loop bandwidth of at least 100 kHz, ten times f0, at every corner. It is least at cold_lo (0.4 V, -40 C), where the bias law gives the least current, and this record works at that corner.
 
-The design carries 2 res_unit (233 kohm at the kit's nominal 2000 ohm/sq) and 16 mim_unit (13.0 pF). ``signoff run signoff/nervequad.toml`` on the extracted layout reads 35.4 kHz at cold_lo, and the loop bench on the schematic reads 37.9 kHz. The row is unmet and stands in ``signoff/pending`` with that figure.
+The analysis and the grid of this record were made on the design with 2 res_unit (233 kohm at the kit's nominal 2000 ohm/sq) and 16 mim_unit (13.0 pF), for which ``signoff run signoff/nervequad.toml`` on the extracted layout read 35.4 kHz at cold_lo and the loop bench on the schematic 37.9 kHz. The design now carries RC of 4 res_unit and CC of 6 mim_unit, with M6 and M8 behind the gate filter of "nervequad sizer: X loop with the follow load held" (attempt 12). The sign-off of the commit that carries that change reads 53.3 kHz at cold_lo and 64.1 kHz at cold_hi after extraction, and 287 to 595 kHz at the other seven corners. The row is unmet at the two cold corners and stands in ``signoff/pending`` with those figures.
 
 2 Analysis
 ==========

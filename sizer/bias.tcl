@@ -522,7 +522,7 @@ proc ::nq::bias::hand_devices {design} {
     set cell [dict get $design cell bias]
     set devices {}
     dict for {device entry} [dict get $cell device] {
-        set body [::nq::netlist::body $design [dict get $entry unit] [dict get $entry g]]
+        set body [::nq::netlist::body $design [dict get $entry unit] $entry]
         foreach net [list [dict get $entry d] [dict get $entry g] [dict get $entry s] $body] {
             if {$net ni $ground} {
                 lappend devices $device
@@ -633,7 +633,7 @@ proc ::nq::bias::hand_zout {design figures tables {cload 70e-12} {rload 250e3} {
     foreach device [hand_devices $design] {
         set entry [dict get $cell device $device]
         dict with entry {}
-        set body [::nq::netlist::body $design $unit $g]
+        set body [::nq::netlist::body $design $unit $entry]
         foreach parameter {gm gmbs gds cgg cbb cgb capbs capbd} {
             set name "[string tolower $device]_$parameter"
             if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {

@@ -125,18 +125,21 @@ proc ::nq::biquad::response {loop values mode output frequency} {
         set drive($input) [expr {$input in [dict get $modes $mode] ? 1.0 : 0.0}]
     }
     set gc [expr {1.0 / $rc}]
-    # Columns B A CM X VO1 VO2, then the input terms
+    set gf [expr {1.0 / $rf}]
+    # Columns B A CM X VO1 VO2 BF, then the input terms; M6 and M8 are
+    # driven from BF
     set rows [list \
-        [list [list [expr {-($gm3 + $gds4)}] [expr {-$w * $cap_b}]] {0 0} {0 0} [list [expr {-$gm1}] 0] {0 0} {0 0} {0 0}] \
-        [list [list [expr {-$gm3}] 0] [list [expr {-($gds2 + $gds4 + $gc)}] [expr {-$w * $cap_a}]] [list $gc 0] {0 0} {0 0} [list [expr {-$gm1}] 0] {0 0}] \
-        [list {0 0} [list $gc 0] [list [expr {-$gc}] [expr {-$w * $cc}]] [list 0 [expr {$w * $cc}]] {0 0} {0 0} {0 0}] \
-        [list [list [expr {-$gm6}] 0] [list [expr {-$gm5}] 0] [list 0 [expr {$w * $cc}]] \
-            [list [expr {-($gds5 + $gds6 + $gr)}] [expr {-$w * ($cc + $cap_x)}]] [list $gr 0] {0 0} {0 0}] \
-        [list {0 0} {0 0} {0 0} [list $gr 0] [list [expr {-$gr}] [expr {-$w * ($c1 + $cp1)}]] {0 0} \
+        [list [list [expr {-($gm3 + $gds4 + $gf)}] [expr {-$w * $cap_b}]] {0 0} {0 0} [list [expr {-$gm1}] 0] {0 0} {0 0} [list $gf 0] {0 0}] \
+        [list [list [expr {-$gm3}] 0] [list [expr {-($gds2 + $gds4 + $gc)}] [expr {-$w * $cap_a}]] [list $gc 0] {0 0} {0 0} [list [expr {-$gm1}] 0] {0 0} {0 0}] \
+        [list {0 0} [list $gc 0] [list [expr {-$gc}] [expr {-$w * $cc}]] [list 0 [expr {$w * $cc}]] {0 0} {0 0} {0 0} {0 0}] \
+        [list {0 0} [list [expr {-$gm5}] 0] [list 0 [expr {$w * $cc}]] \
+            [list [expr {-($gds5 + $gds6 + $gr)}] [expr {-$w * ($cc + $cap_x)}]] [list $gr 0] {0 0} [list [expr {-$gm6}] 0] {0 0}] \
+        [list {0 0} {0 0} {0 0} [list $gr 0] [list [expr {-$gr}] [expr {-$w * ($c1 + $cp1)}]] {0 0} {0 0} \
             [list 0 [expr {$w * $c1 * $drive(V1)}]]] \
-        [list [list [expr {-$gm6}] 0] [list [expr {-$gm5}] 0] {0 0} {0 0} {0 0} \
-            [list [expr {-($gds5 + $gds6 + $g2)}] [expr {-$w * ($c2 + $cap_y + $cap_z)}]] \
-            [list [expr {$g2 * $drive(V2)}] [expr {$w * $c2 * $drive(V3)}]]]]
+        [list {0 0} [list [expr {-$gm5}] 0] {0 0} {0 0} {0 0} \
+            [list [expr {-($gds5 + $gds6 + $g2)}] [expr {-$w * ($c2 + $cap_y + $cap_z)}]] [list [expr {-$gm6}] 0] \
+            [list [expr {$g2 * $drive(V2)}] [expr {$w * $c2 * $drive(V3)}]]] \
+        [list [list $gf 0] {0 0} {0 0} {0 0} {0 0} {0 0} [list [expr {-$gf}] [expr {-$w * $cap_f}]] {0 0}]]
     set solution [::nq::ccii::solve $rows]
     lindex $solution [expr {$output eq "vo1" ? 4 : 5}]
 }

@@ -60,7 +60,8 @@ proc ::nq::ccii::body {design unit} {
     set kind [::nq::design::kind $design $unit]
     set default [expr {$kind eq "pmos" ? "gate" : "rail"}]
     set tie [expr {[dict exists $design unit $unit body] ? [dict get $design unit $unit body] : $default}]
-    expr {$tie eq "gate" ? "dtmos" : "rail"}
+    # A body pin sits on the gate's DC level through RB
+    expr {$tie in {gate pin} ? "dtmos" : "rail"}
 }
 
 proc ::nq::ccii::table_kind {design unit} {
@@ -103,8 +104,18 @@ proc ::nq::ccii::size {design tables {adjust {}}} {
     set mirror [device_unit $design M3]
     set output [device_unit $design M5]
     set sink   [device_unit $design M6]
-    if {$sink ne $mirror} {
-        fail "units sink_unit and mirror_unit differ, so M6 is no copy of M3"
+    foreach key {model w l ad pd} {
+        set a [expr {[dict exists $design unit $sink $key] ? [dict get $design unit $sink $key] : ""}]
+        set b [expr {[dict exists $design unit $mirror $key] ? [dict get $design unit $mirror $key] : ""}]
+        if {$a ne $b} {
+            fail "units sink_unit and mirror_unit differ in $key, so M6 is no copy of M3"
+        }
+    }
+    if {[body $design $sink] ne "dtmos" || [body $design $mirror] ne "dtmos"} {
+        fail "sink_unit and mirror_unit must keep the body on the gate's level"
+    }
+    if {![dict exists $design unit $sink body] || [dict get $design unit $sink body] ne "pin"} {
+        fail "sink_unit $sink has no body pin, so M6 and M8 cannot take the filter"
     }
     set cold_vdd  [number $design cold_vdd]
     set cold_temp [target $design cold_temp]
@@ -162,7 +173,13 @@ proc ::nq::ccii::size {design tables {adjust {}}} {
     if {[dict exists $adjust cc]} {
         set cc [expr {int(ceil($cc * [dict get $adjust cc]))}]
     }
-    foreach {name value} [list rc_units $rc cc_units $cc] {
+    # Gate filter of M6 and M8: RF and CF take them out of the X loop
+    # above its crossover. The bodies take B through RB, which alone
+    # carries their junction current at 85 C.
+    set rf [target $design filter_res_units]
+    set cf [target $design filter_cap_units]
+    set rb [target $design body_res_units]
+    foreach {name value} [list rc_units $rc cc_units $cc filter_res_units $rf filter_cap_units $cf body_res_units $rb] {
         if {![string is integer -strict $value] || $value < 1 || $value > $::nq::ccii::max_units} {
             fail "$name = '$value' is outside 1 to $::nq::ccii::max_units"
         }
@@ -176,13 +193,16 @@ proc ::nq::ccii::size {design tables {adjust {}}} {
     dict set design cell ccii device M3  [list unit $mirror fingers $n3 d B g B   s VSS]
     dict set design cell ccii device M4  [list unit $mirror fingers $n3 d A g B   s VSS]
     dict set design cell ccii device M5  [list unit $output fingers $n5 d X g A   s VDD]
-    dict set design cell ccii device M6  [list unit $sink   fingers $n6 d X g B   s VSS]
+    dict set design cell ccii device M6  [list unit $sink   fingers $n6 d X g BF  s VSS b BB]
     dict set design cell ccii device M7  [list unit $output fingers $n5 d Z g A   s VDD]
-    dict set design cell ccii device M8  [list unit $sink   fingers $n6 d Z g B   s VSS]
+    dict set design cell ccii device M8  [list unit $sink   fingers $n6 d Z g BF  s VSS b BB]
     dict set design cell ccii device M9  [list unit $input  fingers $n9 d B g VAG s VDD]
     dict set design cell ccii device M10 [list unit $input  fingers $n9 d A g VAG s VDD]
     dict set design cell ccii passive RC [list unit res units $rc a A  b CM]
     dict set design cell ccii passive CC [list unit mim units $cc a CM b X]
+    dict set design cell ccii passive RF [list unit res units $rf a B  b BF]
+    dict set design cell ccii passive CF [list unit mim units $cf a BF b VSS]
+    dict set design cell ccii passive RB [list unit res units $rb a B  b BB]
     dict set design predict ccii tt [predict $design $tables tt 27]
     return $design
 }
@@ -260,7 +280,9 @@ proc ::nq::ccii::small_signal {design tables corner temp} {
         gm6   [expr {[dict get $p6 gm_id] * $i6}] \
         gds6  [expr {[dict get $p6 gds_id] * $i6}] \
         cap_a [expr {[dict get $p1 cdd_w] * $w(M1) + [dict get $p3 cdd_w] * $w(M3) + 2 * [dict get $p5 cgg_w] * $w(M5)}] \
-        cap_b [expr {[dict get $p1 cdd_w] * $w(M1) + 2 * [dict get $p3 cgg_w] * $w(M3) + 2 * [dict get $p6 cgg_w] * $w(M6) + [dict get $p3 cdd_w] * $w(M3)}] \
+        cap_b [expr {[dict get $p1 cdd_w] * $w(M1) + 2 * [dict get $p3 cgg_w] * $w(M3) + [dict get $p3 cdd_w] * $w(M3)}] \
+        cap_f [expr {[dict get $passives cf] + 2 * [dict get $p6 cgg_w] * $w(M6)}] \
+        rf    [dict get $passives rf] \
         cap_x [expr {[dict get $p1 cgg_w] * $w(M1) + [dict get $p5 cdd_w] * $w(M5) + [dict get $p6 cdd_w] * $w(M6)}] \
         cap_y [expr {[dict get $p1 cgg_w] * $w(M1)}] \
         cap_z [expr {[dict get $p5 cdd_w] * $w(M5) + [dict get $p6 cdd_w] * $w(M6)}] \
@@ -321,7 +343,11 @@ proc ::nq::ccii::predict {design tables corner temp} {
 proc ::nq::ccii::passive_values {design tables} {
     set cell [dict get $design cell ccii passive]
     set unit [::nq::passive::unit $tables tt 27]
-    dict create rc [expr {[dict get $unit r] * [dict get $cell RC units]}] cc [expr {[dict get $unit c] * [dict get $cell CC units]}]
+    dict create \
+        rc [expr {[dict get $unit r] * [dict get $cell RC units]}] \
+        cc [expr {[dict get $unit c] * [dict get $cell CC units]}] \
+        rf [expr {[dict get $unit r] * [dict get $cell RF units]}] \
+        cf [expr {[dict get $unit c] * [dict get $cell CF units]}]
 }
 
 # ----------------------------------------------------------------------------
@@ -360,16 +386,19 @@ proc ::nq::ccii::margin_of_peak {peak} {
 # |Vx/Vy| at w
 proc ::nq::ccii::response {values w} {
     dict with values {}
-    # Nodes B A CM X O1; M3 stands for M4 and M1 for M2
+    # Nodes B A CM X O1 BF; M3 stands for M4 and M1 for M2. M6 is driven
+    # from BF alone: RB and the bodies' own node are left out.
     set g1 [expr {1.0 / $rc}]
     set gl [expr {1.0 / $r1}]
+    set gf [expr {1.0 / $rf}]
     set rows [list \
-        [list [list [expr {-($gm3 + $gds4)}] [expr {-$w * $cap_b}]] {0 0} {0 0} [list [expr {-$gm1}] 0] {0 0} {0 0}] \
-        [list [list [expr {-$gm3}] 0] [list [expr {-($gds2 + $gds4 + $g1)}] [expr {-$w * $cap_a}]] [list $g1 0] {0 0} {0 0} [list [expr {-$gm1}] 0]] \
-        [list {0 0} [list $g1 0] [list [expr {-$g1}] [expr {-$w * $cc}]] [list 0 [expr {$w * $cc}]] {0 0} {0 0}] \
-        [list [list [expr {-$gm6}] 0] [list [expr {-$gm5}] 0] [list 0 [expr {$w * $cc}]] \
-            [list [expr {-($gds5 + $gds6 + $gl)}] [expr {-$w * ($cc + $cap_x)}]] [list $gl 0] {0 0}] \
-        [list {0 0} {0 0} {0 0} [list $gl 0] [list [expr {-$gl}] [expr {-$w * $c1}]] {0 0}]]
+        [list [list [expr {-($gm3 + $gds4 + $gf)}] [expr {-$w * $cap_b}]] {0 0} {0 0} [list [expr {-$gm1}] 0] {0 0} [list $gf 0] {0 0}] \
+        [list [list [expr {-$gm3}] 0] [list [expr {-($gds2 + $gds4 + $g1)}] [expr {-$w * $cap_a}]] [list $g1 0] {0 0} {0 0} {0 0} [list [expr {-$gm1}] 0]] \
+        [list {0 0} [list $g1 0] [list [expr {-$g1}] [expr {-$w * $cc}]] [list 0 [expr {$w * $cc}]] {0 0} {0 0} {0 0}] \
+        [list {0 0} [list [expr {-$gm5}] 0] [list 0 [expr {$w * $cc}]] \
+            [list [expr {-($gds5 + $gds6 + $gl)}] [expr {-$w * ($cc + $cap_x)}]] [list $gl 0] [list [expr {-$gm6}] 0] {0 0}] \
+        [list {0 0} {0 0} {0 0} [list $gl 0] [list [expr {-$gl}] [expr {-$w * $c1}]] {0 0} {0 0}] \
+        [list [list $gf 0] {0 0} {0 0} {0 0} {0 0} [list [expr {-$gf}] [expr {-$w * $cap_f}]] {0 0}]]
     set solution [solve $rows]
     lassign [lindex $solution 3] re im
     expr {hypot($re, $im)}

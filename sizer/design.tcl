@@ -171,8 +171,8 @@ proc ::nq::design::check_unit {path name unit} {
     if {![dict exists $limits $model]} {
         fail $path "unit $name uses $model, which is not a device of this design"
     }
-    if {[dict exists $unit body] && [dict get $unit body] ni {gate rail}} {
-        fail $path "unit $name has body = '[dict get $unit body]', not gate or rail"
+    if {[dict exists $unit body] && [dict get $unit body] ni {gate rail pin}} {
+        fail $path "unit $name has body = '[dict get $unit body]', not gate, rail or pin"
     }
     foreach key {ad pd} {
         if {[dict exists $unit $key]} {
@@ -239,6 +239,13 @@ proc ::nq::design::check_cell {path design name} {
         }
         if {![positive_integer [dict get $entry fingers]]} {
             fail $path "device $device of $name has fingers = '[dict get $entry fingers]', not a whole number of 1 or more"
+        }
+        set pin [expr {[dict exists $design unit $unit body] && [dict get $design unit $unit body] eq "pin"}]
+        if {$pin && ![dict exists $entry b]} {
+            fail $path "device $device of $name has no b, and unit $unit brings its body out on a pin"
+        }
+        if {!$pin && [dict exists $entry b]} {
+            fail $path "device $device of $name has b, but unit $unit ties its body"
         }
     }
     if {[dict exists $cell passive]} {

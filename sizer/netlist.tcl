@@ -7,14 +7,16 @@ proc ::nq::netlist::number {value} {
     format %g $value
 }
 
-# Body net of a finger: the gate for a DTMOS unit, else the kind's rail.
-# A pfet unit is DTMOS unless it says otherwise.
-proc ::nq::netlist::body {design unit gate} {
+# Body net of a finger: the gate for a DTMOS unit, the device's b for a
+# unit with a body pin, else the kind's rail. A pfet unit is DTMOS unless
+# it says otherwise.
+proc ::nq::netlist::body {design unit entry} {
     set kind [::nq::design::kind $design $unit]
     set default [expr {$kind eq "pmos" ? "gate" : "rail"}]
     set tie [expr {[dict exists $design unit $unit body] ? [dict get $design unit $unit body] : $default}]
-    if {$tie eq "gate"} {
-        return $gate
+    switch $tie {
+        gate { return [dict get $entry g] }
+        pin  { return [dict get $entry b] }
     }
     expr {$kind eq "pmos" ? "VDD" : "VSS"}
 }
@@ -53,7 +55,7 @@ proc ::nq::netlist::cell {design name source {scale {}}} {
         set d     [dict get $entry d]
         set g     [dict get $entry g]
         set s     [dict get $entry s]
-        set b [body $design $unit $g]
+        set b [body $design $unit $entry]
         set junction ""
         if {[dict exists $design unit $unit ad]} {
             set ad [number [dict get $design unit $unit ad]]

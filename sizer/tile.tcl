@@ -25,6 +25,7 @@ namespace eval ::nq::tile {
     variable dnwell_space   6.3
     variable ring_port      NW
     variable ring_net       VDD
+    variable body_port      B
 
     # Resistor chain ends on metal3
     variable pad2_half      0.35
@@ -38,6 +39,7 @@ namespace eval ::nq::tile {
     variable top_pad_half   0.5
     variable top_pad_reach  1.2
     variable top_via_reach  1.0
+    variable riser_clear    6.0
 
     # Substrate tap at the channel end
     variable tap_net        VSS
@@ -239,6 +241,7 @@ proc ::nq::tile::stripe {leaf name port} {
 # ----------------------------------------------------------------------------
 proc ::nq::tile::check_unit {design unit leaf} {
     variable ring_port
+    variable body_port
     set kind [::nq::design::kind $design $unit]
     set w [dict get $design unit $unit w]
     set l [dict get $design unit $unit l]
@@ -271,7 +274,7 @@ proc ::nq::tile::check_unit {design unit leaf} {
     # An nfet with its body on the gate needs its own p-well, so its leaf
     # sits in a deep n-well with a ring stripe; one on the rail must not.
     if {$kind eq "nmos"} {
-        set tied [expr {[dict exists $design unit $unit body] && [dict get $design unit $unit body] eq "gate"}]
+        set tied [expr {[dict exists $design unit $unit body] && [dict get $design unit $unit body] in {gate pin}}]
         set isolated [dict exists $leaf dnwell]
         if {$tied && !$isolated} {
             error "leaf cell $cell: no deep n-well, design unit $unit ties its body to the gate"
@@ -281,6 +284,9 @@ proc ::nq::tile::check_unit {design unit leaf} {
         }
         if {$isolated} {
             stripe $leaf $cell $ring_port
+        }
+        if {$tied && [dict get $design unit $unit body] eq "pin"} {
+            stripe $leaf $cell $body_port
         }
     }
 }
@@ -379,7 +385,7 @@ proc ::nq::tile::rail_sources {design name cell} {
         if {[::nq::design::kind $design $unit] ne "nmos"} {
             continue
         }
-        if {[dict exists $design unit $unit body] && [dict get $design unit $unit body] eq "gate"} {
+        if {[dict exists $design unit $unit body] && [dict get $design unit $unit body] in {gate pin}} {
             continue
         }
         set source [dict get $entry s]
@@ -393,8 +399,8 @@ proc ::nq::tile::rail_sources {design name cell} {
 proc ::nq::tile::nets {cell} {
     set nets [dict get $cell ports]
     dict for {device entry} [dict get $cell device] {
-        foreach key {d g s} {
-            if {[dict get $entry $key] ni $nets} {
+        foreach key {d g s b} {
+            if {[dict exists $entry $key] && [dict get $entry $key] ni $nets} {
                 lappend nets [dict get $entry $key]
             }
         }
@@ -450,6 +456,7 @@ proc ::nq::tile::device_column {planVar design cell leaves row column x} {
     variable track_w
     variable ring_port
     variable ring_net
+    variable body_port
     lassign $column device unit count first
     set entry     [dict get $cell device $device]
     set unitcell  [dict get $design unit $unit cell]
@@ -482,6 +489,9 @@ proc ::nq::tile::device_column {planVar design cell leaves row column x} {
     set links [list S [dict get $entry s] G [dict get $entry g] D [dict get $entry d]]
     if {[dict exists $ulf port $ring_port]} {
         lappend links $ring_port $ring_net
+    }
+    if {[dict exists $entry b]} {
+        lappend links $body_port [dict get $entry b]
     }
     foreach {port net} $links {
         lassign [stripe $ulf $unitcell $port] sx1 sx2
@@ -540,7 +550,7 @@ proc ::nq::tile::passive_leaf {design leaves entry} {
 }
 
 # Resistor chain
-proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
+proc ::nq::tile::resistor_chain {planVar design leaves part entry right {lifted 0}} {
     upvar 1 $planVar plan
     variable margin
     variable rgap
@@ -570,7 +580,8 @@ proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
         }
     }
 
-    # Chain ends to the channel
+    # Chain ends to the channel; a lifted chain takes both on metal3,
+    # over the stripes of the p row
     set last [expr {$count - 1}]
     set ends [list 0 R1 [dict get $entry a] $last [expr {$last % 2 == 1 ? "R1" : "R0"}] [dict get $entry b]]
     foreach {index port net} $ends {
@@ -580,7 +591,7 @@ proc ::nq::tile::resistor_chain {planVar design leaves part entry right} {
         set wx2 [round [expr {$ux + $px2 - $lx1}]]
         set vx [expr {($wx1 + $wx2) / 2.0}]
         set ty [dict get $plan tracks $net]
-        if {$port eq "R1"} {
+        if {$port eq "R1" && !$lifted} {
             paint plan metal1 $wx1 [expr {$y + $py1 - $ly1}] $wx2 [expr {$ty + $track_w / 2.0}]
             via plan via1 $vx $ty
         } else {
@@ -641,9 +652,17 @@ proc ::nq::tile::capacitor_array {planVar design leaves part entry bottom left} 
 }
 
 # Passives
-proc ::nq::tile::passives {planVar design cell leaves right} {
+# Every capacitor array hangs from one top edge under the device rows,
+# each right of the one before. A chain of two or more resistor units goes
+# into the free space under the channel left of the n row when it fits
+# there clear of the arrays' metal3 risers, with both ends lifted on
+# metal3; a single unit has both ends on one line, so it goes right of the
+# n row with every chain that does not fit.
+proc ::nq::tile::passives {planVar design cell leaves left_edge right} {
     upvar 1 $planVar plan
     variable margin
+    variable rgap
+    variable riser_clear
     if {![dict exists $cell passive]} {
         return $right
     }
@@ -652,23 +671,58 @@ proc ::nq::tile::passives {planVar design cell leaves right} {
         set bottom [expr {min($bottom, [lindex $instance 3])}]
     }
 
-    # Each further capacitor array is placed below the previous one and
-    # right of every earlier array, so that its plate risers pass beside
-    # the earlier plates instead of crossing them.
-    set left 0.0
+    # Arrays stay below the row of resistor chains
     dict for {part entry} [dict get $cell passive] {
-        switch [::nq::design::kind $design [dict get $entry unit]] {
-            res {
-                set right [resistor_chain plan $design $leaves $part $entry $right]
-            }
-            cap {
-                lassign [capacitor_array plan $design $leaves $part $entry $bottom $left] edge bottom
-                set right [expr {max($right, $edge)}]
-                set left [expr {$edge + $margin}]
-            }
+        if {[::nq::design::kind $design [dict get $entry unit]] eq "res"} {
+            lassign [passive_leaf $design $leaves $entry] leafname lf lx1 ly1 lw lh count
+            set bottom [expr {min($bottom, -$margin - $lh)}]
+        }
+    }
+
+    # Capacitor arrays
+    set left 0.0
+    set blocked {}
+    dict for {part entry} [dict get $cell passive] {
+        if {[::nq::design::kind $design [dict get $entry unit]] ne "cap"} {
+            continue
+        }
+        lassign [capacitor_array plan $design $leaves $part $entry $bottom $left] edge floor
+        lappend blocked [list $left [expr {$left + $riser_clear}]]
+        set right [expr {max($right, $edge)}]
+        set left [expr {$edge + $margin}]
+    }
+
+    # Resistor chains
+    set free 0.0
+    dict for {part entry} [dict get $cell passive] {
+        if {[::nq::design::kind $design [dict get $entry unit]] ne "res"} {
+            continue
+        }
+        lassign [passive_leaf $design $leaves $entry] leafname lf lx1 ly1 lw lh count
+        set span [expr {$count * ($lw + $rgap)}]
+        set start $free
+        set limit [expr {$left_edge - $rgap}]
+        while {$start + $span <= $limit && [chain_blocked $start $span $blocked]} {
+            set start [expr {$start + $lw + $rgap}]
+        }
+        if {$count > 1 && $start + $span <= $limit} {
+            set free [resistor_chain plan $design $leaves $part $entry $start 1]
+        } else {
+            set right [resistor_chain plan $design $leaves $part $entry $right]
         }
     }
     return $right
+}
+
+# A chain over a riser lane of an array
+proc ::nq::tile::chain_blocked {start span blocked} {
+    foreach lane $blocked {
+        lassign $lane a b
+        if {$start < $b && $start + $span > $a} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # The body-tied nfets sit in deep n-wells and tap nothing, so the
@@ -747,7 +801,7 @@ proc ::nq::tile::plan {design name cells} {
     }
     set right [device_row plan $design $cell $leaves n $ncolumns $x]
 
-    set right [passives plan $design $cell $leaves $right]
+    set right [passives plan $design $cell $leaves $x $right]
     substrate_tap plan $right
     channel plan $cell $right
     return $plan

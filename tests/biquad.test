@@ -61,7 +61,7 @@ test biquad-1.3 {lowest and highest f0 and worst offset, both orders} -body {
 # Limits of the trade
 # ----------------------------------------------------------------------------
 # The four-unit row of the default design has R = 506.74 kohm, a VO2
-# offset of 19.39 mV and an area estimate of 141,826 um2.
+# offset of 19.39 mV and an area estimate of 138,906 um2.
 test biquad-2.1 {R just below r_min is a miss, just above is none} -body {
     set design $targets
     dict set design target biquad r_min 506.8e3
@@ -90,11 +90,14 @@ test biquad-2.3 {area limit of the lock just past and just within} -body {
          [expr {"area over the limit" in [dict get [one_row $targets $loose] misses]}]
 } -result {1 0}
 
+# The low end of the window is set just under the row's lowest f0, so
+# that only the high edge decides.
 test biquad-2.4 {f0 window of the lock just past its highest corner} -body {
     set row [one_row $targets]
     set high [dict get $row f0_high_khz]
-    set tight [lock_with biquad-2.4a "max    = 12.5" "max    = [expr {$high - 0.01}]"]
-    set loose [lock_with biquad-2.4b "max    = 12.5" "max    = [expr {$high + 0.01}]"]
+    set low [expr {[dict get $row f0_low_khz] - 0.01}]
+    set tight [lock_with biquad-2.4a "min    = 7.5\nmax    = 12.5" "min    = $low\nmax    = [expr {$high - 0.01}]"]
+    set loose [lock_with biquad-2.4b "min    = 7.5\nmax    = 12.5" "min    = $low\nmax    = [expr {$high + 0.01}]"]
     list [expr {"f0 outside the window" in [dict get [one_row $targets $tight] misses]}] \
          [expr {"f0 outside the window" in [dict get [one_row $targets $loose] misses]}]
 } -result {1 0}

@@ -127,4 +127,24 @@ test design-3.4 {a row past the header is refused} -body {
     ::nq::rst_table {corner {Idd uA}} {{tt 1.271 9}}
 } -returnCodes error -result {table row 1 has 3 cells, the header 2}
 
+# ----------------------------------------------------------------------------
+# Body pins
+# ----------------------------------------------------------------------------
+test design-4.1 {a body pin with its b net loads} -body {
+    set design [::nq::design::load [file join $::cases body_pin.tcl]]
+    dict get $design cell pair device MN b
+} -result NB
+
+test design-4.2 {a body pin without b is refused} -body {
+    loads body_pin_no_b.tcl
+} -returnCodes error -match glob -result {*device MN of pair has no b, and unit nfet_db brings its body out on a pin*}
+
+test design-4.3 {b on a unit that ties its body is refused} -body {
+    loads body_tied_b.tcl
+} -returnCodes error -match glob -result {*device MN of pair has b, but unit nfet_dt ties its body*}
+
+test design-4.4 {a body that is none of gate, rail or pin is refused} -body {
+    loads body_garbled.tcl
+} -returnCodes error -match glob -result {*unit nfet_db has body = 'pn', not gate, rail or pin*}
+
 cleanupTests

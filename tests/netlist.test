@@ -40,13 +40,14 @@ test netlist-1.2 {finger counts follow the design} -body {
     set wrong
 } -result {}
 
-# The sized design ties every nfet body to its gate; the latching case keeps
-# a rail-tied mirror (nrail82) for the rail side.
-test netlist-1.3 {DTMOS body on its gate, body-gate nfet on its gate, rail nfet on VSS} -body {
+# The sized design ties M3 and M4 to their gates and brings the bodies of
+# M6 and M8 out on BB; the latching case keeps a rail-tied mirror
+# (nrail82) for the rail side.
+test netlist-1.3 {DTMOS body on its gate, body-gate nfet on its gate, body-pin nfet on its b, rail nfet on VSS} -body {
     set text  [::nq::netlist::cell $design ccii ccii.tcl]
     set latch [::nq::netlist::cell [::nq::design::load [file join $::cases ccii_latching.tcl]] ccii ccii_latching.tcl]
-    list [lindex [instances $text M5] 1] [lindex [instances $text M6] 1] [lindex [instances $latch M3] 1]
-} -result {{X A VDD A sky130_fd_pr__pfet_01v8_lvt 8 1} {X B VSS B sky130_fd_pr__nfet_01v8_lvt 8 0.5} {B B VSS VSS sky130_fd_pr__nfet_01v8_lvt 8 2}}
+    list [lindex [instances $text M5] 1] [lindex [instances $text M3] 1] [lindex [instances $text M6] 1] [lindex [instances $latch M3] 1]
+} -result {{X A VDD A sky130_fd_pr__pfet_01v8_lvt 8 1} {B B VSS B sky130_fd_pr__nfet_01v8_lvt 8 0.5} {X BF VSS BB sky130_fd_pr__nfet_01v8_lvt 8 0.5} {B B VSS VSS sky130_fd_pr__nfet_01v8_lvt 8 2}}
 
 test netlist-1.4 {capacitor top plate first, resistor units in series} -body {
     set text  [::nq::netlist::cell $design ccii ccii.tcl]
@@ -57,6 +58,17 @@ test netlist-1.4 {capacitor top plate first, resistor units in series} -body {
          [regexp -all -line {^XRC_0 A RC_1 VSS } $text] \
          [regexp -all -line "^XRC_$last RC_$last CM VSS " $text]
 } -result {1 1 1}
+
+test netlist-1.5 {gate filter of M6 and M8: RF from B to BF, CF from BF to VSS, RB from B to BB} -body {
+    set text  [::nq::netlist::cell $design ccii ccii.tcl]
+    set rf [dict get $design cell ccii passive RF units]
+    set cf [dict get $design cell ccii passive CF units]
+    set rb [dict get $design cell ccii passive RB units]
+    list [regexp -all -line {^XRF_0 B RF_1 VSS } $text] \
+         [regexp -all -line "^XRF_[expr {$rf - 1}] RF_[expr {$rf - 1}] BF VSS " $text] \
+         [expr {[regexp -all -line {^XCF_\d+ BF VSS sky130_fd_pr__cap_mim_m3_1 } $text] == $cf}] \
+         [regexp -all -line [expr {$rb == 1 ? {^XRB_0 B BB VSS } : "^XRB_[expr {$rb - 1}] RB_[expr {$rb - 1}] BB VSS "}] $text]
+} -result {1 1 1 1}
 
 # ----------------------------------------------------------------------------
 # Refusals through the command line

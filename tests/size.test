@@ -92,6 +92,32 @@ test size-3.2 {forty compensation units pass, forty-one fail} -body {
     list $passed [catch {::nq::ccii::size $design $tables} message] $message
 } -result {40 1 {size: cc_units = '41' is outside 1 to 40}}
 
+test size-3.6 {filter targets: forty units pass, forty-one or none are refused} -body {
+    set design $targets
+    dict set design target ccii filter_res_units 40
+    set passed [dict get [::nq::ccii::size $design $tables] cell ccii passive RF units]
+    set refused {}
+    foreach {key value} {filter_res_units 41 filter_cap_units 0 body_res_units 41} {
+        set design $targets
+        dict set design target ccii $key $value
+        catch {::nq::ccii::size $design $tables} message
+        lappend refused $message
+    }
+    list $passed {*}$refused
+} -result {40 {size: filter_res_units = '41' is outside 1 to 40} {size: filter_cap_units = '0' is outside 1 to 40} {size: body_res_units = '41' is outside 1 to 40}}
+
+test size-3.7 {a sink unit of another L is refused as no copy of M3} -body {
+    set design $targets
+    dict set design unit nfet_db l 1.0
+    ::nq::ccii::size $design $tables
+} -returnCodes error -result {size: units sink_unit and mirror_unit differ in l, so M6 is no copy of M3}
+
+test size-3.8 {a sink unit without a body pin cannot take the filter} -body {
+    set design $targets
+    dict set design target ccii sink_unit nfet_dt
+    ::nq::ccii::size $design $tables
+} -returnCodes error -result {size: sink_unit nfet_dt has no body pin, so M6 and M8 cannot take the filter}
+
 # Bias block of the default targets, not run
 proc default_bias {} {
     ::nq::bias::cell [::nq::ccii::size $::targets $::tables {}] 26
@@ -270,7 +296,8 @@ test size-7.1 {node capacitances of the loop model against hand sums at tt} -bod
     dict with caps {}
     against_hand $loop [dict create \
         cap_a [expr {[dict get $M2 cdd] + [dict get $M4 cdd] + [dict get $M5 cgg] + [dict get $M7 cgg]}] \
-        cap_b [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M3 cgg] + [dict get $M4 cgg] + [dict get $M6 cgg] + [dict get $M8 cgg]}] \
+        cap_b [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M3 cgg] + [dict get $M4 cgg]}] \
+        cap_f [expr {[dict get [::nq::passive::unit $tables tt 27] c] * [dict get $sized cell ccii passive CF units] + [dict get $M6 cgg] + [dict get $M8 cgg]}] \
         cap_x [expr {[dict get $M1 cgg] + [dict get $M5 cdd] + [dict get $M6 cdd]}] \
         cap_y [dict get $M2 cgg] \
         cap_z [expr {[dict get $M7 cdd] + [dict get $M8 cdd]}]]
@@ -282,8 +309,21 @@ test size-7.2 {node capacitances of A and B hold the keep-alive drains} -body {
     dict with caps {}
     against_hand $loop [dict create \
         cap_a [expr {[dict get $M2 cdd] + [dict get $M4 cdd] + [dict get $M10 cdd] + [dict get $M5 cgg] + [dict get $M7 cgg]}] \
-        cap_b [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M9 cdd] + [dict get $M3 cgg] + [dict get $M4 cgg] + [dict get $M6 cgg] + [dict get $M8 cgg]}]]
+        cap_b [expr {[dict get $M1 cdd] + [dict get $M3 cdd] + [dict get $M9 cdd] + [dict get $M3 cgg] + [dict get $M4 cgg]}]]
 } -result {}
+
+# M6 is driven from BF alone: with RF far above every other impedance it
+# leaves the AC loop, and the response equals that with gm6 of zero.
+test size-7.3 {an open gate filter takes M6 out of the loop model} -body {
+    set loop [dict remove [::nq::ccii::small_signal $sized $tables tt 27] points flow]
+    set loop [dict merge $loop {r1 1e6 c1 1e-11}]
+    set open [dict merge $loop {rf 1e18}]
+    set none [dict merge $open {gm6 0.0}]
+    set near [dict merge $loop {rf 1e-3 cap_f 0.0}]
+    set w [expr {2 * acos(-1) * 20e3}]
+    list [expr {abs([::nq::ccii::response $open $w] / [::nq::ccii::response $none $w] - 1.0) < 1e-9}] \
+        [expr {abs([::nq::ccii::response $near $w] / [::nq::ccii::response $none $w] - 1.0) > 1e-3}]
+} -result {1 1}
 
 # ----------------------------------------------------------------------------
 # Second iteration of the sizing loop
@@ -338,7 +378,7 @@ proc scaled {one two name ratio tolerance} {
 # 1.3 round(x). M6 takes ceil(y), so ceil(1.3 y) lies within 1.3 of
 # 1.3 ceil(y), and ceil(y / 1.3) within 1 of ceil(y) / 1.3. M5 carries the
 # M6 current, so when M6 goes from n to m fingers, M5 scales by r = m / n
-# to within 0.5 + 0.5 r. The 16 CC units become ceil(16 * 1.5) = 24.
+# to within 0.5 + 0.5 r. The 6 CC units become ceil(6 * 1.5) = 9.
 test size-8.1 {a high-side follow miss grows M5 and M7 by 1.3 and leaves M6 and M8} -body {
     lassign [adjusted_runs size-8.1 follow_high step] one two
     list [changed $one $two] [scaled $one $two M5 1.3 1.15] [scaled $one $two M7 1.3 1.15] \
@@ -366,10 +406,10 @@ test size-8.3 {a follow miss with a negative Rx cuts M6 and M8 by 1.3} -body {
 } -match glob -result {{M5 M6 M7 M8} 1 1 1 1 *} \
   -output "*size: iteration 1 misses follow at tt\n*size: iteration 2 tt *"
 
-test size-8.4 {a ring miss takes the CC units from 16 to 24 and leaves the devices} -body {
+test size-8.4 {a ring miss takes the CC units from 6 to 9 and leaves the devices} -body {
     lassign [adjusted_runs size-8.4 follow step_ring] one two
     list [changed $one $two] [dict get $one CC] [dict get $two CC]
-} -match glob -result {CC 16 24} \
+} -match glob -result {CC 6 9} \
   -output "*size: iteration 1 misses ring at tt\n*size: iteration 2 tt *"
 
 cleanupTests

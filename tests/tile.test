@@ -58,7 +58,7 @@ test tile-1.1 {finger counts split into columns of at most ten} -body {
 
 test tile-1.2 {ports come first, then inner nets as the devices name them} -body {
     ::nq::tile::nets [dict get $design cell ccii]
-} -result {VDD VSS X Y Z VAG B A CM}
+} -result {VDD VSS X Y Z VAG B A BF BB CM}
 
 test tile-1.3 {one track a net, from the channel's lower edge} -body {
     ::nq::tile::tracks {VDD VSS VAG}
@@ -106,7 +106,7 @@ test tile-2.1 {every finger of the netlist is placed once, dummies at both colum
 test tile-2.2 {drawn gates equal the netlist's W and L} -body {
     set text [read_file [file join $::root netlist ccii.spice]]
     set wrong {}
-    foreach {device unit} {M1 dtmos M3 nfet_dt M5 dtmos_l1} {
+    foreach {device unit} {M1 dtmos M3 nfet_dt M5 dtmos_l1 M6 nfet_db} {
         regexp -line "^X${device}_0 .* W=(\\S+) L=(\\S+)" $text -> w l
         set leaf [::nq::tile::leaf [file join $::root cells [dict get $design unit $unit cell].mag]]
         lassign [lindex [dict get $leaf gate] 0] layer length width
@@ -121,9 +121,10 @@ test tile-2.3 {passive units placed as the netlist counts them} -body {
     set folder [file join $::root build test tile-2.1]
     set counts [uses [file join $folder build mag ccii.mag]]
     set text [read_file [file join $::root netlist ccii.spice]]
-    list [expr {[dict get $counts {mim_unit CC 0}] == [regexp -all -line {^XCC_\d+ } $text]}] \
-         [expr {[dict get $counts {res_unit RC 0}] == [regexp -all -line {^XRC_\d+ } $text]}]
-} -result {1 1}
+    lmap {leaf part} {mim_unit CC res_unit RC res_unit RF mim_unit CF res_unit RB} {
+        expr {[dict get $counts [list $leaf $part 0]] == [regexp -all -line "^X${part}_\\d+ " $text]}
+    }
+} -result {1 1 1 1 1}
 
 test tile-2.4 {ports labelled on metal2 in the cell's order, VAG included} -body {
     set text [read_file [file join $::root build test tile-2.1 build mag ccii.mag]]
@@ -157,7 +158,7 @@ test tile-2.6 {every deep n-well column has its ring stripe on the VDD track} -b
     set tied 0
     foreach instance [dict get $plan instances] {
         lassign $instance leafname iname x y
-        if {![regexp {_D\d+a$} $iname] || $leafname ne "dummy_dnw"} {
+        if {![regexp {_D\d+a$} $iname] || $leafname ni {dummy_dnw dummy_dnw_b}} {
             continue
         }
         incr columns
@@ -170,6 +171,27 @@ test tile-2.6 {every deep n-well column has its ring stripe on the VDD track} -b
     }
     list $columns $tied
 } -result {20 20}
+
+test tile-2.8 {every body-pin column has its B stripe on the BB track, no other column} -body {
+    set plan [::nq::tile::plan $design ccii [file join $::root cells]]
+    set leaf [::nq::tile::leaf [file join $::root cells nfet_dnw_b_unit.mag]]
+    lassign [::nq::tile::stripe $leaf nfet_dnw_b_unit B] sx1 sx2
+    set bb [dict get $plan tracks BB]
+    set tied {}
+    foreach instance [dict get $plan instances] {
+        lassign $instance leafname iname x y
+        if {![regexp {^(M\d+)_D\d+a$} $iname -> device]} {
+            continue
+        }
+        foreach via [dict get $plan vias] {
+            lassign $via layer vx1 vy1 vx2 vy2
+            if {$layer eq "via1" && $vx1 >= $x + $sx1 - 1e-6 && $vx2 <= $x + $sx2 + 1e-6 && $vy1 < $bb && $vy2 > $bb} {
+                dict incr tied $device
+            }
+        }
+    }
+    set tied
+} -result {M6 7 M8 7}
 
 test tile-2.7 {one substrate tap, on the VSS track, right of every instance} -body {
     set plan [::nq::tile::plan $design ccii [file join $::root cells]]
@@ -210,14 +232,14 @@ test tile-4.1 {no two capacitor units of the bias cell overlap} -body {
     list [llength $names] $overlaps
 } -result {12 {}}
 
-test tile-4.2 {each further capacitor array lies below and right of the one before} -body {
+test tile-4.2 {every capacitor array hangs from one top edge, each right of the one before} -body {
     set boxes [placed $plan mim_unit]
     set wrong {}
-    foreach {upper lower} {CU CC CC CVAG} {
-        set above [::nq::tile::extent [lmap {name box} $boxes {if {[string match ${upper}_* $name]} {set box} continue}]]
-        set below [::nq::tile::extent [lmap {name box} $boxes {if {[string match ${lower}_* $name]} {set box} continue}]]
-        if {[lindex $below 3] > [lindex $above 1] - 1e-6 || [lindex $below 0] < [lindex $above 2] + 1e-6} {
-            lappend wrong "$lower against $upper"
+    foreach {left right} {CU CC CC CVAG} {
+        set a [::nq::tile::extent [lmap {name box} $boxes {if {[string match ${left}_* $name]} {set box} continue}]]
+        set b [::nq::tile::extent [lmap {name box} $boxes {if {[string match ${right}_* $name]} {set box} continue}]]
+        if {abs([lindex $b 3] - [lindex $a 3]) > 1e-6 || [lindex $b 0] < [lindex $a 2] + 1e-6} {
+            lappend wrong "$right against $left"
         }
     }
     set wrong
@@ -291,6 +313,79 @@ test tile-5.2 {the 1.5 um gap keeps neighbour resistor bodies the poly.2 spacing
     list [format %.3f $drawn] [expr {$drawn >= $res_spacing - 1e-6}] [expr {$closest >= $res_spacing - 1e-6}]
 } -result {3.010 1 1}
 
+# A chain of two or more units left of the n row keeps clear of the
+# arrays' riser lanes and lifts both ends on metal3, since the p row's
+# stripes come down to the channel above it; a single unit goes right.
+test tile-5.3 {RC and RF lie left of the n row, clear of the riser lanes; RB, one unit, lies right} -body {
+    set plan [::nq::tile::plan $design ccii [file join $::root cells]]
+    set leaf [::nq::tile::leaf [file join $::root cells res_unit.mag]]
+    set width [expr {[lindex [dict get $leaf box] 2] - [lindex [dict get $leaf box] 0]}]
+    set nrow [::nq::tile::extent [dict values [placed $plan nfet_dnw_unit]]]
+    set lanes [lmap part {CC CF} {lindex [::nq::tile::extent [dict values [dict filter [placed $plan mim_unit] key ${part}_*]]] 0}]
+    set wrong {}
+    foreach part {RC RF} {
+        set xs [lmap corner [chain $plan $part] {lindex $corner 0}]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $width}]
+        if {$x2 > [lindex $nrow 0] - $res_gap + 1e-6} {
+            lappend wrong "$part ends at $x2, n row at [lindex $nrow 0]"
+        }
+        foreach lane $lanes {
+            if {$x1 < $lane + $::nq::tile::riser_clear && $x2 > $lane} {
+                lappend wrong "$part over the lane at $lane"
+            }
+        }
+    }
+    if {[lindex [chain $plan RB] 0 0] < [lindex $nrow 2]} {
+        lappend wrong "RB left of the n row's end"
+    }
+    set wrong
+} -result {}
+
+test tile-5.6 {no metal1 rises from a lifted chain into the channel} -body {
+    set plan [::nq::tile::plan $design ccii [file join $::root cells]]
+    set leaf [::nq::tile::leaf [file join $::root cells res_unit.mag]]
+    set width [expr {[lindex [dict get $leaf box] 2] - [lindex [dict get $leaf box] 0]}]
+    set wrong {}
+    foreach part {RC RF} {
+        set xs [lmap corner [chain $plan $part] {lindex $corner 0}]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $width}]
+        foreach entry [dict get $plan paint] {
+            lassign [lrange $entry end-4 end] layer px1 py1 px2 py2
+            if {$layer eq "metal1" && $px1 < $x2 && $px2 > $x1 && $py1 < 0.0 && $py2 > 0.0} {
+                lappend wrong "$part metal1 at $px1 $py1 $px2 $py2"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test tile-5.4 {the bias cell's R chain, too long for the space left of the n row, lies right of it} -body {
+    set bias [with_default_units bias_tile]
+    set plan [::nq::tile::plan $bias bias [file join $::root cells]]
+    set nrow [::nq::tile::extent [dict values [placed $plan nfet_dnw_unit]]]
+    set r [chain $plan R]
+    list [expr {[llength $r] > 0}] [expr {[lindex $r 0 0] > [lindex $nrow 2]}]
+} -result {1 1}
+
+test tile-5.7 {with an n row shorter than a resistor unit, the arrays hang below the chains} -body {
+    set short [with_default_units short_row_passives]
+    set plan [::nq::tile::plan $short short [file join $::root cells]]
+    set r [::nq::tile::extent [dict values [placed $plan res_unit]]]
+    set c [::nq::tile::extent [dict values [placed $plan mim_unit]]]
+    set n [::nq::tile::extent [dict values [placed $plan nfet_dnw_unit]]]
+    list [expr {[lindex $n 1] > [lindex $r 1]}] [expr {[lindex $c 3] < [lindex $r 1]}]
+} -result {1 1}
+
+test tile-5.5 {a chain over a lane is blocked on either side, one that ends at its edge is not} -body {
+    list [::nq::tile::chain_blocked 0.0 10.0 {{8.0 14.0}}] \
+        [::nq::tile::chain_blocked 12.0 10.0 {{8.0 14.0}}] \
+        [::nq::tile::chain_blocked 0.0 8.0 {{8.0 14.0}}] \
+        [::nq::tile::chain_blocked 14.0 8.0 {{8.0 14.0}}] \
+        [::nq::tile::chain_blocked 0.0 8.0 {{20.0 26.0} {6.0 12.0}}]
+} -result {1 1 0 0 1}
+
 # ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
@@ -362,6 +457,16 @@ test tile-3.13 {nfet with its body on the gate drawn without a deep n-well} -bod
     set units [dict create unit [dict create nfet {cell nfet_rail model sky130_fd_pr__nfet_01v8_lvt w 4.0 l 2.0 body gate}]]
     ::nq::tile::check_unit $units nfet [::nq::tile::leaf [file join $::cases nfet_rail.mag]]
 } -returnCodes error -result {leaf cell nfet_rail: no deep n-well, design unit nfet ties its body to the gate}
+
+test tile-3.19 {body-pin unit drawn with a leaf that has no B stripe} -body {
+    set units [dict create unit [dict create nfet {cell nfet_dnw_unit model sky130_fd_pr__nfet_01v8_lvt w 8.0 l 0.5 body pin}]]
+    ::nq::tile::check_unit $units nfet [::nq::tile::leaf [file join $::root cells nfet_dnw_unit.mag]]
+} -returnCodes error -result {leaf cell nfet_dnw_unit: no B stripe}
+
+test tile-3.20 {body-pin leaf as drawn} -body {
+    set units [dict create unit [dict create nfet {cell nfet_dnw_b_unit model sky130_fd_pr__nfet_01v8_lvt w 8.0 l 0.5 ad 3.68 pd 16.92 body pin}]]
+    ::nq::tile::check_unit $units nfet [::nq::tile::leaf [file join $::root cells nfet_dnw_b_unit.mag]]
+} -result {3.2 3.5}
 
 test tile-3.14 {deep n-well leaf without a ring label} -body {
     set units [dict create unit [dict create nfet {cell dnw_no_ring model sky130_fd_pr__nfet_01v8_lvt w 8.0 l 0.5 body gate}]]
