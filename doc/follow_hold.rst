@@ -489,7 +489,7 @@ Attempt 12 splits the filter: the gates of M6 and M8 on BF behind RF with CF to 
      - cold_hi 41.0, cold_lo 42.6
      - cold_hi 40.1, cold_lo 36.6
 
-Every variant whose follow_hold runs were made holds the follow load at all nine corners but 12f, where RF of 16 res_unit is too slow for the sink at cold_lo. X - Y at Vy = 0 at hot_hi on the follow_hold bench is 5.08 mV with RB of 1 res_unit, 5.41 mV with 2 and 5.94 mV with 4, against 4.69 mV as built and 7.13 mV for 7i, the filter of attempt 8 with the bodies on BF. A capacitor on BB (12b) only adds phase lag. With RB at one unit, RF is a free lever. RF of 10 units with RC of 4 and CC of 4 (12k) takes the margin over 47 deg at the seven corners other than cold_lo and cold_hi; RC of 5 costs the margin at ff (12e 45.1, 12i 44.4, 12j 44.96 deg), and CC of 3 the overshoot at ss and rc_low (12h). 12k keeps the margin, the bandwidth and the overshoot at every corner where they hold as built on the schematic.
+Every variant whose follow_hold runs were made holds the follow load at all nine corners but 12f, where RF of 16 res_unit is too slow for the sink at cold_lo. X - Y at Vy = 0 at hot_hi on the follow_hold bench is 5.08 mV with RB of 1 res_unit, 5.41 mV with 2 and 5.94 mV with 4, against 4.69 mV as built and 7.13 mV for 7i, the filter of attempt 8 with the bodies on BF. A capacitor on BB (12b) only adds phase lag. With RB at one unit, RF is a free lever. RF of 10 units with RC of 4 and CC of 4 (12k) takes the margin over 47 deg at the seven corners other than cold_lo and cold_hi; RC of 5 costs the margin at ff (12e 45.1, 12i 44.4, 12j 44.96 deg), and CC of 3 the overshoot at ss and rc_low (12h). 12k keeps the margin and the bandwidth at every corner where they hold as built on the schematic, and the overshoot at the seven corners other than cold_lo and cold_hi, where as built it stays under 30 % as well.
 
 12k was sized, netlisted and laid out on a working tree (``make``: the biquad's choice stays at R of 4 res_unit, with 43 mim_unit of C), and ``signoff run signoff/nervequad.toml`` on it, stopped once the rows below had been written (DRC, LVS and extraction pass; step, quiet, the VAG benches and the faults had not finished), gave after extraction: follow_hold met at eight corners (4.31 to 8.03 %) and 11.24 % at cold_hi, where X rings with Vy at +60 mV; x_loop_bandwidth 76.9 kHz at cold_lo and 92.6 at cold_hi, 299 to 604 kHz at the other seven; loop_margin 37.8 deg at cold_hi, 39.4 at cold_lo, 44.5 at ss, 45.0 at rc_low and 47.7 to 53.2 at the other five; startup_settle 7.88 mV and startup_recovery 7.78 mV at cold_lo, but at hot_hi 149.6 and 133.2 mV: in mode v with the 1 ms ramp, and in the recovery run, VO1 cycles between about -35 and +104 mV. The other modes at hot_hi settle within 9.76 to 9.81 mV.
 
@@ -577,7 +577,7 @@ Three more CC and RC settings were laid out from the sizing result of 12l with t
      - 52.5, 60.8
      - 9.80
 
-12o brings the overshoot at ss back under 30 % and keeps the cold bandwidth above the 37.8 and 42.4 kHz of the design as built. With six units a row its two arrays side by side take the CCII to 75,101 um2 in the tiler's plan, and the size step's area sum for R of 4 res_unit with 44 mim_unit of C to 151,037 um2, over the 150,000 of the area row; so the tiler keeps five units a row, which puts CC and CF in two rows each and the CCII at 67,656 um2. 12p would need a third row of CC. 12o was taken into the design: ``make`` (R of 4 res_unit and C of 44 mim_unit, the CCII at 67,656 um2 and the bias block at 220,497 um2 in the tiler's plan), then ``signoff run signoff/nervequad.toml`` on the commit that carries this record. The design before attempt 12 is the clean-clone CI run of 22e6f85. Rows of the filter hold the biquad's schematic with the CCII and the bias block extracted.
+12o brings the overshoot at ss back under 30 % and keeps the cold bandwidth above the 37.8 and 42.4 kHz of the design as built. With six units a row its two arrays side by side take the CCII to 75,101 um2 in the tiler's plan, and the size step's area sum for R of 4 res_unit with 44 mim_unit of C to 151,037 um2, over the 150,000 of the area row; so the tiler keeps five units a row, which puts CC and CF in two rows each and the CCII at 67,656 um2. At five units a row 12p, with CC in two rows as well, fits the same area; it lifts the margin at ss over 45 deg but takes x_loop_bandwidth, a row of the specification, to 40.5 and 48.1 kHz at the cold corners, so 12o was taken into the design: ``make`` (R of 4 res_unit and C of 44 mim_unit, the CCII at 67,656 um2 and the bias block at 220,497 um2 in the tiler's plan), then ``signoff run signoff/nervequad.toml`` on the commit that carries this record. The design before attempt 12 is the clean-clone CI run of 22e6f85. Rows of the filter hold the biquad's schematic with the CCII and the bias block extracted.
 
 .. list-table::
    :header-rows: 1
