@@ -20,7 +20,7 @@ all: size netlist layout
 # Blocks
 ccii: netlist/ccii.spice build/mag/ccii.mag
 
-biquad: netlist/biquad.spice
+biquad: netlist/biquad.spice netlist/biquad_xccii.spice
 
 bias: netlist/bias.spice build/mag/bias.mag
 
@@ -38,12 +38,12 @@ size: $(SIZE)
 $(SIZE) &: $(DESIGN) $(SIZER) $(TABLES) $(BENCHES)
 	$(TCLSH) sizer/nq.tcl size -design $(DESIGN)
 
-netlist: netlist/ccii.spice netlist/biquad.spice netlist/bias.spice
+netlist: netlist/ccii.spice netlist/biquad.spice netlist/biquad_xccii.spice netlist/bias.spice
 
 netlist/ccii.spice: build/size/ccii.tcl $(SIZER)
 	$(TCLSH) sizer/nq.tcl netlist -design build/size/ccii.tcl
 
-netlist/biquad.spice: build/size/biquad.tcl $(SIZER)
+netlist/biquad.spice netlist/biquad_xccii.spice &: build/size/biquad.tcl $(SIZER)
 	$(TCLSH) sizer/nq.tcl netlist -design build/size/biquad.tcl
 
 netlist/bias.spice: build/size/bias.tcl $(SIZER)

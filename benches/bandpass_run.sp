@@ -1,13 +1,14 @@
 * bandpass_run: operating point and band-pass of VO1, included by the decks
 * ----------------------------------------------------------------------------
-* bandpass_run.sp: hold, release, latch signatures and the -3 dB points
+* bandpass_run.sp: hold, release, latch signatures, -3 dB points and peak
 * ----------------------------------------------------------------------------
 * The including deck names the bias block Xbias, the filter Xdut and an
 * ideal copy of VAG ref. The biquad has a second DC solution near VSS. An
 * operating point with A within 50 mV of VDD, B below 50 mV, or VO1 or VO2
 * more than 40 mV from VAG is that latch, and the bench prints no figures
 * for it. For a second order band-pass f0 = sqrt(f_low f_high) and
-* Q = f0 / (f_high - f_low).
+* Q = f0 / (f_high - f_low). peak_khz is the frequency of VO1's largest
+* gain over the whole sweep, which a second peak outside the band takes.
 
 * hold for the first operating point, released for the second
 .param rhold=1 a_set=0 b_set=0 cm_set=0 vo_set=0 vag_set=0
@@ -66,8 +67,11 @@ meas ac f_low  when hn=0.70710678 rise=1
 meas ac f_high when hn=0.70710678 fall=1
 let f0 = sqrt(f_low * f_high) / 1000
 let q = sqrt(f_low * f_high) / (f_high - f_low)
+meas ac f_peak max_at h
 let gain = db(peak)
+let fpeak = f_peak / 1000
 echo "f0_khz = $&f0"
 echo "q = $&q"
 echo "gain_db = $&gain"
+echo "peak_khz = $&fpeak"
 .endc

@@ -5,7 +5,7 @@ nervequad sizer: biquad sizing record
 1 Design
 ========
 
-The filter is the single-CCII+ universal biquad of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section IV). The CCII's Z sits on node VO2 and its Y on VO2 through RY, 4 res_unit that carry no DC current, so that the bias block's power-on hold can pin Y to VAG after a supply ramp ("nervequad sizer: biquad power-up"). R1 runs from X to VO1, C1 from V1 to VO1, R2 from VO2 to V2 and C2 from VO2 to V3. R1 is drawn as two branches of R2's value: R1A from X to VO1 and R1B from VO1 to the pin AP, which is strapped to X for mode v, the mode wired as the paper's all-pass. ``tclsh sizer/nq.tcl size`` sizes the CCII first and then R and C of the filter, and writes ``build/size/biquad.tcl``. ``tclsh sizer/nq.tcl netlist -design build/size/biquad.tcl`` writes ``netlist/biquad.spice``. The layout of the biquad is not built yet.
+The filter is the single-CCII+ universal biquad of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section IV). The CCII's Z sits on node VO2 and its Y on VO2 through RY, 4 res_unit that carry no DC current, so that the bias block's power-on hold can pin Y to VAG after a supply ramp ("nervequad sizer: biquad power-up"). R1 runs from X to VO1, C1 from V1 to VO1, R2 from VO2 to V2 and C2 from VO2 to V3. R1 is drawn as two branches of R2's value: R1A from X to VO1 and R1B from VO1 to the pin AP, which is strapped to X for mode v, the mode wired as the paper's all-pass. ``tclsh sizer/nq.tcl size`` sizes the CCII first and then R and C of the filter, and writes ``build/size/biquad.tcl``. ``tclsh sizer/nq.tcl netlist -design build/size/biquad.tcl`` writes ``netlist/biquad.spice`` and its twin ``netlist/biquad_xccii.spice``, the same schematic named biquad_xccii. The sign-off knows no cell of that name, so a bench that instantiates the twin (``benches/bandpass_xccii.sp``) gets the CCII's extracted netlist inside it, while one that instantiates biquad runs the CCII on its schematic until the biquad has a layout. The layout of the biquad is not built yet.
 
 The pins are listed below.
 

@@ -212,3 +212,7 @@ After the bias block and the biquad's sizing landed, the plan was changed in its
      - At ss, 0.4 V and 85 C the band-pass peaked near 50 kHz: the filter on VAG took the VAG buffer's resonance, whose margin the extracted block's parasitics had eaten.
      - high
      - Mended by RV, 4 res_unit in series with CVAG; rows f0_bp_vag and f0_bp_vag_ss_hot.
+   * - R22
+     - With the CCII as laid out, the band-pass at ss, 0.4 V, 85 C peaked at 42 kHz; the f0 rows hold the CCII on its schematic.
+     - high
+     - Met since R20's mend, 9.89 kHz; row peak_bp_xccii_ss_hot.

@@ -420,6 +420,7 @@ proc ::nq::biquad::size {ccii targets tables passives cells lock} {
     set hold [hold_units $design]
     dict set design cell biquad ports {VDD VSS VAG V1 V2 V3 VO1 VO2 X AP HOLD}
     dict set design cell biquad instance XCCII {cell ccii nets {VDD VSS X HOLD VO2 VAG}}
+    dict set design cell biquad twin biquad_xccii
     dict set design cell biquad passive R1A [list unit res units $r a X   b VO1]
     dict set design cell biquad passive R1B [list unit res units $r a VO1 b AP]
     dict set design cell biquad passive R2  [list unit res units $r a VO2 b V2]
@@ -445,6 +446,7 @@ proc ::nq::biquad::write_result {design path source} {
     set lines [::nq::result_head $design $path biquad sizer/biquad.tcl $source \
         "The netlist step\n# reads only this file and the CCII result."]
     lappend lines [list dict set design cell biquad ports [dict get $design cell biquad ports]]
+    lappend lines [list dict set design cell biquad twin [dict get $design cell biquad twin]]
     dict for {name entry} [dict get $design cell biquad instance] {
         lappend lines [list dict set design cell biquad instance $name $entry]
     }

@@ -220,6 +220,16 @@ proc ::nq::design::check_cell {path design name} {
             fail $path "instance $instance of $name is the cell itself"
         }
     }
+    if {[dict exists $cell twin]} {
+        set twin [dict get $cell twin]
+        set taken [list {*}[dict keys [dict get $design cell]] {*}[lmap entry [dict values $instances] {dict get $entry cell}]]
+        if {![regexp {^[A-Za-z]\w*$} $twin]} {
+            fail $path "cell $name has twin '$twin', not a name"
+        }
+        if {$twin in $taken} {
+            fail $path "cell $name has twin $twin, the name of a cell of the design or of one it holds"
+        }
+    }
     dict for {device entry} $devices {
         if {[catch {dict size $entry}]} {
             fail $path "device $device of $name is not a list of keys and values"

@@ -380,4 +380,59 @@ test bench3-9.2 {follow figures and sweep under hsa equal those with no mode} -b
         [same_curves $hsa $none 7] [mode_reset_seen $hsa $none 2]
 } -result {}
 
+# ----------------------------------------------------------------------------
+# Largest gain of the band-pass
+# ----------------------------------------------------------------------------
+# bandpass_xccii.sp on two RLC tanks (biquad_two_peaks.spice) in place of
+# netlist/biquad_xccii.spice. The sweep has 200 points a decade, so a tank
+# peak reads at the nearest point: 12.4 kHz at 12.445, 12.6 at 12.589,
+# 7.4 at 7.413 and 7.6 at 7.586.
+proc peak_run {name params {stub biquad_two_peaks.spice}} {
+    set folder [scratch $name]
+    set lines [list ".temp 27" ".param vdd=0.5"]
+    dict for {key value} $params {
+        lappend lines ".param $key=$value"
+    }
+    ::nq::ngspice::write_deck $folder [file join $::root benches bandpass_xccii.sp] [join $lines \n] \
+        [dict create biquad_xccii.spice [file join $::cases $stub]]
+    set script "cd '[file normalize $folder]' && [::nq::ngspice::guarded ngspice] -b deck.sp > run.log 2>&1"
+    catch {exec {*}[::nq::ngspice::guarded bash] -c $script}
+    ::nq::ngspice::figures $folder
+}
+
+proc one_peak {name f0} {
+    peak_run $name [dict create f1 $f0 q1 2 a1 1 f2 42k q2 3 a2 0]
+}
+
+test bench3-10.1 {a peak at 12.4 kHz meets the row, one at 12.6 kHz misses it} -body {
+    set low  [dict get [one_peak bench3-10.1a 12.4k] peak_khz]
+    set high [dict get [one_peak bench3-10.1b 12.6k] peak_khz]
+    list [near $low 12.445 0.002] [meets $low peak_bp_xccii_ss_hot] [near $high 12.589 0.002] [meets $high peak_bp_xccii_ss_hot]
+} -result {1 1 1 0}
+
+test bench3-10.2 {a peak at 7.6 kHz meets the row, one at 7.4 kHz misses it} -body {
+    set high [dict get [one_peak bench3-10.2a 7.6k] peak_khz]
+    set low  [dict get [one_peak bench3-10.2b 7.4k] peak_khz]
+    list [near $high 7.586 0.002] [meets $high peak_bp_xccii_ss_hot] [near $low 7.413 0.002] [meets $low peak_bp_xccii_ss_hot]
+} -result {1 1 1 0}
+
+# Two peaks, the larger one first at 10 kHz and then at 42 kHz: the figure
+# follows the larger one within two sweep steps. In the second order the
+# band's hump stays within 3 dB of the outer peak, so the f0 of the -3 dB
+# points lands in the window (9.58 kHz) while the largest gain does not.
+test bench3-10.3 {the larger of two peaks sets the figure, in both orders} -body {
+    set band  [peak_run bench3-10.3a {f1 10k q1 1.2 a1 1.4 f2 42k q2 3 a2 1}]
+    set outer [peak_run bench3-10.3b {f1 10k q1 1.2 a1 1.2 f2 42k q2 3 a2 1.4}]
+    list [near [dict get $band peak_khz] 10.0 0.3] [near [dict get $outer peak_khz] 42.0 1.2] \
+        [meets [dict get $outer f0_khz] f0_bp_vag] [meets [dict get $outer peak_khz] peak_bp_xccii_ss_hot]
+} -result {1 1 1 0}
+
+test bench3-10.4 {a stub without biquad_xccii fails the run} -body {
+    peak_run bench3-10.4 {f1 10k q1 1.2 a1 1 f2 42k q2 3 a2 0} bias_ideal.spice
+} -returnCodes error -match glob -result {ngspice run in *: Error: unknown subckt: xdut * biquad_xccii}
+
+test bench3-10.5 {a missing filter netlist fails the run} -body {
+    peak_run bench3-10.5 {f1 10k q1 1.2 a1 1 f2 42k q2 3 a2 0} no_such_filter.spice
+} -returnCodes error -result "bench include [file join $::cases no_such_filter.spice]: file not found"
+
 cleanupTests

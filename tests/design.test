@@ -147,4 +147,24 @@ test design-4.4 {a body that is none of gate, rail or pin is refused} -body {
     loads body_garbled.tcl
 } -returnCodes error -match glob -result {*unit nfet_db has body = 'pn', not gate, rail or pin*}
 
+# ----------------------------------------------------------------------------
+# Twins
+# ----------------------------------------------------------------------------
+test design-5.1 {a twin of another name loads} -body {
+    set design [::nq::design::load [file join $::cases twin_ok.tcl]]
+    dict get $design cell filter twin
+} -result filter_xcore
+
+test design-5.2 {a twin named as the cell the instance holds is refused} -body {
+    loads twin_held.tcl
+} -returnCodes error -match glob -result {*cell filter has twin core, the name of a cell of the design or of one it holds}
+
+test design-5.3 {a twin named as its own cell is refused} -body {
+    loads twin_self.tcl
+} -returnCodes error -match glob -result {*cell filter has twin filter, the name of a cell of the design or of one it holds}
+
+test design-5.4 {a twin that is no name is refused} -body {
+    loads twin_garbled.tcl
+} -returnCodes error -match glob -result {*cell filter has twin 'filter x', not a name}
+
 cleanupTests

@@ -113,4 +113,31 @@ test netlist-1.6 {a unit without ad and pd is written without junctions} -body {
     list [regexp -all -line {^XM1_\d+ B X VDD X sky130_fd_pr__pfet_01v8_lvt W=4 L=4$} $text] [regexp -all {AD=} $text]
 } -result {24 0}
 
+# ----------------------------------------------------------------------------
+# Twins
+# ----------------------------------------------------------------------------
+test netlist-3.1 {committed biquad and twin equal those written from the sizing result} -body {
+    set folder [scratch netlist-3.1]
+    lassign [nq netlist -out $folder -design [file join $::root build size biquad.tcl]] code output
+    set same {}
+    foreach name {biquad biquad_xccii} {
+        set committed [exec git -C $::root show HEAD:netlist/$name.spice]
+        lappend same [expr {[string trimright [read_file [file join $folder netlist $name.spice]]] eq [string trimright $committed]}]
+    }
+    list $code $same
+} -result {0 {1 1}}
+
+# The twin's body is the cell's, under the twin's name.
+test netlist-3.2 {a twin is its cell under another name, written beside it} -body {
+    set design [::nq::design::load [file join $::cases twin_ok.tcl]]
+    set written [::nq::netlist::write $design twin_ok.tcl [file join [scratch netlist-3.2] netlist]]
+    set cell [read_file [lindex $written 0]]
+    set twin [read_file [lindex $written 1]]
+    set cell_body [string map {"subckt filter " "subckt NAME " ".ends filter" ".ends NAME"} [regexp -inline {(?s)\n\.subckt .*} $cell]]
+    set twin_body [string map {filter_xcore NAME} [regexp -inline {(?s)\n\.subckt .*} $twin]]
+    list [lmap path $written {file tail $path}] [expr {$twin_body eq $cell_body}] \
+        [regexp -line {^\.subckt filter_xcore VDD VSS IN OUT$} $twin] [regexp -line {^XCORE VDD VSS IN OUT core$} $twin] \
+        [regexp -all -line {^XR1_\d+ } $twin]
+} -result {{filter.spice filter_xcore.spice} 1 1 1 2}
+
 cleanupTests

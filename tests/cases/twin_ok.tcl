@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# twin_ok.tcl: a cell of one instance and one unit, with its twin
+# ----------------------------------------------------------------------------
+dict set design unit res {cell res_unit model sky130_fd_pr__res_xhigh_po_0p69 w 0.69 l 40.16}
+dict set design cell filter ports {VDD VSS IN OUT}
+dict set design cell filter twin filter_xcore
+dict set design cell filter instance XCORE {cell core nets {VDD VSS IN OUT}}
+dict set design cell filter passive R1 {unit res units 2 a IN b OUT}

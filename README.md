@@ -10,7 +10,7 @@ The two commands below run from the repository root.
 
 | Command | Does |
 |---|---|
-| `make` | builds the embedded default design: sizes the bias block on the CCII's law, the CCII on that bias, and then R and C of the biquad, from the targets in `design/default.tcl` and the committed tables, into `build/size/bias.tcl`, `build/size/ccii.tcl` and `build/size/biquad.tcl`; then writes `netlist/bias.spice`, `netlist/ccii.spice`, `netlist/biquad.spice`, and the layouts `build/mag/ccii.mag`, `build/mag/bias.mag` with their GDS. `make ccii`, `make bias` and `make biquad` build one block's views. |
+| `make` | builds the embedded default design: sizes the bias block on the CCII's law, the CCII on that bias, and then R and C of the biquad, from the targets in `design/default.tcl` and the committed tables, into `build/size/bias.tcl`, `build/size/ccii.tcl` and `build/size/biquad.tcl`; then writes `netlist/bias.spice`, `netlist/ccii.spice`, `netlist/biquad.spice` with its twin `netlist/biquad_xccii.spice` (the same schematic under a name that is no cell of the sign-off, so that a bench can hold the CCII as laid out inside it), and the layouts `build/mag/ccii.mag`, `build/mag/bias.mag` with their GDS. `make ccii`, `make bias` and `make biquad` build one block's views. |
 | `make test` | runs `make`, the own tests (`tclsh tests/all.tcl`) and then `signoff run signoff/nervequad.toml` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until `signoff/pending` is empty the verdict is `SIGNOFF OPEN`, and every failing item of such a run stands in that list, which CI prints. The readable result table of the last run is `build/signoff/nervequad/spec/table.md`, with its figures in `values.csv` beside it and the whole verdict in `build/signoff/nervequad/report.json`.
@@ -43,6 +43,8 @@ The bench runs of that sign-off are listed below, with the time that one worker 
 | loop | 9 | 1.3 min |
 | bandpass_vag | 10 (nine corners, and ss at 0.4 V and 85 C) | 1.1 min |
 | vag_zout | 9 | 0.3 min |
+
+The bench bandpass_xccii, one run at ss, 0.4 V and 85 C of the band-pass with the CCII as laid out, came after that run; it solves the same two operating points and sweep as bandpass_vag.
 
 The largest cost is the start-up bench: thirteen transients of 7.6 to 11.6 ms a corner on the schematic, each with a step of at most 5 us, because the power-on hold lets go up to 6.5 ms after the ramp ("nervequad sizer: biquad power-up"). The transients of the quiet, vag_step and step benches follow, about 5,000, 3,500 and 4,000 time points on the extracted cells. The fault of an undersized M6 runs the follow bench at every corner again. `signoff` runs ngspice under the kit's hsa compatibility mode, in which ngspice 42 and later solve every point of a `dc` sweep from a cold start. The openx and follow benches clear the mode for their sweeps (the comment in `benches/openx.sp`), which took the nine openx runs from 42.8 worker minutes at commit 6b27a55 to 4.5, and tests bench3-9.1 and bench3-9.2 hold their figures and sweeps to runs with no mode. The sweep of VDD in `benches/bias.sp` has 21 points on the bias block alone, and a whole run of that bench took 6 s at tt on the schematic under the mode, so it is left as it is. The size step, the table step and the studies run ngspice without a mode.
 
