@@ -132,7 +132,7 @@ Each whole number of res_unit from 2 to 6 is tried with the C that puts the pred
      - 132,456
      - f0 window, offset
 
-Four units (R = 506.7 kohm) and 44 units (C = 35.73 pF) are chosen. Fewer resistor units break the 150,000 um2 limit, because C grows as R falls, and more break the offset target of 30 mV, three quarters of the 40 mV latch guard of the band-pass bench. Every row misses the f0 window at rc_low. The predictions of section 5 do not hold at cold_hi either: the sign-off band-pass bench gives 11.94 kHz there against 10.20 kHz predicted, within the window but 4.5 % under its top, and 12.42 kHz at ss with 0.6 V and -40 C, 0.6 % under it (section 7). The passive corners alone spread RC by 1.73 times (ll against hh) and the predicted f0 by 1.77 times, more than the window's 1.667, so no choice of R and C meets f0_bp at both rc corners untrimmed. The f0 trim by switched C units is the lever. R is five times the follow row's 100 kohm, so X drives it with margin.
+Four units (R = 506.7 kohm) and 44 units (C = 35.73 pF) are chosen. Fewer resistor units break the 150,000 um2 limit, because C grows as R falls, and more break the offset target of 30 mV, three quarters of the 40 mV latch guard of the band-pass bench. Every row misses the f0 window at rc_low. The predictions of section 5 do not hold at cold_hi either. With the CCII inside the biquad on its schematic, as the sign-off's band-pass rows run it until the biquad has a layout, the band-pass bench gives 11.39 kHz there against 10.48 kHz predicted, and 11.68 kHz at ss with 0.6 V and -40 C; with the CCII's extracted netlist in its place it gives 11.94 and 12.10 kHz, both inside the window, and 14.80 kHz at rc_low (section 7). The passive corners alone spread RC by 1.73 times (ll against hh) and the predicted f0 by 1.77 times, more than the window's 1.667, so no choice of R and C meets f0_bp at both rc corners untrimmed. The f0 trim by switched C units is the lever. R is five times the follow row's 100 kohm, so X drives it with margin.
 
 5 Predictions
 =============
@@ -215,7 +215,7 @@ The predicted f0 and Q at every corner of the specification are listed below, fr
      - 12.810
      - 0.890
 
-The model sees VDD only through the bias law, so it gives cold_hi the line of cold_lo and hot_lo that of hot_hi. That line does not hold at cold_hi, nor does its silicon estimate: the band-pass bench gives 11.94 kHz there against 10.87 kHz at cold_lo (section 7).
+The model sees VDD only through the bias law, so it gives cold_hi the line of cold_lo and hot_lo that of hot_hi. That line does not hold at cold_hi, nor does its silicon estimate: the band-pass bench gives 11.39 kHz there against 10.53 kHz at cold_lo with the CCII on its schematic, and 11.94 against 10.94 kHz with the CCII extracted (section 7).
 
 6 Schematic runs
 ================
@@ -261,4 +261,40 @@ The filter is quiet at hot_hi and at ff with 0.6 V, far inside the 1 mV limit, s
 7 Open points
 =============
 
-The f0 window is missed at rc_low in every sizing (13.44 kHz predicted), and the silicon estimate adds 13.60 kHz there. ``signoff sim signoff/nervequad.toml bandpass`` on commit a475d8d, with the CCII and the bias block extracted and R and C from the schematic, gave 14.61 kHz at rc_low, 11.94 kHz at cold_hi and 10.87 kHz at cold_lo, and 12.42 kHz at ss with 0.6 V and -40 C (``--corner ss --at temp=-40 --at vdd=0.6``); cold_hi and that crossing stand closest to the window's top after rc_low, and the cold_hi prediction of section 5 does not hold. In the same run every one of the 20 mismatch samples at tt ended in a latched state, so the bench printed no f0 for them. The filter does not work at ff and 85 C at either supply ("nervequad sizer: running state at fast and hot"), and with V1 and V2 on the VAG net its band-pass at ss, 0.4 V and 85 C peaks at 50.69 kHz (row f0_bp_vag_ss_hot). The prediction misses of section 6 come from the X loop model. The area estimate of 141,826 um2 leaves 8,174 um2 under the limit, and the CCII alone takes 68,599 um2 against 35,000 um2 in the plan's budget. The biquad layout, its sign-off benches (band-pass, notch, modes, supply, startup) and the bias cell are not built. All of these stand in ``signoff/pending``.
+The f0 window is missed at rc_low in every sizing (13.44 kHz predicted), and the silicon estimate adds 13.60 kHz there. The figures below are from one ``signoff sim`` of commit 5b77a61 with a probe configuration, not kept, that adds stretch rows at every corner and at ss, 0.6 V, -40 C; R and C are from the schematic and the bias block is extracted. The biquad has no layout, so a bench that instantiates biquad runs the CCII inside it on its schematic, as the sign-off's schematic items do; the extracted CCII was run with each deck's filter on the twin ``netlist/biquad_xccii.spice`` (``benches/bandpass_xccii.sp``, and a copy of ``benches/bandpass.sp``, not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - bandpass, CCII on its schematic (kHz)
+     - bandpass, CCII extracted (kHz)
+     - bandpass_vag, CCII on its schematic (kHz)
+     - bandpass_xccii, CCII extracted (kHz)
+   * - cold_lo
+     - 10.53
+     - 10.94
+     - 10.04
+     - 10.71
+   * - cold_hi
+     - 11.39
+     - 11.94 (Q 2.13)
+     - 10.96
+     - 11.68
+   * - ss, 0.6 V, -40 C
+     - 11.68
+     - 12.10 (Q 2.88)
+     - 11.22
+     - 11.96
+   * - hot_lo
+     - 9.42
+     - 9.65
+     - 9.05
+     - latched
+   * - rc_low
+     - 14.11
+     - 14.80
+     - 13.47
+     - 14.18
+
+With the CCII extracted the band-pass stays inside the window at cold_hi and at ss, 0.6 V, -40 C, at a higher f0 and Q than with the CCII on its schematic, and misses it at rc_low, the passive spread. With V1 and V2 on the VAG net, the extracted CCII finds only the latch at hot_lo: the first, held solve of ``benches/bandpass_run.sp`` ends with B at -287 V, and the released one in the latch, while the same deck with V1 and V2 on the ideal copy of VAG runs there. At ss, 0.4 V and 85 C, bandpass_xccii reads 9.53 kHz with its largest gain at 9.89 kHz (row peak_bp_xccii_ss_hot). In the run of commit a475d8d every one of the 20 mismatch samples at tt ended in a latched state, so the bench printed no f0 for them. The filter does not work at ff and 85 C at either supply ("nervequad sizer: running state at fast and hot"). The prediction misses of section 6 come from the X loop model. The area estimate of 143,593 um2 leaves 6,407 um2 under the limit, and the CCII alone takes 67,656 um2 against 35,000 um2 in the plan's budget. The biquad layout, its sign-off benches (band-pass, notch, modes, supply, startup) and the bias cell are not built. All of these stand in ``signoff/pending``.

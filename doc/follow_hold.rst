@@ -308,7 +308,7 @@ A larger RC lets CC fall to 4 mim_unit without the ring at cold_hi, and every va
 
 7h gains the follow load at eight corners and the bandwidth at ss and rc_high, and loses the margin at tt, misses follow_hold by 0.2 points at cold_hi and moves the biquad's R choice; it keeps neither every row where it holds as built nor the offset limit of the sizing.
 
-Attempt 8 takes 7i (R_BF 6, C_BF 12, RC 5, CC 4) through the sizer, the tiler and the whole sign-off, on a working tree of 6ed3d75. The sizer's targets gain filter_res_units and filter_cap_units, M6 and M8 take gate and body from BF behind RF, with CF from BF to VSS, and the sizer's loop model and the biquad's prediction solve BF as a node of their own. To keep the biquad's R at 4 res_unit, the tiler hangs every capacitor array from one top edge, each right of the one before, with six units a row instead of five: the CCII takes 70,758 um2 (68,599 as built, 79,758 for 7h with the tiling as built) and the bias block 213,600 um2 (280,160), and the size step's estimate for R of 4 res_unit is 148,500 um2. That choice carries 46 mim_unit of C against 41 as built, because the size step's f0 prediction with the new loop model is higher at a given C; the response below shows Vx/Vy 1.1 dB up at 10 kHz at tt. ``signoff run signoff/nervequad.toml`` on that tree passed DRC, LVS, extraction and the planted faults and gave the figures below; the design as built is the clean-clone CI run of 6ed3d75. The filter's start-up and band-pass runs use the biquad's schematic with the CCII and bias block extracted.
+Attempt 8 takes 7i (R_BF 6, C_BF 12, RC 5, CC 4) through the sizer, the tiler and the whole sign-off, on a working tree of 6ed3d75. The sizer's targets gain filter_res_units and filter_cap_units, M6 and M8 take gate and body from BF behind RF, with CF from BF to VSS, and the sizer's loop model and the biquad's prediction solve BF as a node of their own. To keep the biquad's R at 4 res_unit, the tiler hangs every capacitor array from one top edge, each right of the one before, with six units a row instead of five: the CCII takes 70,758 um2 (68,599 as built, 79,758 for 7h with the tiling as built) and the bias block 213,600 um2 (280,160), and the size step's estimate for R of 4 res_unit is 148,500 um2. That choice carries 46 mim_unit of C against 41 as built, because the size step's f0 prediction with the new loop model is higher at a given C; the response below shows Vx/Vy 1.1 dB up at 10 kHz at tt. ``signoff run signoff/nervequad.toml`` on that tree passed DRC, LVS, extraction and the planted faults and gave the figures below; the design as built is the clean-clone CI run of 6ed3d75. The filter's start-up and band-pass runs use the biquad's schematic, with the CCII inside it on its schematic and the bias block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -577,7 +577,7 @@ Three more CC and RC settings were laid out from the sizing result of 12l with t
      - 52.5, 60.8
      - 9.80
 
-12o brings the overshoot at ss back under 30 % and keeps the cold bandwidth above the 37.8 and 42.4 kHz of the design as built. With six units a row its two arrays side by side take the CCII to 75,101 um2 in the tiler's plan, and the size step's area sum for R of 4 res_unit with 44 mim_unit of C to 151,037 um2, over the 150,000 of the area row; so the tiler keeps five units a row, which puts CC and CF in two rows each and the CCII at 67,656 um2. At five units a row 12p, with CC in two rows as well, fits the same area; it lifts the margin at ss over 45 deg but takes x_loop_bandwidth, a row of the specification, to 40.5 and 48.1 kHz at the cold corners, so 12o was taken into the design: ``make`` (R of 4 res_unit and C of 44 mim_unit, the CCII at 67,656 um2 and the bias block at 220,497 um2 in the tiler's plan), then ``signoff run signoff/nervequad.toml`` on the commit that carries this record. The design before attempt 12 is the clean-clone CI run of 22e6f85. Rows of the filter hold the biquad's schematic with the CCII and the bias block extracted.
+12o brings the overshoot at ss back under 30 % and keeps the cold bandwidth above the 37.8 and 42.4 kHz of the design as built. With six units a row its two arrays side by side take the CCII to 75,101 um2 in the tiler's plan, and the size step's area sum for R of 4 res_unit with 44 mim_unit of C to 151,037 um2, over the 150,000 of the area row; so the tiler keeps five units a row, which puts CC and CF in two rows each and the CCII at 67,656 um2. At five units a row 12p, with CC in two rows as well, fits the same area; it lifts the margin at ss over 45 deg but takes x_loop_bandwidth, a row of the specification, to 40.5 and 48.1 kHz at the cold corners, so 12o was taken into the design: ``make`` (R of 4 res_unit and C of 44 mim_unit, the CCII at 67,656 um2 and the bias block at 220,497 um2 in the tiler's plan), then ``signoff run signoff/nervequad.toml`` on the commit that carries this record. The design before attempt 12 is the clean-clone CI run of 22e6f85. Rows of the filter hold the biquad's schematic, with the CCII inside it on its schematic and the bias block extracted.
 
 .. list-table::
    :header-rows: 1
