@@ -297,4 +297,4 @@ The f0 window is missed at rc_low in every sizing (13.44 kHz predicted), and the
      - 13.47
      - 14.18
 
-With the CCII extracted the band-pass stays inside the window at cold_hi and at ss, 0.6 V, -40 C, at a higher f0 and Q than with the CCII on its schematic, and misses it at rc_low, the passive spread. With V1 and V2 on the VAG net, the extracted CCII finds only the latch at hot_lo: the first, held solve of ``benches/bandpass_run.sp`` ends with B at -287 V, and the released one in the latch, while the same deck with V1 and V2 on the ideal copy of VAG runs there. At ss, 0.4 V and 85 C, bandpass_xccii reads 9.53 kHz with its largest gain at 9.89 kHz (row peak_bp_xccii_ss_hot). In the run of commit a475d8d every one of the 20 mismatch samples at tt ended in a latched state, so the bench printed no f0 for them. The filter does not work at ff and 85 C at either supply ("nervequad sizer: running state at fast and hot"). The prediction misses of section 6 come from the X loop model. The area estimate of 143,593 um2 leaves 6,407 um2 under the limit, and the CCII alone takes 67,656 um2 against 35,000 um2 in the plan's budget. The biquad layout, its sign-off benches (band-pass, notch, modes, supply, startup) and the bias cell are not built. All of these stand in ``signoff/pending``.
+With the CCII extracted the band-pass stays inside the window at cold_hi and at ss, 0.6 V, -40 C, at a higher f0 and Q than with the CCII on its schematic, and misses it at rc_low, the passive spread. With V1 and V2 on the VAG net and the CCII extracted, bandpass_xccii finds only the latch at hot_lo: the first, held solve of ``benches/bandpass_run.sp`` ends with B at -287 V, and the released one lands in the latch. The running state is there: a copy of that run, not kept, released from the operating point of the run with V1 and V2 on the ideal copy of VAG, reads 9.31 kHz with Q 1.31, so the bench's first solve, not the filter, fails at that point. At ss, 0.4 V and 85 C, bandpass_xccii reads 9.53 kHz with its largest gain at 9.89 kHz (row peak_bp_xccii_ss_hot). In the run of commit a475d8d every one of the 20 mismatch samples at tt ended in a latched state, so the bench printed no f0 for them. The filter does not work at ff and 85 C at either supply ("nervequad sizer: running state at fast and hot"). The prediction misses of section 6 come from the X loop model. The area estimate of 143,593 um2 leaves 6,407 um2 under the limit, and the CCII alone takes 67,656 um2 against 35,000 um2 in the plan's budget. The biquad layout, its sign-off benches (band-pass, notch, modes, supply, startup) and the bias cell are not built. All of these stand in ``signoff/pending``.
