@@ -118,6 +118,18 @@ test size-3.8 {a sink unit without a body pin cannot take the filter} -body {
     ::nq::ccii::size $design $tables
 } -returnCodes error -result {size: sink_unit nfet_dt has no body pin, so M6 and M8 cannot take the filter}
 
+# nfet has the W, L and junctions of nfet_dt and nfet_db, its body on VSS.
+test size-3.9 {a sink or a mirror unit with the body on the rail is refused} -body {
+    set refused {}
+    foreach {key unit} {sink_unit nfet mirror_unit nfet} {
+        set design $targets
+        dict set design target ccii $key $unit
+        catch {::nq::ccii::size $design $tables} message
+        lappend refused $message
+    }
+    set refused
+} -result {{size: sink_unit and mirror_unit must keep the body on the gate's level} {size: sink_unit and mirror_unit must keep the body on the gate's level}}
+
 # Bias block of the default targets, not run
 proc default_bias {} {
     ::nq::bias::cell [::nq::ccii::size $::targets $::tables {}] 26
