@@ -378,7 +378,7 @@ The impedance row holds the magnitude of the impedance of VAG at 10 kHz under th
 
 The ring row shows the stability of the loop with the VAG MiM alone (2 pF outside) and with the heavy load. A 50 nA step is drawn from VAG and then pushed into it. VAG first swings out on its capacitance and returns to a settled deviation, and a loop short of phase margin swings back past it. The ring is that swing back in % of the first swing beyond the settled value, the decay of the loop's pole pair: 23 % at 45 degrees of margin (damping 0.42), 9 % at 60 degrees. Tests bias-5.8 and bias-5.9 hold the bench to the decay of series and parallel RLC blocks of known damping within 2 % and 0.3 points, with each load the worse one in turn. After extraction the heavy load rings 12.3 to 31.7 % (section 6), so the margin is about 37 to 55 degrees and no corner oscillates.
 
-RV, 4 res_unit (507 kohm) in series with CVAG, puts a zero at about 39 kHz into the loop's output pole on CVAG; against the CI run of 7bebcaf, without RV, it took 2.6 to 4.7 points off the ring at every corner and moved the impedance at 10 kHz by at most 0.04 kohm (design review, finding R21). The filter hangs on VAG through C1 and R2 and through the source of its input, so the buffer's margin with the filter as its load depends on the filter's impedance near the buffer's crossover, which the CCII's X loop sets. Two rows hold the band-pass at ss, 0.4 V and 85 C, where that margin is least. f0_bp_vag_ss_hot runs the biquad's schematic, with the CCII inside it on its schematic too, and reads 9.08 kHz with Q 1.12. peak_bp_xccii_ss_hot (bench bandpass_xccii) runs the same circuit with the CCII as laid out, R and C from the schematic, and reads the frequency of VO1's largest gain: 9.89 kHz, with f0 9.53 kHz and Q 1.17. Both figures are from ``signoff sim signoff/nervequad.toml bandpass_xccii bandpass_vag`` on the working tree of the commit that carries this record (design review, finding R22).
+RV, 4 res_unit (507 kohm) in series with CVAG, puts a zero at about 39 kHz into the loop's output pole on CVAG; against the CI run of 7bebcaf, without RV, it took 2.6 to 4.7 points off the ring at every corner and moved the impedance at 10 kHz by at most 0.04 kohm (design review, finding R21). The filter hangs on VAG through C1 and R2 and through the source of its input, so the buffer's margin with the filter as its load depends on the filter's impedance near the buffer's crossover, which the CCII's X loop sets. Two rows hold the band-pass at ss, 0.4 V and 85 C, slow and hot at the low supply. f0_bp_vag_ss_hot runs the biquad's schematic, with the CCII inside it on its schematic too, and reads 9.08 kHz with Q 1.12. peak_bp_xccii_ss_hot (bench bandpass_xccii) runs the same circuit with the CCII as laid out, R and C from the schematic, and reads the frequency of VO1's largest gain: 9.89 kHz, with f0 9.53 kHz and Q 1.17. Both figures are from ``signoff sim signoff/nervequad.toml bandpass_xccii bandpass_vag`` on the working tree of the commit that carries this record (design review, finding R22).
 
 A second CC unit moves the dominant pole down. On the schematic it brings the ring under 11 % at every corner and raises the impedance to 34.4 kohm at cold_lo, 10.60 kohm at cold_hi and 11.39 kohm at hot_lo (section 3 of the runs record), so it trades one row for the other and is not built. The pole at DA and DB, loaded by the gates and bodies of 144 MSINK and 48 MLEAK fingers, is the second pole of the loop, and a sink copied from a smaller node is the lever left for both rows.
 

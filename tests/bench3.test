@@ -417,7 +417,8 @@ test bench3-10.2 {a peak at 7.6 kHz meets the row, one at 7.4 kHz misses it} -bo
 } -result {1 1 1 0}
 
 # Two peaks, the larger one first at 10 kHz and then at 42 kHz: the figure
-# follows the larger one within two sweep steps. In the second order the
+# follows the larger one within 3 % of its tank, whose maximum the other
+# tank's tail moves (9.77 and 43.15 kHz). In the second order the
 # band's hump stays within 3 dB of the outer peak, so the f0 of the -3 dB
 # points lands in the window (9.58 kHz) while the largest gain does not.
 test bench3-10.3 {the larger of two peaks sets the figure, in both orders} -body {
