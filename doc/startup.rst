@@ -87,8 +87,13 @@ The rows are listed below.
    * - startup_recovery
      - startup.recovery_mv, mode vi after V1 and V3 were held at VDD from 7.1 to 7.6 ms and at VSS from 8.1 to 8.6 ms, settle figure of the 2 ms from 9.6 ms
      - at most 10 mV
+   * - startup_run_xccii_ff
+     - startup_xccii.run_mv at ff, largest deviation of VO1 or VO2 from VAG 8 to 9 ms after 0.3 and 1 ms ramps, mode ii, the CCII extracted
+     - at most 40 mV
 
 Until the biquad is laid out, the rows run on the schematic netlists. Test biquad-7.1 holds the bench's figures to a filter of sources with a known offset, sine and POR, so a swapped output, sign or edge shows.
+
+``benches/startup_xccii.sp`` holds the CCII as laid out: the filter is the twin ``netlist/biquad_xccii.spice``, whose CCII the sign-off gives its extracted netlist, with R and C of the schematic. It is wired as ``benches/bandpass_xccii.sp``, mode ii with V1 and V2 on the bias block's VAG net, V3 through 10 kohm from a quiet source on VAG and 1 pF on VO1 and VO2, and every node starts at 0 V. Its row asks for the running state, not the settle figure: 40 mV is the distance from VAG at which ``benches/bandpass_run.sp`` calls an output latched. Tests bench3-11.1 to bench3-11.6 hold its figure to a filter of sources: an output just inside and just past the limit, the worst output and ramp in both orders, an output under VAG, a kick before and inside the window, and a stub or netlist that is missing.
 
 4 Figures
 =========

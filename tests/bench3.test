@@ -436,4 +436,60 @@ test bench3-10.5 {a missing filter netlist fails the run} -body {
     peak_run bench3-10.5 {f1 10k q1 1.2 a1 1 f2 42k q2 3 a2 0} no_such_filter.spice
 } -returnCodes error -result "bench include [file join $::cases no_such_filter.spice]: file not found"
 
+
+# ----------------------------------------------------------------------------
+# Running state after slow ramps
+# ----------------------------------------------------------------------------
+# startup_xccii.sp on sources (startup_xccii_standin.spice) in place of
+# netlist/biquad_xccii.spice. Each output stands off VAG by a set figure
+# in each ramp's run, so run_mv is the largest magnitude of the four.
+proc run_after_ramps {name params {stub startup_xccii_standin.spice}} {
+    set folder [scratch $name]
+    set values [dict merge {o1f 0 o1s 0 o2f 0 o2s 0 k1 0 tk 7.5e-3} $params]
+    set lines [list ".temp 27" ".param vdd=0.5"]
+    dict for {key value} $values {
+        lappend lines ".param $key=$value"
+    }
+    ::nq::ngspice::write_deck $folder [file join $::root benches startup_xccii.sp] [join $lines \n] \
+        [dict create biquad_xccii.spice [file join $::cases $stub]]
+    set script "cd '[file normalize $folder]' && [::nq::ngspice::guarded ngspice] -b deck.sp > run.log 2>&1"
+    catch {exec {*}[::nq::ngspice::guarded bash] -c $script}
+    ::nq::ngspice::figures $folder
+}
+
+test bench3-11.1 {an output 39.5 mV off VAG meets the row, one 40.5 mV off misses it} -body {
+    set within [dict get [run_after_ramps bench3-11.1a {o1s 39.5}] run_mv]
+    set past   [dict get [run_after_ramps bench3-11.1b {o1s 40.5}] run_mv]
+    list [near $within 39.5 0.01] [meets $within startup_run_xccii_ff] [near $past 40.5 0.01] [meets $past startup_run_xccii_ff]
+} -result {1 1 1 0}
+
+# The worst in VO2 after the slow ramp, then in VO1 after the fast one
+test bench3-11.2 {the largest deviation sets the figure, in either output and ramp} -body {
+    set slow [run_after_ramps bench3-11.2a {o1f 12 o1s 5 o2f 3 o2s 25}]
+    set fast [run_after_ramps bench3-11.2b {o1f 25 o1s 3 o2f 5 o2s 12}]
+    list [near [dict get $slow run_mv] 25 0.01] [near [dict get $slow vo2_1m_mv] 25 0.01] [near [dict get $slow vo1_300u_mv] 12 0.01] \
+        [near [dict get $fast run_mv] 25 0.01] [near [dict get $fast vo1_300u_mv] 25 0.01] [near [dict get $fast vo2_1m_mv] 12 0.01]
+} -result {1 1 1 1 1 1}
+
+test bench3-11.3 {an output under VAG counts by its magnitude} -body {
+    set figures [run_after_ramps bench3-11.3 {o1f 5 o2f -30 o2s 10}]
+    list [near [dict get $figures run_mv] 30 0.01] [near [dict get $figures vo2_300u_mv] 30 0.01]
+} -result {1 1}
+
+# A 50 mV kick from 7.8 to 7.9 ms after the ramp ends before the window,
+# one from 8.5 to 8.6 ms lies inside it.
+test bench3-11.4 {only the last 1 ms of the 9 ms after the ramp counts} -body {
+    set early [run_after_ramps bench3-11.4a {o1f 5 o1s 5 k1 50 tk 7.8e-3}]
+    set late  [run_after_ramps bench3-11.4b {o1f 5 o1s 5 k1 50 tk 8.5e-3}]
+    list [near [dict get $early run_mv] 5 0.01] [near [dict get $late run_mv] 55 0.01]
+} -result {1 1}
+
+test bench3-11.5 {a stub without biquad_xccii fails the run} -body {
+    run_after_ramps bench3-11.5 {} bias_ideal.spice
+} -returnCodes error -match glob -result {ngspice run in *: Error: unknown subckt: xdut * biquad_xccii}
+
+test bench3-11.6 {a missing filter netlist fails the run} -body {
+    run_after_ramps bench3-11.6 {} no_such_filter.spice
+} -returnCodes error -result "bench include [file join $::cases no_such_filter.spice]: file not found"
+
 cleanupTests

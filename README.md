@@ -44,7 +44,7 @@ The bench runs of that sign-off are listed below, with the time that one worker 
 | bandpass_vag | 10 (nine corners, and ss at 0.4 V and 85 C) | 1.1 min |
 | vag_zout | 9 | 0.3 min |
 
-The bench bandpass_xccii, one run at ss, 0.4 V and 85 C of the band-pass with the CCII as laid out, came after that run; it solves the same two operating points and sweep as bandpass_vag.
+The bench bandpass_xccii, one run at ss, 0.4 V and 85 C of the band-pass with the CCII as laid out, came after that run; it solves the same two operating points and sweep as bandpass_vag. So did startup_xccii, one run at ff of two transients of 9.3 and 10 ms, mode ii from a 0.3 and a 1 ms supply ramp with the CCII as laid out.
 
 The largest cost is the start-up bench: thirteen transients of 7.6 to 11.6 ms a corner on the schematic, each with a step of at most 5 us, because the power-on hold lets go up to 6.5 ms after the ramp ("nervequad sizer: biquad power-up"). The transients of the quiet, vag_step and step benches follow, about 5,000, 3,500 and 4,000 time points on the extracted cells. The fault of an undersized M6 runs the follow bench at every corner again. `signoff` runs ngspice under the kit's hsa compatibility mode, in which ngspice 42 and later solve every point of a `dc` sweep from a cold start. The openx and follow benches clear the mode for their sweeps (the comment in `benches/openx.sp`), which took the nine openx runs from 42.8 worker minutes at commit 6b27a55 to 4.5, and tests bench3-9.1 and bench3-9.2 hold their figures and sweeps to runs with no mode. The sweep of VDD in `benches/bias.sp` has 21 points on the bias block alone, and a whole run of that bench took 6 s at tt on the schematic under the mode, so it is left as it is. The size step, the table step and the studies run ngspice without a mode.
 
