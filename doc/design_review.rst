@@ -216,3 +216,7 @@ After the bias block and the biquad's sizing landed, the plan was changed in its
      - With the CCII as laid out, the band-pass at ss, 0.4 V, 85 C peaked at 42 kHz; the f0 rows hold the CCII on its schematic.
      - high
      - Met since R20's mend, 9.89 kHz; row peak_bp_xccii_ss_hot.
+   * - R23
+     - At ff, supply ramps of 0.3 ms and longer end latched at VDD since R20's mend cut CC from 16 to 6 units.
+     - high
+     - Open; row startup_run_xccii_ff; the attempts that start it lose other rows ("nervequad sizer: biquad power-up", section 8).

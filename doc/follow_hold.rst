@@ -612,4 +612,4 @@ Three more CC and RC settings were laid out from the sizing result of 12l with t
 4 Open points
 =============
 
-The row is met. The X loop stays slow and underdamped at -40 C: x_loop_bandwidth 53.3 and 64.1 kHz at cold_lo and cold_hi (at least 100), and the stretch rows loop_margin and x_loop_overshoot miss there (``signoff/pending``). More CC damps the cold corners further and costs bandwidth there (12p); RF and CF move the cycle of mode v at hot_hi (12k, 12m), which no small-signal figure shows, so every change of them needs the start-up bench at hot_hi. The loop model of the sizer drives M6 from BF and leaves out RB and the bodies' node.
+The row is met. The X loop stays slow and underdamped at -40 C: x_loop_bandwidth 53.3 and 64.1 kHz at cold_lo and cold_hi (at least 100), and the stretch rows loop_margin and x_loop_overshoot miss there (``signoff/pending``). More CC damps the cold corners further and costs bandwidth there (12p); RF and CF move the cycle of mode v at hot_hi (12k, 12m), which no small-signal figure shows, so every change of them needs the start-up bench at hot_hi. With CC of 6 units the filter at ff ends latched at VDD after supply ramps of 0.3 ms and longer; 16 units start it there and take x_loop_bandwidth under 100 kHz at hot_lo and hot_hi ("nervequad sizer: biquad power-up", section 8). The loop model of the sizer drives M6 from BF and leaves out RB and the bodies' node.

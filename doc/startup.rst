@@ -35,7 +35,7 @@ The filter leaves this state through a power-on hold in the bias block. In the b
 
 MH has its p-well on POR. A pass device with its body on VSS would need its source on VSS in the nfet unit, and the pfet units tie their wells to their gates. In the running state POR sits at VSS, MH's p-well and gate are at VSS and its junctions are reverse biased by VAG, and no current flows in CP or the stack. RY adds a pole with the input capacitance of M2 far above 10 kHz, and the size step's band-pass runs include it.
 
-The filter starts from supply ramps of 0.1 to 1 ms, those of the start-up bench. A 10 us ramp at ff and a 10 ms ramp at tt, hot_lo and ff leave it in a latch; the sign-off runs no other ramp. The hold acts only after a ramp from 0 V: a dip of the supply to 0.25 V at tt, or a drop to near 0 V for 0.2 ms at 0.4 V and 85 C, leaves the filter latched.
+The filter starts from supply ramps of 0.1 to 1 ms, those of the start-up bench, at every corner of the lock but ff, with the limits of mode v in sections 4 and 7. At ff (0.5 V, 27 C) it starts from ramps of 0.1 and 0.2 ms, and ramps of 0.3 ms and longer end in a latch with X, VO1 and VO2 at VDD (section 8). A 10 us ramp at ff and a 10 ms ramp at tt, hot_lo and ff leave it in a latch; the sign-off runs no other ramp. The hold acts only after a ramp from 0 V: a dip of the supply to 0.25 V at tt, or a drop to near 0 V for 0.2 ms at 0.4 V and 85 C, leaves the filter latched.
 
 2 Release timing
 ================
@@ -98,7 +98,7 @@ Until the biquad is laid out, the rows run on the schematic netlists. Test biqua
 4 Figures
 =========
 
-The figures below were printed by ``signoff sim signoff/nervequad.toml startup --schematic`` on the tree of commit 934e2fd, worst of both ramps. The release is counted from the end of the ramp.
+The figures below come from the start-up bench in ``signoff run signoff/nervequad.toml`` on the tree of commit d8b91c2, worst of both ramps. The biquad has no layout, so these runs hold the biquad and the CCII inside it on their schematics, with the bias block extracted; every figure of this section holds the CCII on its schematic. The release is counted from the end of the ramp.
 
 .. list-table::
    :header-rows: 1
@@ -110,41 +110,41 @@ The figures below were printed by ``signoff sim signoff/nervequad.toml startup -
    * - tt
      - 4.06
      - 4.1
-     - 1.75 to 2.21
+     - 1.85 to 2.31
    * - cold_lo
      - 7.78
-     - 122.7
-     - 5.84 to 6.03
+     - 100.8
+     - 6.20 to 6.35
    * - cold_hi
      - 1.73
-     - 47.4
-     - 5.10 to 5.51
+     - 104.2
+     - 5.37 to 5.74
    * - hot_lo
-     - 1.56
-     - 1.6
-     - 0.01 to 1.32
+     - 0.77
+     - 0.8
+     - 0.27 to 1.41
    * - hot_hi
-     - 9.15
-     - 9.1
-     - 0.32 to 1.27
+     - 9.81
+     - 9.8
+     - 0.41 to 1.32
    * - ss
-     - 0.12
+     - 0.13
      - 0.1
-     - 2.80 to 3.20
+     - 2.97 to 3.35
    * - ff
-     - 10.22
-     - 10.2
-     - 0.86 to 1.36
+     - 132.40
+     - 132.4
+     - 0.91 to 1.42
    * - rc_high
      - 4.46
      - 4.5
-     - 2.34 to 2.81
+     - 2.45 to 2.92
    * - rc_low
      - 3.59
      - 3.6
-     - 1.24 to 1.69
+     - 1.32 to 1.78
 
-In every mode but v the filter reaches its operating point at every corner. The settle figure is then the final deviation of VO1, which is the CCII's X - Y offset plus VO2's own deviation. It misses at ff by 0.22 mV. Mode v settles at the warm corners and fails at -40 C (section 7). At tt the same figure from a second deck, the probe of section 5 with the release inside the CCII and every input tied to VAG, run without the kit's compatibility mode, was 4.05 mV from VO1, against 4.06 mV here, with VO2 0.88 mV in both.
+At every corner but ff the filter reaches its operating point in every mode but v. The settle figure is then the final deviation of VO1, which is the CCII's X - Y offset plus VO2's own deviation. At ff it does so after the 0.1 ms ramp, 10.22 mV, and after the 1 ms ramp it ends in the latch at VDD in every mode (section 8). On the schematic, mode v settles at the corners of 27 and 85 C but ff and fails at -40 C (section 7). With the CCII's extracted netlist in the filter, mode v fails to settle at hot_hi after a 1 ms ramp: in a probe deck of the twin netlist, not kept, with AP on X and V1 and V2 driven through 10 kohm from a source on VAG, run with ``signoff sim`` at hot_hi on the tree of commit d8b91c2, VO1 swung between 37 mV under and 101 mV over VAG from 8 to 10 ms after the start. At tt a second deck, the probe of section 5 with the release inside the CCII and every input tied to VAG, run without the kit's compatibility mode on the tree of commit 934e2fd, gave 4.05 mV from VO1 against 4.06 mV from this bench on that tree, with VO2 0.88 mV in both.
 
 5 Attempts
 ==========
@@ -194,13 +194,75 @@ The points below stand in ``signoff/pending``.
      - State
    * - Mode v at -40 C
      - with AP on X the two R1 branches load X in parallel, and at -40 C the X loop (37.8 kHz and 38.7 degrees after extraction at cold_lo with the normal load) rings into a limit cycle or the latch; the ideal 1 kohm pin of section 5 fails there alike, so the release is not its cause
-   * - Final deviation at ff
-     - VO1 ends 10.2 mV above VAG in every mode, the CCII's X - Y offset at ff plus VO2's 3.2 mV; the ideal pin gives the same
+   * - Slow ramps at ff
+     - after the 1 ms ramp the filter ends in the latch at VDD in every mode, and with the CCII extracted after every ramp from 0.3 ms (section 8); after the 0.1 ms ramp VO1 ends 10.2 mV above VAG, the CCII's X - Y offset at ff plus VO2's 3.2 mV
+   * - Mode v with the CCII extracted
+     - at hot_hi after a 1 ms ramp mode v does not settle (section 4)
    * - Recovery from the rails (startup_recovery)
-     - 308.9 mV at tt on the schematic (``signoff sim signoff/nervequad.toml startup --schematic --corner tt``): after the inputs were held at the rails the filter sits in its latch, because the latch remains a DC solution and the hold acts only after a supply ramp
+     - 189.2 mV at tt in the sign-off run of section 4: after the inputs were held at the rails the filter sits in its latch, because the latch remains a DC solution and the hold acts only after a supply ramp
    * - Supply current and VAG after the ramp
      - not measured against the running point yet
    * - Reference current at 85 C
      - the stack's gates and p-wells sit on IBN, and at 85 C their junctions to the stack's nodes at VSS draw part of the reference current; on the schematic at hot_hi the block's supply current falls from 1.320 to 1.186 uA, IBN from 150.2 to 146.2 mV and VAG rises from 491.6 to 495.4 mV (operating points with the stack's gates on IBN and on VSS), and the CCII's X loop bandwidth there falls from 211 to 133 kHz (``signoff sim ... loop --corner hot_hi --schematic`` at 7158ea9 and on this change), still over its 100 kHz; a stack biased from a diode of its own would cost a few nA in the running state
    * - Layout
      - RY is a part of the biquad, which is not laid out; MH, CP and the stack are in the bias block's layout
+
+8 Slow ramps at ff
+==================
+
+Row startup_run_xccii_ff (section 3) asks for the running state at ff after ramps of 0.3 and 1 ms, with the CCII as laid out. It is unmet: 131.9 mV, VO1 and VO2 131.9 and 131.4 mV above VAG after both ramps (``signoff sim signoff/nervequad.toml startup_xccii --corner ff``). The start-up bench shows the same latch at ff after the 1 ms ramp in every mode. A deck of the row's circuit with the extracted CCII, run at ff with ramps of 0.1 to 1 ms in steps of 0.1 ms, ran after the 0.1 and 0.2 ms ramps and ended latched after every longer one.
+
+A probe deck of the row's circuit with the CCII on its schematic, 1 ms ramp at ff, not kept, traced the start. Until about 0.62 ms, with VDD at 0.31 V, the filter sits in the latch near VSS: at 0.615 ms X and VO2 are within 6 mV of VSS, Y at 57 mV against VAG at 172 mV, and MH carries the 106 nA that RY draws from Y. Within the next 80 us A falls to 73 mV, M5 and M7 drive X and VO2 up, and at 0.70 ms X, VO2 and Y stand at 345, 338 and 337 mV, above VAG (220 mV). From then on Y follows VO2 within 1 mV. POR stands only about 0.1 V above VAG, and MH carries 1.5 nA; to hold Y 60 mV under VO2 it would have to carry about 120 nA through RY. With X and Y near VDD, M1 and M2 are off, A sits at 0.18 to 0.23 V, where M4's copy of M9 meets M10, and M5 and M7 keep X, VO1 and VO2 at VDD. That state stays after POR lets go. In a probe copy of the start-up bench, mode ii, the same latch forms with CC of 6 mim_unit, while with 14 A climbs back to 0.37 V by 0.77 ms and X returns to VAG by the end of the ramp. So the hold cannot bring the filter back from VDD at ff, and whether the swing out of the latch near VSS reaches VDD depends on how fast the X loop slews through CC, as the levers below show.
+
+The attempts below were run on working trees of the commit that added the row, with the change named. Where a change was sized and laid out, ``make`` ran first. "Probe" marks decks that are not kept. The design as built gives 131.9 mV on the row, 53.3 and 64.1 kHz of x_loop_bandwidth at cold_lo and cold_hi and 4.31 to 7.93 % on follow_hold, and two of ten mismatch samples at hot_hi end latched in the row's circuit (107.8 and 99.0 mV, ``signoff sim ... startup_xccii --corner hot_hi --samples 10``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Change
+     - Runs
+     - Start-up at ff
+     - Rows lost where they hold as built
+   * - 1
+     - CC of 10 mim_unit
+     - sized and laid out; ``signoff run`` with a probe configuration
+     - 131.9 mV after both ramps; the start-up bench 132.4 mV after the 1 ms ramp in every mode
+     - none; x_loop_bandwidth falls to 33.0 and 38.7 kHz at cold_lo and cold_hi, and startup_settle at cold_lo rises to 375.3 mV in mode v
+   * - 2
+     - CC of 12 and of 14 mim_unit
+     - sized and laid out; ``signoff sim ... startup_xccii --corner ff``; a probe copy of ``benches/startup.sp`` at ff on the schematic netlists of attempt 1 with CC edited, ramps of 0.1 to 1 ms
+     - CC 12: 131.9 mV after both ramps; CC 14: 131.9 mV after 0.3 ms, 10.2 mV after 1 ms. On the schematic both run in modes i to iv and vi at every ramp, and mode v ends latched or cycling after most ramps of 0.3 ms and longer; CC 11 there, run at 0.2, 0.3, 0.5 and 1 ms, latched after the 0.3 ms ramp only
+     - not run
+   * - 3
+     - CC of 16 mim_unit
+     - sized and laid out; ``signoff run`` with a probe configuration; ``signoff sim ... startup_xccii --corner hot_hi --samples 10``
+     - met, 10.22 mV; the ten samples at hot_hi run, 5.40 to 16.07 mV
+     - x_loop_bandwidth 45.6 kHz at hot_lo and 52.6 at hot_hi; follow_hold 13.20 % at cold_lo; startup_settle 112.0 mV at hot_hi, 224.6 at ss and 135.8 at rc_low; startup_recovery 10.33 mV at hot_hi; the size step's area sum for R of 4 res_unit 153,870 um2, over the 150,000 of row area
+   * - 4
+     - mim_unit capacitors added from CM to X in the extracted CCII
+     - probe deck of the row's circuit at ff, ramps of 0.1 to 1 ms in steps of 0.1 ms
+     - latched from 0.3 ms on with CC of 6 to 12 units, from 0.3 to 0.9 ms with 14 and from 0.3 to 0.5 ms with 15; ran at every ramp with 16 to 18
+     - not run
+   * - 5
+     - M10 at 5 fingers against M9 at 4, so that A rises when M1 and M2 are off
+     - netlist/ccii.spice edited; ``signoff sim ... follow follow_hold offset loop step openx startup_xccii --schematic``, and the probe copy of the start-up bench
+     - ran in modes i, ii, iii, v and vi at every ramp of 0.1 to 1 ms, VO1 8.6 mV above VAG
+     - follow_hold 13.80 % at cold_lo; at rc_low the open-X run ends with X at -552 mV and the loop bench prints no figure; offset_3sigma (stretch) 10.48 mV against 5.12 in the same run of the design as built
+   * - 6
+     - M4 at 18 fingers against M3 at 21
+     - netlist/ccii.spice edited; ``signoff sim ... follow follow_hold offset loop step openx startup_xccii startup --schematic``
+     - the start-up bench 0.13 mV at ff in every mode
+     - follow_hold 10.16 % at cold_lo; startup_settle 293.9 mV at hot_lo, latched
+   * - 7
+     - M4 at 19 fingers
+     - as 6; laid out with the size step's M4 two fingers short of M3, and a probe deck of the row's circuit on its extracted netlist
+     - on the schematic the start-up bench reads 3.79 mV at ff in every mode but v, which latches after the 1 ms ramp; as laid out the row's circuit latches after every ramp from 0.3 ms
+     - not run after extraction; on the schematic follow_hold reads 9.37 % at cold_lo
+   * - 8
+     - M4 at 19 fingers and CC of 10 mim_unit
+     - sized and laid out; ``signoff run signoff/nervequad.toml``; probe deck of the row's circuit on the extracted netlist of attempt 7 with 4 mim_unit added from CM to X, ramps of 0.1 to 2 ms
+     - met, 3.79 mV; the start-up bench 3.79 mV at ff in every mode and ramp; every probe ramp runs
+     - f0_bp_vag/schematic 7.43 kHz at rc_high (7.72 as built); at ss, 0.4 V and 85 C bandpass_vag and bandpass_xccii end in the latch near VSS, so f0_bp_vag_ss_hot and peak_bp_xccii_ss_hot print no figure, although the row's circuit runs there from a ramp (17.0 mV)
+
+Attempts 3 and 8 reach the running state at ff, and both lose rows where the design as built holds them: a Miller capacitor large enough to slow the swing out of the latch near VSS slows the X loop at 85 C and costs the start-up at hot_hi, ss and rc_low, and M4 short of M3 moves the X - Y offset by some -3 to -6 mV, which with CC of 10 units moves the band-pass at rc_high and at ss, 0.4 V, 85 C. Attempts 5 to 7 move the balance at A that holds the latch at VDD, and lose the follow row at cold_lo before they hold the start-up after extraction. The row therefore stands unmet in ``signoff/pending`` with the figure of the design as built, and the filter at ff ends in the latch after ramps of 0.3 ms and longer. A hold that could pull Y some 60 mV under VO2 at VDD, about 120 nA with 0.1 V of gate drive, would remove the latch without the X loop; no such attempt was made.

@@ -1,6 +1,6 @@
 # nervequad sizer
 
-The nervequad sizer sizes and lays out an ultra-low-voltage universal biquad for audio-band sensor filtering in SKY130. It is a Tcl program driven by ngspice control scripts. The blocks are an eight-transistor DTMOS current conveyor (CCII+), the single-CCII+ universal biquad of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section IV) with a 10 kHz band-pass centre, and its bias block. They run from a supply of 0.4 to 0.6 V with every transistor in weak inversion. The filter starts from supply ramps of 0.1 to 1 ms, those of its start-up bench; a 10 us ramp at ff and a 10 ms ramp at tt, hot_lo and ff leave it in a latch ("nervequad sizer: biquad power-up", section 1), and at ff and 85 C it has no running state at either supply ("nervequad sizer: running state at fast and hot").
+The nervequad sizer sizes and lays out an ultra-low-voltage universal biquad for audio-band sensor filtering in SKY130. It is a Tcl program driven by ngspice control scripts. The blocks are an eight-transistor DTMOS current conveyor (CCII+), the single-CCII+ universal biquad of "Realization of Universal Biquad Using Ultra Low Power DT-MOS Based CCII" (section IV) with a 10 kHz band-pass centre, and its bias block. They run from a supply of 0.4 to 0.6 V with every transistor in weak inversion. The filter starts from supply ramps of 0.1 to 1 ms, those of its start-up bench, but at ff (0.5 V, 27 C), where ramps of 0.3 ms and longer end in a latch with its outputs at VDD ("nervequad sizer: biquad power-up", section 8); a 10 us ramp at ff and a 10 ms ramp at tt, hot_lo and ff leave it in a latch ("nervequad sizer: biquad power-up", section 1), and at ff and 85 C it has no running state at either supply ("nervequad sizer: running state at fast and hot").
 
 Layouts are tiled in Magic 8.3 from hand-drawn leaf cells in `cells/`. The sizing result is the only input of the netlist and layout steps.
 
