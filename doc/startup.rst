@@ -212,7 +212,7 @@ The points below stand in ``signoff/pending``.
 
 Row startup_run_xccii_ff (section 3) asks for the running state at ff after ramps of 0.3 and 1 ms, with the CCII as laid out. It is unmet: 131.9 mV, VO1 and VO2 131.9 and 131.4 mV above VAG after both ramps (``signoff sim signoff/nervequad.toml startup_xccii --corner ff``). The start-up bench shows the same latch at ff after the 1 ms ramp in every mode. A deck of the row's circuit with the extracted CCII, run at ff with ramps of 0.1 to 1 ms in steps of 0.1 ms, ran after the 0.1 and 0.2 ms ramps and ended latched after every longer one.
 
-A probe deck of the row's circuit with the CCII on its schematic, 1 ms ramp at ff, not kept, traced the start. Until about 0.62 ms, with VDD at 0.31 V, the filter sits in the latch near VSS: at 0.615 ms X and VO2 are within 6 mV of VSS, Y at 57 mV against VAG at 172 mV, and MH carries the 106 nA that RY draws from Y. Within the next 80 us A falls to 73 mV, M5 and M7 drive X and VO2 up, and at 0.70 ms X, VO2 and Y stand at 345, 338 and 337 mV, above VAG (220 mV). From then on Y follows VO2 within 1 mV. POR stands only about 0.1 V above VAG, and MH carries 1.5 nA; to hold Y 60 mV under VO2 it would have to carry about 120 nA through RY. With X and Y near VDD, M1 and M2 are off, A sits at 0.18 to 0.23 V, where M4's copy of M9 meets M10, and M5 and M7 keep X, VO1 and VO2 at VDD. That state stays after POR lets go. In a probe copy of the start-up bench, mode ii, the same latch forms with CC of 6 mim_unit, while with 14 A climbs back to 0.37 V by 0.77 ms and X returns to VAG by the end of the ramp. So the hold cannot bring the filter back from VDD at ff, and whether the swing out of the latch near VSS reaches VDD depends on how fast the X loop slews through CC, as the levers below show.
+A probe deck of the row's circuit with the CCII on its schematic, 1 ms ramp at ff, not kept, traced the start. Until about 0.62 ms, with VDD at 0.31 V, the filter sits in the latch near VSS: at 0.615 ms X and VO2 are within 6 mV of VSS, Y at 57 mV against VAG at 172 mV, and MH carries the 106 nA that RY draws from Y. Within the next 80 us A falls to 73 mV, M5 and M7 drive X and VO2 up, and at 0.70 ms X, VO2 and Y stand at 345, 338 and 337 mV, above VAG (220 mV). From then on Y follows VO2 within 1 mV. POR stands only about 0.1 V above VAG, and MH carries 1.5 nA; to hold Y 60 mV under VO2 it would have to carry about 120 nA through RY. With X and Y near VDD, M1 and M2 are off, A sits at 0.18 to 0.23 V, where M4's copy of M9 meets M10, and M5 and M7 keep X, VO1 and VO2 at VDD. That state stays after POR lets go. In a probe copy of the start-up bench, mode ii, on the schematic netlists of attempt 1 below with CC edited, the same latch forms with CC of 6 mim_unit, while with 14 A climbs back to 0.37 V by 0.77 ms and X returns to VAG by the end of the ramp. So the hold cannot bring the filter back from VDD at ff, and whether the swing out of the latch near VSS reaches VDD depends on how fast the X loop slews through CC and on the balance at A, as the levers below show.
 
 The attempts below were run on working trees of the commit that added the row, with the change named. Where a change was sized and laid out, ``make`` ran first. "Probe" marks decks that are not kept. The design as built gives 131.9 mV on the row, 53.3 and 64.1 kHz of x_loop_bandwidth at cold_lo and cold_hi and 4.31 to 7.93 % on follow_hold, and two of ten mismatch samples at hot_hi end latched in the row's circuit (107.8 and 99.0 mV, ``signoff sim ... startup_xccii --corner hot_hi --samples 10``).
 

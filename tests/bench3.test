@@ -436,7 +436,6 @@ test bench3-10.5 {a missing filter netlist fails the run} -body {
     peak_run bench3-10.5 {f1 10k q1 1.2 a1 1 f2 42k q2 3 a2 0} no_such_filter.spice
 } -returnCodes error -result "bench include [file join $::cases no_such_filter.spice]: file not found"
 
-
 # ----------------------------------------------------------------------------
 # Running state after slow ramps
 # ----------------------------------------------------------------------------
