@@ -388,12 +388,18 @@ test bench3-9.2 {follow figures and sweep under hsa equal those with no mode} -b
 # peak reads at the nearest point: 12.4 kHz at 12.445, 12.6 at 12.589,
 # 7.4 at 7.413 and 7.6 at 7.586.
 proc peak_run {name params {stub biquad_two_peaks.spice}} {
+    twin_run $name bandpass_xccii.sp $params $stub
+}
+
+# A bench of the twin netlist on a stub, at 27 C and 0.5 V with the
+# header's parameters
+proc twin_run {name deck params stub} {
     set folder [scratch $name]
     set lines [list ".temp 27" ".param vdd=0.5"]
     dict for {key value} $params {
         lappend lines ".param $key=$value"
     }
-    ::nq::ngspice::write_deck $folder [file join $::root benches bandpass_xccii.sp] [join $lines \n] \
+    ::nq::ngspice::write_deck $folder [file join $::root benches $deck] [join $lines \n] \
         [dict create biquad_xccii.spice [file join $::cases $stub]]
     set script "cd '[file normalize $folder]' && [::nq::ngspice::guarded ngspice] -b deck.sp > run.log 2>&1"
     catch {exec {*}[::nq::ngspice::guarded bash] -c $script}
@@ -443,17 +449,7 @@ test bench3-10.5 {a missing filter netlist fails the run} -body {
 # netlist/biquad_xccii.spice. Each output stands off VAG by a set figure
 # in each ramp's run, so run_mv is the largest magnitude of the four.
 proc run_after_ramps {name params {stub startup_xccii_standin.spice}} {
-    set folder [scratch $name]
-    set values [dict merge {o1f 0 o1s 0 o2f 0 o2s 0 k1 0 tk 7.5e-3} $params]
-    set lines [list ".temp 27" ".param vdd=0.5"]
-    dict for {key value} $values {
-        lappend lines ".param $key=$value"
-    }
-    ::nq::ngspice::write_deck $folder [file join $::root benches startup_xccii.sp] [join $lines \n] \
-        [dict create biquad_xccii.spice [file join $::cases $stub]]
-    set script "cd '[file normalize $folder]' && [::nq::ngspice::guarded ngspice] -b deck.sp > run.log 2>&1"
-    catch {exec {*}[::nq::ngspice::guarded bash] -c $script}
-    ::nq::ngspice::figures $folder
+    twin_run $name startup_xccii.sp [dict merge {o1f 0 o1s 0 o2f 0 o2s 0 k1 0 tk 7.5e-3} $params] $stub
 }
 
 test bench3-11.1 {an output 39.5 mV off VAG meets the row, one 40.5 mV off misses it} -body {
