@@ -265,4 +265,4 @@ The attempts below were run on working trees of the commit that added the row, w
      - met, 3.79 mV; the start-up bench 3.79 mV at ff in every mode and ramp; every probe ramp runs
      - f0_bp_vag/schematic 7.43 kHz at rc_high (7.72 as built); at ss, 0.4 V and 85 C bandpass_vag and bandpass_xccii end in the latch near VSS, so f0_bp_vag_ss_hot and peak_bp_xccii_ss_hot print no figure, although the row's circuit runs there from a ramp (17.0 mV)
 
-Attempts 3 and 8 reach the running state at ff, and both lose rows where the design as built holds them: a Miller capacitor large enough to slow the swing out of the latch near VSS slows the X loop at 85 C and costs the start-up at hot_hi, ss and rc_low, and M4 short of M3 moves the X - Y offset by some -3 to -6 mV, which with CC of 10 units moves the band-pass at rc_high and at ss, 0.4 V, 85 C. Attempts 5 to 7 move the balance at A that holds the latch at VDD, and lose the follow row at cold_lo before they hold the start-up after extraction. The row therefore stands unmet in ``signoff/pending`` with the figure of the design as built, and the filter at ff ends in the latch after ramps of 0.3 ms and longer. A hold that could pull Y some 60 mV under VO2 at VDD, about 120 nA with 0.1 V of gate drive, would remove the latch without the X loop; no such attempt was made.
+Attempts 3 and 8 reach the running state at ff, and both lose rows where the design as built holds them: CC of 16 units takes x_loop_bandwidth under 100 kHz at 85 C and loses the start-up at hot_hi, ss and rc_low, and M4 two fingers short of M3 with CC of 10 units, which moves the X - Y offset of the open-X runs by -3.5 to -4.7 mV, loses the band-pass at rc_high and leaves the band-pass bench's solve in the latch at ss, 0.4 V, 85 C; CC of 10 units alone (attempt 1) keeps both. Which part of the skew moves the band-pass was not run apart. Attempts 5 to 7 move the balance at A that holds the latch at VDD, and lose the follow row at cold_lo before they hold the start-up after extraction. The row therefore stands unmet in ``signoff/pending`` with the figure of the design as built, and the filter at ff ends in the latch after ramps of 0.3 ms and longer. A hold that could pull Y some 60 mV under VO2 at VDD, about 120 nA with 0.1 V of gate drive, would remove the latch without the X loop; no such attempt was made.
